@@ -1,0 +1,69 @@
+"""Where things are: the repo, the build folder, the kit, the tools.
+
+Every stage imports its paths from here so that a missing kit or tool is
+reported once, clearly, before anything is written."""
+import os
+import shutil
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = Path(os.environ.get("NALTO_BUILD", ROOT / "build"))
+REPORTS = ROOT / "reports"
+VIEWS = ROOT / "views"
+
+GDS_DIR = BUILD / "gds"
+CDL_DIR = BUILD / "cdl"
+EXT_DIR = BUILD / "ext"
+PNG_DIR = BUILD / "png"
+RUN_DIR = BUILD / "runs"
+
+PDK_NAME = "ihp-sg13g2"
+
+
+class NaltoError(RuntimeError):
+    """A user-facing error: bad input, missing kit, missing tool."""
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NaltoError("PDK_ROOT is not set: point it at the folder holding ihp-sg13g2")
+    kit = Path(root) / PDK_NAME
+    if not kit.is_dir():
+        raise NaltoError(f"PDK_ROOT={root} has no {PDK_NAME} folder")
+    return kit
+
+
+def kit_path(*parts) -> Path:
+    return pdk_root().joinpath(*parts)
+
+
+def stdcell(*parts) -> Path:
+    return kit_path("libs.ref", "sg13g2_stdcell", *parts)
+
+
+def tool_env() -> dict:
+    """Environment for kit scripts and tools: PDK must name the IHP kit
+    (the machine presets PDK=sky130A)."""
+    env = dict(os.environ)
+    env["PDK"] = PDK_NAME
+    env["PDK_ROOT"] = str(pdk_root().parent)
+    return env
+
+
+def require_tool(name: str) -> str:
+    path = shutil.which(name)
+    if not path:
+        raise NaltoError(f"required tool '{name}' is not on PATH")
+    return path
+
+
+def kit_python() -> str:
+    """A Python with the klayout module for the kit's run_drc.py/run_lvs.py:
+    our own venv interpreter (it has klayout from requirements.txt)."""
+    import sys
+    try:
+        import klayout.db  # noqa: F401
+    except ImportError as exc:
+        raise NaltoError("the klayout Python module is missing: run `make library`") from exc
+    return sys.executable
