@@ -1,0 +1,189 @@
+"""Schematic generators, the switch-level proof, the spice check and the
+transistor count report."""
+import copy
+import os
+import shutil
+
+import pytest
+
+from nalto.logic.gates import RELEASE_GATES, library_cells, parse_gate
+from nalto.paths import NaltoError
+from nalto.schematic import counts, sizing
+from nalto.schematic.netlist import NMOS, PMOS
+from nalto.schematic.nst import conversion, pulldown_plan, pullup_plan
+from nalto.schematic.styles import build_subckt, weakkeeper_cells, write_cdl
+from nalto.schematic.switchlevel import check_cell
+
+LIB = library_cells()
+DYN = library_cells(("dyn",))
+WEAK = weakkeeper_cells()
+
+
+def swapped(sub, a="A", b="B"):
+    """The planted fault: inputs a and b exchanged on every gate terminal."""
+    out = copy.deepcopy(sub)
+    for m in out.devices:
+        m.g = {a: b, b: a}.get(m.g, m.g)
+    out.name += "_fault"
+    return out
+
+
+def without(sub, role):
+    """A cell missing its first device of a role (e.g. a hold transistor)."""
+    out = copy.deepcopy(sub)
+    out.devices.remove(next(m for m in out.devices if m.role == role))
+    out.name += "_missing_" + role
+    return out
+
+
+# ------------------------------------------------------------------ structure
+def test_th22_st_exact():
+    s = build_subckt("nalto_th22_st_1")
+    assert s.pins == ["A", "B", "Z", "VDD", "VSS"] and len(s.devices) == 12
+    roles = {}
+    for m in s.devices:
+        roles.setdefault((m.role, m.model), []).append(m)
+    n = lambda r: len(roles.get((r, NMOS), []))
+    p = lambda r: len(roles.get((r, PMOS), []))
+    assert (n("set"), n("hold1"), p("reset"), p("hold0"), n("out"), p("out")) == (2, 3, 2, 3, 1, 1)
+    # set: A, B in series from zb to VSS
+    a, b = roles[("set", NMOS)]
+    assert (a.g, b.g) == ("A", "B") and a.d == "zb" and a.s == b.d and b.s == "VSS"
+    # hold1: Z device from zb in series with A || B to VSS
+    z = next(m for m in roles[("hold1", NMOS)] if m.g == "Z")
+    par = [m for m in roles[("hold1", NMOS)] if m.g != "Z"]
+    assert z.d == "zb" and {m.g for m in par} == {"A", "B"}
+    assert all(m.d == z.s and m.s == "VSS" for m in par)
+    # reset: A, B in series from VDD; hold0: A || B from VDD then Z to zb
+    ra, rb = roles[("reset", PMOS)]
+    assert ra.s == "VDD" and ra.d == rb.s and rb.d == "zb"
+    zp = next(m for m in roles[("hold0", PMOS)] if m.g == "Z")
+    assert zp.d == "zb" and all(m.s == "VDD" and m.d == zp.s
+                                for m in roles[("hold0", PMOS)] if m.g != "Z")
+    assert {(m.g, m.d) for m in roles[("out", NMOS)] + roles[("out", PMOS)]} == {("zb", "Z")}
+
+
+def test_th23_st_18_and_nst_19():
+    assert len(build_subckt("nalto_th23_st_1").devices) == 18
+    nst = build_subckt("nalto_th23_nst_1")
+    assert len(nst.devices) == 19
+    assert sum(m.role == "keeper" for m in nst.devices) == 3       # the chapter's 3 keepers
+
+
+@pytest.mark.parametrize("cell", LIB + DYN + WEAK)
+def test_sizing_names_pins(cell):
+    s = build_subckt(cell)
+    g = parse_gate(cell.split("_")[1])
+    assert s.name == cell and s.pins == g.pins
+    for kind in "NP":
+        names = [m.name for m in s.devices if m.name.startswith(f"M{kind}")]
+        assert names == [f"M{kind}{i}" for i in range(len(names))]
+    for m in s.devices:
+        assert m.role, m
+        assert m.b == ("VDD" if m.is_p else "VSS")
+        if m.role == "weak":
+            assert m.w >= 0.15 and m.l > 0.13
+        else:
+            assert m.l == 0.13 and m.w == (0.75 if m.is_p else 0.50), m
+    for net in s.nets() - set(s.pins):
+        assert net == net.lower()
+    assert "zb" in s.nets() or cell.startswith("nalto_th12b")
+
+
+def test_keeper_weakness_is_a_parameter():
+    weak = [m for m in build_subckt("nalto_th23_sst_1").devices if m.role == "weak"]
+    under = [m for m in build_subckt("nalto_th23_sst_1_weakkeeper").devices if m.role == "weak"]
+    assert [m.l for m in weak] == [sizing.KEEPER_L[m.is_p] for m in weak]
+    assert all(u.l > w.l for u, w in zip(under, weak))
+
+
+def test_bad_cells_refused():
+    with pytest.raises(NaltoError, match="no keeper"):
+        build_subckt("nalto_th12_sst_1_weakkeeper")
+    with pytest.raises(NaltoError, match="unknown style"):
+        build_subckt("nalto_th22_dif_1")
+
+
+def test_write_cdl(tmp_path):
+    cdl = write_cdl("nalto_th22n_st_1", tmp_path)
+    text = cdl.read_text()
+    assert ".SUBCKT nalto_th22n_st_1 A B RST Z VDD VSS" in text
+    assert "MN0 " in text and "sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1" in text
+    sp = (tmp_path / "nalto_th22n_st_1.spice").read_text()
+    assert ".subckt nalto_th22n_st_1 A B RST Z VDD VSS" in sp and "\nXMN0 " in sp
+
+
+@pytest.mark.parametrize("gate", RELEASE_GATES)
+def test_nst_converted_with_fewer_keepers(gate):
+    g = parse_gate(gate)
+    st = build_subckt(f"nalto_{gate}_st_1").devices
+    nst = build_subckt(f"nalto_{gate}_nst_1").devices
+    keep_st = sum(m.role in ("hold1", "hold0") for m in st)
+    keep_nst = sum(m.role == "keeper" for m in nst)
+    if keep_st:
+        assert conversion(g) == {"pd": "new", "pu": "new"}
+        assert pulldown_plan(g) and pullup_plan(g)
+        assert keep_nst < keep_st
+
+
+# --------------------------------------------------------------- switch level
+@pytest.mark.parametrize("cell", LIB + DYN)
+def test_switch_level_proves_cell(cell):
+    assert check_cell(cell) == []
+
+
+@pytest.mark.parametrize("cell", WEAK)
+def test_switch_level_catches_undersized_keeper(cell):
+    assert any("float" in f for f in check_cell(cell))
+
+
+@pytest.mark.parametrize("style", ["st", "nst", "sst", "dyn"])
+def test_switch_level_catches_swapped_inputs(style):
+    cell = f"nalto_th23w2_{style}_1"
+    assert check_cell(cell, swapped(build_subckt(cell))) != []
+
+
+@pytest.mark.parametrize("cell, role", [("nalto_th23_st_1", "hold1"), ("nalto_th23_st_1", "hold0"),
+                                        ("nalto_th23_nst_1", "keeper"), ("nalto_th22_sst_1", "weak")])
+def test_switch_level_catches_missing_hold(cell, role):
+    assert check_cell(cell, without(build_subckt(cell), role)) != []
+
+
+# ---------------------------------------------------------------------- spice
+def _have_spice():
+    root = os.environ.get("PDK_ROOT")
+    return shutil.which("ngspice") and root and os.path.isdir(os.path.join(root, "ihp-sg13g2"))
+
+
+@pytest.fixture(scope="module")
+def spice_results():
+    if not _have_spice():
+        pytest.skip("ngspice or the IHP kit is missing")
+    from nalto.schematic.spicecheck import run_cells
+    faults = [("nalto_th23w2_st_1", swapped(build_subckt("nalto_th23w2_st_1"))),
+              ("nalto_th23w2_nst_1", swapped(build_subckt("nalto_th23w2_nst_1"))),
+              ("nalto_th23_st_1", without(build_subckt("nalto_th23_st_1"), "hold1"))]
+    res = run_cells(LIB + WEAK + faults)
+    return {r.cell: r for r in res}
+
+
+@pytest.mark.parametrize("cell", LIB)
+def test_spice_cell_passes(spice_results, cell):
+    r = spice_results[cell]
+    assert r.ok, r.errors
+
+
+@pytest.mark.parametrize("cell", WEAK)
+def test_spice_catches_undersized_keeper(spice_results, cell):
+    assert not spice_results[cell].ok
+
+
+@pytest.mark.parametrize("cell", ["nalto_th23w2_st_1_fault", "nalto_th23w2_nst_1_fault",
+                                  "nalto_th23_st_1_missing_hold1"])
+def test_spice_catches_faults(spice_results, cell):
+    assert not spice_results[cell].ok
+
+
+# --------------------------------------------------------------------- report
+def test_counts_report_is_fresh():
+    assert counts.REPORT.read_text() == counts.render()
