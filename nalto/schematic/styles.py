@@ -79,6 +79,13 @@ def st_pulldown(g, b, zb, fb, bot):
                h, bot, "n", "hold1")
 
 
+def chain_order(g: Gate) -> tuple:
+    """Reset chain from VDD down to zb in reverse input order, so that seen
+    from zb it meets the inputs in the same order as the set network does
+    (A next to zb): the two rows then share gate columns in the layout."""
+    return tuple(reversed(g.inputs))
+
+
 def st_pullup_plan(g: Gate):
     """Reset chain plus Z' in series with hold0. A hold0 term equal to the
     whole reset term is redundant. Hold0 terms that share a head with the
@@ -86,9 +93,9 @@ def st_pullup_plan(g: Gate):
     node under A'B' covers A'B' with one device); the cheapest order wins."""
     terms = [t for t in hold0_sop(g) if t != frozenset(g.inputs)]
     if not terms:
-        return 0, (tuple(g.inputs), 0, None, None)
-    best = (1 + leaves(factor(terms)), (tuple(g.inputs), 0, None, frozenset(terms)))
-    for perm in permutations(g.inputs):
+        return 0, (chain_order(g), 0, None, None)
+    best = (1 + leaves(factor(terms)), (chain_order(g), 0, None, frozenset(terms)))
+    for perm in permutations(chain_order(g)):
         for k in range(1, len(perm)):
             prefix = frozenset(perm[:k])
             grp = [t for t in terms if prefix <= t]
@@ -123,7 +130,7 @@ def core_st(g, b, zb, fb, top, bot):
     tree = factor(set_sop(g))
     if not needs_hold(g):
         b.tree(tree, zb, bot, "n", "set")
-        b.chain(g.inputs, top, zb, "p", "reset")
+        b.chain(list(chain_order(g)), top, zb, "p", "reset")
         return
     st_pulldown(g, b, zb, fb, bot)
     st_pullup(g, b, zb, fb, top, bot)
@@ -132,7 +139,7 @@ def core_st(g, b, zb, fb, top, bot):
 # ------------------------------------------------------- semi-static, dynamic
 def core_sst(g, b, zb, fb, top, bot):
     b.tree(factor(set_sop(g)), zb, bot, "n", "set")
-    b.chain(g.inputs, top, zb, "p", "reset")
+    b.chain(list(chain_order(g)), top, zb, "p", "reset")
     if needs_hold(g):                 # weak feedback inverter fb -> zb
         b.dev("p", zb, fb, "VDD", "weak")
         b.dev("n", zb, fb, "VSS", "weak")
@@ -140,7 +147,7 @@ def core_sst(g, b, zb, fb, top, bot):
 
 def core_dyn(g, b, zb, fb, top, bot):
     b.tree(factor(set_sop(g)), zb, bot, "n", "set")
-    b.chain(g.inputs, top, zb, "p", "reset")
+    b.chain(list(chain_order(g)), top, zb, "p", "reset")
 
 
 def _core_nst(g, b, zb, fb, top, bot):

@@ -1,0 +1,192 @@
+"""Placement of the two diffusion rows.
+
+Each row is a set of transistor chains (Euler trails of the row's
+source/drain graph, so neighbours share a diffusion); chains are separated by
+an empty gate slot. Slots alternate diffusion / gate on one grid common to
+both rows, so a gate signal present in both rows at the same slot becomes one
+vertical poly line, as in the kit's cells."""
+import itertools
+from dataclasses import dataclass, field
+
+GAP = None  # an empty gate slot between two chains
+
+
+@dataclass
+class Row:
+    """slots[2k] = diffusion net (or None past the row end),
+    slots[2k+1] = Device (or GAP)."""
+    slots: list
+    is_p: bool
+
+    @property
+    def n_slots(self):
+        return len(self.slots)
+
+
+def _chains(devices, limit):
+    """Enumerate decompositions of the row graph into chains (fewest first)."""
+    if not devices:
+        return [[]]
+    found = []
+    seen = set()
+    best = [len(devices) + 1]
+
+    def key(chains):
+        return tuple(tuple(getattr(x, "name", x) for x in c) for c in chains)
+
+    def dfs(used, chains):
+        if len(found) >= limit:
+            return
+        if len(chains) > best[0] + 1:
+            return
+        if len(used) == len(devices):
+            k = key(chains)
+            if k not in seen:
+                seen.add(k)
+                found.append([list(c) for c in chains])
+                best[0] = min(best[0], len(chains))
+            return
+        cur = chains[-1] if chains else None
+        extended = False
+        if cur is not None:
+            end = cur[-1]
+            for i, m in enumerate(devices):
+                if i in used or end not in (m.s, m.d):
+                    continue
+                other = m.d if m.s == end else m.s
+                extended = True
+                cur.extend([m, other])
+                used.add(i)
+                dfs(used, chains)
+                used.discard(i)
+                del cur[-2:]
+        if not extended:
+            starts = []
+            for i, m in enumerate(devices):
+                if i not in used:
+                    starts += [(i, m, m.s, m.d), (i, m, m.d, m.s)]
+            for i, m, a, b in starts:
+                chains.append([a, m, b])
+                used.add(i)
+                dfs(used, chains)
+                used.discard(i)
+                chains.pop()
+
+    dfs(set(), [])
+    found.sort(key=len)
+    return found
+
+
+def row_orders(devices, is_p, limit=2000):
+    """Candidate rows, fewest chains first."""
+    out = []
+    for chains in _chains(devices, limit):
+        slots = []
+        for c in chains:
+            if slots:
+                slots.append(GAP)
+            slots.extend(c)
+        out.append(Row(slots, is_p))
+    return out
+
+
+def gate_net(slot):
+    return None if slot is GAP or slot is None else slot.g
+
+
+def merges(nrow, prow, offset_n, offset_p):
+    n = {i + offset_n: gate_net(s) for i, s in enumerate(nrow.slots) if i % 2}
+    p = {i + offset_p: gate_net(s) for i, s in enumerate(prow.slots) if i % 2}
+    return sum(1 for i, g in n.items() if g is not None and p.get(i) == g)
+
+
+@dataclass
+class Placement:
+    n: list          # slot index -> diffusion net / Device / GAP / None
+    p: list
+    n_slots: int
+    merged: int = 0
+    notes: list = field(default_factory=list)
+
+
+def placements(ndevs, pdevs, pins=(), limit_rows=150):
+    """Pairs of rows on a common slot grid, narrowest and best-aligned first."""
+    nrows = row_orders(ndevs, False)[:limit_rows]
+    prows = row_orders(pdevs, True)[:limit_rows]
+    cands = []
+    for nr, pr in itertools.product(nrows, prows):
+        for flip in (False, True):
+            prs = list(reversed(pr.slots)) if flip else pr.slots
+            p = Row(prs, True)
+            span = max(nr.n_slots, p.n_slots)
+            for off in range(0, abs(nr.n_slots - p.n_slots) + 1, 2):
+                on, op = (0, off) if nr.n_slots >= p.n_slots else (off, 0)
+                m = merges(nr, p, on, op)
+                ns = [None] * span
+                ps = [None] * span
+                for i, s in enumerate(nr.slots):
+                    ns[i + on] = s
+                for i, s in enumerate(p.slots):
+                    ps[i + op] = s
+                cands.append(Placement(ns, ps, span, m))
+    unique = {}
+    for c in cands:
+        key = (tuple(gate_net(s) if i % 2 else s for i, s in enumerate(c.n)),
+               tuple(gate_net(s) if i % 2 else s for i, s in enumerate(c.p)))
+        unique.setdefault(key, c)
+    cands = list(unique.values())
+    for c in cands:
+        c.blocked = crossing_score(c, pins)
+    cands = [c for c in cands if c.blocked < 1000]
+    cands.sort(key=lambda c: (c.n_slots, c.blocked - 100 * c.merged))
+    return cands
+
+
+def crossing_score(pl, pins=(), rails=("VDD", "VSS")):
+    """Cheap routability estimate, before any track is tried.
+
+    A net Y with a contact in the N row at column c1 and in the P row at c2
+    blocks, on every track, any other Metal1 segment spanning both (the
+    segment would have to lie above Y's track at c1 and below it at c2).
+    Such a pair costs a Metal2 net (100), or is unroutable when both are
+    pins (1000, dropped). A gate column whose two neighbours are such
+    full verticals of other nets has no room for its contact (1000)."""
+    spans, nd, pd = {}, {}, {}
+    for row, cols in ((pl.n, nd), (pl.p, pd)):
+        for i, s in enumerate(row):
+            if s is None or s is GAP:
+                continue
+            name = s if i % 2 == 0 else s.g
+            if name in rails:
+                continue
+            lo, hi = spans.get(name, (i, i))
+            spans[name] = (min(lo, i), max(hi, i))
+            if i % 2 == 0:
+                cols.setdefault(name, []).append(i)
+    score = 0
+    for x, (lo, hi) in spans.items():
+        for y in spans:
+            if y == x or y not in nd or y not in pd:
+                continue
+            inside = lambda c: lo - 1 <= c <= hi + 1
+            if any(inside(c) for c in nd[y]) and any(inside(c) for c in pd[y]):
+                score += 1000 if (x in pins and y in pins) else 100
+    # poly stubs: an N-row gate of X below a P-row gate of Y in one column
+    # puts X's track under Y's; the same pair the other way round elsewhere
+    # cannot be met
+    below = set()
+    for i in range(1, pl.n_slots, 2):
+        gn, gp = gate_net(pl.n[i]), gate_net(pl.p[i])
+        if gn is not None and gp is not None and gn != gp:
+            below.add((gn, gp))
+    score += 1000 * sum(1 for a, b in below if (b, a) in below) // 2
+    full = {i: pl.n[i] for i in range(0, pl.n_slots, 2)
+            if pl.n[i] is not None and pl.n[i] == pl.p[i] and pl.n[i] not in rails}
+    for i in range(1, pl.n_slots, 2):
+        for row in (pl.n, pl.p):
+            g = row[i]
+            if g is None or g is GAP:
+                continue
+            if all(full.get(j) not in (None, g.g) for j in (i - 1, i + 1)):
+                score += 1000
+    return score
