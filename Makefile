@@ -1,0 +1,42 @@
+# Nalto: NCL threshold-gate library for IHP SG13G2.
+#   make library          install the Python packages, build every cell, check it, write reports
+#   make cell CELL=name   build one cell (schematic, layout, picture) into build/
+#   make test             the full check (what CI runs)
+# Generated files go to build/ (git-ignored).
+
+PYTHON3 ?= python3
+VENV    := build/venv
+PY      := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
+STAMP   := $(VENV)/.installed
+
+export PDK := ihp-sg13g2
+
+.PHONY: library cell check reports test venv clean
+
+venv: $(STAMP)
+$(STAMP): requirements.txt
+	@test -n "$$PDK_ROOT" || { echo "ERROR: PDK_ROOT is not set (it must hold ihp-sg13g2)"; exit 2; }
+	@for t in klayout magic ngspice netgen; do command -v $$t >/dev/null || { echo "ERROR: $$t is not on PATH"; exit 2; }; done
+	$(PYTHON3) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+library: $(STAMP)
+	$(PY) -m nalto.layout.kit_conventions
+	$(PY) -m nalto.schematic.counts
+	$(PY) -m nalto.flow.build
+	$(PY) -m nalto.flow.check
+	$(PY) -m nalto.flow.report
+
+cell: $(STAMP)
+	@test -n "$(CELL)" || { echo "usage: make cell CELL=nalto_<gate>_<style>_<drive>"; exit 2; }
+	$(PY) -m nalto.flow.build $(CELL)
+
+check: $(STAMP)
+	$(PY) -m nalto.flow.check $(CELL)
+
+test: $(STAMP)
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build/gds build/cdl build/ext build/png build/runs build/cells build/checks build/damage

@@ -1,0 +1,103 @@
+"""The full check of built cells: kit DRC alone and in an abutment array,
+kit LVS against the independent schematic, Magic extraction with parasitic
+C, and the extracted netlist simulated against the gate model at the
+typical and slow corners.
+
+    python -m nalto.flow.check [CELL ...]     (default: every library cell)
+
+Results go to build/checks/<cell>.json; the command exits non-zero and names
+the cell, the check and the log to read when anything fails."""
+import argparse
+import json
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+from nalto.paths import BUILD, CDL_DIR, GDS_DIR, RUN_DIR, NaltoError
+from nalto.schematic.netlist import write_atomic
+
+CHECK_DIR = BUILD / "checks"
+CORNERS = ("typ", "slow")
+ABUT_NEIGHBOURS = None     # the abutment module's default kit neighbours
+
+
+def check_cell(cell: str, corners=CORNERS) -> dict:
+    from nalto.char.bench import model_for, run_bench
+    from nalto.logic.gates import parse_cell
+    from nalto.verify.abutment import build_abutment_array
+    from nalto.verify.drc import run_drc
+    from nalto.verify.extract import extract
+    from nalto.verify.lvs import run_lvs
+
+    gds, cdl = GDS_DIR / f"{cell}.gds", CDL_DIR / f"{cell}.cdl"
+    for f in (gds, cdl):
+        if not f.is_file():
+            raise NaltoError(f"{f} is missing: run `make cell CELL={cell}` first")
+    t0 = time.monotonic()
+    out = {"cell": cell, "checks": {}}
+
+    def record(name, passed, log, **facts):
+        out["checks"][name] = {"passed": bool(passed), "log": str(log), **facts}
+
+    # the four independent tool runs go side by side
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        f_drc = pool.submit(run_drc, gds, cell, RUN_DIR / "drc" / cell)
+        abut_gds, abut_top = build_abutment_array(gds, cell, GDS_DIR / f"abut_{cell}.gds")
+        f_abut = pool.submit(run_drc, abut_gds, abut_top, RUN_DIR / "drc" / f"abut_{cell}")
+        f_lvs = pool.submit(run_lvs, gds, cdl, cell, RUN_DIR / "lvs" / cell)
+        f_ext = pool.submit(extract, gds, cell)
+        drc, abut, lvs, ext = f_drc.result(), f_abut.result(), f_lvs.result(), f_ext.result()
+    record("drc", drc.passed, drc.log, violations=drc.total, per_rule=drc.per_rule)
+    record("drc_abutment", abut.passed, abut.log, violations=abut.total, per_rule=abut.per_rule)
+    record("lvs", lvs.passed, lvs.log, verdict=lvs.verdict)
+
+    gate = parse_cell(cell).gate.name
+    inputs, next_z = model_for(gate)
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        futs = {c: pool.submit(run_bench, ext.path, ext.ports, inputs, next_z, corner=c,
+                               cell=cell, driver="buf", run_dir=RUN_DIR / "bench" / f"{cell}_{c}")
+                for c in corners}
+        for c, fut in futs.items():
+            b = fut.result()
+            record(f"sim_{c}", b.passed, b.log,
+                   mismatches=len(b.mismatches),
+                   tplh_ps=[round(x * 1e12, 1) for x in b.tplh],
+                   tphl_ps=[round(x * 1e12, 1) for x in b.tphl],
+                   energy_fj=None if b.energy_per_op is None else round(b.energy_per_op * 1e15, 2),
+                   stressed=b.stressed)
+    out["extracted"] = str(ext.path)
+    out["seconds"] = round(time.monotonic() - t0, 1)
+    out["passed"] = all(c["passed"] for c in out["checks"].values())
+    write_atomic(CHECK_DIR / f"{cell}.json", json.dumps(out, indent=1) + "\n")
+    return out
+
+
+def failures(result: dict) -> list:
+    return [f"{result['cell']}: {name} failed, read {c['log']}"
+            for name, c in result["checks"].items() if not c["passed"]]
+
+
+def main(argv=None) -> int:
+    from nalto.flow.build import LIBRARY_CELLS
+    ap = argparse.ArgumentParser(prog="python -m nalto.flow.check", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("cells", nargs="*")
+    args = ap.parse_args(argv)
+    cells = args.cells or LIBRARY_CELLS
+    bad = []
+    for i, cell in enumerate(cells, 1):
+        try:
+            res = check_cell(cell)
+        except NaltoError as exc:
+            print(f"CHECK ERROR: {cell}: {exc}", file=sys.stderr)
+            return 2
+        verdicts = ", ".join(f"{k} {'ok' if v['passed'] else 'FAIL'}" for k, v in res["checks"].items())
+        print(f"[{i}/{len(cells)}] {cell}: {verdicts} ({res['seconds']} s)", flush=True)
+        bad += failures(res)
+    for line in bad:
+        print("FAIL " + line, file=sys.stderr)
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
