@@ -1,0 +1,53 @@
+# Nalto
+
+A NULL Convention Logic (NCL) threshold-gate standard-cell library for IHP
+SG13G2, and the measurements that choose its CMOS style. Cells are drawn by our
+own gdstk code, checked with the kit's own DRC and LVS decks, extracted with
+Magic and simulated with ngspice against one Python model of the gates.
+
+## Set-up and use
+
+On a machine with KLayout, Magic, Netgen, ngspice, OpenROAD, OpenSTA, Yosys
+and Icarus on `PATH` and the kit at `$PDK_ROOT/ihp-sg13g2`:
+
+    make library     # installs the Python packages into build/venv, builds every cell, checks it, writes the reports
+    make test        # the full check (CI runs exactly this through .ci/run)
+
+One cell: `make cell CELL=nalto_th22_st_1` (schematic, layout and picture in
+`build/`). Everything generated goes to `build/` (ignored by git); only sources,
+short reports and small pictures are committed.
+
+The Makefile sets `PDK=ihp-sg13g2` for every tool (the machine presets
+`sky130A`). A missing `PDK_ROOT`, a missing tool or an unknown cell name stops
+with a one-line error and writes nothing.
+
+## Where things are
+
+| stage | package | what |
+|---|---|---|
+| logic | `nalto/logic` | the 27 NCL gates as threshold and weights; set/hold/reset equations derived from them; the hysteresis model every check compares with |
+| schematic | `nalto/schematic` | one generator per style (`st`, `nst`, `sst`, `dyn`), CDL/SPICE netlists, switch-level and ngspice proofs, sizing table |
+| layout | `nalto/layout` | `rules.yaml` (kit rule values by rule name, tested against the kit deck), `conventions.json` (row, rails, ties, wells measured from the kit by `kit_conventions.py`), placement, channel router, cell assembly, KLayout render |
+| verification | `nalto/verify` | kit DRC (`run_drc.py --no_density`, counted from the lyrdb files), abutment arrays with kit cells, kit LVS (verdict read from the log), Netgen, Magic extraction |
+| characterization | `nalto/char` | ngspice bench on extracted netlists: functional walk against the model, TPLH/TPHL, energy, typ and slow corners |
+| flow | `nalto/flow` | `build` (cells), `check` (all checks per cell), `report` |
+
+Reports: `reports/kit_conventions.md` (what the kit's cells do and what Nalto
+adopts), `reports/transistor_counts.md` (per gate and style, beside the
+references), `reports/walking_skeleton.md` (the first cell through the whole
+chain, with its picture).
+
+## Status
+
+`nalto_th22_st_1` (static TH22, 12 transistors) goes the whole way: 9 sites,
+kit DRC 0 alone and in an abutment array with kit cells, kit LVS PASS against
+the independent schematic, correct C-element behaviour on the Magic-extracted
+netlist at typical and slow corners. The other cells' schematics are proven
+(switch level and ngspice); their layouts are the next step.
+
+## Tools and packages
+
+Python packages (`requirements.txt`, installed by `make library` / `make test`
+into `build/venv`): gdstk, klayout, numpy, pyyaml, docopt (imported by the kit's
+`run_drc.py`), pytest, matplotlib. The EDA tools are used where they lie; no kit
+or tool file is copied into the repository.
