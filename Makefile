@@ -27,6 +27,7 @@ library: $(STAMP)
 	$(PY) -m nalto.flow.build
 	$(PY) -m nalto.flow.check
 	$(PY) -m nalto.flow.report
+	$(PY) -m nalto.verify.damage nalto_th22_st_1 --markdown reports/damage.md
 
 cell: $(STAMP)
 	@test -n "$(CELL)" || { echo "usage: make cell CELL=nalto_<gate>_<style>_<drive>"; exit 2; }
