@@ -9,7 +9,6 @@ sources gives the same file; --check exits 1 if the committed one differs."""
 import argparse
 import difflib
 import json
-import shutil
 import sys
 from statistics import mean
 

@@ -10,15 +10,14 @@ Usage:
 or a cell name, read from build/gds/<cell>.gds. Exits 0 when clean, 1 on
 violations, 2 on errors.
 """
-import subprocess
 import sys
-import time
 import xml.etree.ElementTree as ET
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from nalto.paths import GDS_DIR, RUN_DIR, NaltoError, kit_path, kit_python, require_tool, tool_env
+from nalto.verify.kitrun import run_kit_script
+from nalto.paths import GDS_DIR, RUN_DIR, NaltoError
 
 
 @dataclass
@@ -76,27 +75,9 @@ def run_drc(gds, topcell: str = None, run_dir=None, timeout: float = 3600) -> Dr
         raise NaltoError(f"GDS not found: {gds}")
     topcell = topcell or gds.stem
     run_dir = Path(run_dir or RUN_DIR / "drc" / topcell).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    # stale results would be counted as this run's: remove them first
-    for old in list(run_dir.glob("*.lyrdb")) + list(run_dir.glob("*.log")):
-        old.unlink()
-    script = kit_path("libs.tech", "klayout", "tech", "drc", "run_drc.py")
-    if not script.is_file():
-        raise NaltoError(f"kit DRC script not found: {script}")
-    require_tool("klayout")          # run_drc.py shells out to `klayout -b`
-    cmd = [kit_python(), str(script), f"--path={gds}", f"--topcell={topcell}",
-           f"--run_dir={run_dir}", "--no_density", "--mp=1"]
-    log = run_dir / "nalto_drc.log"
-    t0 = time.time()
-    with open(log, "w") as fh:
-        fh.write("$ " + " ".join(cmd) + "\n")
-        fh.flush()
-        try:
-            proc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=run_dir,
-                                  env=tool_env(), timeout=timeout)
-        except subprocess.TimeoutExpired as exc:
-            raise NaltoError(f"DRC of {topcell} timed out after {timeout} s; log {log}") from exc
-    seconds = time.time() - t0
+    proc, log, seconds = run_kit_script(
+        "drc", [f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}",
+                "--no_density", "--mp=1"], run_dir, ("*.lyrdb", "*.log"), topcell, timeout)
     text = log.read_text(errors="replace")
     lyrdbs = sorted(run_dir.glob("*.lyrdb"))
     if "Traceback (most recent call last)" in text or proc.returncode not in (0, 1):

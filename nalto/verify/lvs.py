@@ -25,7 +25,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from nalto.paths import (CDL_DIR, GDS_DIR, RUN_DIR, NaltoError, kit_path, kit_python,
+from nalto.verify.kitrun import run_kit_script
+from nalto.paths import (CDL_DIR, GDS_DIR, RUN_DIR, NaltoError, kit_path,
                          require_tool, tool_env)
 
 PASS_RE = re.compile(r"Comparison mode: PASS")
@@ -67,32 +68,16 @@ def run_lvs(gds, cdl, topcell: str = None, run_dir=None, timeout: float = 1800) 
             raise NaltoError(f"LVS input not found: {p}")
     topcell = topcell or gds.stem
     run_dir = Path(run_dir or RUN_DIR / "lvs" / topcell).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    for old in list(run_dir.glob("*.log")) + list(run_dir.glob("*.lvsdb")):
-        old.unlink()
-    script = kit_path("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
-    if not script.is_file():
-        raise NaltoError(f"kit LVS script not found: {script}")
-    require_tool("klayout")
-    cmd = [kit_python(), str(script), f"--layout={gds}", f"--netlist={cdl}",
-           f"--topcell={topcell}", f"--run_dir={run_dir}"]
-    log = run_dir / "nalto_lvs.log"
-    t0 = time.time()
-    with open(log, "w") as fh:
-        fh.write("$ " + " ".join(cmd) + "\n")
-        fh.flush()
-        try:
-            proc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=run_dir,
-                                  env=tool_env(), timeout=timeout)
-        except subprocess.TimeoutExpired as exc:
-            raise NaltoError(f"LVS of {topcell} timed out after {timeout} s; log {log}") from exc
+    proc, log, seconds = run_kit_script(
+        "lvs", [f"--layout={gds}", f"--netlist={cdl}", f"--topcell={topcell}",
+                f"--run_dir={run_dir}"], run_dir, ("*.log", "*.lvsdb"), topcell, timeout)
     text = log.read_text(errors="replace")
     passed, verdict = parse_klayout_verdict(text)
     if proc.returncode != 0:
         passed = False
         verdict = f"run_lvs.py exited {proc.returncode}: {verdict}"
     return LvsResult(topcell=topcell, passed=passed, verdict=verdict, log=log,
-                     run_dir=run_dir, seconds=time.time() - t0)
+                     run_dir=run_dir, seconds=seconds)
 
 
 def parse_netgen_verdict(text: str):
