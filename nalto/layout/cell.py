@@ -10,7 +10,7 @@ import gdstk
 
 from nalto.layout.frame import LAYERS, Frame, conventions, nm, r, snap_down
 from nalto.layout.place import GAP, placements
-from nalto.layout.route import RouteError, Router, collect_nets
+from nalto.layout.route import Grid, Net, RouteError, Router, Store, Term
 from nalto.paths import GDS_DIR, NaltoError
 from nalto.schematic.netlist import Subckt
 
@@ -51,104 +51,304 @@ def _check_devices(sub: Subckt):
     for m in sub.devices:
         if m.ng != 1:
             raise NaltoError(f"{sub.name}: {m.name} has ng={m.ng}; fingers are not drawn yet")
-        if nm(m.l) != r("Gat.a"):
-            raise NaltoError(f"{sub.name}: {m.name} L={m.l}u; this row template draws L={r('Gat.a')/1000}u only")
         want = "VDD" if m.is_p else "VSS"
         if m.b != want:
             raise NaltoError(f"{sub.name}: {m.name} bulk {m.b}, expected {want}")
 
 
-def place_and_route(sub: Subckt, pins, patience=150, time_limit=120.0):
+class Layout:
+    """Column x positions and the per-column facts of one placement."""
+
+    def __init__(self, pl, frame):
+        self.pl, self.f = pl, frame
+        n = pl.n_slots
+        dh = frame.diff_half
+        self.kinds = ["d" if i % 2 == 0 else "g" for i in range(n)]
+        self.lmax = [0] * n
+        for i in range(1, n, 2):
+            ls = [nm(s.l) for s in (pl.n[i], pl.p[i]) if s is not None and s is not GAP]
+            self.lmax[i] = max(ls or [r("Gat.a")])
+        # Activ height at each diffusion column, per row
+        self.act = {}
+        for row, tag in ((pl.n, "n"), (pl.p, "p")):
+            for j in range(0, n, 2):
+                ws = [nm(row[k].w) for k in (j - 1, j + 1)
+                      if 0 <= k < n and row[k] is not None and row[k] is not GAP]
+                self.act[(tag, j)] = max(ws + [2 * dh]) if ws else 0
+        # distance from a gate column to its diffusion neighbour
+        near = r("Cnt.f") + r("Cnt.a") // 2
+        narrow = r("Gat.d") + dh
+        xs = [0]
+        for i in range(1, n):
+            g = i if i % 2 else i - 1        # the gate column of this step
+            j = i - 1 if i % 2 else i        # the diffusion column of this step
+            d = near
+            for row, tag in ((pl.n, "n"), (pl.p, "p")):
+                m = row[g]
+                if m is not None and m is not GAP and nm(m.w) < self.act[(tag, j)]:
+                    d = max(d, narrow)
+            xs.append(xs[-1] + self.lmax[g] // 2 + d)
+        self.rel = xs
+        self.span = xs[-1]
+
+    def need(self):
+        f = self.f
+        ends = max(f.diff_half, f.seg_overhang, self.lmax[1] // 2 if self.pl.n_slots > 1 else 0)
+        return self.span + 2 * ends + 2 * f.edge_margin
+
+
+def _device_geometry(lay, xs, frame):
+    """Activ, row poly and diffusion contacts/pads: [(layer, box, net)]."""
+    pl = lay.pl
+    dh, half_c = frame.diff_half, r("Cnt.a") // 2
+    out, pads = [], {}
+    for row, is_p, tag in ((pl.n, False, "n"), (pl.p, True, "p")):
+        for i, s in enumerate(row):
+            if i % 2 == 0 or s is None or s is GAP:
+                continue
+            w, L = nm(s.w), nm(s.l)
+            if is_p:
+                y0, y1 = frame.yp1 - w, frame.yp1
+                out.append(("GatPoly", (xs[i] - L // 2, y0 - r("Gat.c"), xs[i] + L // 2, y1 + r("Gat.c")), s.g))
+            else:
+                y0, y1 = frame.yn0, frame.yn0 + w
+                out.append(("GatPoly", (xs[i] - L // 2, y0 - r("Gat.c"), xs[i] + L // 2, y1 + r("Gat.c")), s.g))
+            out.append(("Activ", (xs[i - 1] - dh, y0, xs[i + 1] + dh, y1), None))
+        for j in range(0, pl.n_slots, 2):
+            h = lay.act[(tag, j)]
+            if not h:
+                continue
+            y0, y1 = (frame.yp1 - h, frame.yp1) if is_p else (frame.yn0, frame.yn0 + h)
+            out.append(("Activ", (xs[j] - dh, y0, xs[j] + dh, y1), None))
+    return out
+
+
+def place_and_route(sub: Subckt, pins, patience=6, max_tries=(80, 40, 40), time_limit=900.0):
     """Narrowest cell first; among equally narrow ones, fewest Metal2 nets.
-    Candidates come in order of width and estimated routability; after the
-    first routed one, `patience` more of the same width are tried."""
+    Candidates come in order of width and estimated wire length; after the
+    first routed one, `patience` more are tried. The budget is a count of
+    placements (`max_tries`), so the result does not depend on machine load;
+    `time_limit` is only a safety net."""
     import time
     ndev = [m for m in sub.devices if not m.is_p]
     pdev = [m for m in sub.devices if m.is_p]
     frame = Frame(max(nm(m.w) for m in ndev), max(nm(m.w) for m in pdev))
     if not frame.tracks:
         raise NaltoError(f"{sub.name}: devices too wide, no channel track left")
-    sp = frame.slot_pitch
-    best, since_best, t0 = None, 0, time.monotonic()
-    for pl in placements(ndev, pdev, pins):
-        need = (pl.n_slots - 1) * sp + 2 * max(frame.diff_half, frame.seg_overhang) + 2 * frame.edge_margin
-        sites = -(-need // frame.site)
-        if best is not None and (sites > best[4] or since_best >= patience):
-            break
-        if time.monotonic() - t0 > time_limit:
-            break
-        since_best += best is not None
-        width = sites * frame.site
-        x0 = snap_down((width - (pl.n_slots - 1) * sp) // 2)
-        try:
-            nets = collect_nets(pl, frame, lambda i, x0=x0: x0 + i * sp, pins)
-            router = Router(frame, nets, width, frame.height)
-            sol = router.solve(budget=5000, max_m2=None if best is None else best[-1] - 1)
-        except RouteError:
-            continue
-        if sol is None:
-            continue
-        n_m2 = sum(c[0].startswith("m2") for c, _ in sol.values())
-        if best is None or n_m2 < best[-1]:
-            best = (pl, nets, sol, width, sites, x0, n_m2)
-            since_best = 0
-        if n_m2 == 0:
+    t0 = time.monotonic()
+    best, since_best, tried = None, 0, 0
+    cands = placements(ndev, pdev, pins)
+
+    def key(res):          # one Metal2 net costs as much as one site
+        return (res["sites"] + len(res["metal2"]), len(res["metal2"]), res["sites"])
+
+    for pad, budget in zip((0, 2, 4), max_tries):
+        tried_here = 0
+        for pl in cands:
+            if pad:
+                pl = pl.padded(pad)
+            lay = Layout(pl, frame)
+            sites = -(-lay.need() // frame.site)
+            if best is not None:
+                if sites >= key(best)[0] or since_best >= patience:
+                    break
+            if tried_here >= budget or time.monotonic() - t0 > time_limit:
+                break
+            tried += 1
+            tried_here += 1
+            since_best += best is not None
+            res = _try(sub, pl, lay, frame, sites, pins)
+            if res is None:
+                continue
+            if best is None or key(res) < key(best):
+                best, since_best = res, 0
+        if best is not None:
             break
     if best is None:
         raise NaltoError(f"{sub.name}: no placement routes on {len(frame.tracks)} tracks "
-                         f"within {time_limit:.0f} s")
-    return (frame,) + best[:-1]
+                         f"({tried} tried, {time.monotonic() - t0:.0f} s)")
+    best["frame"] = frame
+    return best
+
+
+def _try(sub, pl, lay, frame, sites, pins):
+    width = sites * frame.site
+    x0 = snap_down((width - lay.span) // 2)
+    xs = [x0 + v for v in lay.rel]
+    geo = _device_geometry(lay, xs, frame)
+    nets = collect_nets(pl, lay, xs, frame, pins)
+    lp = {"yn": sum(frame.pad(False, frame.wn)) // 2, "yp": sum(frame.pad(True, frame.wp)) // 2,
+          "gn_top": frame.yn1, "gp_bot": frame.yp0}
+    grid = Grid(frame, xs, lay.kinds, width, lp)
+    grid.lmax = lay.lmax
+    grid.pads = {}
+    base = Store()
+    base_nodes = {}
+    router = Router(grid, nets, base)
+    for layer, box, net in geo:
+        if layer != "Activ":
+            base.add(layer, box, net)
+    H = frame.height
+    rh = frame.rail_half
+    base.add("Metal1", (0, -rh, width, rh), "VSS")
+    base.add("Metal1", (0, H - rh, width, H + rh), "VDD")
+    half_c = r("Cnt.a") // 2
+    for name, n in nets.items():
+        for t in n.terms:
+            if t.kind in ("nd", "pd"):
+                lev = 0 if t.kind == "nd" else grid.L
+                grid.pads[(t.col, lev)] = t.pad
+                for cy in t.conts:
+                    base.add("Cont", (t.x - half_c, cy, t.x + half_c, cy + r("Cnt.a")), name)
+            for lay_, b in router.term_geometry(t):
+                base.add(lay_, b, name)
+            if n.fixed:
+                if t.kind == "nd" and name == "VSS":
+                    base.add("Metal1", (t.x - grid.hm, 0, t.x + grid.hm, t.pad[1]), name)
+                elif t.kind == "pd" and name == "VDD":
+                    base.add("Metal1", (t.x - grid.hm, t.pad[0], t.x + grid.hm, H), name)
+                else:
+                    return None
+            for node in router.term_nodes(t):
+                base_nodes[node] = name
+    router.base_nodes = base_nodes
+    store = router.solve()
+    if store is None:
+        return None
+    pin_boxes = {}
+    for p in pins:
+        found = _pin(store, grid, p, frame, router)
+        if found is None:
+            return None
+        pin_boxes[p], store = found
+    metal2 = sorted({n for b, n in store.boxes.get("Metal2", ())})
+    return {"pl": pl, "xs": xs, "width": width, "sites": sites, "store": store,
+            "geo": geo, "pins": pin_boxes, "metal2": metal2, "nets": nets}
+
+
+def _pin(store, grid, name, frame, router):
+    """A Metal1 pin box of net `name`: a horizontal piece of its Metal1,
+    long enough for the area rule and crossing a Metal2 track."""
+    from nalto.layout.route import _crosses_track
+    hm = r("M1.a") // 2
+    g = r("grid")
+    boxes = [b for b, n in store.boxes.get("Metal1", ()) if n == name]
+    tracks = set(frame.tracks)
+    cands = [b for b in boxes if (b[1] + b[3]) // 2 in tracks and b[3] - b[1] == 2 * hm]
+    cands += [b for b in boxes if b not in cands and b[3] - b[1] >= 2 * hm and b[2] - b[0] >= 2 * hm]
+    for b in cands:
+        yc = (b[1] + b[3]) // 2
+        lo, hi = b[0], b[2]
+        for _ in range(400):
+            if hi - lo >= frame.pin_min_len and _crosses_track(lo, hi, frame.site, r("M2.a")):
+                break
+            if (hi - lo) // g % 2:
+                lo -= g
+            else:
+                hi += g
+        box = (lo, yc - hm, hi, yc + hm)
+        # extend on either side if the first try hits a neighbour
+        for shift in range(0, hi - b[2] + b[0] - lo + g, g) if (hi - lo) > (b[2] - b[0]) else [0]:
+            trial = (lo + shift, yc - hm, hi + shift, yc + hm)
+            if trial[0] > b[0] or trial[2] < b[2]:
+                continue
+            if not _crosses_track(trial[0], trial[2], frame.site, r("M2.a")):
+                continue
+            if not store.conflict("Metal1", trial, name) and grid.inside([("Metal1", trial)]):
+                s2 = store.copy()
+                s2.add("Metal1", trial, name)
+                if router.fix_net(name, s2):
+                    return trial, s2
+        for shift in range(g, 400 * g, g):
+            for sg in (-1, 1):
+                trial = (box[0] + sg * shift, box[1], box[2] + sg * shift, box[3])
+                if trial[0] > b[0] or trial[2] < b[2]:
+                    trial = (min(trial[0], b[0]), box[1], max(trial[2], b[2]), box[3])
+                if not _crosses_track(trial[0], trial[2], frame.site, r("M2.a")):
+                    continue
+                if not store.conflict("Metal1", trial, name) and grid.inside([("Metal1", trial)]):
+                    s2 = store.copy()
+                    s2.add("Metal1", trial, name)
+                    if router.fix_net(name, s2):
+                        return trial, s2
+            if shift > 100 * g:
+                break
+    return None
+
+
+def collect_nets(pl, lay, xs, frame, pins, rails=("VDD", "VSS")):
+    """Terminals of every net (rails included, as fixed nets)."""
+    nets = {}
+
+    def net(name):
+        return nets.setdefault(name, Net(name, pin=name in pins, fixed=name in rails))
+
+    def slot(row, i):
+        s = row[i] if 0 <= i < len(row) else None
+        return None if s is GAP else s
+
+    uses = {}
+    for row in (pl.n, pl.p):
+        for i in range(0, pl.n_slots, 2):
+            s = slot(row, i)
+            if s is not None:
+                uses[s] = uses.get(s, 0) + 1
+    for row, tag, is_p in ((pl.n, "n", False), (pl.p, "p", True)):
+        for i in range(0, pl.n_slots, 2):
+            s = slot(row, i)
+            if s is None:
+                continue
+            if s in rails or uses[s] > 1 or s in pins or any(
+                    slot(r_, k) is not None and slot(r_, k).g == s
+                    for r_ in (pl.n, pl.p) for k in range(1, pl.n_slots, 2)):
+                w = lay.act[(tag, i)]
+                net(s).terms.append(Term(tag + "d", i, xs[i], frame.pad(is_p, w),
+                                         tuple(frame.contacts(is_p, w))))
+    for i in range(1, pl.n_slots, 2):
+        gn, gp = slot(pl.n, i), slot(pl.p, i)
+        if gn is not None and gp is not None and gn.g == gp.g:
+            # poly from the end cap of the N device to that of the P device
+            net(gn.g).terms.append(Term("g", i, xs[i], ytop=(
+                min(frame.yn1, frame.yn0 + nm(gn.w) + r("Gat.c")),
+                max(frame.yp0, frame.yp1 - nm(gp.w) - r("Gat.c")))))
+            continue
+        if gn is not None:
+            net(gn.g).terms.append(Term("ng", i, xs[i], ytop=frame.yn0 + nm(gn.w) + r("Gat.c")))
+        if gp is not None:
+            net(gp.g).terms.append(Term("pg", i, xs[i], ytop=frame.yp1 - nm(gp.w) - r("Gat.c")))
+    for name, n in nets.items():
+        if not n.fixed and any(t.kind in ("g", "ng", "pg") for t in n.terms) and name in rails:
+            raise RouteError(f"gate tied to {name}")
+    return nets
 
 
 def draw_cell(sub: Subckt) -> Drawn:
     _check_devices(sub)
     pins = [p for p in sub.pins if p not in ("VDD", "VSS")]
-    frame, pl, nets, sol, width, sites, x0 = place_and_route(sub, pins)
-    sp = frame.slot_pitch
-
-    def x_of(i):
-        return x0 + i * sp
-
+    res = place_and_route(sub, pins)
+    frame, pl, width, sites = res["frame"], res["pl"], res["width"], res["sites"]
     cell = gdstk.Cell(sub.name)
     S = Shapes(cell)
     H = frame.height
-    dh = frame.diff_half
     half_c = r("Cnt.a") // 2
-
-    # ---- device rows: Activ per transistor, poly over the rows ----
-    for row, is_p in ((pl.n, False), (pl.p, True)):
-        for i, s in enumerate(row):
-            if i % 2 == 0 or s is None or s is GAP:
-                continue
-            w = nm(s.w)
-            y0, y1 = (frame.yp1 - w, frame.yp1) if is_p else (frame.yn0, frame.yn0 + w)
-            S.rect("Activ", x_of(i - 1) - dh, y0, x_of(i + 1) + dh, y1)
-            lo, hi = (frame.yp0, frame.yp1 + r("Gat.c")) if is_p else (frame.yn0 - r("Gat.c"), frame.yn1)
-            S.rect("GatPoly", x_of(i) - r("Gat.a") // 2, lo, x_of(i) + r("Gat.a") // 2, hi)
-
-    # ---- diffusion contacts (per terminal) and all routed geometry ----
-    metal2 = []
-    for name, (choice, geo) in sol.items():
-        n = nets[name]
-        for t in n.terms:
-            if t.kind in ("nd", "pd"):
-                for cy in t.conts:
-                    S.rect("Cont", t.x - half_c, cy, t.x + half_c, cy + r("Cnt.a"))
-        for layer, boxes in geo.boxes.items():
-            for b in boxes:
-                S.rect(layer, *b)
-        if choice[0].startswith("m2"):
-            metal2.append(name)
-        pin = getattr(geo, "pin", None)
-        if pin:
-            S.rect("Metal1.pin", *pin)
-            S.label(name, (pin[0] + pin[2]) // 2, (pin[1] + pin[3]) // 2)
+    for layer, box, _ in res["geo"]:
+        if layer == "Activ":
+            S.rect(layer, *box)
+    for layer, items in res["store"].boxes.items():
+        for b, n in items:
+            S.rect(layer, *b)
+    # the pin shape is all of the pin net's Metal1 (as in the kit's cells), so a
+    # router may land a via anywhere on it and none of it hides in the OBS
+    for name, b in res["pins"].items():
+        for mb, n in res["store"].boxes.get("Metal1", ()):
+            if n == name:
+                S.rect("Metal1.pin", *mb)
+        S.label(name, (b[0] + b[2]) // 2, (b[1] + b[3]) // 2)
 
     # ---- rails, ties, wells (measured kit conventions) ----
     c = conventions()
     rh = frame.rail_half
     for name, yc in (("VSS", 0), ("VDD", H)):
-        S.rect("Metal1", 0, yc - rh, width, yc + rh)
         S.rect("Metal1.pin", 0, yc - rh, width, yc + rh)
         S.label(name, width // 2, yc)
     for key in ("vss", "vdd"):
@@ -167,10 +367,10 @@ def draw_cell(sub: Subckt) -> Drawn:
     S.rect("NWell", -ov, nm(c["nwell_y_low"]), width + ov, H + nm(c["nwell_overhang_top"]))
     S.rect("prBoundary", 0, 0, width, H)
 
-    tracks = {k: v[0] for k, v in sol.items()}
-    notes = [f"{len(frame.tracks)} channel tracks, {len(nets) - 2} signal nets, "
+    metal2 = res["metal2"]
+    notes = [f"{len(frame.tracks)} channel tracks, {len(res['nets']) - 2} signal nets, "
              f"{pl.merged} shared poly columns, Metal2: {', '.join(metal2) or 'none'}"]
-    return Drawn(cell, width, sites, metal2, notes, pl, tracks)
+    return Drawn(cell, width, sites, metal2, notes, pl, None)
 
 
 def write_gds(sub: Subckt, out=None) -> tuple:

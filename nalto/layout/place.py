@@ -107,12 +107,22 @@ class Placement:
     n_slots: int
     merged: int = 0
     notes: list = field(default_factory=list)
+    blocked: int = 0
+
+    def padded(self, k):
+        """The same rows with k empty slots (diffusion + gate pairs) added,
+        half on each side: room for the router at the cell ends."""
+        left = k // 2 // 2 * 2
+        right = k - left
+        return Placement([None] * left + self.n + [None] * right,
+                         [None] * left + self.p + [None] * right,
+                         self.n_slots + k, self.merged, list(self.notes), self.blocked)
 
 
-def placements(ndevs, pdevs, pins=(), limit_rows=150):
+def placements(ndevs, pdevs, pins=(), limit_rows=60):
     """Pairs of rows on a common slot grid, narrowest and best-aligned first."""
-    nrows = row_orders(ndevs, False)[:limit_rows]
-    prows = row_orders(pdevs, True)[:limit_rows]
+    nrows = row_orders(ndevs, False, limit=400)[:limit_rows]
+    prows = row_orders(pdevs, True, limit=400)[:limit_rows]
     cands = []
     for nr, pr in itertools.product(nrows, prows):
         for flip in (False, True):
@@ -136,10 +146,31 @@ def placements(ndevs, pdevs, pins=(), limit_rows=150):
         unique.setdefault(key, c)
     cands = list(unique.values())
     for c in cands:
-        c.blocked = crossing_score(c, pins)
-    cands = [c for c in cands if c.blocked < 1000]
-    cands.sort(key=lambda c: (c.n_slots, c.blocked - 100 * c.merged))
+        c.blocked = wire_score(c)
+    cands.sort(key=lambda c: (c.n_slots, c.blocked - 4 * c.merged))
     return cands
+
+
+def wire_score(pl, rails=("VDD", "VSS")):
+    """Estimated wiring: the column span of every signal net, plus a
+    penalty for each column where the two rows hold different gates (two
+    poly contacts in one column)."""
+    spans = {}
+    for row in (pl.n, pl.p):
+        for i, s in enumerate(row):
+            if s is None or s is GAP:
+                continue
+            name = s if i % 2 == 0 else s.g
+            if name in rails:
+                continue
+            lo, hi = spans.get(name, (i, i))
+            spans[name] = (min(lo, i), max(hi, i))
+    score = sum(hi - lo for lo, hi in spans.values())
+    for i in range(1, pl.n_slots, 2):
+        gn, gp = gate_net(pl.n[i]), gate_net(pl.p[i])
+        if gn is not None and gp is not None and gn != gp:
+            score += 2
+    return score
 
 
 def crossing_score(pl, pins=(), rails=("VDD", "VSS")):
