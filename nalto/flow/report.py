@@ -20,11 +20,9 @@ REPORT = REPORTS / "walking_skeleton.md"
 IMG_DIR = REPORTS / "img"
 
 # Why a net needs Metal2, in words, per cell (the router only says which).
-METAL2_WHY = {
-    "nalto_th22_st_1": "n2 and p2 are the hold-network nodes: each has a contact on both sides "
-                       "of the zb column, where zb runs from the NMOS to the PMOS row, so a "
-                       "Metal1 segment cannot join them; each runs in Metal2 over its own row.",
-}
+METAL2_WHY = ("The router takes Metal2 for a net only where its Metal1 path would cross "
+              "another net's Metal1 between the rows; a Metal2 net costs as much as one "
+              "more site when placements are compared.")
 
 
 def _stats(xs):
@@ -70,11 +68,11 @@ def render(cells) -> str:
         ok = "PASS" if s["passed"] else f"FAIL ({s['mismatches']} mismatches)"
         e = "-" if s["energy_fj"] is None else f"{s['energy_fj']:.2f}"
         lines.append(f"| {cell} | {corner} | {ok} | {_stats(s['tplh_ps'])} | {_stats(s['tphl_ps'])} | {e} |")
-    lines += ["", "## Metal2", ""]
+    lines += ["", "## Metal2", "", METAL2_WHY, ""]
     for cell in cells:
         info = json.loads((CELL_INFO_DIR / f"{cell}.json").read_text())
         if info["metal2_nets"]:
-            lines.append(f"- {cell}: {', '.join(info['metal2_nets'])}. {METAL2_WHY.get(cell, '')}".rstrip())
+            lines.append(f"- {cell}: {', '.join(info['metal2_nets'])}.")
     lines += ["", "## Pictures", ""]
     for cell in cells:
         lines.append(f"![{cell}](img/{cell}.png)")

@@ -322,6 +322,24 @@ def collect_nets(pl, lay, xs, frame, pins, rails=("VDD", "VSS")):
     return nets
 
 
+def _touch(a, b):
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+
+def _metal1_island(store, net, seed):
+    """The net's Metal1 boxes connected (on Metal1 alone) to the box `seed`:
+    the pin is that island, not pieces joined only through poly or Metal2."""
+    boxes = [mb for mb, n in store.boxes.get("Metal1", ()) if n == net]
+    island, todo = [], [seed]
+    while todo:
+        cur = todo.pop()
+        for mb in boxes:
+            if mb not in island and _touch(cur, mb):
+                island.append(mb)
+                todo.append(mb)
+    return island or [seed]
+
+
 def draw_cell(sub: Subckt) -> Drawn:
     _check_devices(sub)
     pins = [p for p in sub.pins if p not in ("VDD", "VSS")]
@@ -340,9 +358,8 @@ def draw_cell(sub: Subckt) -> Drawn:
     # the pin shape is all of the pin net's Metal1 (as in the kit's cells), so a
     # router may land a via anywhere on it and none of it hides in the OBS
     for name, b in res["pins"].items():
-        for mb, n in res["store"].boxes.get("Metal1", ()):
-            if n == name:
-                S.rect("Metal1.pin", *mb)
+        for mb in _metal1_island(res["store"], name, b):
+            S.rect("Metal1.pin", *mb)
         S.label(name, (b[0] + b[2]) // 2, (b[1] + b[3]) // 2)
 
     # ---- rails, ties, wells (measured kit conventions) ----

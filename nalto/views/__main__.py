@@ -1,0 +1,6 @@
+"""python -m nalto.views [--check [--full]]: see nalto.views.regen."""
+import sys
+
+from nalto.views.regen import main
+
+sys.exit(main())

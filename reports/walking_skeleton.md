@@ -7,18 +7,20 @@ Simulation: Magic extraction with parasitic C, PSP models, 10 fF on Z, inputs dr
 
 | cell | sites | width um | area um2 | transistors | Metal2 nets | DRC alone | DRC abutment | LVS |
 |---|---|---|---|---|---|---|---|---|
-| nalto_th22_st_1 | 9 | 4.32 | 16.33 | 12 | n2, p2 | 0 | 0 | PASS |
+| nalto_th22_st_1 | 9 | 4.32 | 16.33 | 12 | Z, n2, p2 | 0 | 0 | PASS |
 
 ## Extracted netlist against the model
 
 | cell | corner | functional | TPLH ps mean (min .. max) | TPHL ps mean (min .. max) | energy/op fJ |
 |---|---|---|---|---|---|
-| nalto_th22_st_1 | typ | PASS | 176.1 (169.5 .. 183.7) | 191.1 (185.1 .. 198.2) | 37.11 |
-| nalto_th22_st_1 | slow | PASS | 283.0 (273.0 .. 295.1) | 304.5 (295.8 .. 315.6) | 29.78 |
+| nalto_th22_st_1 | typ | PASS | 192.2 (185.3 .. 200.8) | 210.0 (203.6 .. 218.3) | 39.82 |
+| nalto_th22_st_1 | slow | PASS | 309.9 (299.4 .. 323.9) | 335.3 (325.9 .. 348.5) | 32.00 |
 
 ## Metal2
 
-- nalto_th22_st_1: n2, p2. n2 and p2 are the hold-network nodes: each has a contact on both sides of the zb column, where zb runs from the NMOS to the PMOS row, so a Metal1 segment cannot join them; each runs in Metal2 over its own row.
+The router takes Metal2 for a net only where its Metal1 path would cross another net's Metal1 between the rows; a Metal2 net costs as much as one more site when placements are compared.
+
+- nalto_th22_st_1: Z, n2, p2.
 
 ## Pictures
 
