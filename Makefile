@@ -11,12 +11,12 @@ STAMP   := $(VENV)/.installed
 
 export PDK := ihp-sg13g2
 
-.PHONY: library cell check reports test venv clean
+.PHONY: library cell check views compare ring test venv clean
 
 venv: $(STAMP)
 $(STAMP): requirements.txt
 	@test -n "$$PDK_ROOT" || { echo "ERROR: PDK_ROOT is not set (it must hold ihp-sg13g2)"; exit 2; }
-	@for t in klayout magic ngspice netgen; do command -v $$t >/dev/null || { echo "ERROR: $$t is not on PATH"; exit 2; }; done
+	@for t in klayout magic ngspice netgen openroad sta yosys iverilog vvp; do command -v $$t >/dev/null || { echo "ERROR: $$t is not on PATH"; exit 2; }; done
 	$(PYTHON3) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
@@ -28,6 +28,9 @@ library: $(STAMP)
 	$(PY) -m nalto.flow.check
 	$(PY) -m nalto.flow.report
 	$(PY) -m nalto.verify.damage nalto_th22_st_1 --markdown reports/damage.md
+	$(PY) -m nalto.views
+	$(PY) -m nalto.char.compare
+	$(PY) -m nalto.char.ring
 
 cell: $(STAMP)
 	@test -n "$(CELL)" || { echo "usage: make cell CELL=nalto_<gate>_<style>_<drive>"; exit 2; }
@@ -35,6 +38,15 @@ cell: $(STAMP)
 
 check: $(STAMP)
 	$(PY) -m nalto.flow.check $(CELL)
+
+views: $(STAMP)
+	$(PY) -m nalto.views
+
+compare: $(STAMP)
+	$(PY) -m nalto.char.compare
+
+ring: $(STAMP)
+	$(PY) -m nalto.char.ring
 
 test: $(STAMP)
 	$(PY) -m pytest -q tests

@@ -39,11 +39,23 @@ chain, with its picture).
 
 ## Status
 
-`nalto_th22_st_1` (static TH22, 12 transistors) goes the whole way: 9 sites,
-kit DRC 0 alone and in an abutment array with kit cells, kit LVS PASS against
-the independent schematic, correct C-element behaviour on the Magic-extracted
-netlist at typical and slow corners. The other cells' schematics are proven
-(switch level and ngspice); their layouts are the next step.
+- `nalto_th22_st_1` (static TH22, 12 transistors) goes the whole way and is the
+  library today: 9 sites, kit DRC 0 alone and in an abutment array with kit
+  cells, kit LVS PASS against the independent schematic, correct C-element
+  behaviour on the Magic-extracted netlist at typical and slow corners, LEF,
+  Liberty (typ, slow) and Verilog views (`reports/walking_skeleton.md`).
+- Every gate's schematic in every style is proven at switch level and in
+  ngspice (`reports/transistor_counts.md`).
+- The layout generator routes 25 of the 45 library cells DRC- and LVS-clean
+  (`python -m nalto.layout.survey --set lib`); the rest are open work, so they
+  are not in the library yet. OpenROAD does not yet find an access point on
+  every input pin of the TH22 layout (another net's Metal2 runs beside it):
+  the views are not ready for place and route.
+- Benches: `python -m nalto.char.ring` (register ring, completion tree,
+  keeper robustness, `reports/pipeline_rate.md`) and `python -m
+  nalto.char.compare` (styles beside the kit's Boolean cells,
+  `reports/style_comparison.md`) run on the cells that lay out and say which
+  netlists are schematic-only.
 
 ## Tools and packages
 
