@@ -15,8 +15,16 @@ from nalto.paths import BUILD, NaltoError
 
 CELL_INFO_DIR = BUILD / "cells"
 
-# Cells the layout generator builds today (issue 4 grows this to all 45).
-LIBRARY_CELLS = ["nalto_th22_st_1"]
+# Cells that pass every check today (python -m nalto.flow.check): kit DRC
+# alone and abutted, kit LVS, extracted simulation at typ and slow. Issue 4
+# grows this to all 45.
+LIBRARY_CELLS = [
+    "nalto_th22_st_1",
+    "nalto_th12_st_1", "nalto_th12_nst_1", "nalto_th12_sst_1",
+    "nalto_th12b_st_1", "nalto_th12b_nst_1", "nalto_th12b_sst_1",
+    "nalto_th13_st_1", "nalto_th13_nst_1", "nalto_th13_sst_1",
+    "nalto_th22_sst_1", "nalto_th22d_sst_1", "nalto_th33_sst_1",
+]
 
 
 def check_name(cell: str):

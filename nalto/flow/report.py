@@ -102,14 +102,16 @@ def write(cells, check=False) -> int:
     return 0
 
 
+SKELETON_CELLS = ["nalto_th22_st_1"]     # the walking skeleton of issue 2
+
+
 def main(argv=None) -> int:
-    from nalto.flow.build import LIBRARY_CELLS
     ap = argparse.ArgumentParser(prog="python -m nalto.flow.report", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--check", action="store_true")
     args = ap.parse_args(argv)
     try:
-        return write(LIBRARY_CELLS, args.check)
+        return write(SKELETON_CELLS, args.check)
     except NaltoError as exc:
         print(f"REPORT ERROR: {exc}", file=sys.stderr)
         return 2

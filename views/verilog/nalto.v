@@ -17,6 +17,80 @@ primitive nalto_udp_th22 (Z, A, B);
   endtable
 endprimitive
 
+primitive nalto_udp_th12 (Z, A, B);
+  output Z;
+  reg Z;
+  input A, B;
+  table
+  // A B : Z : Z+
+     0 0 : ? : 0;
+     0 1 : ? : 1;
+     1 0 : ? : 1;
+     1 1 : ? : 1;
+  endtable
+endprimitive
+
+primitive nalto_udp_th12b (Z, A, B);
+  output Z;
+  reg Z;
+  input A, B;
+  table
+  // A B : Z : Z+
+     0 0 : ? : 1;
+     0 1 : ? : 0;
+     1 0 : ? : 0;
+     1 1 : ? : 0;
+  endtable
+endprimitive
+
+primitive nalto_udp_th13 (Z, A, B, C);
+  output Z;
+  reg Z;
+  input A, B, C;
+  table
+  // A B C : Z : Z+
+     0 0 0 : ? : 0;
+     0 0 1 : ? : 1;
+     0 1 0 : ? : 1;
+     0 1 1 : ? : 1;
+     1 0 0 : ? : 1;
+     1 0 1 : ? : 1;
+     1 1 0 : ? : 1;
+     1 1 1 : ? : 1;
+  endtable
+endprimitive
+
+primitive nalto_udp_th22d (Z, A, B, RST);
+  output Z;
+  reg Z;
+  input A, B, RST;
+  table
+  // A B RST : Z : Z+
+     ? ? 1 : ? : 1;
+     0 0 0 : ? : 0;
+     0 1 0 : ? : -;
+     1 0 0 : ? : -;
+     1 1 0 : ? : 1;
+  endtable
+endprimitive
+
+primitive nalto_udp_th33 (Z, A, B, C);
+  output Z;
+  reg Z;
+  input A, B, C;
+  table
+  // A B C : Z : Z+
+     0 0 0 : ? : 0;
+     0 0 1 : ? : -;
+     0 1 0 : ? : -;
+     0 1 1 : ? : -;
+     1 0 0 : ? : -;
+     1 0 1 : ? : -;
+     1 1 0 : ? : -;
+     1 1 1 : ? : 1;
+  endtable
+endprimitive
+
 `endif
 
 `celldefine
@@ -31,6 +105,215 @@ module nalto_th22_st_1 (Z, A, B);
   specify
     (A +=> Z) = (0.2628, 0.2739);
     (B +=> Z) = (0.2596, 0.2717);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th12_st_1 (Z, A, B);
+  output Z;
+  input A, B;
+`ifndef YOSYS
+  nalto_udp_th12 u0 (Z, A, B);
+  specify
+    (A +=> Z) = (0.1847, 0.2152);
+    (B +=> Z) = (0.1906, 0.2199);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th12_nst_1 (Z, A, B);
+  output Z;
+  input A, B;
+`ifndef YOSYS
+  nalto_udp_th12 u0 (Z, A, B);
+  specify
+    (A +=> Z) = (0.1847, 0.2152);
+    (B +=> Z) = (0.1906, 0.2199);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th12_sst_1 (Z, A, B);
+  output Z;
+  input A, B;
+`ifndef YOSYS
+  nalto_udp_th12 u0 (Z, A, B);
+  specify
+    (A +=> Z) = (0.1847, 0.2152);
+    (B +=> Z) = (0.1906, 0.2199);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th12b_st_1 (Z, A, B);
+  output Z;
+  input A, B;
+`ifndef YOSYS
+  nalto_udp_th12b u0 (Z, A, B);
+  specify
+    (A -=> Z) = (0.2664, 0.1357);
+    (B -=> Z) = (0.2715, 0.1397);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th12b_nst_1 (Z, A, B);
+  output Z;
+  input A, B;
+`ifndef YOSYS
+  nalto_udp_th12b u0 (Z, A, B);
+  specify
+    (A -=> Z) = (0.2664, 0.1357);
+    (B -=> Z) = (0.2715, 0.1397);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th12b_sst_1 (Z, A, B);
+  output Z;
+  input A, B;
+`ifndef YOSYS
+  nalto_udp_th12b u0 (Z, A, B);
+  specify
+    (A -=> Z) = (0.2664, 0.1357);
+    (B -=> Z) = (0.2715, 0.1397);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th13_st_1 (Z, A, B, C);
+  output Z;
+  input A, B, C;
+`ifndef YOSYS
+  nalto_udp_th13 u0 (Z, A, B, C);
+  specify
+    (A +=> Z) = (0.1918, 0.2712);
+    (B +=> Z) = (0.1971, 0.2842);
+    (C +=> Z) = (0.2006, 0.2860);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th13_nst_1 (Z, A, B, C);
+  output Z;
+  input A, B, C;
+`ifndef YOSYS
+  nalto_udp_th13 u0 (Z, A, B, C);
+  specify
+    (A +=> Z) = (0.1918, 0.2712);
+    (B +=> Z) = (0.1971, 0.2842);
+    (C +=> Z) = (0.2006, 0.2860);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th13_sst_1 (Z, A, B, C);
+  output Z;
+  input A, B, C;
+`ifndef YOSYS
+  nalto_udp_th13 u0 (Z, A, B, C);
+  specify
+    (A +=> Z) = (0.1918, 0.2712);
+    (B +=> Z) = (0.1971, 0.2842);
+    (C +=> Z) = (0.2006, 0.2860);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th22_sst_1 (Z, A, B);
+  output Z;
+  input A, B;
+`ifndef YOSYS
+  nalto_udp_th22 u0 (Z, A, B);
+  specify
+    (A +=> Z) = (0.2370, 0.2704);
+    (B +=> Z) = (0.2321, 0.2655);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th22d_sst_1 (Z, A, B, RST);
+  output Z;
+  input A, B, RST;
+`ifndef YOSYS
+  nalto_udp_th22d u0 (Z, A, B, RST);
+  specify
+    (A +=> Z) = (0.2495, 0.3847);
+    (B +=> Z) = (0.2455, 0.3871);
+    (RST +=> Z) = (0.2190, 0.2190);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th33_sst_1 (Z, A, B, C);
+  output Z;
+  input A, B, C;
+`ifndef YOSYS
+  nalto_udp_th33 u0 (Z, A, B, C);
+  specify
+    (A +=> Z) = (0.2749, 0.3540);
+    (B +=> Z) = (0.2797, 0.3643);
+    (C +=> Z) = (0.2731, 0.3569);
   endspecify
 `endif
 endmodule

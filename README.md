@@ -43,16 +43,19 @@ chain, with its picture).
 
 ## Status
 
-- `nalto_th22_st_1` (static TH22, 12 transistors) goes the whole way and is the
-  library today: 9 sites, kit DRC 0 alone and in an abutment array with kit
+- The library today is 13 cells (`LIBRARY_CELLS` in `nalto/flow/build.py`):
+  TH12, TH12b and TH13 in st, nst and sst, TH22 in st and sst, TH22d and TH33
+  in sst. Each passes kit DRC alone and abutted, kit LVS and the extracted
+  simulation at typ and slow, and is in the LEF, Liberty and Verilog views.
+- `nalto_th22_st_1` (static TH22, 12 transistors) is the walking skeleton: 9 sites, kit DRC 0 alone and in an abutment array with kit
   cells, kit LVS PASS against the independent schematic, correct C-element
   behaviour on the Magic-extracted netlist at typical and slow corners, LEF,
   Liberty (typ, slow) and Verilog views (`reports/walking_skeleton.md`).
 - Every gate's schematic in every style is proven at switch level and in
   ngspice (`reports/transistor_counts.md`).
 - The layout generator routes 25 of the 45 library cells DRC- and LVS-clean
-  (`python -m nalto.layout.survey --set lib`); the rest are open work, so they
-  are not in the library yet. OpenROAD does not yet find an access point on
+  (`python -m nalto.layout.survey --set lib`); cells not yet through every
+  check stay out of the library. OpenROAD does not yet find an access point on
   every input pin of the TH22 layout (another net's Metal2 runs beside it):
   the views are not ready for place and route.
 - Benches: `python -m nalto.char.ring` (register ring, completion tree,
