@@ -13,9 +13,9 @@ and Icarus on `PATH` and the kit at `$PDK_ROOT/ihp-sg13g2`:
     make library     # installs the Python packages into build/venv, builds every cell, checks it, writes the reports
     make test        # the full check (CI runs exactly this through .ci/run)
 
-`make test` on a clean clone takes 4 min 25 s of wall time on two cores
-(`taskset -c 0,1 bash .ci/run`, measured 2026-12-16, 405 tests; 11 min 44 s
-while a 4-job bench ran on the same machine).
+`make test` on a clean clone takes 6 min 36 s of wall time on two cores
+(`taskset -c 0,1 bash .ci/run`, measured 2026-12-16 with the 13-cell library,
+409 tests).
 
 One cell: `make cell CELL=nalto_th22_st_1` (schematic, layout and picture in
 `build/`). Everything generated goes to `build/` (ignored by git); only sources,
