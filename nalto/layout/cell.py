@@ -252,28 +252,33 @@ def _pin(store, grid, name, frame, router):
             trial = (lo + shift, yc - hm, hi + shift, yc + hm)
             if trial[0] > b[0] or trial[2] < b[2]:
                 continue
-            if not _crosses_track(trial[0], trial[2], frame.site, r("M2.a")):
-                continue
-            if not store.conflict("Metal1", trial, name) and grid.inside([("Metal1", trial)]):
-                s2 = store.copy()
-                s2.add("Metal1", trial, name)
-                if router.fix_net(name, s2):
-                    return trial, s2
+            found = _pin_trial(trial, store, grid, name, frame, router)
+            if found:
+                return found
         for shift in range(g, 400 * g, g):
             for sg in (-1, 1):
                 trial = (box[0] + sg * shift, box[1], box[2] + sg * shift, box[3])
                 if trial[0] > b[0] or trial[2] < b[2]:
                     trial = (min(trial[0], b[0]), box[1], max(trial[2], b[2]), box[3])
-                if not _crosses_track(trial[0], trial[2], frame.site, r("M2.a")):
-                    continue
-                if not store.conflict("Metal1", trial, name) and grid.inside([("Metal1", trial)]):
-                    s2 = store.copy()
-                    s2.add("Metal1", trial, name)
-                    if router.fix_net(name, s2):
-                        return trial, s2
+                found = _pin_trial(trial, store, grid, name, frame, router)
+                if found:
+                    return found
             if shift > 100 * g:
                 break
     return None
+
+
+def _pin_trial(trial, store, grid, name, frame, router):
+    """(box, store with it) if a pin box crosses a Metal2 track, keeps its
+    spacing, stays in the cell and its net can be tidied; else None."""
+    from nalto.layout.route import _crosses_track
+    if not _crosses_track(trial[0], trial[2], frame.site, r("M2.a")):
+        return None
+    if store.conflict("Metal1", trial, name) or not grid.inside([("Metal1", trial)]):
+        return None
+    s2 = store.copy()
+    s2.add("Metal1", trial, name)
+    return (trial, s2) if router.fix_net(name, s2) else None
 
 
 def collect_nets(pl, lay, xs, frame, pins, rails=("VDD", "VSS")):
