@@ -1,6 +1,8 @@
 # Nalto: NCL threshold-gate library for IHP SG13G2.
 #   make library          install the Python packages, build every cell, check it, write reports
 #   make cell CELL=name   build one cell (schematic, layout, picture) into build/
+#   make cells [JOBS=n]   survey every cell (kit DRC, LVS) and write reports/cells.md
+#   make pnr              place, route and sign off the NCL adder and the all-cells block
 #   make test             the full check (what CI runs)
 # Generated files go to build/ (git-ignored).
 
@@ -11,7 +13,9 @@ STAMP   := $(VENV)/.installed
 
 export PDK := ihp-sg13g2
 
-.PHONY: library cell check views compare ring test venv clean
+.PHONY: library cell check views compare ring cells kitxor test venv clean
+
+JOBS ?= 2
 
 venv: $(STAMP)
 $(STAMP): requirements.txt
@@ -25,9 +29,10 @@ library: $(STAMP)
 	$(PY) -m nalto.layout.kit_conventions
 	$(PY) -m nalto.schematic.counts
 	$(PY) -m nalto.flow.build
+	$(PY) -m nalto.verify.kitxor --control
 	$(PY) -m nalto.flow.check
 	$(PY) -m nalto.flow.report
-	$(PY) -m nalto.verify.damage nalto_th22_st_1 --markdown reports/damage.md
+	$(PY) -m nalto.verify.damage --markdown reports/damage.md
 	$(PY) -m nalto.views
 	$(PY) -m nalto.char.compare
 	$(PY) -m nalto.char.ring
@@ -48,8 +53,17 @@ compare: $(STAMP)
 ring: $(STAMP)
 	$(PY) -m nalto.char.ring
 
+cells: $(STAMP)
+	$(PY) -m nalto.flow.cells --run --set all --jobs $(JOBS)
+
+kitxor: $(STAMP)
+	$(PY) -m nalto.verify.kitxor --control $(CELL)
+
+pnr: $(STAMP)
+	$(PY) -m nalto.flow.pnr
+
 test: $(STAMP)
 	$(PY) -m pytest -q tests
 
 clean:
-	rm -rf build/gds build/cdl build/ext build/png build/runs build/cells build/checks build/damage
+	rm -rf build/gds build/cdl build/ext build/png build/runs build/cells build/checks build/damage build/kitxor

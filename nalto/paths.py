@@ -67,3 +67,20 @@ def kit_python() -> str:
     except ImportError as exc:
         raise NaltoError("the klayout Python module is missing: run `make library`") from exc
     return sys.executable
+
+
+def flow_home() -> Path:
+    """OpenROAD-flow-scripts' flow folder ($FLOW_HOME): its ihp-sg13g2 platform
+    Tcl and util/def2stream.py are used where they lie."""
+    home = os.environ.get("FLOW_HOME")
+    if not home or not Path(home).is_dir():
+        raise NaltoError("FLOW_HOME is not set to OpenROAD-flow-scripts' flow folder "
+                         f"(got {home!r})")
+    return Path(home)
+
+
+def flow_platform() -> Path:
+    plat = flow_home() / "platforms" / PDK_NAME
+    if not plat.is_dir():
+        raise NaltoError(f"ORFS has no {PDK_NAME} platform at {plat}")
+    return plat

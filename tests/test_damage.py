@@ -1,122 +1,159 @@
 """Negative controls: each check must be able to fail.
 
-The cell is built once; each damaged copy is written from its GDS; every check
-runs on the undamaged cell and on the damaged copies in parallel, once per
-module (about a minute in all, the build included)."""
+Every library cell is damaged by every damage that applies to it; kit DRC and
+kit LVS run on all the copies and on the undamaged cells (over check sheets,
+a few kit runs in all), the extracted ngspice bench on one cell per style.
+A failure names the damage, the cell and the check. About a minute on two
+cores once the library is built."""
 import os
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
+from nalto.flow.build import LIBRARY_CELLS
 from nalto.paths import BUILD
+from nalto.verify.damage import BENCH_CELLS, DAMAGES
 
-CELL = "nalto_th22_st_1"
 WORK = BUILD / "test_damage" / str(os.getpid())
+CELL = "nalto_th22_st_1"
 
 pytestmark = pytest.mark.slow
 
 
-@pytest.fixture(scope="module")
-def built(build):
-    return build(CELL)
+def _style(cell):
+    return cell.split("_")[2]
+
+
+# Where a damage has nothing to hit (pinned, so that a damage that quietly
+# stops applying is a failure, not a skip).
+NOT_APPLICABLE = {
+    # TH12b: Z is driven by the gate network itself, no inner node
+    ("inner_node_cut", c) for c in LIBRARY_CELLS if c.startswith("nalto_th12b_")
+} | {
+    # TH1n gates hold no state: no keeper, no hold0 network
+    (d, f"nalto_{g}_{s}_1") for d, s in (("keeper_contact_removed", "nst"), ("hold0_cut", "st"))
+    for g in ("th12", "th12b", "th13")
+}
+
+CASES = []
+for _d in DAMAGES:
+    for _c in LIBRARY_CELLS:
+        if _d.styles and _style(_c) not in _d.styles:
+            continue
+        if (_d.name, _c) in NOT_APPLICABLE:
+            continue
+        for _k in _d.checks:
+            if _k == "bench" and _c not in BENCH_CELLS:
+                continue
+            CASES.append((_d.name, _c, _k))
 
 
 @pytest.fixture(scope="module")
-def copies(built):
-    from nalto.verify.damage import make_all
-    return {cp.damage.name: cp for cp in make_all(CELL, built["gds"], WORK / "gds")}
+def rows(build):
+    from nalto.verify.damage import run_library
+    for c in LIBRARY_CELLS:
+        build(c)
+    rows = run_library(LIBRARY_CELLS, work=WORK, log=lambda m: print(m, flush=True))
+    return {(r.damage, r.cell, r.check): r for r in rows}
 
 
-@pytest.fixture(scope="module")
-def outcomes(built, copies):
-    """{(target, check): CheckOutcome}, target 'clean' or a damage name."""
-    from nalto.verify.damage import run_check
-    jobs = [("clean", c, built["gds"]) for c in ("drc", "drc:M1.b", "lvs", "bench")]
-    jobs = [j for j in jobs if j[1] != "drc:M1.b"]      # the full DRC run covers M1.b
-    for name, cp in copies.items():
-        for c in cp.damage.checks:
-            jobs.append((name, c, cp.gds))
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        futs = {(t, c): pool.submit(run_check, c, g, CELL,
-                                    WORK / "runs" / f"{t}_{c.replace(':', '_')}")
-                for t, c, g in jobs}
-        return {k: f.result() for k, f in futs.items()}
+@pytest.mark.parametrize("damage, cell, check", CASES)
+def test_damage_caught(rows, damage, cell, check):
+    r = rows.get((damage, cell, check))
+    assert r is not None, (f"{damage} on {cell}: no {check} row "
+                           f"({rows.get((damage, cell, '-')) and rows[(damage, cell, '-')].detail})")
+    assert r.clean_ok, f"{cell}: undamaged cell fails {check} ({r.clean}): the control proves nothing"
+    assert r.caught, f"{damage} on {cell} not caught by {check} ({r.damaged}): {r.detail}"
 
 
-def test_damaged_copies_written(built, copies):
-    import klayout.db as db
-    assert set(copies) == {"spacing_cut", "contact_removed", "inner_node_cut"}
-    for cp in copies.values():
-        assert cp.gds.is_file() and cp.gds.parent == WORK / "gds"
-        ly = db.Layout()
-        ly.read(str(cp.gds))
-        assert [c.name for c in ly.top_cells()] == [CELL]
-        assert cp.detail
+@pytest.mark.parametrize("damage, cell", sorted(NOT_APPLICABLE))
+def test_damage_not_applicable(rows, damage, cell):
+    r = rows.get((damage, cell, "-"))
+    assert r is not None and not r.applicable, f"{damage} now applies to {cell}: add it to the cases"
 
 
-def test_damage_geometry(built, copies):
+def test_every_row_is_a_case(rows):
+    applied = {k for k, r in rows.items() if r.applicable}
+    assert applied == set(CASES)
+
+
+def test_sheet_verdicts_match_single_runs(rows):
+    """The check sheets give the same verdicts as the kit run on one layout."""
+    from nalto.verify.damage import make_damage, run_check
+    out = WORK / "single"
+    cp = make_damage(CELL, "contact_removed", out_dir=out)
+    assert run_check("lvs", cp.gds, CELL, out / "lvs").failed
+    assert rows[("contact_removed", CELL, "lvs")].caught
+    cp = make_damage(CELL, "spacing_cut", out_dir=out)
+    o = run_check("drc:M1.b", cp.gds, CELL, out / "drc")
+    assert o.failed and "M1.b=" in o.result, o.result
+    assert rows[("spacing_cut", CELL, "drc:M1.b")].caught
+
+
+def test_damage_geometry(built_copies):
     """Each copy differs from the cell exactly in the way its damage says."""
     from nalto.verify import damage as dm
+    (ly0, c0, con0), copies = built_copies
 
-    def load(p):
-        return dm._load(p, CELL)
+    def load(name):
+        ly, c = dm._load(copies[name], CELL)
+        return ly, c, dm.Connectivity(ly, c)
 
-    ly0, c0 = load(built["gds"])
-    con0 = dm.Connectivity(ly0, c0)
+    nets0 = {con0.net(n) for n in con0.uf.parent}
     assert dm.schematic_inner_name(CELL) == "zb"
-    # spacing_cut: Metal1 polygons unchanged in number, minimum gap now 0.14 um
-    ly, c = load(copies["spacing_cut"].gds)
+    # spacing_cut: Metal1 polygons unchanged in number, one new gap of 0.14 um
+    ly, c, con = load("spacing_cut")
     m1 = dm._region(ly, c, dm.METAL1).merged()
     assert m1.count() == len(con0.m1)
     assert not m1.isolated_check(dm.SPACING_TARGET_NM + 1).is_empty()
-    assert m1.isolated_check(dm.SPACING_TARGET_NM).is_empty()
-    assert dm._region(ly0, c0, dm.METAL1).merged().isolated_check(180).is_empty()
     # contact_removed: one Cont less, one poly island without a contact
-    ly, c = load(copies["contact_removed"].gds)
-    con = dm.Connectivity(ly, c)
+    ly, c, con = load("contact_removed")
     assert len(con.cont) == len(con0.cont) - 1
     assert len(con.poly_contacts()) == len(con0.poly_contacts()) - 1
-    # inner_node_cut: one net more, the inner node no longer one net
-    ly, c = load(copies["inner_node_cut"].gds)
+    # inner_node_cut and hold0_cut: one net more
+    for name in ("inner_node_cut", "hold0_cut"):
+        ly, c, con = load(name)
+        assert len({con.net(n) for n in con.uf.parent}) == len(nets0) + 1, name
+
+
+@pytest.fixture(scope="module")
+def built_copies(build):
+    from nalto.paths import GDS_DIR
+    from nalto.verify import damage as dm
+    build(CELL)
+    ly0, c0 = dm._load(GDS_DIR / f"{CELL}.gds", CELL)
+    copies, na = dm.make_all(CELL, out_dir=WORK / "geometry")
+    assert set(na) == set()          # keeper_contact_removed targets nst only
+    return (ly0, c0, dm.Connectivity(ly0, c0)), {cp.damage.name: cp.gds for cp in copies}
+
+
+def test_keeper_contact_geometry(build):
+    """keeper_contact_removed on a new-static TH22: one diffusion contact less,
+    and a keeper node (a source/drain net of a Z-gated transistor) splits."""
+    from nalto.paths import GDS_DIR
+    from nalto.verify import damage as dm
+    cell = "nalto_th22_nst_1"
+    build(cell)
+    ly0, c0 = dm._load(GDS_DIR / f"{cell}.gds", cell)
+    con0 = dm.Connectivity(ly0, c0)
+    cp = dm.make_damage(cell, "keeper_contact_removed", out_dir=WORK / "geometry_nst")
+    ly, c = dm._load(cp.gds, cell)
     con = dm.Connectivity(ly, c)
-    nets0 = {con0.net(n) for n in con0.uf.parent}
-    nets = {con.net(n) for n in con.uf.parent}
-    assert len(nets) == len(nets0) + 1
-
-
-def test_undamaged_drc_clean(outcomes):
-    o = outcomes[("clean", "drc")]
-    assert not o.failed, o.result
-    assert o.result.startswith("0 violations")
-
-
-def test_undamaged_lvs_and_bench_pass(outcomes):
-    assert not outcomes[("clean", "lvs")].failed
-    assert not outcomes[("clean", "bench")].failed, outcomes[("clean", "bench")].result
-
-
-def test_spacing_cut_caught_by_drc(outcomes):
-    o = outcomes[("spacing_cut", "drc:M1.b")]
-    assert o.failed and "M1.b=" in o.result, o.result
-
-
-def test_contact_removed_caught_by_lvs(outcomes):
-    o = outcomes[("contact_removed", "lvs")]
-    assert o.failed and o.result == "FAIL"
-
-
-def test_inner_node_cut_caught_by_lvs_and_bench(outcomes):
-    assert outcomes[("inner_node_cut", "lvs")].failed
-    o = outcomes[("inner_node_cut", "bench")]
-    assert o.failed and o.result.startswith("FAIL"), o.result
+    assert len(con.cont) == len(con0.cont) - 1
+    assert len({con.net(n) for n in con.uf.parent}) == len({con0.net(n) for n in con0.uf.parent}) + 1
+    assert "keeper node" in cp.detail
 
 
 def test_tables():
     from nalto.verify.damage import DamageRow, markdown_table, text_table
     rows = [DamageRow("spacing_cut", "drc:M1.b", "stub", "0 violations", "1 violations",
-                      True, True),
-            DamageRow("x", "lvs", "y", "PASS", "PASS", True, False)]
-    md = markdown_table(rows, CELL)
-    assert "| spacing_cut | drc:M1.b | 0 violations | 1 violations | yes |" in md
-    assert "| x | lvs | PASS | PASS | **NO** |" in md
-    assert "NO" in text_table(rows).splitlines()[-1]
+                      True, True, CELL),
+            DamageRow("contact_removed", "lvs", "y", "PASS", "PASS", True, False, CELL),
+            DamageRow("hold0_cut", "-", "no hold0", "", "", True, False, "nalto_th12_st_1",
+                      applicable=False)]
+    md = markdown_table(rows)
+    assert f"| spacing_cut | {CELL} | drc:M1.b | 0 violations | 1 violations | yes |" in md
+    assert f"| contact_removed | {CELL} | lvs | PASS | PASS | **NO** |" in md
+    assert "| hold0_cut | nalto_th12_st_1 | - |  |  | n/a | no hold0 |" in md
+    assert "| contact_removed | lvs | 1 | 0/1 | 0 | 0 |" in md
+    assert "tests/test_views.py::test_lef_moved_pin_is_caught" in md
+    assert "NO" in text_table(rows).splitlines()[3]

@@ -135,7 +135,12 @@ def prepare(unit: Unit, reuse: bool = False) -> dict:
             row["transistors"] = sum(1 for ln in kit_spice(unit.name).splitlines()
                                      if ln[:1] in "XxMm")
         else:
-            from nalto.flow.build import CELL_INFO_DIR, build_cell
+            from nalto.flow.build import CELL_INFO_DIR, LIBRARY_CELLS, build_cell
+            if unit.style != "dyn" and unit.name not in LIBRARY_CELLS:
+                # measured by the layout survey: no placement routes yet, so it
+                # is not rebuilt here (each failing search costs minutes)
+                raise NaltoError("not in the library yet: no placement routes "
+                                 "(python -m nalto.layout.survey, reports/cells.md)")
             info_path = CELL_INFO_DIR / f"{unit.name}.json"
             info = None
             if reuse and info_path.is_file():

@@ -17,13 +17,23 @@ CELL_INFO_DIR = BUILD / "cells"
 
 # Cells that pass every check today (python -m nalto.flow.check): kit DRC
 # alone and abutted, kit LVS, extracted simulation at typ and slow. Issue 4
-# grows this to all 45.
+# grows this to all 45; the static and new-static TH23, TH34w2, TH44,
+# TH24comp, THxor0, THand0 (and new-static TH33w2) find no route yet, and
+# new-static TH33 routes but its pin B is walled in by in-cell Metal2, so
+# OpenROAD finds no access to it (python -m nalto.flow.pinaccess).
 LIBRARY_CELLS = [
-    "nalto_th22_st_1",
     "nalto_th12_st_1", "nalto_th12_nst_1", "nalto_th12_sst_1",
     "nalto_th12b_st_1", "nalto_th12b_nst_1", "nalto_th12b_sst_1",
     "nalto_th13_st_1", "nalto_th13_nst_1", "nalto_th13_sst_1",
-    "nalto_th22_sst_1", "nalto_th22d_sst_1", "nalto_th33_sst_1",
+    "nalto_th22_st_1", "nalto_th22_nst_1", "nalto_th22_sst_1",
+    "nalto_th22n_st_1", "nalto_th22n_nst_1", "nalto_th22n_sst_1",
+    "nalto_th22d_st_1", "nalto_th22d_nst_1", "nalto_th22d_sst_1",
+    "nalto_th23_sst_1",
+    "nalto_th23w2_st_1", "nalto_th23w2_nst_1", "nalto_th23w2_sst_1",
+    "nalto_th33_st_1", "nalto_th33_sst_1",
+    "nalto_th33w2_st_1", "nalto_th33w2_sst_1",
+    "nalto_th34w2_sst_1", "nalto_th44_sst_1",
+    "nalto_th24comp_sst_1", "nalto_thxor0_sst_1", "nalto_thand0_sst_1",
 ]
 
 
@@ -77,18 +87,19 @@ def cell_info(cell: str) -> dict:
     return json.loads(path.read_text())
 
 
-def build_many(cells, jobs=None, png=True):
-    """Build cells in parallel; report progress; raise if any failed."""
+def build_many(cells, jobs=None, png=True) -> dict:
+    """Build cells in parallel (every core by default); report progress;
+    raise if any failed. Returns {cell: info}."""
     for c in cells:
         check_name(c)
-    failures, done = [], 0
+    failures, done, infos = [], 0, {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         futs = {pool.submit(build_cell, c, png): c for c in cells}
         for fut in as_completed(futs):
             c = futs[fut]
             done += 1
             try:
-                info = fut.result()
+                info = infos[c] = fut.result()
                 print(f"[{done}/{len(cells)}] {c}: {info['sites']} sites, "
                       f"{info['transistors']} transistors, Metal2: "
                       f"{', '.join(info['metal2_nets']) or 'none'} ({info['seconds']} s)", flush=True)
@@ -97,6 +108,7 @@ def build_many(cells, jobs=None, png=True):
                 print(f"[{done}/{len(cells)}] {c}: FAILED: {exc}", flush=True)
     if failures:
         raise NaltoError("; ".join(f"{c}: {e}" for c, e in failures))
+    return infos
 
 
 def main(argv=None) -> int:

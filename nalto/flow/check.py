@@ -3,15 +3,16 @@ kit LVS against the independent schematic, Magic extraction with parasitic
 C, and the extracted netlist simulated against the gate model at the
 typical and slow corners.
 
-    python -m nalto.flow.check [CELL ...]     (default: every library cell)
+    python -m nalto.flow.check [CELL ...] [--jobs N]   (default: every library cell)
 
 Results go to build/checks/<cell>.json; the command exits non-zero and names
 the cell, the check and the log to read when anything fails."""
 import argparse
 import json
+import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_completed
 
 from nalto.paths import BUILD, CDL_DIR, GDS_DIR, RUN_DIR, NaltoError
 from nalto.schematic.netlist import write_atomic
@@ -47,9 +48,11 @@ def check_cell(cell: str, corners=CORNERS) -> dict:
         f_lvs = pool.submit(run_lvs, gds, cdl, cell, RUN_DIR / "lvs" / cell)
         f_ext = pool.submit(extract, gds, cell)
         drc, abut, lvs, ext = f_drc.result(), f_abut.result(), f_lvs.result(), f_ext.result()
-    record("drc", drc.passed, drc.log, violations=drc.total, per_rule=drc.per_rule)
-    record("drc_abutment", abut.passed, abut.log, violations=abut.total, per_rule=abut.per_rule)
-    record("lvs", lvs.passed, lvs.log, verdict=lvs.verdict)
+    record("drc", drc.passed, drc.log, seconds=round(drc.seconds, 1),
+           violations=drc.total, per_rule=drc.per_rule)
+    record("drc_abutment", abut.passed, abut.log, seconds=round(abut.seconds, 1),
+           violations=abut.total, per_rule=abut.per_rule)
+    record("lvs", lvs.passed, lvs.log, seconds=round(lvs.seconds, 1), verdict=lvs.verdict)
 
     gate = parse_cell(cell).gate.name
     inputs, next_z = model_for(gate)
@@ -59,7 +62,7 @@ def check_cell(cell: str, corners=CORNERS) -> dict:
                 for c in corners}
         for c, fut in futs.items():
             b = fut.result()
-            record(f"sim_{c}", b.passed, b.log,
+            record(f"sim_{c}", b.passed, b.log, seconds=round(b.seconds, 1),
                    mismatches=len(b.mismatches),
                    tplh_ps=[round(x * 1e12, 1) for x in b.tplh],
                    tphl_ps=[round(x * 1e12, 1) for x in b.tphl],
@@ -72,28 +75,57 @@ def check_cell(cell: str, corners=CORNERS) -> dict:
     return out
 
 
+def _check_one(cell):
+    try:
+        return check_cell(cell)
+    except NaltoError as exc:        # a missing input: the cell fails, the run goes on
+        return {"cell": cell, "seconds": 0.0, "passed": False,
+                "checks": {"inputs": {"passed": False, "log": str(exc)}}}
+
+
+def check_many(cells, jobs=None, log=print) -> dict:
+    """check_cell on many cells at once. Each cell already runs its four
+    tool runs side by side, so one cell per two cores keeps them all busy.
+    Prints a progress line per cell and the wall time spent per stage."""
+    jobs = jobs or max(1, (os.cpu_count() or 2) // 2)
+    t0 = time.monotonic()
+    results = {}
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futs = {pool.submit(_check_one, c): c for c in cells}
+        for fut in as_completed(futs):
+            res = results[futs[fut]] = fut.result()
+            verdicts = ", ".join(f"{k} {'ok' if v['passed'] else 'FAIL'}" for k, v in res["checks"].items())
+            log(f"[{len(results)}/{len(cells)}] {res['cell']}: {verdicts} ({res['seconds']} s)")
+    stages = {}
+    for r in results.values():
+        for k, v in r["checks"].items():
+            stages[k] = stages.get(k, 0.0) + (v.get("seconds") or 0.0)
+    log(f"checked {len(cells)} cells in {time.monotonic() - t0:.0f} s wall, {jobs} at a time; "
+        "tool time per stage: " + ", ".join(f"{k} {v:.0f} s" for k, v in stages.items()))
+    return results
+
+
 def failures(result: dict) -> list:
     return [f"{result['cell']}: {name} failed, read {c['log']}"
             for name, c in result["checks"].items() if not c["passed"]]
 
 
 def main(argv=None) -> int:
-    from nalto.flow.build import LIBRARY_CELLS
+    from nalto.flow.build import LIBRARY_CELLS, check_name
     ap = argparse.ArgumentParser(prog="python -m nalto.flow.check", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cells", nargs="*")
+    ap.add_argument("--jobs", type=int, default=None, help="cells at a time (default: cores / 2)")
     args = ap.parse_args(argv)
     cells = args.cells or LIBRARY_CELLS
-    bad = []
-    for i, cell in enumerate(cells, 1):
-        try:
-            res = check_cell(cell)
-        except NaltoError as exc:
-            print(f"CHECK ERROR: {cell}: {exc}", file=sys.stderr)
-            return 2
-        verdicts = ", ".join(f"{k} {'ok' if v['passed'] else 'FAIL'}" for k, v in res["checks"].items())
-        print(f"[{i}/{len(cells)}] {cell}: {verdicts} ({res['seconds']} s)", flush=True)
-        bad += failures(res)
+    try:
+        for c in cells:
+            check_name(c)
+    except NaltoError as exc:
+        print(f"CHECK ERROR: {exc}", file=sys.stderr)
+        return 2
+    results = check_many(cells, args.jobs, log=lambda m: print(m, flush=True))
+    bad = [line for c in cells for line in failures(results[c])]
     for line in bad:
         print("FAIL " + line, file=sys.stderr)
     return 1 if bad else 0

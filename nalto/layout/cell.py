@@ -123,7 +123,7 @@ def _device_geometry(lay, xs, frame):
     return out
 
 
-def place_and_route(sub: Subckt, pins, patience=6, max_tries=(80, 40, 40), time_limit=900.0):
+def place_and_route(sub: Subckt, pins, patience=4, max_tries=(40, 20, 20), time_limit=900.0):
     """Narrowest cell first; among equally narrow ones, fewest Metal2 nets.
     Candidates come in order of width and estimated wire length; after the
     first routed one, `patience` more are tried. The budget is a count of
@@ -215,70 +215,12 @@ def _try(sub, pl, lay, frame, sites, pins):
     store = router.solve()
     if store is None:
         return None
-    pin_boxes = {}
-    for p in pins:
-        found = _pin(store, grid, p, frame, router)
-        if found is None:
-            return None
-        pin_boxes[p], store = found
+    # each pin's box is its landing strip (route.Grid.access)
+    pin_boxes = {p: next(b for lay, b in grid.access(*router.access[p][1:]) if lay == "Metal1")
+                 for p in pins}
     metal2 = sorted({n for b, n in store.boxes.get("Metal2", ())})
     return {"pl": pl, "xs": xs, "width": width, "sites": sites, "store": store,
             "geo": geo, "pins": pin_boxes, "metal2": metal2, "nets": nets}
-
-
-def _pin(store, grid, name, frame, router):
-    """A Metal1 pin box of net `name`: a horizontal piece of its Metal1,
-    long enough for the area rule and crossing a Metal2 track."""
-    from nalto.layout.route import _crosses_track
-    hm = r("M1.a") // 2
-    g = r("grid")
-    boxes = [b for b, n in store.boxes.get("Metal1", ()) if n == name]
-    tracks = set(frame.tracks)
-    cands = [b for b in boxes if (b[1] + b[3]) // 2 in tracks and b[3] - b[1] == 2 * hm]
-    cands += [b for b in boxes if b not in cands and b[3] - b[1] >= 2 * hm and b[2] - b[0] >= 2 * hm]
-    for b in cands:
-        yc = (b[1] + b[3]) // 2
-        lo, hi = b[0], b[2]
-        for _ in range(400):
-            if hi - lo >= frame.pin_min_len and _crosses_track(lo, hi, frame.site, r("M2.a")):
-                break
-            if (hi - lo) // g % 2:
-                lo -= g
-            else:
-                hi += g
-        box = (lo, yc - hm, hi, yc + hm)
-        # extend on either side if the first try hits a neighbour
-        for shift in range(0, hi - b[2] + b[0] - lo + g, g) if (hi - lo) > (b[2] - b[0]) else [0]:
-            trial = (lo + shift, yc - hm, hi + shift, yc + hm)
-            if trial[0] > b[0] or trial[2] < b[2]:
-                continue
-            found = _pin_trial(trial, store, grid, name, frame, router)
-            if found:
-                return found
-        for shift in range(g, 400 * g, g):
-            for sg in (-1, 1):
-                trial = (box[0] + sg * shift, box[1], box[2] + sg * shift, box[3])
-                if trial[0] > b[0] or trial[2] < b[2]:
-                    trial = (min(trial[0], b[0]), box[1], max(trial[2], b[2]), box[3])
-                found = _pin_trial(trial, store, grid, name, frame, router)
-                if found:
-                    return found
-            if shift > 100 * g:
-                break
-    return None
-
-
-def _pin_trial(trial, store, grid, name, frame, router):
-    """(box, store with it) if a pin box crosses a Metal2 track, keeps its
-    spacing, stays in the cell and its net can be tidied; else None."""
-    from nalto.layout.route import _crosses_track
-    if not _crosses_track(trial[0], trial[2], frame.site, r("M2.a")):
-        return None
-    if store.conflict("Metal1", trial, name) or not grid.inside([("Metal1", trial)]):
-        return None
-    s2 = store.copy()
-    s2.add("Metal1", trial, name)
-    return (trial, s2) if router.fix_net(name, s2) else None
 
 
 def collect_nets(pl, lay, xs, frame, pins, rails=("VDD", "VSS")):
@@ -358,6 +300,8 @@ def draw_cell(sub: Subckt) -> Drawn:
         if layer == "Activ":
             S.rect(layer, *box)
     for layer, items in res["store"].boxes.items():
+        if layer.endswith(".keep"):
+            continue          # keep-outs are promises to the block router, not shapes
         for b, n in items:
             S.rect(layer, *b)
     # the pin shape is all of the pin net's Metal1 (as in the kit's cells), so a
@@ -366,6 +310,15 @@ def draw_cell(sub: Subckt) -> Drawn:
         for mb in _metal1_island(res["store"], name, b):
             S.rect("Metal1.pin", *mb)
         S.label(name, (b[0] + b[2]) // 2, (b[1] + b[3]) // 2)
+    # internal nets are named too (text only, no pin shape): KLayout LVS then
+    # matches them by name instead of guessing between symmetric nets (the
+    # p1/p2 pair of new-static TH22 was matched crosswise); a label on the
+    # wrong net makes LVS fail, so the names only add constraints
+    named = set(res["pins"]) | {"VDD", "VSS"}
+    for b, n in sorted(res["store"].boxes.get("Metal1", ()), key=lambda t: (t[1], t[0])):
+        if n not in named:
+            named.add(n)
+            S.label(n, (b[0] + b[2]) // 2, (b[1] + b[3]) // 2)
 
     # ---- rails, ties, wells (measured kit conventions) ----
     c = conventions()

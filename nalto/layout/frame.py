@@ -172,6 +172,8 @@ class Frame:
 
     @property
     def pin_min_len(self):
-        """A pin must hold the Metal1 minimum area and cross a Metal2 track."""
+        """A pin must hold the Metal1 minimum area and room for a block
+        router's Via1 (Metal1 pad 0.29 um wide in sg13g2_tech.lef) on any
+        Metal2 track: one track pitch plus the pad."""
         area_len = snap_up(int(math.ceil(rule("M1.d") * 1e6 / r("M1.a"))))
-        return max(area_len, nm(conventions()["m2_pitch"]) + r("M2.a"))
+        return max(area_len, nm(conventions()["m2_pitch"]) + 290)

@@ -108,6 +108,7 @@ class Placement:
     merged: int = 0
     notes: list = field(default_factory=list)
     blocked: int = 0
+    density: int = 0
 
     def padded(self, k):
         """The same rows with k empty slots (diffusion + gate pairs) added,
@@ -116,7 +117,7 @@ class Placement:
         right = k - left
         return Placement([None] * left + self.n + [None] * right,
                          [None] * left + self.p + [None] * right,
-                         self.n_slots + k, self.merged, list(self.notes), self.blocked)
+                         self.n_slots + k, self.merged, list(self.notes), self.blocked, self.density)
 
 
 def placements(ndevs, pdevs, pins=(), limit_rows=60):
@@ -147,8 +148,31 @@ def placements(ndevs, pdevs, pins=(), limit_rows=60):
     cands = list(unique.values())
     for c in cands:
         c.blocked = wire_score(c)
-    cands.sort(key=lambda c: (c.n_slots, c.blocked - 4 * c.merged))
+        c.density = channel_density(c)
+    cands.sort(key=lambda c: (c.n_slots, c.density, c.blocked - 4 * c.merged))
     return cands
+
+
+def channel_density(pl, rails=("VDD", "VSS")):
+    """The most nets that must cross one column boundary inside the
+    channel: nets with a gate, or with diffusion in both rows (a net on one
+    row's diffusion alone can run over that row). The channel has four
+    Metal1 tracks, so this is what decides whether a placement routes."""
+    spans, rows, gates = {}, {}, set()
+    for tag, row in (("n", pl.n), ("p", pl.p)):
+        for i, s in enumerate(row):
+            if s is None or s is GAP:
+                continue
+            name = s if i % 2 == 0 else s.g
+            if name in rails:
+                continue
+            if i % 2:
+                gates.add(name)
+            rows.setdefault(name, set()).add(tag)
+            lo, hi = spans.get(name, (i, i))
+            spans[name] = (min(lo, i), max(hi, i))
+    chan = [spans[k] for k in spans if k in gates or len(rows[k]) == 2]
+    return max([sum(1 for lo, hi in chan if lo <= x < hi) for x in range(pl.n_slots)] + [0])
 
 
 def wire_score(pl, rails=("VDD", "VSS")):

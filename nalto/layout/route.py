@@ -5,22 +5,29 @@ columns, at the placement's own x positions) and one level per diffusion row
 (at its contact pads) and per Metal1 channel track between the rows. Edges:
   - Metal1 along a level (diffusion columns only at the row levels), Metal1
     vertical at diffusion columns (and at gate columns inside the channel);
-  - poly vertical at gate columns inside the channel, a poly contact at a
-    track (on the gate, or beside it towards the next diffusion column);
-  - Via1 at any Metal1 node, Metal2 along levels and columns.
+  - poly vertical at gate columns inside the channel, poly along a track
+    from one gate column to the next, a poly contact at a track (on the
+    gate, or beside it towards the next diffusion column);
+  - Via1 on a diffusion pad or a track; Metal2 along the levels (and one
+    more level over each row) and along columns;
+  - a pin ends in a landing spot for a block router's Via1 on a track.
 Every edge becomes rectangles that are checked, with the rule table's
 spacings, against every other net's rectangles (and same-net near misses are
 filled or refused), so what the search accepts is what gets drawn. Nets are
-routed one by one (Dijkstra from the growing tree, Metal2 heavily
-penalised); a net that fails is moved to the front and the whole cell is
-routed again (rip-up), a bounded number of times."""
+routed by negotiated congestion (Dijkstra from each net's growing tree;
+wires of other nets may be crossed at a price that grows every round, as in
+PathFinder), Metal2 and vias priced high."""
 import heapq
 import itertools
 import math
 from dataclasses import dataclass, field
 
-from nalto.layout.frame import r
+from nalto.layout.frame import conventions, nm, r
 from nalto.layout.rules import rule
+
+
+import os
+DEBUG = os.environ.get("NALTO_ROUTE_DEBUG")
 
 
 class RouteError(RuntimeError):
@@ -31,6 +38,16 @@ SPACING = {"Metal1": "M1.b", "GatPoly": "Gat.b", "Metal2": "M2.b", "Cont": "Cnt.
            "Via1": "V1.b"}
 CUTS = ("Cont", "Via1")
 AREA = {"Metal1": "M1.d", "Metal2": "M2.d"}
+
+
+_SPACE = {}
+
+
+def _space(layer):
+    """Spacing rule of a layer in nm (None: not checked), cached."""
+    if layer not in _SPACE:
+        _SPACE[layer] = r(SPACING[layer]) if layer in SPACING else None
+    return _SPACE[layer]
 
 
 def _gap(a, b):
@@ -52,29 +69,67 @@ def _touch(a, b):
     return (dx < 0 and dy <= 0) or (dx <= 0 and dy < 0)
 
 
+ACCESS_RUN = 215  # nm, see Grid.access_run
+BIN = 800        # nm: Store indexes its boxes in square bins this wide
+
+
 class Store:
-    """Rectangles per layer and net."""
+    """Rectangles per layer and net (`boxes`, in the order added), with a
+    grid index so that a spacing query looks only at nearby shapes."""
 
     def __init__(self):
         self.boxes = {}   # layer -> list of (box, net)
+        self.bins = {}    # layer -> {(x bin, y bin): list of (box, net)}
 
     def add(self, layer, box, net):
         self.boxes.setdefault(layer, []).append((box, net))
+        bins = self.bins.setdefault(layer, {})
+        for i in range(box[0] // BIN, box[2] // BIN + 1):
+            for j in range(box[1] // BIN, box[3] // BIN + 1):
+                bins.setdefault((i, j), []).append((box, net))
 
     def conflict(self, layer, box, net):
         """A different net too close, or the same net too close but apart."""
-        if layer not in SPACING:
-            return False
-        space = r(SPACING[layer])
-        for b, n in self.boxes.get(layer, ()):
-            if _too_close(box, b, space):
-                if n != net or (layer in CUTS and b != box):
-                    return True
-        return False
+        return bool(self.conflicts(layer, box, net))
+
+    def conflicts(self, layer, box, net):
+        """The nets (this one too, for a cut too close to its own) whose
+        shapes on `layer` are too close to `box`. A keep-out (layer
+        "Metal2.keep", "Via1.keep": where a block router's via will land on a
+        pin) counts as that layer against every shape, the pin's own too: the
+        LEF puts the pin's Metal2 in the OBS, where a block router cannot
+        tell it is the pin's, and cut spacing holds within a net."""
+        out = set()
+        real = layer.split(".")[0]
+        space = _space(real)
+        if space is None:
+            return out
+        kinds = (real, real + ".keep") if layer == real else (real,)
+        x0, y0, x1, y1 = box
+        cells = [(i, j) for i in range((x0 - space) // BIN, (x1 + space) // BIN + 1)
+                 for j in range((y0 - space) // BIN, (y1 + space) // BIN + 1)]
+        cut = real in CUTS
+        for k in kinds:
+            bins = self.bins.get(k)
+            if not bins:
+                continue
+            for ij in cells:
+                for b, n in bins.get(ij, ()):
+                    # the test of _too_close, inlined: this is the router's inner loop
+                    dx = max(b[0] - x1, x0 - b[2])
+                    if dx >= space:
+                        continue
+                    dy = max(b[1] - y1, y0 - b[3])
+                    if dy >= space or (dx > 0 and dy > 0 and dx * dx + dy * dy >= space * space):
+                        continue
+                    if n != net or k != real or layer != real or (cut and b != box):
+                        out.add(n)
+        return out
 
     def copy(self):
         s = Store()
         s.boxes = {k: list(v) for k, v in self.boxes.items()}
+        s.bins = {k: {i: list(v) for i, v in bins.items()} for k, bins in self.bins.items()}
         return s
 
     def of_net(self, net):
@@ -88,6 +143,8 @@ class Store:
     def remove_net(self, net):
         for layer in self.boxes:
             self.boxes[layer] = [(b, n) for b, n in self.boxes[layer] if n != net]
+            self.bins[layer] = {i: [(b, n) for b, n in v if n != net]
+                                for i, v in self.bins[layer].items()}
 
 
 @dataclass
@@ -120,6 +177,17 @@ class Grid:
         hm = r("M1.a") // 2
         self.hm = hm
         self.margin = frame.edge_margin
+        # half the Metal2 track pitch of the platform (make_tracks.tcl: 0.42 um):
+        # a block router tries on-track and half-track via positions, so a
+        # landing strip this long holds one wherever the cell is placed
+        self.access_run = ACCESS_RUN
+        # Metal2 levels: the row levels, the channel tracks and one more level
+        # over each row towards its rail (pins are kept reachable by
+        # keep-outs, see access())
+        off = r("V1.a") // 2 + r("M2.c1") + r("M2.b") + r("M2.a") // 2
+        self.m2_levels = {-1: self.ys[0] - off, self.L + 1: self.ys[self.L] + off}
+        for l in range(0, self.L + 1):
+            self.m2_levels[l] = self.ys[l]
 
     def pad(self, c, l):
         return self.pads.get((c, l)) or (self.ys[l] - self.hm, self.ys[l] + self.hm)
@@ -149,6 +217,10 @@ class Grid:
     def poly_v(self, c, l0, l1):
         x, h = self.xs[c], r("Gat.a") // 2
         return [("GatPoly", (x - h, self.ys[l0], x + h, self.ys[l1]))]
+
+    def poly_h(self, c0, c1, l):
+        y, h = self.ys[l], r("Gat.a") // 2
+        return [("GatPoly", (self.xs[c0] - h, y - h, self.xs[c1] + h, y + h))]
 
     def contact(self, c, l, side):
         """Poly contact at gate column c, track l; side 0 on the gate, -1/+1
@@ -201,15 +273,33 @@ class Grid:
                 out.append(("Metal1", (x - wx, y - vh - ec, x + wx, max(p1, y - vh - ec + h))))
         return out
 
+    def access(self, c, l):
+        """A pin's landing strip from column c along track l: Metal1 as tall
+        as the kit's Via1 Metal1 pad (0.21 um) and one Metal2 pitch plus a
+        pad long, with keep-outs for that via's cut and Metal2 pad, so a
+        block router finds a via on it whatever its track offset."""
+        x0, y = self.xs[c], self.ys[l]
+        run = self.access_run
+        if x0 - 145 < self.margin or x0 + run + 145 > self.width - self.margin:
+            return None
+        return [("Metal1", (x0 - 145, y - 105, x0 + run + 145, y + 105)),
+                ("Via1.keep", (x0 - 95, y - 95, x0 + run + 95, y + 95)),
+                ("Metal2.keep", (x0 - 145, y - 100, x0 + run + 145, y + 100))]
+
     def m2_h(self, c0, c1, l):
-        y, h = self.ys[l], r("M2.a") // 2
+        y, h = self.m2_levels[l], r("M2.a") // 2
         return [("Metal2", (self.xs[c0] - h, y - h, self.xs[c1] + h, y + h))]
 
     def m2_v(self, c, l0, l1):
         x, h = self.xs[c], r("M2.a") // 2
-        return [("Metal2", (x - h, self.ys[l0] - h, x + h, self.ys[l1] + h))]
+        return [("Metal2", (x - h, self.m2_levels[l0] - h, x + h, self.m2_levels[l1] + h))]
 
 
+# Negotiation schedules, tried in turn: (history added to a contested node
+# per round, growth of the price of touching another net per round). A slow
+# schedule settles crowded cells, a fast one cells with one hard crossing;
+# neither alone routes every cell that the pair routes.
+SCHEDULES = ((30, 1.2), (8, 1.4))
 COST = {"m1h": 2, "m1v": 2, "poly": 3, "cont": 4, "via": 60, "m2": 4}
 
 
@@ -246,8 +336,10 @@ class Router:
                 if not diff and not (g.is_track(l) and g.is_track(l2)):
                     continue
                 out.append((("1", c, l2), COST["m1v"], lambda a=min(l, l2), b=max(l, l2): g.m1_v(c, a, b)))
-            if g.is_track(l) or diff:
+            if diff or g.is_track(l):
                 out.append((("2", c, l), COST["via"], lambda: g.via(c, l)))
+            if g.is_track(l) and self.nets[net].pin:
+                out.append((("a", c, l), COST["cont"], lambda: g.access(c, l)))
             if g.is_track(l) and g.kinds[c] == "g":
                 out.append((("p", c, l), COST["cont"], lambda: g.contact(c, l, 0)))
             if g.is_track(l) and diff:
@@ -255,7 +347,13 @@ class Router:
                     cg = c - side
                     if 0 <= cg < n_cols and g.kinds[cg] == "g":
                         out.append((("p", cg, l), COST["cont"] + 1, lambda cg=cg, side=side: g.contact(cg, l, side)))
+        elif lay == "a":
+            pass             # a pin's landing strip ends the path
         elif lay == "p":
+            for dc in (-2, 2):       # a poly jumper to the next gate column, under the Metal1
+                c2 = c + dc
+                if g.is_track(l) and 0 <= c2 < n_cols:
+                    out.append((("p", c2, l), COST["poly"] * 2, lambda a=min(c, c2), b=max(c, c2): g.poly_h(a, b, l)))
             for dl in (-1, 1):
                 l2 = l + dl
                 if g.is_track(l2):
@@ -270,11 +368,10 @@ class Router:
                 c2 = c + dc
                 if 0 <= c2 < n_cols:
                     out.append((("2", c2, l), COST["m2"], lambda a=min(c, c2), b=max(c, c2): g.m2_h(a, b, l)))
-            for dl in (-1, 1):
-                l2 = l + dl
-                if 0 <= l2 <= g.L:
+            for l2 in (l - 1, l + 1):
+                if l2 in g.m2_levels:
                     out.append((("2", c, l2), COST["m2"], lambda a=min(l, l2), b=max(l, l2): g.m2_v(c, a, b)))
-            if g.is_track(l) or g.kinds[c] == "d":
+            if l in (0, g.L) and g.kinds[c] == "d" or g.is_track(l):
                 out.append((("1", c, l), COST["via"], lambda: g.via(c, l)))
         return out
 
@@ -303,8 +400,10 @@ class Router:
             return [("GatPoly", (t.x - h, g.ys[g.T], t.x + h, t.ytop))]
         return [("GatPoly", (t.x - h, t.ytop[0], t.x + h, t.ytop[1]))]
 
-    def route_net(self, net, store, used_nodes):
-        """Connect the terminals of one net; returns its list of (layer, box)."""
+    def route_net(self, net, soft, used_nodes, penalty):
+        """Connect the terminals of one net; its boxes go into `soft`.
+        Returns its edges [(nodes, [(layer, box)])], or None if no path exists even
+        through other nets' (soft) wires."""
         terms = net.terms
         geo = []
         tree = set()
@@ -312,45 +411,70 @@ class Router:
             tree.add(n)
         pending = [set(self.term_nodes(t)) for t in terms[1:]]
         pending = [p for p in pending if not (p & tree)]
-        while pending:
-            targets = set().union(*pending)
-            path = self._dijkstra(tree, targets, net.name, store, used_nodes)
-            if path is None:
-                return None
-            end, edges = path
-            for nodes, boxes in edges:
-                for lay, b in boxes:
-                    store.add(lay, b, net.name)
-                    geo.append((lay, b))
-                tree.update(nodes)
-            tree.add(end)
-            for node in sorted(tree):
-                used_nodes[node] = net.name
-            pending = [p for p in pending if not (p & tree)]
-        if net.pin and not any(n[0] == "1" and self.g.is_track(n[2]) for n in tree):
-            # a pin needs Metal1 on a channel track
-            targets = {("1", c, l) for c in range(len(self.g.xs)) for l in range(1, self.g.T + 1)}
-            path = self._dijkstra(tree, targets, net.name, store, used_nodes)
-            if path is None:
-                return None
+
+        def grow(path):
             for nodes, boxes in path[1]:
                 for lay, b in boxes:
-                    store.add(lay, b, net.name)
-                    geo.append((lay, b))
+                    soft.add(lay, b, net.name)
+                geo.append((nodes, boxes))
                 tree.update(nodes)
-            for node in sorted(tree):
-                used_nodes[node] = net.name
+            tree.add(path[0])
+
+        while pending:
+            path = self._dijkstra(tree, set().union(*pending), net.name, soft, used_nodes, penalty)
+            if path is None:
+                return None
+            grow(path)
+            pending = [p for p in pending if not (p & tree)]
+        if net.pin:
+            # a pin ends in a landing strip on a channel track
+            targets = {("a", c, l) for c in range(len(self.g.xs)) for l in range(1, self.g.T + 1)}
+            path = self._dijkstra(tree, targets, net.name, soft, used_nodes, penalty)
+            if path is None:
+                return None
+            grow(path)
+            self.access[net.name] = path[0]
+        self.nodes[net.name] = tree
         return geo
 
-    def _ok(self, boxes, net, store):
+    def _price(self, boxes, net, soft):
+        """None if the edge breaks a rule against fixed geometry (or a cut of
+        its own net); else the set of other nets whose wires it would touch."""
         if boxes is None or not self.g.inside(boxes):
-            return False
-        return not any(store.conflict(lay, b, net) for lay, b in boxes)
+            return None
+        hit = set()
+        for lay, b in boxes:
+            if self.base.conflict(lay, b, net):
+                return None
+            for n in soft.conflicts(lay, b, net):
+                if n == net:
+                    return None
+                hit.add(n)
+        return hit
 
-    def _dijkstra(self, sources, targets, net, store, used_nodes):
+    @staticmethod
+    def _cut_near_path(boxes, node, prev):
+        """A cut of this edge too close to a cut earlier on the same path
+        (those are not in the store yet)."""
+        cuts = [(lay, b) for lay, b in boxes if lay in CUTS]
+        if not cuts:
+            return False
+        n = node
+        while n in prev:
+            n, earlier = prev[n]
+            for lay, b in earlier:
+                for lay2, b2 in cuts:
+                    if lay == lay2 and b != b2 and _too_close(b, b2, r(SPACING[lay])):
+                        return True
+        return False
+
+    def _dijkstra(self, sources, targets, net, soft, used_nodes, penalty):
+        """Cheapest path; crossing another net's wire costs `penalty` and
+        each node carries its congestion history."""
         dist, prev = {}, {}
         heap = []
         cnt = itertools.count()
+        hist = self.hist
         for s in sorted(sources):      # sorted: sets of str tuples iterate in a per-process order
             dist[s] = 0
             heapq.heappush(heap, (0, next(cnt), s))
@@ -370,11 +494,15 @@ class Router:
                 owner = used_nodes.get(nb)
                 if owner is not None and owner != net:
                     continue
-                nd = d + cost
+                nd = d + cost + hist.get(nb, 0)
                 if nd >= dist.get(nb, 1e18):
                     continue
                 boxes = mk()
-                if not self._ok(boxes, net, store):
+                hit = self._price(boxes, net, soft)
+                if hit is None or self._cut_near_path(boxes, node, prev):
+                    continue
+                nd += penalty * len(hit)
+                if nd >= dist.get(nb, 1e18):
                     continue
                 dist[nb] = nd
                 prev[nb] = (node, boxes)
@@ -391,6 +519,8 @@ class Router:
             cuts = sorted(set(mine.get(layer, [])))
             for a, b in itertools.combinations(cuts, 2):
                 if _too_close(a, b, r(SPACING[layer])):
+                    if DEBUG:
+                        print("cuts", name, a, b)
                     return False
         for layer in ("Metal1", "GatPoly", "Metal2"):
             half = r(SPACING[layer]) / 2
@@ -408,59 +538,216 @@ class Router:
                     (x0, y0), (x1, y1) = g.bounding_box()
                     box = tuple(int(round(v)) for v in (x0, y0, x1, y1))
                     if store.conflict(layer, box, name) or not self.g.inside([(layer, box)]):
+                        if DEBUG:
+                            print("fill", name, layer, box, store.conflicts(layer, box, name), self.g.inside([(layer, box)]))
                         return False
                     store.add(layer, box, name)
             else:
                 return False
-        return self._fix_area(name, store)
+        return (self._fix_area(name, store) and self._bridge_corners(name, store)
+                and self._wide_enough(name, store))
 
-    def _fix_area(self, name, store):
+    def _bridge_corners(self, name, store):
+        """Same-net shapes that come closer than the spacing only corner to
+        corner are not bridged by the closing above (its bridge is narrower
+        than the spacing and opens again). KLayout's space check on the
+        merged net finds them; each is filled with a box of at least the
+        minimum width, or the net is not tidy."""
+        import klayout.db as kdb
+        for layer, width in (("Metal1", "M1.a"), ("Metal2", "M2.a"), ("GatPoly", "Gat.a")):
+            space, w = _space(layer), r(width)
+            for _ in range(6):
+                reg = kdb.Region()
+                for b in store.of_net(name).get(layer, []):
+                    reg.insert(kdb.Box(*b))
+                pairs = list(reg.merged().space_check(space, False, kdb.Metrics.Euclidian).each())
+                if not pairs:
+                    break
+                for ep in pairs:
+                    # a box over the gap that overlaps both sides by a full
+                    # width, so that it leaves no diagonal neck
+                    bb = ep.bbox()
+                    g = r("grid")
+                    box = ((bb.left - w) // g * g, (bb.bottom - w) // g * g,
+                           -(-(bb.right + w) // g) * g, -(-(bb.top + w) // g) * g)
+                    if store.conflict(layer, box, name) or not self.g.inside([(layer, box)]):
+                        if DEBUG:
+                            print("corner", name, layer, box)
+                        return False
+                    store.add(layer, box, name)
+            else:
+                return False
+        return True
+
+    @staticmethod
+    def _wide_enough(name, store):
+        """No part of the net's Metal or poly narrower than the minimum width
+        (a fill or a growth can leave a neck), by KLayout's width check with
+        the Euclidian metric, as the kit deck measures it."""
+        import klayout.db as kdb
+        for layer, width in (("Metal1", "M1.a"), ("Metal2", "M2.a"), ("GatPoly", "Gat.a")):
+            reg = kdb.Region()
+            for b in store.of_net(name).get(layer, []):
+                reg.insert(kdb.Box(*b))
+            if reg.is_empty():
+                continue
+            if not reg.merged().width_check(r(width), False, kdb.Metrics.Euclidian).is_empty():
+                if DEBUG:
+                    print("narrow", name, layer)
+                return False
+        return True
+
+    def _bridge_corners(self, name, store):
+        """Same-net shapes that come closer than the spacing only corner to
+        corner are not bridged by the closing above (its bridge is narrower
+        than the spacing and opens again). KLayout's space check on the
+        merged net finds them; each is filled with a box of at least the
+        minimum width, or the net is not tidy."""
+        import klayout.db as kdb
+        for layer, width in (("Metal1", "M1.a"), ("Metal2", "M2.a"), ("GatPoly", "Gat.a")):
+            space, w = _space(layer), r(width)
+            for _ in range(6):
+                reg = kdb.Region()
+                for b in store.of_net(name).get(layer, []):
+                    reg.insert(kdb.Box(*b))
+                pairs = list(reg.merged().space_check(space, False, kdb.Metrics.Euclidian).each())
+                if not pairs:
+                    break
+                for ep in pairs:
+                    # a box over the gap that overlaps both sides by a full
+                    # width, so that it leaves no diagonal neck
+                    bb = ep.bbox()
+                    g = r("grid")
+                    box = ((bb.left - w) // g * g, (bb.bottom - w) // g * g,
+                           -(-(bb.right + w) // g) * g, -(-(bb.top + w) // g) * g)
+                    if store.conflict(layer, box, name) or not self.g.inside([(layer, box)]):
+                        if DEBUG:
+                            print("corner", name, layer, box)
+                        return False
+                    store.add(layer, box, name)
+            else:
+                return False
+        return True
+
+    @staticmethod
+    def _wide_enough(name, store):
+        """No part of the net's Metal or poly narrower than the minimum width
+        (a fill or a growth can leave a neck): a morphological opening with
+        a square of that width must give the shape back."""
         import gdstk
-        for layer, rule_name in AREA.items():
-            need = rule(rule_name) * 1e6
+        for layer, width in (("Metal1", "M1.a"), ("Metal2", "M2.a"), ("GatPoly", "Gat.a")):
             boxes = store.of_net(name).get(layer, [])
             if not boxes:
                 continue
-            polys = gdstk.boolean([gdstk.rectangle(b[:2], b[2:]) for b in boxes], [], "or")
-            for p in polys:
-                if p.area() >= need:
-                    continue
-                (x0, y0), (x1, y1) = p.bounding_box()
-                inside = [b for b in boxes if b[0] >= x0 and b[2] <= x1 and b[1] >= y0 and b[3] <= y1]
-                ok = False
-                for b in sorted(inside, key=lambda b: -(b[2] - b[0]) * (b[3] - b[1])):
-                    horiz = (b[2] - b[0]) >= (b[3] - b[1])
-                    w = (b[3] - b[1]) if horiz else (b[2] - b[0])
-                    extra = math.ceil((need - p.area()) / w / (2 * r("grid"))) * r("grid") + r("grid")
-                    for lo, hi in ((extra, extra), (2 * extra, 0), (0, 2 * extra)):
-                        nb = (b[0] - lo, b[1], b[2] + hi, b[3]) if horiz else (b[0], b[1] - lo, b[2], b[3] + hi)
-                        if not store.conflict(layer, nb, name) and self.g.inside([(layer, nb)]):
-                            store.add(layer, nb, name)
-                            ok = True
-                            break
-                    if ok:
-                        break
-                if not ok:
-                    return False
+            half = r(width) / 2 - 1
+            merged = gdstk.boolean([gdstk.rectangle(b[:2], b[2:]) for b in boxes], [], "or")
+            opened = gdstk.offset(gdstk.offset(merged, -half, join="miter", use_union=True),
+                                  half, join="miter", use_union=True)
+            if any(p.area() > 1 for p in gdstk.boolean(merged, opened, "not")):
+                if DEBUG:
+                    print("narrow", name, layer)
+                return False
         return True
 
-    def solve(self, max_rounds=12, order=None):
-        """Route every signal net; returns {net: [(layer, box)]} or None."""
-        names = order or sorted((k for k, n in self.nets.items() if not n.fixed),
-                                key=lambda k: -len(self.nets[k].terms))
-        for _ in range(max_rounds):
-            store = self.base.copy()
-            used = dict(self.base_nodes)
-            failed = None
-            for k in names:
-                geo = self.route_net(self.nets[k], store, used)
-                if geo is None or not self.fix_net(k, store):
-                    failed = k
+    def _fix_area(self, name, store):
+        """Grow each too-small Metal polygon of the net along one of its
+        boxes; repeated, because a growth may partly overlap the polygon."""
+        for layer, rule_name in AREA.items():
+            need = rule(rule_name) * 1e6
+            for _ in range(8):
+                small = self._small_polygon(name, store, layer, need)
+                if small is None:
                     break
-            if failed is None:
-                self.store = store
+                if not self._grow(name, store, layer, need, *small):
+                    if DEBUG:
+                        print("area", name, layer, small[0].bounding_box(), small[0].area(), need)
+                    return False
+            else:
+                return False
+        return True
+
+    @staticmethod
+    def _small_polygon(name, store, layer, need):
+        import gdstk
+        boxes = store.of_net(name).get(layer, [])
+        if not boxes:
+            return None
+        for p in gdstk.boolean([gdstk.rectangle(b[:2], b[2:]) for b in boxes], [], "or"):
+            if p.area() < need:
+                return p, boxes
+        return None
+
+    def _grow(self, name, store, layer, need, p, boxes):
+        (x0, y0), (x1, y1) = p.bounding_box()
+        inside = [b for b in boxes if b[0] >= x0 and b[2] <= x1 and b[1] >= y0 and b[3] <= y1]
+        for b in sorted(inside, key=lambda b: -(b[2] - b[0]) * (b[3] - b[1])):
+            horiz = (b[2] - b[0]) >= (b[3] - b[1])
+            w = (b[3] - b[1]) if horiz else (b[2] - b[0])
+            extra = math.ceil((need - p.area()) / w / (2 * r("grid"))) * r("grid") + r("grid")
+            for lo, hi in ((extra, extra), (2 * extra, 0), (0, 2 * extra)):
+                nb = (b[0] - lo, b[1], b[2] + hi, b[3]) if horiz else (b[0], b[1] - lo, b[2], b[3] + hi)
+                if not store.conflict(layer, nb, name) and self.g.inside([(layer, nb)]):
+                    store.add(layer, nb, name)
+                    return True
+        return False
+
+    def solve(self, max_rounds=25):
+        for hist_step, growth in SCHEDULES:
+            store = self._negotiate(max_rounds, hist_step, growth)
+            if store is not None:
                 return store
-            names = [failed] + [k for k in names if k != failed]
+        return None
+
+    def _negotiate(self, max_rounds, hist_step, growth):
+        """Route every signal net by negotiated congestion (PathFinder):
+        each round rips up and reroutes every net, paying for wires that
+        touch other nets (more each round) and for nodes that were contested
+        before. When no two nets touch, the same-net gaps are filled; a net
+        that cannot be tidied makes its nodes dearer and the rounds go on.
+        Returns the store (fixed + routed geometry) or None."""
+        names = sorted((k for k, n in self.nets.items() if not n.fixed),
+                       key=lambda k: (-len(self.nets[k].terms), k))
+        self.hist = {}
+        self.nodes = {}
+        self.access = {}
+        soft = Store()
+        routes = {}
+        penalty = 20
+        for _ in range(max_rounds):
+            for k in names:
+                soft.remove_net(k)
+                edges = self.route_net(self.nets[k], soft, self.base_nodes, penalty)
+                if edges is None:
+                    if DEBUG:
+                        print("blocked by fixed geometry:", k)
+                    return None      # blocked by fixed geometry alone
+                routes[k] = edges
+            hot = {}     # net -> nodes at the ends of its clashing edges
+            for k in names:
+                for nodes, boxes in routes[k]:
+                    if any(soft.conflicts(lay, b, k) - {k} for lay, b in boxes):
+                        hot.setdefault(k, set()).update(nodes)
+                        if DEBUG and _ == max_rounds - 1:
+                            print(k, nodes, [(lay, b, soft.conflicts(lay, b, k)) for lay, b in boxes])
+            if DEBUG:
+                print("round", _, "penalty", penalty, "clash", sorted(hot))
+            if not hot:
+                store = self.base.copy()
+                for k in names:
+                    for _nodes, boxes in routes[k]:
+                        for lay, b in boxes:
+                            store.add(lay, b, k)
+                bad = [k for k in names if not self.fix_net(k, store)]
+                if not bad:
+                    self.store = store
+                    return store
+                hot = {k: self.nodes[k] for k in bad}
+                if DEBUG:
+                    print("cannot tidy", bad)
+            for k in sorted(hot):
+                for node in hot[k]:
+                    self.hist[node] = self.hist.get(node, 0) + hist_step
+            penalty = int(penalty * growth)
         return None
 
 

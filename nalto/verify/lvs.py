@@ -60,8 +60,10 @@ def parse_klayout_verdict(text: str):
     return False, "no 'Comparison mode: PASS/FAIL' verdict in the log"
 
 
-def run_lvs(gds, cdl, topcell: str = None, run_dir=None, timeout: float = 1800) -> LvsResult:
-    """Compare layout `gds` (top cell `topcell`) with the CDL netlist `cdl`."""
+def run_lvs(gds, cdl, topcell: str = None, run_dir=None, timeout: float = 1800,
+            extra_args=()) -> LvsResult:
+    """Compare layout `gds` (top cell `topcell`) with the CDL netlist `cdl`.
+    `extra_args` go to run_lvs.py as they are (e.g. --run_mode=deep for a block)."""
     gds, cdl = Path(gds).resolve(), Path(cdl).resolve()
     for p in (gds, cdl):
         if not p.is_file():
@@ -70,7 +72,7 @@ def run_lvs(gds, cdl, topcell: str = None, run_dir=None, timeout: float = 1800) 
     run_dir = Path(run_dir or RUN_DIR / "lvs" / topcell).resolve()
     proc, log, seconds = run_kit_script(
         "lvs", [f"--layout={gds}", f"--netlist={cdl}", f"--topcell={topcell}",
-                f"--run_dir={run_dir}"], run_dir, ("*.log", "*.lvsdb"), topcell, timeout)
+                f"--run_dir={run_dir}"] + list(extra_args), run_dir, ("*.log", "*.lvsdb"), topcell, timeout)
     text = log.read_text(errors="replace")
     passed, verdict = parse_klayout_verdict(text)
     if proc.returncode != 0:

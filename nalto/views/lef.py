@@ -56,6 +56,16 @@ def _region(cell, layout, lay):
     return kdb.Region(cell.begin_shapes_rec(li))
 
 
+def _ports(cell: str):
+    """The cell's ports from its schematic (None for a cell Nalto cannot
+    generate, whose labels are then all taken as pins)."""
+    from nalto.schematic.styles import build_subckt
+    try:
+        return set(build_subckt(cell).pins)
+    except (NaltoError, ValueError, KeyError):
+        return None
+
+
 def read_cell_geom(gds, cell: str) -> CellGeom:
     """Boundary, pin shapes by pin name and obstruction polygons of one cell."""
     import klayout.db as kdb
@@ -108,11 +118,17 @@ def read_cell_geom(gds, cell: str) -> CellGeom:
                 return k
         return None
 
+    ports = _ports(cell)
     owner = {}                   # shape index -> pin
     label_island = {}
     for name, pt in labels:
         hit = [k for k, s in enumerate(shapes) if s.inside(pt) or
                kdb.Region(s).interacting(kdb.Region(kdb.Box(pt, pt).enlarged(1, 1))).count()]
+        if ports is not None and name not in ports:
+            # an internal net's name (for LVS): never on a pin shape
+            if hit:
+                raise NaltoError(f"{cell}: internal net label {name} lies on a pin shape")
+            continue
         if not hit:
             raise NaltoError(f"{cell}: label {name} at {pt} is on no Metal1 pin shape (8/2)")
         for k in hit:

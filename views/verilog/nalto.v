@@ -4,19 +4,6 @@
 `timescale 1ns/1ps
 
 `ifndef YOSYS
-primitive nalto_udp_th22 (Z, A, B);
-  output Z;
-  reg Z;
-  input A, B;
-  table
-  // A B : Z : Z+
-     0 0 : ? : 0;
-     0 1 : ? : -;
-     1 0 : ? : -;
-     1 1 : ? : 1;
-  endtable
-endprimitive
-
 primitive nalto_udp_th12 (Z, A, B);
   output Z;
   reg Z;
@@ -60,6 +47,33 @@ primitive nalto_udp_th13 (Z, A, B, C);
   endtable
 endprimitive
 
+primitive nalto_udp_th22 (Z, A, B);
+  output Z;
+  reg Z;
+  input A, B;
+  table
+  // A B : Z : Z+
+     0 0 : ? : 0;
+     0 1 : ? : -;
+     1 0 : ? : -;
+     1 1 : ? : 1;
+  endtable
+endprimitive
+
+primitive nalto_udp_th22n (Z, A, B, RST);
+  output Z;
+  reg Z;
+  input A, B, RST;
+  table
+  // A B RST : Z : Z+
+     ? ? 1 : ? : 0;
+     0 0 0 : ? : 0;
+     0 1 0 : ? : -;
+     1 0 0 : ? : -;
+     1 1 0 : ? : 1;
+  endtable
+endprimitive
+
 primitive nalto_udp_th22d (Z, A, B, RST);
   output Z;
   reg Z;
@@ -71,6 +85,40 @@ primitive nalto_udp_th22d (Z, A, B, RST);
      0 1 0 : ? : -;
      1 0 0 : ? : -;
      1 1 0 : ? : 1;
+  endtable
+endprimitive
+
+primitive nalto_udp_th23 (Z, A, B, C);
+  output Z;
+  reg Z;
+  input A, B, C;
+  table
+  // A B C : Z : Z+
+     0 0 0 : ? : 0;
+     0 0 1 : ? : -;
+     0 1 0 : ? : -;
+     0 1 1 : ? : 1;
+     1 0 0 : ? : -;
+     1 0 1 : ? : 1;
+     1 1 0 : ? : 1;
+     1 1 1 : ? : 1;
+  endtable
+endprimitive
+
+primitive nalto_udp_th23w2 (Z, A, B, C);
+  output Z;
+  reg Z;
+  input A, B, C;
+  table
+  // A B C : Z : Z+
+     0 0 0 : ? : 0;
+     0 0 1 : ? : -;
+     0 1 0 : ? : -;
+     0 1 1 : ? : 1;
+     1 0 0 : ? : 1;
+     1 0 1 : ? : 1;
+     1 1 0 : ? : 1;
+     1 1 1 : ? : 1;
   endtable
 endprimitive
 
@@ -91,24 +139,149 @@ primitive nalto_udp_th33 (Z, A, B, C);
   endtable
 endprimitive
 
-`endif
-
-`celldefine
-`ifdef YOSYS
-(* blackbox *)
-`endif
-module nalto_th22_st_1 (Z, A, B);
+primitive nalto_udp_th33w2 (Z, A, B, C);
   output Z;
-  input A, B;
-`ifndef YOSYS
-  nalto_udp_th22 u0 (Z, A, B);
-  specify
-    (A +=> Z) = (0.2628, 0.2739);
-    (B +=> Z) = (0.2596, 0.2717);
-  endspecify
+  reg Z;
+  input A, B, C;
+  table
+  // A B C : Z : Z+
+     0 0 0 : ? : 0;
+     0 0 1 : ? : -;
+     0 1 0 : ? : -;
+     0 1 1 : ? : -;
+     1 0 0 : ? : -;
+     1 0 1 : ? : 1;
+     1 1 0 : ? : 1;
+     1 1 1 : ? : 1;
+  endtable
+endprimitive
+
+primitive nalto_udp_th34w2 (Z, A, B, C, D);
+  output Z;
+  reg Z;
+  input A, B, C, D;
+  table
+  // A B C D : Z : Z+
+     0 0 0 0 : ? : 0;
+     0 0 0 1 : ? : -;
+     0 0 1 0 : ? : -;
+     0 0 1 1 : ? : -;
+     0 1 0 0 : ? : -;
+     0 1 0 1 : ? : -;
+     0 1 1 0 : ? : -;
+     0 1 1 1 : ? : 1;
+     1 0 0 0 : ? : -;
+     1 0 0 1 : ? : 1;
+     1 0 1 0 : ? : 1;
+     1 0 1 1 : ? : 1;
+     1 1 0 0 : ? : 1;
+     1 1 0 1 : ? : 1;
+     1 1 1 0 : ? : 1;
+     1 1 1 1 : ? : 1;
+  endtable
+endprimitive
+
+primitive nalto_udp_th44 (Z, A, B, C, D);
+  output Z;
+  reg Z;
+  input A, B, C, D;
+  table
+  // A B C D : Z : Z+
+     0 0 0 0 : ? : 0;
+     0 0 0 1 : ? : -;
+     0 0 1 0 : ? : -;
+     0 0 1 1 : ? : -;
+     0 1 0 0 : ? : -;
+     0 1 0 1 : ? : -;
+     0 1 1 0 : ? : -;
+     0 1 1 1 : ? : -;
+     1 0 0 0 : ? : -;
+     1 0 0 1 : ? : -;
+     1 0 1 0 : ? : -;
+     1 0 1 1 : ? : -;
+     1 1 0 0 : ? : -;
+     1 1 0 1 : ? : -;
+     1 1 1 0 : ? : -;
+     1 1 1 1 : ? : 1;
+  endtable
+endprimitive
+
+primitive nalto_udp_th24comp (Z, A, B, C, D);
+  output Z;
+  reg Z;
+  input A, B, C, D;
+  table
+  // A B C D : Z : Z+
+     0 0 0 0 : ? : 0;
+     0 0 0 1 : ? : -;
+     0 0 1 0 : ? : -;
+     0 0 1 1 : ? : -;
+     0 1 0 0 : ? : -;
+     0 1 0 1 : ? : 1;
+     0 1 1 0 : ? : 1;
+     0 1 1 1 : ? : 1;
+     1 0 0 0 : ? : -;
+     1 0 0 1 : ? : 1;
+     1 0 1 0 : ? : 1;
+     1 0 1 1 : ? : 1;
+     1 1 0 0 : ? : -;
+     1 1 0 1 : ? : 1;
+     1 1 1 0 : ? : 1;
+     1 1 1 1 : ? : 1;
+  endtable
+endprimitive
+
+primitive nalto_udp_thxor0 (Z, A, B, C, D);
+  output Z;
+  reg Z;
+  input A, B, C, D;
+  table
+  // A B C D : Z : Z+
+     0 0 0 0 : ? : 0;
+     0 0 0 1 : ? : -;
+     0 0 1 0 : ? : -;
+     0 0 1 1 : ? : 1;
+     0 1 0 0 : ? : -;
+     0 1 0 1 : ? : -;
+     0 1 1 0 : ? : -;
+     0 1 1 1 : ? : 1;
+     1 0 0 0 : ? : -;
+     1 0 0 1 : ? : -;
+     1 0 1 0 : ? : -;
+     1 0 1 1 : ? : 1;
+     1 1 0 0 : ? : 1;
+     1 1 0 1 : ? : 1;
+     1 1 1 0 : ? : 1;
+     1 1 1 1 : ? : 1;
+  endtable
+endprimitive
+
+primitive nalto_udp_thand0 (Z, A, B, C, D);
+  output Z;
+  reg Z;
+  input A, B, C, D;
+  table
+  // A B C D : Z : Z+
+     0 0 0 0 : ? : 0;
+     0 0 0 1 : ? : -;
+     0 0 1 0 : ? : -;
+     0 0 1 1 : ? : -;
+     0 1 0 0 : ? : -;
+     0 1 0 1 : ? : -;
+     0 1 1 0 : ? : 1;
+     0 1 1 1 : ? : 1;
+     1 0 0 0 : ? : -;
+     1 0 0 1 : ? : 1;
+     1 0 1 0 : ? : -;
+     1 0 1 1 : ? : 1;
+     1 1 0 0 : ? : 1;
+     1 1 0 1 : ? : 1;
+     1 1 1 0 : ? : 1;
+     1 1 1 1 : ? : 1;
+  endtable
+endprimitive
+
 `endif
-endmodule
-`endcelldefine
 
 `celldefine
 `ifdef YOSYS
@@ -120,8 +293,8 @@ module nalto_th12_st_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th12 u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.1847, 0.2152);
-    (B +=> Z) = (0.1906, 0.2199);
+    (A +=> Z) = (0.1821, 0.2097);
+    (B +=> Z) = (0.1882, 0.2147);
   endspecify
 `endif
 endmodule
@@ -137,8 +310,8 @@ module nalto_th12_nst_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th12 u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.1847, 0.2152);
-    (B +=> Z) = (0.1906, 0.2199);
+    (A +=> Z) = (0.1821, 0.2097);
+    (B +=> Z) = (0.1882, 0.2147);
   endspecify
 `endif
 endmodule
@@ -154,8 +327,8 @@ module nalto_th12_sst_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th12 u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.1847, 0.2152);
-    (B +=> Z) = (0.1906, 0.2199);
+    (A +=> Z) = (0.1821, 0.2097);
+    (B +=> Z) = (0.1882, 0.2147);
   endspecify
 `endif
 endmodule
@@ -171,8 +344,8 @@ module nalto_th12b_st_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th12b u0 (Z, A, B);
   specify
-    (A -=> Z) = (0.2664, 0.1357);
-    (B -=> Z) = (0.2715, 0.1397);
+    (A -=> Z) = (0.2669, 0.1359);
+    (B -=> Z) = (0.2703, 0.1391);
   endspecify
 `endif
 endmodule
@@ -188,8 +361,8 @@ module nalto_th12b_nst_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th12b u0 (Z, A, B);
   specify
-    (A -=> Z) = (0.2664, 0.1357);
-    (B -=> Z) = (0.2715, 0.1397);
+    (A -=> Z) = (0.2669, 0.1359);
+    (B -=> Z) = (0.2703, 0.1391);
   endspecify
 `endif
 endmodule
@@ -205,8 +378,8 @@ module nalto_th12b_sst_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th12b u0 (Z, A, B);
   specify
-    (A -=> Z) = (0.2664, 0.1357);
-    (B -=> Z) = (0.2715, 0.1397);
+    (A -=> Z) = (0.2669, 0.1359);
+    (B -=> Z) = (0.2703, 0.1391);
   endspecify
 `endif
 endmodule
@@ -222,9 +395,9 @@ module nalto_th13_st_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th13 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.1918, 0.2712);
-    (B +=> Z) = (0.1971, 0.2842);
-    (C +=> Z) = (0.2006, 0.2860);
+    (A +=> Z) = (0.1874, 0.2640);
+    (B +=> Z) = (0.1929, 0.2773);
+    (C +=> Z) = (0.1963, 0.2787);
   endspecify
 `endif
 endmodule
@@ -240,9 +413,9 @@ module nalto_th13_nst_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th13 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.1918, 0.2712);
-    (B +=> Z) = (0.1971, 0.2842);
-    (C +=> Z) = (0.2006, 0.2860);
+    (A +=> Z) = (0.1874, 0.2640);
+    (B +=> Z) = (0.1929, 0.2773);
+    (C +=> Z) = (0.1963, 0.2787);
   endspecify
 `endif
 endmodule
@@ -258,9 +431,43 @@ module nalto_th13_sst_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th13 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.1918, 0.2712);
-    (B +=> Z) = (0.1971, 0.2842);
-    (C +=> Z) = (0.2006, 0.2860);
+    (A +=> Z) = (0.1874, 0.2640);
+    (B +=> Z) = (0.1929, 0.2773);
+    (C +=> Z) = (0.1963, 0.2787);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th22_st_1 (Z, A, B);
+  output Z;
+  input A, B;
+`ifndef YOSYS
+  nalto_udp_th22 u0 (Z, A, B);
+  specify
+    (A +=> Z) = (0.2549, 0.2636);
+    (B +=> Z) = (0.2501, 0.2602);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th22_nst_1 (Z, A, B);
+  output Z;
+  input A, B;
+`ifndef YOSYS
+  nalto_udp_th22 u0 (Z, A, B);
+  specify
+    (A +=> Z) = (0.2010, 0.1973);
+    (B +=> Z) = (0.1996, 0.1958);
   endspecify
 `endif
 endmodule
@@ -276,8 +483,98 @@ module nalto_th22_sst_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th22 u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.2370, 0.2704);
-    (B +=> Z) = (0.2321, 0.2655);
+    (A +=> Z) = (0.2364, 0.2695);
+    (B +=> Z) = (0.2315, 0.2647);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th22n_st_1 (Z, A, B, RST);
+  output Z;
+  input A, B, RST;
+`ifndef YOSYS
+  nalto_udp_th22n u0 (Z, A, B, RST);
+  specify
+    (A +=> Z) = (0.3075, 0.2796);
+    (B +=> Z) = (0.3054, 0.2773);
+    (RST -=> Z) = (0.2572, 0.2572);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th22n_nst_1 (Z, A, B, RST);
+  output Z;
+  input A, B, RST;
+`ifndef YOSYS
+  nalto_udp_th22n u0 (Z, A, B, RST);
+  specify
+    (A +=> Z) = (0.2601, 0.2097);
+    (B +=> Z) = (0.2586, 0.2123);
+    (RST -=> Z) = (0.2710, 0.2710);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th22n_sst_1 (Z, A, B, RST);
+  output Z;
+  input A, B, RST;
+`ifndef YOSYS
+  nalto_udp_th22n u0 (Z, A, B, RST);
+  specify
+    (A +=> Z) = (0.3044, 0.2985);
+    (B +=> Z) = (0.3009, 0.2933);
+    (RST -=> Z) = (0.2494, 0.2494);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th22d_st_1 (Z, A, B, RST);
+  output Z;
+  input A, B, RST;
+`ifndef YOSYS
+  nalto_udp_th22d u0 (Z, A, B, RST);
+  specify
+    (A +=> Z) = (0.2623, 0.3381);
+    (B +=> Z) = (0.2591, 0.3427);
+    (RST +=> Z) = (0.2348, 0.2348);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th22d_nst_1 (Z, A, B, RST);
+  output Z;
+  input A, B, RST;
+`ifndef YOSYS
+  nalto_udp_th22d u0 (Z, A, B, RST);
+  specify
+    (A +=> Z) = (0.2093, 0.2797);
+    (B +=> Z) = (0.2114, 0.2808);
+    (RST +=> Z) = (0.2373, 0.2373);
   endspecify
 `endif
 endmodule
@@ -293,9 +590,99 @@ module nalto_th22d_sst_1 (Z, A, B, RST);
 `ifndef YOSYS
   nalto_udp_th22d u0 (Z, A, B, RST);
   specify
-    (A +=> Z) = (0.2495, 0.3847);
-    (B +=> Z) = (0.2455, 0.3871);
-    (RST +=> Z) = (0.2190, 0.2190);
+    (A +=> Z) = (0.2468, 0.3782);
+    (B +=> Z) = (0.2417, 0.3786);
+    (RST +=> Z) = (0.2171, 0.2171);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th23_sst_1 (Z, A, B, C);
+  output Z;
+  input A, B, C;
+`ifndef YOSYS
+  nalto_udp_th23 u0 (Z, A, B, C);
+  specify
+    (A +=> Z) = (0.2535, 0.3941);
+    (B +=> Z) = (0.2720, 0.4138);
+    (C +=> Z) = (0.2658, 0.4042);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th23w2_st_1 (Z, A, B, C);
+  output Z;
+  input A, B, C;
+`ifndef YOSYS
+  nalto_udp_th23w2 u0 (Z, A, B, C);
+  specify
+    (A +=> Z) = (0.2347, 0.3655);
+    (B +=> Z) = (0.2623, 0.3381);
+    (C +=> Z) = (0.2591, 0.3427);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th23w2_nst_1 (Z, A, B, C);
+  output Z;
+  input A, B, C;
+`ifndef YOSYS
+  nalto_udp_th23w2 u0 (Z, A, B, C);
+  specify
+    (A +=> Z) = (0.2375, 0.2542);
+    (B +=> Z) = (0.2066, 0.2430);
+    (C +=> Z) = (0.2087, 0.2450);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th23w2_sst_1 (Z, A, B, C);
+  output Z;
+  input A, B, C;
+`ifndef YOSYS
+  nalto_udp_th23w2 u0 (Z, A, B, C);
+  specify
+    (A +=> Z) = (0.2150, 0.3900);
+    (B +=> Z) = (0.2703, 0.4102);
+    (C +=> Z) = (0.2650, 0.4022);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th33_st_1 (Z, A, B, C);
+  output Z;
+  input A, B, C;
+`ifndef YOSYS
+  nalto_udp_th33 u0 (Z, A, B, C);
+  specify
+    (A +=> Z) = (0.3061, 0.3469);
+    (B +=> Z) = (0.3213, 0.3548);
+    (C +=> Z) = (0.3144, 0.3525);
   endspecify
 `endif
 endmodule
@@ -311,9 +698,140 @@ module nalto_th33_sst_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th33 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.2749, 0.3540);
-    (B +=> Z) = (0.2797, 0.3643);
-    (C +=> Z) = (0.2731, 0.3569);
+    (A +=> Z) = (0.2739, 0.3526);
+    (B +=> Z) = (0.2789, 0.3630);
+    (C +=> Z) = (0.2721, 0.3555);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th33w2_st_1 (Z, A, B, C);
+  output Z;
+  input A, B, C;
+`ifndef YOSYS
+  nalto_udp_th33w2 u0 (Z, A, B, C);
+  specify
+    (A +=> Z) = (0.3104, 0.4054);
+    (B +=> Z) = (0.3019, 0.4088);
+    (C +=> Z) = (0.3074, 0.4090);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th33w2_sst_1 (Z, A, B, C);
+  output Z;
+  input A, B, C;
+`ifndef YOSYS
+  nalto_udp_th33w2 u0 (Z, A, B, C);
+  specify
+    (A +=> Z) = (0.2355, 0.3521);
+    (B +=> Z) = (0.2358, 0.3539);
+    (C +=> Z) = (0.2357, 0.3555);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th34w2_sst_1 (Z, A, B, C, D);
+  output Z;
+  input A, B, C, D;
+`ifndef YOSYS
+  nalto_udp_th34w2 u0 (Z, A, B, C, D);
+  specify
+    (A +=> Z) = (0.2586, 0.5389);
+    (B +=> Z) = (0.2712, 0.5586);
+    (C +=> Z) = (0.2662, 0.5631);
+    (D +=> Z) = (0.2631, 0.5563);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th44_sst_1 (Z, A, B, C, D);
+  output Z;
+  input A, B, C, D;
+`ifndef YOSYS
+  nalto_udp_th44 u0 (Z, A, B, C, D);
+  specify
+    (A +=> Z) = (0.3163, 0.4583);
+    (B +=> Z) = (0.3291, 0.4825);
+    (C +=> Z) = (0.3258, 0.4835);
+    (D +=> Z) = (0.3226, 0.4775);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th24comp_sst_1 (Z, A, B, C, D);
+  output Z;
+  input A, B, C, D;
+`ifndef YOSYS
+  nalto_udp_th24comp u0 (Z, A, B, C, D);
+  specify
+    (A +=> Z) = (0.2673, 0.5565);
+    (B +=> Z) = (0.2796, 0.5767);
+    (C +=> Z) = (0.2815, 0.5753);
+    (D +=> Z) = (0.2801, 0.5766);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_thxor0_sst_1 (Z, A, B, C, D);
+  output Z;
+  input A, B, C, D;
+`ifndef YOSYS
+  nalto_udp_thxor0 u0 (Z, A, B, C, D);
+  specify
+    (A +=> Z) = (0.2493, 0.5049);
+    (B +=> Z) = (0.2445, 0.5109);
+    (C +=> Z) = (0.2729, 0.5369);
+    (D +=> Z) = (0.2659, 0.5257);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_thand0_sst_1 (Z, A, B, C, D);
+  output Z;
+  input A, B, C, D;
+`ifndef YOSYS
+  nalto_udp_thand0 u0 (Z, A, B, C, D);
+  specify
+    (A +=> Z) = (0.2582, 0.5352);
+    (B +=> Z) = (0.2726, 0.5577);
+    (C +=> Z) = (0.2664, 0.5518);
+    (D +=> Z) = (0.2595, 0.5529);
   endspecify
 `endif
 endmodule

@@ -39,30 +39,42 @@ with a one-line error and writes nothing.
 Reports: `reports/kit_conventions.md` (what the kit's cells do and what Nalto
 adopts), `reports/transistor_counts.md` (per gate and style, beside the
 references), `reports/walking_skeleton.md` (the first cell through the whole
-chain, with its picture).
+chain, with its picture), `reports/cells.md` (every surveyed cell: size, Metal2
+nets, kit DRC and LVS, XOR against every kit cell of its width, area beside the
+kit's OR/AND/NOR/NAND; `make cells JOBS=n`).
 
 ## Status
 
-- The library today is 13 cells (`LIBRARY_CELLS` in `nalto/flow/build.py`):
-  TH12, TH12b and TH13 in st, nst and sst, TH22 in st and sst, TH22d and TH33
-  in sst. Each passes kit DRC alone and abutted, kit LVS and the extracted
-  simulation at typ and slow, and is in the LEF, Liberty and Verilog views.
-- `nalto_th22_st_1` (static TH22, 12 transistors) is the walking skeleton: 9 sites, kit DRC 0 alone and in an abutment array with kit
-  cells, kit LVS PASS against the independent schematic, correct C-element
-  behaviour on the Magic-extracted netlist at typical and slow corners, LEF,
-  Liberty (typ, slow) and Verilog views (`reports/walking_skeleton.md`).
+- The library is 31 cells (`LIBRARY_CELLS` in `nalto/flow/build.py`): every
+  gate in semi-static (`sst`); TH12, TH12b, TH13, TH22, TH22n, TH22d, TH23w2
+  in static and new-static; TH33 and TH33w2 static. Each passes kit DRC alone and
+  in an abutment array with kit cells, kit LVS against its independent
+  schematic, and the Magic-extracted simulation at typ and slow
+  (`python -m nalto.flow.check --jobs N`), and is in the LEF, Liberty and
+  Verilog views. OpenROAD's `pin_access` reaches every signal pin.
+- Not yet laid out (no placement routes on the four channel tracks, measured
+  with `python -m nalto.layout.survey CELL`): static and new-static TH23,
+  TH34w2, TH44, TH24comp, THxor0, THand0, and new-static TH33w2 (13 cells).
+  Their channel density (nets that must cross one column boundary) is 4 to 6
+  for 4 Metal1 tracks. New-static TH33 routes and passes DRC, LVS and the
+  extracted bench, but its pin B is walled in by the cell's own Metal2 and
+  OpenROAD finds no access (`python -m nalto.flow.pinaccess
+  nalto_th33_nst_1`), so it stays out of the library.
+- The router (`nalto/layout/route.py`) routes by negotiated congestion
+  (PathFinder) on a poly/Metal1/Metal2 grid; every pin ends in a landing
+  strip for a block router's Via1 with Metal2 and Via1 keep-outs (issue 8's
+  DRT-0073 came from in-cell Metal2 beside input pins). Internal nets carry
+  Metal1 text labels so that KLayout LVS matches symmetric nets (the p1/p2
+  pair of new-static TH22) by name; a label on a wrong net fails LVS.
+- `nalto_th22_st_1` (static TH22, 12 transistors) is the walking skeleton
+  (`reports/walking_skeleton.md`).
 - Every gate's schematic in every style is proven at switch level and in
   ngspice (`reports/transistor_counts.md`).
-- The layout generator routes 25 of the 45 library cells DRC- and LVS-clean
-  (`python -m nalto.layout.survey --set lib`); cells not yet through every
-  check stay out of the library. OpenROAD does not yet find an access point on
-  every input pin of the TH22 layout (another net's Metal2 runs beside it):
-  the views are not ready for place and route.
 - Benches: `python -m nalto.char.ring` (register ring, completion tree,
   keeper robustness, `reports/pipeline_rate.md`) and `python -m
   nalto.char.compare` (styles beside the kit's Boolean cells,
-  `reports/style_comparison.md`) run on the cells that lay out and say which
-  netlists are schematic-only.
+  `reports/style_comparison.md`); place and route: `make pnr`
+  (`reports/pnr.md`); negative controls: `reports/damage.md`.
 
 ## Tools and packages
 

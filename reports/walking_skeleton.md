@@ -7,20 +7,20 @@ Simulation: Magic extraction with parasitic C, PSP models, 10 fF on Z, inputs dr
 
 | cell | sites | width um | area um2 | transistors | Metal2 nets | DRC alone | DRC abutment | LVS |
 |---|---|---|---|---|---|---|---|---|
-| nalto_th22_st_1 | 9 | 4.32 | 16.33 | 12 | Z, n2, p2 | 0 | 0 | PASS |
+| nalto_th22_st_1 | 8 | 3.84 | 14.52 | 12 | n2, p2 | 0 | 0 | PASS |
 
 ## Extracted netlist against the model
 
 | cell | corner | functional | TPLH ps mean (min .. max) | TPHL ps mean (min .. max) | energy/op fJ |
 |---|---|---|---|---|---|
-| nalto_th22_st_1 | typ | PASS | 192.2 (185.3 .. 200.8) | 210.0 (203.6 .. 218.3) | 39.82 |
-| nalto_th22_st_1 | slow | PASS | 309.9 (299.4 .. 323.9) | 335.3 (325.9 .. 348.5) | 32.00 |
+| nalto_th22_st_1 | typ | PASS | 182.4 (174.8 .. 190.8) | 197.9 (191.3 .. 205.6) | 38.21 |
+| nalto_th22_st_1 | slow | PASS | 293.7 (282.0 .. 306.9) | 315.8 (305.9 .. 327.8) | 30.68 |
 
 ## Metal2
 
 The router takes Metal2 for a net only where its Metal1 path would cross another net's Metal1 between the rows; a Metal2 net costs as much as one more site when placements are compared.
 
-- nalto_th22_st_1: Z, n2, p2.
+- nalto_th22_st_1: n2, p2.
 
 ## Pictures
 
