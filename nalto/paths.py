@@ -48,6 +48,10 @@ def tool_env() -> dict:
     env = dict(os.environ)
     env["PDK"] = PDK_NAME
     env["PDK_ROOT"] = str(pdk_root().parent)
+    # ngspice's OpenMP threads busy-wait: many simulations side by side on a
+    # two-core machine crawl unless each keeps to one thread
+    env.setdefault("OMP_NUM_THREADS", "1")
+    env.setdefault("OMP_WAIT_POLICY", "passive")
     return env
 
 
