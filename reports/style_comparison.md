@@ -19,24 +19,20 @@ These cells did not lay out or extract; they have no numbers yet.
 
 | cell | reason |
 |---|---|
-| nalto_th23_st_1 | NaltoError: nalto_th23_st_1: no placement routes on 4 tracks |
-| nalto_th23_nst_1 | NaltoError: nalto_th23_nst_1: no placement routes on 4 tracks |
-| nalto_th33_st_1 | NaltoError: nalto_th33_st_1: no placement routes on 4 tracks |
-| nalto_th23w2_nst_1 | NaltoError: nalto_th23w2_nst_1: no placement routes on 4 tracks |
-| nalto_th33w2_nst_1 | NaltoError: nalto_th33w2_nst_1: no placement routes on 4 tracks |
-| nalto_th34w2_st_1 | NaltoError: nalto_th34w2_st_1: no placement routes on 4 tracks |
-| nalto_th34w2_nst_1 | NaltoError: nalto_th34w2_nst_1: no placement routes on 4 tracks |
-| nalto_th34w2_sst_1 | NaltoError: nalto_th34w2_sst_1: no placement routes on 4 tracks |
-| nalto_th44_st_1 | NaltoError: nalto_th44_st_1: no placement routes on 4 tracks |
-| nalto_th44_nst_1 | NaltoError: nalto_th44_nst_1: no placement routes on 4 tracks |
-| nalto_th24comp_st_1 | NaltoError: nalto_th24comp_st_1: no placement routes on 4 tracks |
-| nalto_th24comp_nst_1 | NaltoError: nalto_th24comp_nst_1: no placement routes on 4 tracks |
-| nalto_th24comp_sst_1 | NaltoError: nalto_th24comp_sst_1: no placement routes on 4 tracks |
-| nalto_thxor0_st_1 | NaltoError: nalto_thxor0_st_1: no placement routes on 4 tracks |
-| nalto_thxor0_nst_1 | NaltoError: nalto_thxor0_nst_1: no placement routes on 4 tracks |
-| nalto_thand0_st_1 | NaltoError: nalto_thand0_st_1: no placement routes on 4 tracks |
-| nalto_thand0_nst_1 | NaltoError: nalto_thand0_nst_1: no placement routes on 4 tracks |
-| nalto_th22n_nst_1 | NaltoError: nalto_th22n_nst_1: no placement routes on 4 tracks |
+| nalto_th23_st_1 | NaltoError: not in the library yet: no placement routes (python -m nalto.layout.survey, reports/cells.md) |
+| nalto_th23_nst_1 | NaltoError: not in the library yet: no placement routes (python -m nalto.layout.survey, reports/cells.md) |
+| nalto_th33_nst_1 | NaltoError: not in the library yet: no placement routes (python -m nalto.layout.survey, reports/cells.md) |
+| nalto_th33w2_nst_1 | NaltoError: not in the library yet: no placement routes (python -m nalto.layout.survey, reports/cells.md) |
+| nalto_th34w2_st_1 | NaltoError: not in the library yet: no placement routes (python -m nalto.layout.survey, reports/cells.md) |
+| nalto_th34w2_nst_1 | NaltoError: not in the library yet: no placement routes (python -m nalto.layout.survey, reports/cells.md) |
+| nalto_th44_st_1 | NaltoError: not in the library yet: no placement routes (python -m nalto.layout.survey, reports/cells.md) |
+| nalto_th44_nst_1 | NaltoError: not in the library yet: no placement routes (python -m nalto.layout.survey, reports/cells.md) |
+| nalto_th24comp_st_1 | NaltoError: not in the library yet: no placement routes (python -m nalto.layout.survey, reports/cells.md) |
+| nalto_th24comp_nst_1 | NaltoError: not in the library yet: no placement routes (python -m nalto.layout.survey, reports/cells.md) |
+| nalto_thxor0_st_1 | NaltoError: not in the library yet: no placement routes (python -m nalto.layout.survey, reports/cells.md) |
+| nalto_thxor0_nst_1 | NaltoError: not in the library yet: no placement routes (python -m nalto.layout.survey, reports/cells.md) |
+| nalto_thand0_st_1 | NaltoError: not in the library yet: no placement routes (python -m nalto.layout.survey, reports/cells.md) |
+| nalto_thand0_nst_1 | NaltoError: not in the library yet: no placement routes (python -m nalto.layout.survey, reports/cells.md) |
 
 ## Functional failures
 
@@ -44,83 +40,89 @@ Cells whose extracted netlist does not behave as the model (first mismatches; `g
 
 | cell | corner | walk mismatches | first ones | energy/DC-hold errors |
 |---|---|---|---|---|
+| nalto_th33_st_1 | typ | 0 | - | 6: held state {'A': 0, 'B': 0, 'C': 1} Z=0: DC Z=0.61 V |
 | nalto_th44_sst_1 | typ | 0 | - | 14: held state {'A': 0, 'B': 0, 'C': 0, 'D': 1} Z=0: DC Z=1.20 V |
 | nalto_th44_sst_1 | slow | 0 | - | 14: held state {'A': 0, 'B': 0, 'C': 0, 'D': 1} Z=0: DC Z=1.08 V |
 | nalto_th22n_st_1 | typ | 0 | - | 2: held state {'A': 0, 'B': 1, 'RST': 0} Z=1: DC Z=0.00 V |
+| nalto_th22n_nst_1 | typ | 0 | - | 2: held state {'A': 0, 'B': 1, 'RST': 0} Z=1: DC Z=0.00 V |
 | nalto_th44_dyn_1 | typ | 5 | step 145 {'A': 1, 'B': 1, 'C': 1, 'D': 0}: expected 0, got X; step 156 {'A': 0, 'B': 1, 'C': 0, 'D': 1}: expected 1, got X | 0 |
-| nalto_th44_dyn_1 | slow | 6 | step 145 {'A': 1, 'B': 1, 'C': 1, 'D': 0}: expected 0, got X; step 155 {'A': 0, 'B': 0, 'C': 0, 'D': 1}: expected 1, got X | 0 |
+| nalto_th44_dyn_1 | slow | 5 | step 145 {'A': 1, 'B': 1, 'C': 1, 'D': 0}: expected 0, got X; step 156 {'A': 0, 'B': 1, 'C': 0, 'D': 1}: expected 1, got X | 0 |
 
 ## Corner typ
 
 | gate | style | cell | func | TPLH ps | TPHL ps | energy fJ | leakage nW | area um2 | transistors |
 |---|---|---|---|---|---|---|---|---|---|
-| th12 | st | nalto_th12_st_1 | PASS | 105.3 (102.7 .. 107.0) | 147.2 (142.6 .. 150.5) | 27.43 (26.61 .. 28.01) | 0.069 (0.036 .. 0.105) | 10.89 | 6 |
-| th12 | nst | nalto_th12_nst_1 | PASS | 105.3 (102.7 .. 107.0) | 147.2 (142.6 .. 150.5) | 27.43 (26.61 .. 28.01) | 0.069 (0.036 .. 0.105) | 10.89 | 6 |
-| th12 | sst | nalto_th12_sst_1 | PASS | 105.3 (102.7 .. 107.0) | 147.2 (142.6 .. 150.5) | 27.43 (26.61 .. 28.01) | 0.069 (0.036 .. 0.105) | 10.89 | 6 |
+| th12 | st | nalto_th12_st_1 | PASS | 102.7 (99.8 .. 104.5) | 141.8 (136.9 .. 145.1) | 26.85 (26.03 .. 27.48) | 0.069 (0.036 .. 0.105) | 9.07 | 6 |
+| th12 | nst | nalto_th12_nst_1 | PASS | 102.7 (99.8 .. 104.5) | 141.8 (136.9 .. 145.1) | 26.85 (26.03 .. 27.48) | 0.069 (0.036 .. 0.105) | 9.07 | 6 |
+| th12 | sst | nalto_th12_sst_1 | PASS | 102.7 (99.8 .. 104.5) | 141.8 (136.9 .. 145.1) | 26.85 (26.03 .. 27.48) | 0.069 (0.036 .. 0.105) | 9.07 | 6 |
 | th12 | dyn | nalto_th12_dyn_1 | PASS | 105.3 (102.7 .. 107.0) | 147.2 (142.6 .. 150.5) | 27.43 (26.61 .. 28.01) | 0.069 (0.036 .. 0.105) | 10.89 | 6 |
 | th12 | kit | sg13g2_or2_1 | PASS | 92.5 (91.0 .. 94.8) | 135.6 (132.7 .. 140.0) | 30.55 (29.64 .. 31.15) | 0.091 (0.052 .. 0.137) | 9.07 | 6 |
-| th22 | st | nalto_th22_st_1 | PASS | 192.2 (185.3 .. 200.8) | 210.0 (203.6 .. 218.3) | 39.82 (39.82 .. 39.82) | 0.117 (0.067 .. 0.146) | 16.33 | 12 |
-| th22 | nst | nalto_th22_nst_1 | PASS | 127.7 (125.7 .. 129.7) | 131.1 (129.1 .. 131.9) | 36.56 (36.56 .. 36.56) | 0.126 (0.060 .. 0.158) | 16.33 | 12 |
-| th22 | sst | nalto_th22_sst_1 | PASS | 151.5 (147.1 .. 156.7) | 188.5 (183.9 .. 193.9) | 36.33 (36.33 .. 36.33) | 0.177 (0.134 .. 0.238) | 14.52 | 8 |
+| th22 | st | nalto_th22_st_1 | PASS | 182.5 (174.8 .. 190.8) | 198.0 (191.3 .. 205.6) | 38.21 (38.21 .. 38.21) | 0.117 (0.067 .. 0.146) | 14.52 | 12 |
+| th22 | nst | nalto_th22_nst_1 | PASS | 127.4 (125.2 .. 129.3) | 129.5 (128.1 .. 130.4) | 36.28 (36.28 .. 36.28) | 0.126 (0.060 .. 0.158) | 16.33 | 12 |
+| th22 | sst | nalto_th22_sst_1 | PASS | 151.0 (146.6 .. 156.1) | 187.7 (183.2 .. 193.1) | 36.23 (36.23 .. 36.23) | 0.177 (0.134 .. 0.238) | 14.52 | 8 |
 | th22 | dyn | nalto_th22_dyn_1 | PASS | 127.7 (124.4 .. 130.4) | 139.3 (135.4 .. 142.4) | 26.56 (26.56 .. 26.56) | n/a (2 of 6 states float) | 10.89 | 6 |
 | th22 | kit | sg13g2_and2_1 | PASS | 116.7 (109.0 .. 122.9) | 82.3 (70.9 .. 96.7) | 30.77 (30.77 .. 30.77) | 0.115 (0.109 .. 0.127) | 9.07 | 6 |
-| th13 | st | nalto_th13_st_1 | PASS | 112.6 (109.0 .. 114.9) | 211.5 (197.7 .. 220.6) | 29.78 (28.37 .. 30.84) | 0.063 (0.031 .. 0.130) | 12.70 | 8 |
-| th13 | nst | nalto_th13_nst_1 | PASS | 112.6 (109.0 .. 114.9) | 211.5 (197.7 .. 220.6) | 29.78 (28.37 .. 30.84) | 0.063 (0.031 .. 0.130) | 12.70 | 8 |
-| th13 | sst | nalto_th13_sst_1 | PASS | 112.6 (109.0 .. 114.9) | 211.5 (197.7 .. 220.6) | 29.78 (28.37 .. 30.84) | 0.063 (0.031 .. 0.130) | 12.70 | 8 |
+| th13 | st | nalto_th13_st_1 | PASS | 108.4 (104.9 .. 110.7) | 204.6 (190.7 .. 213.6) | 28.48 (27.08 .. 29.57) | 0.063 (0.031 .. 0.130) | 12.70 | 8 |
+| th13 | nst | nalto_th13_nst_1 | PASS | 108.4 (104.9 .. 110.7) | 204.6 (190.7 .. 213.6) | 28.48 (27.08 .. 29.57) | 0.063 (0.031 .. 0.130) | 12.70 | 8 |
+| th13 | sst | nalto_th13_sst_1 | PASS | 108.4 (104.9 .. 110.7) | 204.6 (190.7 .. 213.6) | 28.48 (27.08 .. 29.57) | 0.063 (0.031 .. 0.130) | 12.70 | 8 |
 | th13 | dyn | nalto_th13_dyn_1 | PASS | 112.6 (109.0 .. 114.9) | 211.5 (197.7 .. 220.6) | 29.78 (28.37 .. 30.84) | 0.063 (0.031 .. 0.130) | 12.70 | 8 |
 | th13 | kit | sg13g2_or3_1 | PASS | 105.1 (101.3 .. 109.9) | 188.7 (180.6 .. 200.1) | 33.96 (31.98 .. 35.37) | 0.089 (0.048 .. 0.176) | 12.70 | 8 |
-| th23 | sst | nalto_th23_sst_1 | PASS | 175.6 (162.1 .. 185.3) | 304.6 (292.3 .. 316.6) | 40.47 (39.59 .. 41.37) | 0.194 (0.159 .. 0.251) | 21.77 | 12 |
+| th23 | sst | nalto_th23_sst_1 | PASS | 180.2 (164.5 .. 193.8) | 316.4 (297.9 .. 330.2) | 41.23 (40.19 .. 42.65) | 0.194 (0.159 .. 0.251) | 21.77 | 12 |
 | th23 | dyn | nalto_th23_dyn_1 | PASS | 148.7 (138.1 .. 156.6) | 205.9 (181.3 .. 220.1) | 29.40 (28.37 .. 30.21) | n/a (3 of 11 states float) | 14.52 | 10 |
-| th33 | nst | nalto_th33_nst_1 | PASS | 238.6 (214.6 .. 251.8) | 271.2 (248.4 .. 284.6) | 42.16 (42.16 .. 42.16) | 0.120 (0.075 .. 0.173) | 16.33 | 12 |
-| th33 | sst | nalto_th33_sst_1 | PASS | 194.2 (186.7 .. 205.0) | 274.2 (263.3 .. 286.7) | 38.23 (38.23 .. 38.23) | 0.176 (0.134 .. 0.251) | 16.33 | 10 |
+| th33 | st | nalto_th33_st_1 | FAIL (0 walk, 6 aux) | 246.5 (232.0 .. 260.8) | 289.0 (276.8 .. 305.5) | 41.55 (41.55 .. 41.55) | 4881.870 (0.067 .. 19527.120) | 19.96 | 16 |
+| th33 | sst | nalto_th33_sst_1 | PASS | 193.2 (185.7 .. 204.0) | 272.8 (261.9 .. 285.2) | 38.10 (38.10 .. 38.10) | 0.176 (0.134 .. 0.251) | 16.33 | 10 |
 | th33 | dyn | nalto_th33_dyn_1 | PASS | 160.6 (152.7 .. 169.9) | 186.3 (170.4 .. 200.2) | 27.55 (27.55 .. 27.55) | n/a (6 of 14 states float) | 12.70 | 8 |
 | th33 | kit | sg13g2_and3_1 | PASS | 158.8 (144.1 .. 168.1) | 88.7 (66.6 .. 108.1) | 33.55 (33.55 .. 33.55) | 0.121 (0.109 .. 0.170) | 12.70 | 8 |
-| th23w2 | st | nalto_th23w2_st_1 | PASS | 159.0 (143.4 .. 191.3) | 286.7 (278.0 .. 294.3) | 41.95 (39.73 .. 42.76) | 0.105 (0.050 .. 0.160) | 18.14 | 14 |
-| th23w2 | sst | nalto_th23w2_sst_1 | PASS | 141.2 (125.6 .. 178.2) | 301.3 (293.3 .. 311.8) | 40.37 (39.07 .. 41.92) | 0.198 (0.160 .. 0.251) | 16.33 | 10 |
+| th23w2 | st | nalto_th23w2_st_1 | PASS | 157.2 (142.7 .. 186.5) | 278.6 (269.1 .. 289.7) | 41.88 (39.43 .. 42.80) | 0.105 (0.050 .. 0.160) | 18.14 | 14 |
+| th23w2 | nst | nalto_th23w2_nst_1 | PASS | 147.1 (132.9 .. 154.3) | 181.9 (175.1 .. 188.5) | 41.21 (38.76 .. 42.74) | 0.124 (0.052 .. 0.185) | 21.77 | 15 |
+| th23w2 | sst | nalto_th23w2_sst_1 | PASS | 144.1 (128.2 .. 181.8) | 307.3 (298.2 .. 317.6) | 41.68 (40.37 .. 43.27) | 0.198 (0.160 .. 0.251) | 16.33 | 10 |
 | th23w2 | dyn | nalto_th23w2_dyn_1 | PASS | 114.2 (100.6 .. 142.6) | 188.0 (174.6 .. 207.0) | 27.29 (26.01 .. 28.40) | n/a (2 of 10 states float) | 12.70 | 8 |
-| th33w2 | st | nalto_th33w2_st_1 | PASS | 233.6 (204.9 .. 251.6) | 344.7 (332.5 .. 357.5) | 50.34 (49.72 .. 50.82) | 0.129 (0.073 .. 0.171) | 18.14 | 14 |
-| th33w2 | sst | nalto_th33w2_sst_1 | PASS | 148.3 (132.3 .. 153.4) | 264.6 (259.9 .. 267.4) | 37.25 (37.01 .. 37.56) | 0.187 (0.136 .. 0.251) | 16.33 | 10 |
+| th33w2 | st | nalto_th33w2_st_1 | PASS | 228.5 (200.4 .. 246.6) | 341.1 (330.4 .. 361.3) | 48.69 (48.18 .. 49.02) | 0.129 (0.073 .. 0.171) | 18.14 | 14 |
+| th33w2 | sst | nalto_th33w2_sst_1 | PASS | 148.0 (132.1 .. 153.1) | 264.1 (259.5 .. 266.9) | 37.21 (36.97 .. 37.50) | 0.187 (0.136 .. 0.251) | 16.33 | 10 |
 | th33w2 | dyn | nalto_th33w2_dyn_1 | PASS | 125.1 (117.2 .. 130.2) | 173.1 (156.6 .. 182.1) | 26.76 (26.36 .. 27.27) | n/a (4 of 12 states float) | 12.70 | 8 |
+| th34w2 | sst | nalto_th34w2_sst_1 | PASS | 187.2 (148.2 .. 251.0) | 446.9 (422.8 .. 474.4) | 43.73 (42.34 .. 45.81) | 0.196 (0.159 .. 0.265) | 25.40 | 15 |
 | th34w2 | dyn | nalto_th34w2_dyn_1 | PASS | 147.9 (122.2 .. 197.6) | 243.0 (190.2 .. 289.8) | 28.91 (27.12 .. 30.56) | n/a (7 of 23 states float) | 18.14 | 13 |
-| th44 | sst | nalto_th44_sst_1 | FAIL (0 walk, 14 aux) | 241.9 (226.3 .. 260.9) | 382.5 (357.2 .. 404.2) | 40.48 (40.48 .. 40.48) | 0.193 (0.133 .. 0.265) | 18.14 | 12 |
-| th44 | dyn | nalto_th44_dyn_1 | FAIL (5 walk, 0 aux) | 197.5 (184.4 .. 215.5) | 238.8 (213.2 .. 265.2) | 28.47 (28.47 .. 28.47) | n/a (14 of 30 states float) | 14.52 | 10 |
+| th44 | sst | nalto_th44_sst_1 | FAIL (0 walk, 14 aux) | 240.7 (225.1 .. 259.7) | 380.6 (355.3 .. 402.3) | 40.35 (40.35 .. 40.35) | 0.193 (0.133 .. 0.265) | 18.14 | 12 |
+| th44 | dyn | nalto_th44_dyn_1 | FAIL (5 walk, 0 aux) | 186.1 (73.8 .. 222.8) | 248.6 (223.3 .. 275.3) | 28.92 (28.92 .. 28.92) | n/a (14 of 30 states float) | 12.70 | 10 |
 | th44 | kit | sg13g2_and4_1 | PASS | 203.5 (180.5 .. 222.5) | 94.5 (63.3 .. 116.9) | 35.72 (35.72 .. 35.72) | 0.124 (0.109 .. 0.213) | 14.52 | 10 |
+| th24comp | sst | nalto_th24comp_sst_1 | PASS | 181.1 (156.4 .. 196.7) | 466.5 (443.7 .. 474.2) | 46.84 (45.76 .. 47.89) | 0.198 (0.158 .. 0.265) | 21.77 | 12 |
 | th24comp | dyn | nalto_th24comp_dyn_1 | PASS | 133.2 (118.6 .. 144.3) | 230.5 (184.0 .. 260.1) | 28.31 (26.93 .. 29.34) | n/a (6 of 22 states float) | 14.52 | 10 |
-| thxor0 | sst | nalto_thxor0_sst_1 | PASS | 175.1 (161.1 .. 200.1) | 427.2 (397.7 .. 449.8) | 43.11 (41.47 .. 45.62) | 0.193 (0.155 .. 0.265) | 19.96 | 12 |
+| thxor0 | sst | nalto_thxor0_sst_1 | PASS | 172.2 (159.8 .. 192.6) | 418.3 (396.4 .. 439.7) | 42.14 (40.86 .. 43.85) | 0.193 (0.155 .. 0.265) | 18.14 | 12 |
 | thxor0 | dyn | nalto_thxor0_dyn_1 | PASS | 150.2 (140.1 .. 164.2) | 269.9 (214.2 .. 287.7) | 30.21 (28.66 .. 31.93) | n/a (8 of 24 states float) | 14.52 | 10 |
-| thand0 | sst | nalto_thand0_sst_1 | PASS | 178.5 (135.9 .. 198.2) | 452.6 (427.4 .. 472.2) | 44.38 (43.09 .. 45.85) | 0.196 (0.159 .. 0.265) | 21.77 | 13 |
+| thand0 | sst | nalto_thand0_sst_1 | PASS | 176.1 (133.8 .. 194.3) | 445.8 (421.9 .. 463.2) | 44.03 (42.67 .. 45.42) | 0.196 (0.159 .. 0.265) | 21.77 | 13 |
 | thand0 | dyn | nalto_thand0_dyn_1 | PASS | 135.0 (105.8 .. 150.3) | 230.1 (176.6 .. 260.2) | 28.38 (26.63 .. 29.52) | n/a (7 of 23 states float) | 14.52 | 11 |
-| th22n | st | nalto_th22n_st_1 | FAIL (0 walk, 2 aux) | 244.5 (232.4 .. 260.7) | 217.1 (205.4 .. 226.0) | 39.87 (39.87 .. 39.87) | 0.158 (0.147 .. 0.169) | 21.77 | 16 |
-| th22n | sst | nalto_th22n_sst_1 | PASS | 227.5 (220.2 .. 238.1) | 225.5 (218.5 .. 231.0) | 42.36 (42.36 .. 42.36) | 0.237 (0.174 .. 0.318) | 19.96 | 12 |
-| th22n | dyn | nalto_th22n_dyn_1 | PASS | 169.3 (166.4 .. 174.8) | 151.6 (146.6 .. 154.1) | 27.79 (27.79 .. 27.79) | n/a (2 of 6 states float) | 14.52 | 10 |
-| th22d | st | nalto_th22d_st_1 | PASS | 191.4 (191.3 .. 191.4) | 280.2 (278.0 .. 282.3) | 39.73 (39.73 .. 39.73) | 0.137 (0.081 .. 0.160) | 21.77 | 14 |
-| th22d | nst | nalto_th22d_nst_1 | PASS | 131.7 (130.7 .. 132.8) | 209.9 (206.8 .. 213.1) | 38.09 (38.09 .. 38.09) | 0.146 (0.074 .. 0.171) | 18.14 | 14 |
-| th22d | sst | nalto_th22d_sst_1 | PASS | 162.1 (161.6 .. 162.6) | 292.8 (291.4 .. 294.2) | 39.38 (39.38 .. 39.38) | 0.196 (0.160 .. 0.251) | 16.33 | 10 |
-| th22d | dyn | nalto_th22d_dyn_1 | PASS | 140.7 (138.8 .. 142.6) | 205.4 (204.3 .. 206.4) | 28.23 (28.23 .. 28.23) | n/a (2 of 6 states float) | 12.70 | 8 |
-| th12b | st | nalto_th12b_st_1 | PASS | 131.2 (126.5 .. 134.4) | 62.9 (60.7 .. 64.4) | 19.86 (19.01 .. 20.36) | 0.037 (0.010 .. 0.053) | 7.26 | 4 |
-| th12b | nst | nalto_th12b_nst_1 | PASS | 131.2 (126.5 .. 134.4) | 62.9 (60.7 .. 64.4) | 19.86 (19.01 .. 20.36) | 0.037 (0.010 .. 0.053) | 7.26 | 4 |
-| th12b | sst | nalto_th12b_sst_1 | PASS | 131.2 (126.5 .. 134.4) | 62.9 (60.7 .. 64.4) | 19.86 (19.01 .. 20.36) | 0.037 (0.010 .. 0.053) | 7.26 | 4 |
-| th12b | dyn | nalto_th12b_dyn_1 | PASS | 131.2 (126.5 .. 134.4) | 62.9 (60.7 .. 64.4) | 19.86 (19.01 .. 20.36) | 0.037 (0.010 .. 0.053) | 7.26 | 4 |
+| th22n | st | nalto_th22n_st_1 | FAIL (0 walk, 2 aux) | 240.3 (228.5 .. 255.7) | 217.5 (208.5 .. 225.7) | 39.79 (39.79 .. 39.79) | 0.158 (0.147 .. 0.169) | 21.77 | 16 |
+| th22n | nst | nalto_th22n_nst_1 | FAIL (0 walk, 2 aux) | 189.9 (184.6 .. 203.6) | 144.7 (141.8 .. 146.3) | 39.97 (39.97 .. 39.97) | 0.160 (0.140 .. 0.168) | 25.40 | 16 |
+| th22n | sst | nalto_th22n_sst_1 | PASS | 219.1 (211.5 .. 229.8) | 217.0 (210.0 .. 222.7) | 39.77 (39.77 .. 39.77) | 0.237 (0.174 .. 0.318) | 19.96 | 12 |
+| th22n | dyn | nalto_th22n_dyn_1 | PASS | 164.8 (161.6 .. 170.3) | 147.3 (142.2 .. 149.8) | 27.10 (27.10 .. 27.10) | n/a (2 of 6 states float) | 14.52 | 10 |
+| th22d | st | nalto_th22d_st_1 | PASS | 185.6 (184.6 .. 186.5) | 269.8 (269.1 .. 270.5) | 39.43 (39.43 .. 39.43) | 0.137 (0.081 .. 0.160) | 18.14 | 14 |
+| th22d | nst | nalto_th22d_nst_1 | PASS | 136.9 (135.4 .. 138.3) | 211.4 (211.1 .. 211.7) | 39.64 (39.64 .. 39.64) | 0.146 (0.074 .. 0.171) | 21.77 | 14 |
+| th22d | sst | nalto_th22d_sst_1 | PASS | 158.2 (157.0 .. 159.4) | 285.2 (285.1 .. 285.3) | 38.91 (38.91 .. 38.91) | 0.196 (0.160 .. 0.251) | 16.33 | 10 |
+| th22d | dyn | nalto_th22d_dyn_1 | PASS | 136.4 (134.4 .. 138.5) | 197.7 (196.3 .. 199.1) | 27.78 (27.78 .. 27.78) | n/a (2 of 6 states float) | 12.70 | 8 |
+| th12b | st | nalto_th12b_st_1 | PASS | 130.4 (127.1 .. 132.7) | 62.3 (61.0 .. 63.2) | 19.85 (19.11 .. 20.28) | 0.037 (0.010 .. 0.053) | 7.26 | 4 |
+| th12b | nst | nalto_th12b_nst_1 | PASS | 130.4 (127.1 .. 132.7) | 62.3 (61.0 .. 63.2) | 19.85 (19.11 .. 20.28) | 0.037 (0.010 .. 0.053) | 7.26 | 4 |
+| th12b | sst | nalto_th12b_sst_1 | PASS | 130.4 (127.1 .. 132.7) | 62.3 (61.0 .. 63.2) | 19.85 (19.11 .. 20.28) | 0.037 (0.010 .. 0.053) | 7.26 | 4 |
+| th12b | dyn | nalto_th12b_dyn_1 | PASS | 130.4 (127.1 .. 132.7) | 62.3 (61.0 .. 63.2) | 19.85 (19.11 .. 20.28) | 0.037 (0.010 .. 0.053) | 7.26 | 4 |
 
 ### Winner per gate (typ)
 
 | gate | fastest | lowest energy | smallest | recommended (min delay x energy) |
 |---|---|---|---|---|
-| th12 | st = nst = sst 126.3 ps | st = nst = sst 27.43 fJ | st = nst = sst 10.89 um2 | **st**: 126.3 ps x 27.43 fJ = 3.46 ps.pJ, 10.89 um2 (tie st = nst = sst: the same numbers, st is the plain one) |
-| th22 | nst 129.4 ps | sst 36.33 fJ | sst 14.52 um2 | **nst**: 129.4 ps x 36.56 fJ = 4.73 ps.pJ, 16.33 um2 (vs sst 6.18, st 8.01) |
-| th13 | st = nst = sst 162.1 ps | st = nst = sst 29.78 fJ | st = nst = sst 12.70 um2 | **st**: 162.1 ps x 29.78 fJ = 4.83 ps.pJ, 12.70 um2 (tie st = nst = sst: the same numbers, st is the plain one) |
-| th23 | sst 240.1 ps | sst 40.47 fJ | sst 21.77 um2 | **sst**: 240.1 ps x 40.47 fJ = 9.72 ps.pJ, 21.77 um2 (only style measured) |
-| th33 | sst 234.2 ps | sst 38.23 fJ | nst = sst 16.33 um2 | **sst**: 234.2 ps x 38.23 fJ = 8.95 ps.pJ, 16.33 um2 (vs nst 10.75) |
-| th23w2 | sst 221.2 ps | sst 40.37 fJ | sst 16.33 um2 | **sst**: 221.2 ps x 40.37 fJ = 8.93 ps.pJ, 16.33 um2 (vs st 9.35) |
-| th33w2 | sst 206.4 ps | sst 37.25 fJ | sst 16.33 um2 | **sst**: 206.4 ps x 37.25 fJ = 7.69 ps.pJ, 16.33 um2 (vs st 14.56) |
-| th34w2 | - | - | - | no library style measured |
+| th12 | st = nst = sst 122.2 ps | st = nst = sst 26.85 fJ | st = nst = sst 9.07 um2 | **st**: 122.2 ps x 26.85 fJ = 3.28 ps.pJ, 9.07 um2 (tie st = nst = sst: the same numbers, st is the plain one) |
+| th22 | nst 128.4 ps | sst 36.23 fJ | st = sst 14.52 um2 | **nst**: 128.4 ps x 36.28 fJ = 4.66 ps.pJ, 16.33 um2 (vs sst 6.14, st 7.27) |
+| th13 | st = nst = sst 156.5 ps | st = nst = sst 28.48 fJ | st = nst = sst 12.70 um2 | **st**: 156.5 ps x 28.48 fJ = 4.46 ps.pJ, 12.70 um2 (tie st = nst = sst: the same numbers, st is the plain one) |
+| th23 | sst 248.3 ps | sst 41.23 fJ | sst 21.77 um2 | **sst**: 248.3 ps x 41.23 fJ = 10.24 ps.pJ, 21.77 um2 (only style measured) |
+| th33 | sst 233.0 ps | sst 38.10 fJ | sst 16.33 um2 | **sst**: 233.0 ps x 38.10 fJ = 8.88 ps.pJ, 16.33 um2 (only style measured) |
+| th23w2 | nst 164.5 ps | nst 41.21 fJ | sst 16.33 um2 | **nst**: 164.5 ps x 41.21 fJ = 6.78 ps.pJ, 21.77 um2 (vs st 9.13, sst 9.41) |
+| th33w2 | sst 206.0 ps | sst 37.21 fJ | sst 16.33 um2 | **sst**: 206.0 ps x 37.21 fJ = 7.67 ps.pJ, 16.33 um2 (vs st 13.87) |
+| th34w2 | sst 317.0 ps | sst 43.73 fJ | sst 25.40 um2 | **sst**: 317.0 ps x 43.73 fJ = 13.86 ps.pJ, 25.40 um2 (only style measured) |
 | th44 | - | - | - | no library style measured |
-| th24comp | - | - | - | no library style measured |
-| thxor0 | sst 301.1 ps | sst 43.11 fJ | sst 19.96 um2 | **sst**: 301.1 ps x 43.11 fJ = 12.98 ps.pJ, 19.96 um2 (only style measured) |
-| thand0 | sst 315.6 ps | sst 44.38 fJ | sst 21.77 um2 | **sst**: 315.6 ps x 44.38 fJ = 14.00 ps.pJ, 21.77 um2 (only style measured) |
-| th22n | sst 226.5 ps | sst 42.36 fJ | sst 19.96 um2 | **sst**: 226.5 ps x 42.36 fJ = 9.59 ps.pJ, 19.96 um2 (only style measured) |
-| th22d | nst 170.8 ps | nst 38.09 fJ | sst 16.33 um2 | **nst**: 170.8 ps x 38.09 fJ = 6.51 ps.pJ, 18.14 um2 (vs sst 8.96, st 9.37) |
-| th12b | st = nst = sst 97.0 ps | st = nst = sst 19.86 fJ | st = nst = sst 7.26 um2 | **st**: 97.0 ps x 19.86 fJ = 1.93 ps.pJ, 7.26 um2 (tie st = nst = sst: the same numbers, st is the plain one) |
+| th24comp | sst 323.8 ps | sst 46.84 fJ | sst 21.77 um2 | **sst**: 323.8 ps x 46.84 fJ = 15.17 ps.pJ, 21.77 um2 (only style measured) |
+| thxor0 | sst 295.2 ps | sst 42.14 fJ | sst 18.14 um2 | **sst**: 295.2 ps x 42.14 fJ = 12.44 ps.pJ, 18.14 um2 (only style measured) |
+| thand0 | sst 311.0 ps | sst 44.03 fJ | sst 21.77 um2 | **sst**: 311.0 ps x 44.03 fJ = 13.69 ps.pJ, 21.77 um2 (only style measured) |
+| th22n | sst 218.0 ps | sst 39.77 fJ | sst 19.96 um2 | **sst**: 218.0 ps x 39.77 fJ = 8.67 ps.pJ, 19.96 um2 (only style measured) |
+| th22d | nst 174.1 ps | sst 38.91 fJ | sst 16.33 um2 | **nst**: 174.1 ps x 39.64 fJ = 6.90 ps.pJ, 21.77 um2 (vs sst 8.63, st 8.98) |
+| th12b | st = nst = sst 96.4 ps | st = nst = sst 19.85 fJ | st = nst = sst 7.26 um2 | **st**: 96.4 ps x 19.85 fJ = 1.91 ps.pJ, 7.26 um2 (tie st = nst = sst: the same numbers, st is the plain one) |
 
 ### Ratios to st (typ)
 
@@ -129,84 +131,88 @@ Ratio of means; < 1 means smaller (faster, cheaper) than st.
 | gate | nst/st TPLH | nst/st TPHL | nst/st energy | nst/st area | sst/st TPLH | sst/st TPHL | sst/st energy | sst/st area |
 |---|---|---|---|---|---|---|---|---|
 | th12 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
-| th22 | 0.66 | 0.62 | 0.92 | 1.00 | 0.79 | 0.90 | 0.91 | 0.89 |
+| th22 | 0.70 | 0.65 | 0.95 | 1.12 | 0.83 | 0.95 | 0.95 | 1.00 |
 | th13 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
-| th23w2 | - | - | - | - | 0.89 | 1.05 | 0.96 | 0.90 |
-| th33w2 | - | - | - | - | 0.63 | 0.77 | 0.74 | 0.90 |
-| th22d | 0.69 | 0.75 | 0.96 | 0.83 | 0.85 | 1.05 | 0.99 | 0.75 |
+| th23w2 | 0.94 | 0.65 | 0.98 | 1.20 | 0.92 | 1.10 | 1.00 | 0.90 |
+| th33w2 | - | - | - | - | 0.65 | 0.77 | 0.76 | 0.90 |
+| th22d | 0.74 | 0.78 | 1.01 | 1.20 | 0.85 | 1.06 | 0.99 | 0.90 |
 | th12b | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
 
 ## Corner slow
 
 | gate | style | cell | func | TPLH ps | TPHL ps | energy fJ | leakage nW | area um2 | transistors |
 |---|---|---|---|---|---|---|---|---|---|
-| th12 | st | nalto_th12_st_1 | PASS | 168.7 (164.2 .. 171.8) | 237.0 (229.3 .. 242.3) | 22.13 (21.46 .. 22.61) | 0.401 (0.239 .. 0.493) | 10.89 | 6 |
-| th12 | nst | nalto_th12_nst_1 | PASS | 168.7 (164.2 .. 171.8) | 237.0 (229.3 .. 242.3) | 22.13 (21.46 .. 22.61) | 0.401 (0.239 .. 0.493) | 10.89 | 6 |
-| th12 | sst | nalto_th12_sst_1 | PASS | 168.7 (164.2 .. 171.8) | 237.0 (229.3 .. 242.3) | 22.13 (21.46 .. 22.61) | 0.401 (0.239 .. 0.493) | 10.89 | 6 |
+| th12 | st | nalto_th12_st_1 | PASS | 164.1 (159.3 .. 167.2) | 227.5 (219.4 .. 233.1) | 21.63 (20.96 .. 22.15) | 0.401 (0.239 .. 0.493) | 9.07 | 6 |
+| th12 | nst | nalto_th12_nst_1 | PASS | 164.1 (159.3 .. 167.2) | 227.5 (219.4 .. 233.1) | 21.63 (20.96 .. 22.15) | 0.401 (0.239 .. 0.493) | 9.07 | 6 |
+| th12 | sst | nalto_th12_sst_1 | PASS | 164.1 (159.3 .. 167.2) | 227.5 (219.4 .. 233.1) | 21.63 (20.96 .. 22.15) | 0.401 (0.239 .. 0.493) | 9.07 | 6 |
 | th12 | dyn | nalto_th12_dyn_1 | PASS | 168.7 (164.2 .. 171.8) | 237.0 (229.3 .. 242.3) | 22.13 (21.46 .. 22.61) | 0.401 (0.239 .. 0.493) | 10.89 | 6 |
 | th12 | kit | sg13g2_or2_1 | PASS | 148.2 (145.7 .. 152.0) | 215.2 (210.4 .. 222.6) | 24.57 (23.82 .. 25.07) | 0.514 (0.313 .. 0.653) | 9.07 | 6 |
-| th22 | st | nalto_th22_st_1 | PASS | 309.9 (299.4 .. 323.9) | 335.4 (325.9 .. 348.5) | 32.00 (32.00 .. 32.00) | 0.552 (0.387 .. 0.815) | 16.33 | 12 |
-| th22 | nst | nalto_th22_nst_1 | PASS | 203.3 (200.2 .. 206.4) | 211.5 (208.3 .. 212.8) | 29.27 (29.27 .. 29.27) | 0.667 (0.376 .. 1.073) | 16.33 | 12 |
-| th22 | sst | nalto_th22_sst_1 | PASS | 240.9 (234.2 .. 249.7) | 290.9 (283.2 .. 301.6) | 28.57 (28.57 .. 28.57) | 0.585 (0.312 .. 0.739) | 14.52 | 8 |
+| th22 | st | nalto_th22_st_1 | PASS | 293.7 (282.0 .. 306.9) | 315.8 (305.9 .. 327.8) | 30.68 (30.68 .. 30.68) | 0.552 (0.387 .. 0.815) | 14.52 | 12 |
+| th22 | nst | nalto_th22_nst_1 | PASS | 202.8 (199.4 .. 205.6) | 208.8 (206.6 .. 210.4) | 29.04 (29.04 .. 29.04) | 0.667 (0.376 .. 1.073) | 16.33 | 12 |
+| th22 | sst | nalto_th22_sst_1 | PASS | 239.9 (233.2 .. 248.8) | 289.7 (282.2 .. 300.4) | 28.50 (28.50 .. 28.50) | 0.585 (0.312 .. 0.739) | 14.52 | 8 |
 | th22 | dyn | nalto_th22_dyn_1 | PASS | 204.6 (199.6 .. 209.2) | 222.7 (216.8 .. 228.1) | 21.41 (21.41 .. 21.41) | n/a (2 of 6 states float) | 10.89 | 6 |
 | th22 | kit | sg13g2_and2_1 | PASS | 188.0 (175.2 .. 197.9) | 131.5 (113.9 .. 153.6) | 24.77 (24.77 .. 24.77) | 0.627 (0.511 .. 0.840) | 9.07 | 6 |
-| th13 | st | nalto_th13_st_1 | PASS | 180.7 (174.6 .. 184.6) | 339.7 (317.5 .. 354.2) | 24.02 (22.88 .. 24.88) | 0.392 (0.214 .. 0.614) | 12.70 | 8 |
-| th13 | nst | nalto_th13_nst_1 | PASS | 180.7 (174.6 .. 184.6) | 339.7 (317.5 .. 354.2) | 24.02 (22.88 .. 24.88) | 0.392 (0.214 .. 0.614) | 12.70 | 8 |
-| th13 | sst | nalto_th13_sst_1 | PASS | 180.7 (174.6 .. 184.6) | 339.7 (317.5 .. 354.2) | 24.02 (22.88 .. 24.88) | 0.392 (0.214 .. 0.614) | 12.70 | 8 |
+| th13 | st | nalto_th13_st_1 | PASS | 173.9 (167.9 .. 177.8) | 328.4 (306.1 .. 342.7) | 22.97 (21.83 .. 23.85) | 0.392 (0.214 .. 0.614) | 12.70 | 8 |
+| th13 | nst | nalto_th13_nst_1 | PASS | 173.9 (167.9 .. 177.8) | 328.4 (306.1 .. 342.7) | 22.97 (21.83 .. 23.85) | 0.392 (0.214 .. 0.614) | 12.70 | 8 |
+| th13 | sst | nalto_th13_sst_1 | PASS | 173.9 (167.9 .. 177.8) | 328.4 (306.1 .. 342.7) | 22.97 (21.83 .. 23.85) | 0.392 (0.214 .. 0.614) | 12.70 | 8 |
 | th13 | dyn | nalto_th13_dyn_1 | PASS | 180.7 (174.7 .. 184.6) | 339.7 (317.5 .. 354.2) | 24.02 (22.88 .. 24.88) | 0.392 (0.214 .. 0.614) | 12.70 | 8 |
 | th13 | kit | sg13g2_or3_1 | PASS | 169.7 (163.4 .. 177.9) | 301.1 (288.0 .. 319.6) | 27.38 (25.77 .. 28.52) | 0.550 (0.314 .. 0.851) | 12.70 | 8 |
-| th23 | sst | nalto_th23_sst_1 | PASS | 280.3 (257.0 .. 297.8) | 460.3 (435.5 .. 484.0) | 31.70 (30.99 .. 32.42) | 0.570 (0.287 .. 0.820) | 21.77 | 12 |
+| th23 | sst | nalto_th23_sst_1 | PASS | 288.0 (260.8 .. 312.4) | 479.5 (444.5 .. 506.6) | 32.29 (31.46 .. 33.47) | 0.570 (0.287 .. 0.820) | 21.77 | 12 |
 | th23 | dyn | nalto_th23_dyn_1 | PASS | 239.5 (222.1 .. 252.9) | 328.2 (290.3 .. 351.4) | 23.73 (22.94 .. 24.39) | n/a (3 of 11 states float) | 14.52 | 10 |
-| th33 | nst | nalto_th33_nst_1 | PASS | 386.0 (347.1 .. 406.4) | 431.4 (395.1 .. 452.5) | 33.66 (33.66 .. 33.66) | 0.576 (0.371 .. 1.075) | 16.33 | 12 |
-| th33 | sst | nalto_th33_sst_1 | PASS | 310.1 (295.9 .. 328.5) | 413.6 (392.4 .. 436.1) | 29.92 (29.92 .. 29.92) | 0.575 (0.287 .. 0.739) | 16.33 | 10 |
+| th33 | st | nalto_th33_st_1 | PASS | 400.4 (375.7 .. 422.8) | 459.7 (439.2 .. 485.0) | 33.36 (33.36 .. 33.36) | 0.561 (0.395 .. 0.940) | 19.96 | 16 |
+| th33 | sst | nalto_th33_sst_1 | PASS | 308.6 (294.3 .. 326.8) | 411.5 (390.4 .. 433.8) | 29.81 (29.81 .. 29.81) | 0.575 (0.287 .. 0.739) | 16.33 | 10 |
 | th33 | dyn | nalto_th33_dyn_1 | PASS | 257.7 (243.9 .. 273.3) | 294.9 (269.8 .. 317.6) | 22.19 (22.19 .. 22.19) | n/a (6 of 14 states float) | 12.70 | 8 |
 | th33 | kit | sg13g2_and3_1 | PASS | 258.7 (234.6 .. 273.7) | 141.8 (107.3 .. 171.7) | 27.03 (27.03 .. 27.03) | 0.620 (0.504 .. 1.194) | 12.70 | 8 |
-| th23w2 | st | nalto_th23w2_st_1 | PASS | 255.8 (230.1 .. 309.8) | 457.3 (441.5 .. 469.8) | 33.58 (31.86 .. 34.22) | 0.576 (0.344 .. 0.998) | 18.14 | 14 |
-| th23w2 | sst | nalto_th23w2_sst_1 | PASS | 223.5 (197.4 .. 281.1) | 456.1 (446.9 .. 467.8) | 31.58 (30.50 .. 32.84) | 0.549 (0.287 .. 0.817) | 16.33 | 10 |
+| th23w2 | st | nalto_th23w2_st_1 | PASS | 252.6 (228.8 .. 299.6) | 444.0 (427.0 .. 462.3) | 33.51 (31.61 .. 34.29) | 0.576 (0.344 .. 0.998) | 18.14 | 14 |
+| th23w2 | nst | nalto_th23w2_nst_1 | PASS | 235.6 (212.1 .. 247.3) | 293.0 (281.6 .. 304.1) | 33.02 (31.03 .. 34.25) | 0.716 (0.360 .. 1.279) | 21.77 | 15 |
+| th23w2 | sst | nalto_th23w2_sst_1 | PASS | 228.2 (201.4 .. 286.6) | 465.1 (454.2 .. 478.1) | 32.63 (31.54 .. 33.92) | 0.549 (0.287 .. 0.817) | 16.33 | 10 |
 | th23w2 | dyn | nalto_th23w2_dyn_1 | PASS | 182.3 (160.4 .. 229.5) | 299.9 (279.3 .. 328.3) | 21.98 (20.94 .. 22.88) | n/a (2 of 10 states float) | 12.70 | 8 |
-| th33w2 | st | nalto_th33w2_st_1 | PASS | 377.1 (328.6 .. 406.6) | 549.8 (528.7 .. 568.1) | 40.21 (39.72 .. 40.60) | 0.644 (0.400 .. 1.083) | 18.14 | 14 |
-| th33w2 | sst | nalto_th33w2_sst_1 | PASS | 235.3 (207.6 .. 244.7) | 399.2 (387.4 .. 403.2) | 29.11 (28.92 .. 29.37) | 0.569 (0.287 .. 0.801) | 16.33 | 10 |
+| th33w2 | st | nalto_th33w2_st_1 | PASS | 369.1 (321.6 .. 398.5) | 543.2 (527.1 .. 573.7) | 38.89 (38.50 .. 39.16) | 0.644 (0.400 .. 1.083) | 18.14 | 14 |
+| th33w2 | sst | nalto_th33w2_sst_1 | PASS | 234.7 (207.3 .. 244.3) | 398.4 (386.8 .. 402.5) | 29.08 (28.89 .. 29.32) | 0.569 (0.287 .. 0.801) | 16.33 | 10 |
 | th33w2 | dyn | nalto_th33w2_dyn_1 | PASS | 200.2 (186.6 .. 207.8) | 276.5 (250.7 .. 289.8) | 21.57 (21.26 .. 21.98) | n/a (4 of 12 states float) | 12.70 | 8 |
+| th34w2 | sst | nalto_th34w2_sst_1 | PASS | 299.2 (234.7 .. 401.2) | 658.1 (616.0 .. 698.6) | 33.86 (32.74 .. 35.56) | 0.561 (0.278 .. 0.880) | 25.40 | 15 |
 | th34w2 | dyn | nalto_th34w2_dyn_1 | PASS | 238.2 (195.7 .. 317.2) | 387.2 (305.7 .. 455.7) | 23.31 (21.88 .. 24.64) | n/a (7 of 23 states float) | 18.14 | 13 |
-| th44 | sst | nalto_th44_sst_1 | FAIL (0 walk, 14 aux) | 387.3 (360.4 .. 419.5) | 561.0 (517.2 .. 598.8) | 31.37 (31.37 .. 31.37) | 0.453 (0.278 .. 0.805) | 18.14 | 12 |
-| th44 | dyn | nalto_th44_dyn_1 | FAIL (6 walk, 0 aux) | 315.9 (292.5 .. 347.1) | 374.0 (336.6 .. 417.2) | 22.89 (22.89 .. 22.89) | n/a (14 of 30 states float) | 14.52 | 10 |
+| th44 | sst | nalto_th44_sst_1 | FAIL (0 walk, 14 aux) | 385.3 (358.4 .. 417.4) | 558.2 (514.4 .. 595.8) | 31.28 (31.28 .. 31.28) | 0.453 (0.278 .. 0.805) | 18.14 | 12 |
+| th44 | dyn | nalto_th44_dyn_1 | FAIL (5 walk, 0 aux) | 296.1 (103.1 .. 359.7) | 389.7 (352.6 .. 433.5) | 23.25 (23.25 .. 23.25) | n/a (14 of 30 states float) | 12.70 | 10 |
 | th44 | kit | sg13g2_and4_1 | PASS | 333.8 (296.1 .. 365.1) | 151.0 (102.4 .. 185.4) | 28.79 (28.79 .. 28.79) | 0.589 (0.503 .. 1.548) | 14.52 | 10 |
+| th24comp | sst | nalto_th24comp_sst_1 | PASS | 288.4 (247.0 .. 316.6) | 685.8 (642.9 .. 698.2) | 36.29 (35.42 .. 37.13) | 0.552 (0.278 .. 0.821) | 21.77 | 12 |
 | th24comp | dyn | nalto_th24comp_dyn_1 | PASS | 213.9 (189.9 .. 231.3) | 368.1 (295.9 .. 414.2) | 22.82 (21.75 .. 23.64) | n/a (6 of 22 states float) | 14.52 | 10 |
-| thxor0 | sst | nalto_thxor0_sst_1 | PASS | 278.6 (257.1 .. 322.1) | 631.1 (576.9 .. 674.0) | 33.43 (32.09 .. 35.46) | 0.565 (0.278 .. 0.817) | 19.96 | 12 |
+| thxor0 | sst | nalto_thxor0_sst_1 | PASS | 273.9 (255.1 .. 309.4) | 616.1 (574.8 .. 657.0) | 32.64 (31.60 .. 34.00) | 0.565 (0.278 .. 0.817) | 18.14 | 12 |
 | thxor0 | dyn | nalto_thxor0_dyn_1 | PASS | 242.3 (226.4 .. 266.0) | 431.5 (346.3 .. 460.9) | 24.37 (23.11 .. 25.78) | n/a (8 of 24 states float) | 14.52 | 10 |
-| thand0 | sst | nalto_thand0_sst_1 | PASS | 284.7 (215.0 .. 319.5) | 667.4 (620.9 .. 706.0) | 34.39 (33.36 .. 35.58) | 0.564 (0.278 .. 0.875) | 21.77 | 13 |
+| thand0 | sst | nalto_thand0_sst_1 | PASS | 280.5 (211.1 .. 312.6) | 655.9 (611.7 .. 690.3) | 34.09 (33.01 .. 35.21) | 0.564 (0.278 .. 0.875) | 21.77 | 13 |
 | thand0 | dyn | nalto_thand0_dyn_1 | PASS | 216.4 (167.9 .. 239.5) | 366.6 (284.8 .. 413.2) | 22.87 (21.48 .. 23.77) | n/a (7 of 23 states float) | 14.52 | 11 |
-| th22n | st | nalto_th22n_st_1 | PASS | 397.8 (379.4 .. 424.7) | 345.9 (328.4 .. 359.8) | 32.00 (32.00 .. 32.00) | 0.790 (0.468 .. 1.211) | 21.77 | 16 |
-| th22n | sst | nalto_th22n_sst_1 | PASS | 366.1 (354.5 .. 386.0) | 348.9 (336.4 .. 360.5) | 33.42 (33.42 .. 33.42) | 0.823 (0.708 .. 0.962) | 19.96 | 12 |
-| th22n | dyn | nalto_th22n_dyn_1 | PASS | 273.6 (268.5 .. 283.2) | 242.1 (234.7 .. 246.4) | 22.39 (22.39 .. 22.39) | n/a (2 of 6 states float) | 14.52 | 10 |
-| th22d | st | nalto_th22d_st_1 | PASS | 308.9 (307.9 .. 309.9) | 445.9 (441.5 .. 450.4) | 31.86 (31.86 .. 31.86) | 0.593 (0.444 .. 0.819) | 21.77 | 14 |
-| th22d | nst | nalto_th22d_nst_1 | PASS | 210.2 (208.4 .. 212.0) | 336.9 (331.7 .. 342.0) | 30.45 (30.45 .. 30.45) | 0.708 (0.412 .. 1.077) | 18.14 | 14 |
-| th22d | sst | nalto_th22d_sst_1 | PASS | 257.9 (257.5 .. 258.4) | 439.2 (435.0 .. 443.4) | 30.82 (30.82 .. 30.82) | 0.626 (0.316 .. 0.817) | 16.33 | 10 |
-| th22d | dyn | nalto_th22d_dyn_1 | PASS | 226.7 (224.3 .. 229.1) | 327.7 (327.0 .. 328.4) | 22.78 (22.78 .. 22.78) | n/a (2 of 6 states float) | 12.70 | 8 |
-| th12b | st | nalto_th12b_st_1 | PASS | 207.7 (200.0 .. 213.0) | 104.3 (100.4 .. 106.9) | 16.11 (15.42 .. 16.53) | 0.263 (0.156 .. 0.415) | 7.26 | 4 |
-| th12b | nst | nalto_th12b_nst_1 | PASS | 207.7 (200.0 .. 213.0) | 104.3 (100.4 .. 106.9) | 16.11 (15.42 .. 16.53) | 0.263 (0.156 .. 0.415) | 7.26 | 4 |
-| th12b | sst | nalto_th12b_sst_1 | PASS | 207.7 (200.0 .. 213.0) | 104.3 (100.4 .. 106.9) | 16.11 (15.42 .. 16.53) | 0.263 (0.156 .. 0.415) | 7.26 | 4 |
-| th12b | dyn | nalto_th12b_dyn_1 | PASS | 207.7 (200.0 .. 213.0) | 104.3 (100.4 .. 106.9) | 16.11 (15.42 .. 16.53) | 0.263 (0.156 .. 0.415) | 7.26 | 4 |
+| th22n | st | nalto_th22n_st_1 | PASS | 391.0 (372.6 .. 416.3) | 346.4 (333.2 .. 359.1) | 31.92 (31.92 .. 31.92) | 0.790 (0.468 .. 1.211) | 21.77 | 16 |
+| th22n | nst | nalto_th22n_nst_1 | PASS | 307.7 (299.3 .. 330.1) | 233.4 (228.9 .. 235.7) | 32.00 (32.00 .. 32.00) | 0.905 (0.457 .. 1.469) | 25.40 | 16 |
+| th22n | sst | nalto_th22n_sst_1 | PASS | 352.8 (340.7 .. 373.0) | 335.7 (323.1 .. 347.6) | 31.34 (31.34 .. 31.34) | 0.823 (0.708 .. 0.962) | 19.96 | 12 |
+| th22n | dyn | nalto_th22n_dyn_1 | PASS | 265.9 (260.4 .. 275.7) | 235.2 (227.6 .. 239.5) | 21.84 (21.84 .. 21.84) | n/a (2 of 6 states float) | 14.52 | 10 |
+| th22d | st | nalto_th22d_st_1 | PASS | 298.9 (298.1 .. 299.6) | 429.0 (427.0 .. 431.1) | 31.61 (31.61 .. 31.61) | 0.593 (0.444 .. 0.819) | 18.14 | 14 |
+| th22d | nst | nalto_th22d_nst_1 | PASS | 218.4 (216.0 .. 220.8) | 339.6 (339.0 .. 340.1) | 31.71 (31.71 .. 31.71) | 0.708 (0.412 .. 1.077) | 21.77 | 14 |
+| th22d | sst | nalto_th22d_sst_1 | PASS | 251.4 (250.5 .. 252.4) | 427.5 (425.5 .. 429.5) | 30.44 (30.44 .. 30.44) | 0.626 (0.316 .. 0.817) | 16.33 | 10 |
+| th22d | dyn | nalto_th22d_dyn_1 | PASS | 219.6 (216.7 .. 222.4) | 315.4 (314.1 .. 316.6) | 22.40 (22.40 .. 22.40) | n/a (2 of 6 states float) | 12.70 | 8 |
+| th12b | st | nalto_th12b_st_1 | PASS | 206.4 (200.8 .. 210.3) | 103.3 (100.9 .. 104.9) | 16.10 (15.50 .. 16.46) | 0.263 (0.156 .. 0.415) | 7.26 | 4 |
+| th12b | nst | nalto_th12b_nst_1 | PASS | 206.4 (200.8 .. 210.3) | 103.3 (100.9 .. 104.9) | 16.10 (15.50 .. 16.46) | 0.263 (0.156 .. 0.415) | 7.26 | 4 |
+| th12b | sst | nalto_th12b_sst_1 | PASS | 206.4 (200.8 .. 210.3) | 103.3 (100.9 .. 104.9) | 16.10 (15.50 .. 16.46) | 0.263 (0.156 .. 0.415) | 7.26 | 4 |
+| th12b | dyn | nalto_th12b_dyn_1 | PASS | 206.4 (200.8 .. 210.3) | 103.3 (100.9 .. 104.9) | 16.10 (15.50 .. 16.46) | 0.263 (0.156 .. 0.415) | 7.26 | 4 |
 
 ### Winner per gate (slow)
 
 | gate | fastest | lowest energy | smallest | recommended (min delay x energy) |
 |---|---|---|---|---|
-| th12 | st = nst = sst 202.9 ps | st = nst = sst 22.13 fJ | st = nst = sst 10.89 um2 | **st**: 202.9 ps x 22.13 fJ = 4.49 ps.pJ, 10.89 um2 (tie st = nst = sst: the same numbers, st is the plain one) |
-| th22 | nst 207.4 ps | sst 28.57 fJ | sst 14.52 um2 | **nst**: 207.4 ps x 29.27 fJ = 6.07 ps.pJ, 16.33 um2 (vs sst 7.60, st 10.32) |
-| th13 | st = nst = sst 260.2 ps | st = nst = sst 24.02 fJ | st = nst = sst 12.70 um2 | **st**: 260.2 ps x 24.02 fJ = 6.25 ps.pJ, 12.70 um2 (tie st = nst = sst: the same numbers, st is the plain one) |
-| th23 | sst 370.3 ps | sst 31.70 fJ | sst 21.77 um2 | **sst**: 370.3 ps x 31.70 fJ = 11.74 ps.pJ, 21.77 um2 (only style measured) |
-| th33 | sst 361.8 ps | sst 29.92 fJ | nst = sst 16.33 um2 | **sst**: 361.8 ps x 29.92 fJ = 10.82 ps.pJ, 16.33 um2 (vs nst 13.76) |
-| th23w2 | sst 339.8 ps | sst 31.58 fJ | sst 16.33 um2 | **sst**: 339.8 ps x 31.58 fJ = 10.73 ps.pJ, 16.33 um2 (vs st 11.97) |
-| th33w2 | sst 317.3 ps | sst 29.11 fJ | sst 16.33 um2 | **sst**: 317.3 ps x 29.11 fJ = 9.24 ps.pJ, 16.33 um2 (vs st 18.64) |
-| th34w2 | - | - | - | no library style measured |
+| th12 | st = nst = sst 195.8 ps | st = nst = sst 21.63 fJ | st = nst = sst 9.07 um2 | **st**: 195.8 ps x 21.63 fJ = 4.24 ps.pJ, 9.07 um2 (tie st = nst = sst: the same numbers, st is the plain one) |
+| th22 | nst 205.8 ps | sst 28.50 fJ | st = sst 14.52 um2 | **nst**: 205.8 ps x 29.04 fJ = 5.98 ps.pJ, 16.33 um2 (vs sst 7.55, st 9.35) |
+| th13 | st = nst = sst 251.2 ps | st = nst = sst 22.97 fJ | st = nst = sst 12.70 um2 | **st**: 251.2 ps x 22.97 fJ = 5.77 ps.pJ, 12.70 um2 (tie st = nst = sst: the same numbers, st is the plain one) |
+| th23 | sst 383.7 ps | sst 32.29 fJ | sst 21.77 um2 | **sst**: 383.7 ps x 32.29 fJ = 12.39 ps.pJ, 21.77 um2 (only style measured) |
+| th33 | sst 360.0 ps | sst 29.81 fJ | sst 16.33 um2 | **sst**: 360.0 ps x 29.81 fJ = 10.73 ps.pJ, 16.33 um2 (vs st 14.35) |
+| th23w2 | nst 264.3 ps | sst 32.63 fJ | sst 16.33 um2 | **nst**: 264.3 ps x 33.02 fJ = 8.73 ps.pJ, 21.77 um2 (vs sst 11.31, st 11.67) |
+| th33w2 | sst 316.6 ps | sst 29.08 fJ | sst 16.33 um2 | **sst**: 316.6 ps x 29.08 fJ = 9.21 ps.pJ, 16.33 um2 (vs st 17.74) |
+| th34w2 | sst 478.7 ps | sst 33.86 fJ | sst 25.40 um2 | **sst**: 478.7 ps x 33.86 fJ = 16.21 ps.pJ, 25.40 um2 (only style measured) |
 | th44 | - | - | - | no library style measured |
-| th24comp | - | - | - | no library style measured |
-| thxor0 | sst 454.9 ps | sst 33.43 fJ | sst 19.96 um2 | **sst**: 454.9 ps x 33.43 fJ = 15.20 ps.pJ, 19.96 um2 (only style measured) |
-| thand0 | sst 476.0 ps | sst 34.39 fJ | sst 21.77 um2 | **sst**: 476.0 ps x 34.39 fJ = 16.37 ps.pJ, 21.77 um2 (only style measured) |
-| th22n | sst 357.5 ps | st 32.00 fJ | sst 19.96 um2 | **st**: 371.9 ps x 32.00 fJ = 11.90 ps.pJ, 21.77 um2 (vs sst 11.95) |
-| th22d | nst 273.5 ps | nst 30.45 fJ | sst 16.33 um2 | **nst**: 273.5 ps x 30.45 fJ = 8.33 ps.pJ, 18.14 um2 (vs sst 10.74, st 12.03) |
-| th12b | st = nst = sst 156.0 ps | st = nst = sst 16.11 fJ | st = nst = sst 7.26 um2 | **st**: 156.0 ps x 16.11 fJ = 2.51 ps.pJ, 7.26 um2 (tie st = nst = sst: the same numbers, st is the plain one) |
+| th24comp | sst 487.1 ps | sst 36.29 fJ | sst 21.77 um2 | **sst**: 487.1 ps x 36.29 fJ = 17.68 ps.pJ, 21.77 um2 (only style measured) |
+| thxor0 | sst 445.0 ps | sst 32.64 fJ | sst 18.14 um2 | **sst**: 445.0 ps x 32.64 fJ = 14.52 ps.pJ, 18.14 um2 (only style measured) |
+| thand0 | sst 468.2 ps | sst 34.09 fJ | sst 21.77 um2 | **sst**: 468.2 ps x 34.09 fJ = 15.96 ps.pJ, 21.77 um2 (only style measured) |
+| th22n | nst 270.6 ps | sst 31.34 fJ | sst 19.96 um2 | **nst**: 270.6 ps x 32.00 fJ = 8.66 ps.pJ, 25.40 um2 (vs sst 10.79, st 11.77) |
+| th22d | nst 279.0 ps | sst 30.44 fJ | sst 16.33 um2 | **nst**: 279.0 ps x 31.71 fJ = 8.85 ps.pJ, 21.77 um2 (vs sst 10.33, st 11.50) |
+| th12b | st = nst = sst 154.8 ps | st = nst = sst 16.10 fJ | st = nst = sst 7.26 um2 | **st**: 154.8 ps x 16.10 fJ = 2.49 ps.pJ, 7.26 um2 (tie st = nst = sst: the same numbers, st is the plain one) |
 
 ### Ratios to st (slow)
 
@@ -215,12 +221,13 @@ Ratio of means; < 1 means smaller (faster, cheaper) than st.
 | gate | nst/st TPLH | nst/st TPHL | nst/st energy | nst/st area | sst/st TPLH | sst/st TPHL | sst/st energy | sst/st area |
 |---|---|---|---|---|---|---|---|---|
 | th12 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
-| th22 | 0.66 | 0.63 | 0.91 | 1.00 | 0.78 | 0.87 | 0.89 | 0.89 |
+| th22 | 0.69 | 0.66 | 0.95 | 1.12 | 0.82 | 0.92 | 0.93 | 1.00 |
 | th13 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
-| th23w2 | - | - | - | - | 0.87 | 1.00 | 0.94 | 0.90 |
-| th33w2 | - | - | - | - | 0.62 | 0.73 | 0.72 | 0.90 |
-| th22n | - | - | - | - | 0.92 | 1.01 | 1.04 | 0.92 |
-| th22d | 0.68 | 0.76 | 0.96 | 0.83 | 0.84 | 0.98 | 0.97 | 0.75 |
+| th33 | - | - | - | - | 0.77 | 0.90 | 0.89 | 0.82 |
+| th23w2 | 0.93 | 0.66 | 0.99 | 1.20 | 0.90 | 1.05 | 0.97 | 0.90 |
+| th33w2 | - | - | - | - | 0.64 | 0.73 | 0.75 | 0.90 |
+| th22n | 0.79 | 0.67 | 1.00 | 1.17 | 0.90 | 0.97 | 0.98 | 0.92 |
+| th22d | 0.73 | 0.79 | 1.00 | 1.20 | 0.84 | 1.00 | 0.96 | 0.90 |
 | th12b | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
 
 ![delay and energy per gate and style, typ](img/style_typ.png)
@@ -232,4 +239,4 @@ Ratio of means; < 1 means smaller (faster, cheaper) than st.
 The chapter in `../shared/refs/` (Table 5, IBM CMOS9SF 90 nm, typical corner, 1.2 V, 27 C, 10 fF, minimum-sized transistors, averaged over all input combinations) reports for the new static gates against the original static ones, on average: 9 % faster TPLH, 32.5 % faster TPHL, 2.2 % more energy, 2.3 more transistors per gate. A different process, sizing and layout: context only, not a target for the tables above.
 
 <!-- wall time: not part of the staleness check -->
-Wall time of this comparison: 877 s on 4 parallel jobs.
+Wall time of this comparison: 498 s on 4 parallel jobs.
