@@ -153,11 +153,9 @@ def placements(ndevs, pdevs, pins=(), limit_rows=60):
     return cands
 
 
-def channel_density(pl, rails=("VDD", "VSS")):
-    """The most nets that must cross one column boundary inside the
-    channel: nets with a gate, or with diffusion in both rows (a net on one
-    row's diffusion alone can run over that row). The channel has four
-    Metal1 tracks, so this is what decides whether a placement routes."""
+def _spans(pl, rails):
+    """Per signal net: its column span, the rows it has diffusion or gates
+    in, and whether it drives a gate."""
     spans, rows, gates = {}, {}, set()
     for tag, row in (("n", pl.n), ("p", pl.p)):
         for i, s in enumerate(row):
@@ -171,6 +169,15 @@ def channel_density(pl, rails=("VDD", "VSS")):
             rows.setdefault(name, set()).add(tag)
             lo, hi = spans.get(name, (i, i))
             spans[name] = (min(lo, i), max(hi, i))
+    return spans, rows, gates
+
+
+def channel_density(pl, rails=("VDD", "VSS")):
+    """The most nets that must cross one column boundary inside the
+    channel: nets with a gate, or with diffusion in both rows (a net on one
+    row's diffusion alone can run over that row). The channel has four
+    Metal1 tracks, so this is what decides whether a placement routes."""
+    spans, rows, gates = _spans(pl, rails)
     chan = [spans[k] for k in spans if k in gates or len(rows[k]) == 2]
     return max([sum(1 for lo, hi in chan if lo <= x < hi) for x in range(pl.n_slots)] + [0])
 
@@ -179,16 +186,7 @@ def wire_score(pl, rails=("VDD", "VSS")):
     """Estimated wiring: the column span of every signal net, plus a
     penalty for each column where the two rows hold different gates (two
     poly contacts in one column)."""
-    spans = {}
-    for row in (pl.n, pl.p):
-        for i, s in enumerate(row):
-            if s is None or s is GAP:
-                continue
-            name = s if i % 2 == 0 else s.g
-            if name in rails:
-                continue
-            lo, hi = spans.get(name, (i, i))
-            spans[name] = (min(lo, i), max(hi, i))
+    spans = _spans(pl, rails)[0]
     score = sum(hi - lo for lo, hi in spans.values())
     for i in range(1, pl.n_slots, 2):
         gn, gp = gate_net(pl.n[i]), gate_net(pl.p[i])

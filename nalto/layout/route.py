@@ -582,56 +582,6 @@ class Router:
     @staticmethod
     def _wide_enough(name, store):
         """No part of the net's Metal or poly narrower than the minimum width
-        (a fill or a growth can leave a neck), by KLayout's width check with
-        the Euclidian metric, as the kit deck measures it."""
-        import klayout.db as kdb
-        for layer, width in (("Metal1", "M1.a"), ("Metal2", "M2.a"), ("GatPoly", "Gat.a")):
-            reg = kdb.Region()
-            for b in store.of_net(name).get(layer, []):
-                reg.insert(kdb.Box(*b))
-            if reg.is_empty():
-                continue
-            if not reg.merged().width_check(r(width), False, kdb.Metrics.Euclidian).is_empty():
-                if DEBUG:
-                    print("narrow", name, layer)
-                return False
-        return True
-
-    def _bridge_corners(self, name, store):
-        """Same-net shapes that come closer than the spacing only corner to
-        corner are not bridged by the closing above (its bridge is narrower
-        than the spacing and opens again). KLayout's space check on the
-        merged net finds them; each is filled with a box of at least the
-        minimum width, or the net is not tidy."""
-        import klayout.db as kdb
-        for layer, width in (("Metal1", "M1.a"), ("Metal2", "M2.a"), ("GatPoly", "Gat.a")):
-            space, w = _space(layer), r(width)
-            for _ in range(6):
-                reg = kdb.Region()
-                for b in store.of_net(name).get(layer, []):
-                    reg.insert(kdb.Box(*b))
-                pairs = list(reg.merged().space_check(space, False, kdb.Metrics.Euclidian).each())
-                if not pairs:
-                    break
-                for ep in pairs:
-                    # a box over the gap that overlaps both sides by a full
-                    # width, so that it leaves no diagonal neck
-                    bb = ep.bbox()
-                    g = r("grid")
-                    box = ((bb.left - w) // g * g, (bb.bottom - w) // g * g,
-                           -(-(bb.right + w) // g) * g, -(-(bb.top + w) // g) * g)
-                    if store.conflict(layer, box, name) or not self.g.inside([(layer, box)]):
-                        if DEBUG:
-                            print("corner", name, layer, box)
-                        return False
-                    store.add(layer, box, name)
-            else:
-                return False
-        return True
-
-    @staticmethod
-    def _wide_enough(name, store):
-        """No part of the net's Metal or poly narrower than the minimum width
         (a fill or a growth can leave a neck): a morphological opening with
         a square of that width must give the shape back."""
         import gdstk
