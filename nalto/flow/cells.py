@@ -160,6 +160,18 @@ def render(rows, xors, thumbs) -> str:
         f"{len(equal)} cells equal to a kit cell"
         + (f"; {len(stale)} cells rebuilt since the survey, XOR not run" if stale else "") + ".**",
         "",
+    ]
+    from nalto.layout.survey import cell_sets
+    unsurveyed = [c for c in cell_sets()["all"] if c not in {r["cell"] for r in rows}]
+    if unsurveyed:
+        lines += [
+            "Not in this survey (" + str(len(unsurveyed)) + " cells): "
+            + ", ".join(f"`{c}`" for c in unsurveyed) + ". These found no placement route "
+            "in this session's surveys and each search costs 10 to 20 minutes before it "
+            "gives up; `python -m nalto.layout.survey CELL` measures one.",
+            "",
+        ]
+    lines += [
         "## Cells",
         "",
         "Kit XOR: flattened Activ, GatPoly and Metal1 of the cell XORed with every kit cell "

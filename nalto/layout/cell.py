@@ -123,7 +123,7 @@ def _device_geometry(lay, xs, frame):
     return out
 
 
-def place_and_route(sub: Subckt, pins, patience=4, max_tries=(40, 20, 20), time_limit=900.0):
+def place_and_route(sub: Subckt, pins, patience=4, max_tries=(40, 20, 20), time_limit=3600.0):
     """Narrowest cell first; among equally narrow ones, fewest Metal2 nets.
     Candidates come in order of width and estimated wire length; after the
     first routed one, `patience` more are tried. The budget is a count of

@@ -11,7 +11,7 @@ Requested: `extracted`. `extracted` = laid out by our generator, kit LVS clean, 
 | style | extracted | schematic (why) |
 |---|---|---|
 | st | nalto_th22n_st_1, nalto_th22d_st_1, nalto_th12b_st_1 | nalto_th44_st_1 (does not lay out) |
-| nst | nalto_th12b_nst_1 | nalto_th22n_nst_1 (does not lay out); nalto_th22d_nst_1 (layout fails kit LVS); nalto_th44_nst_1 (does not lay out) |
+| nst | nalto_th22n_nst_1, nalto_th22d_nst_1, nalto_th12b_nst_1 | nalto_th44_nst_1 (does not lay out) |
 | sst | nalto_th22n_sst_1, nalto_th22d_sst_1, nalto_th12b_sst_1, nalto_th44_sst_1 | none |
 | dyn | nalto_th22n_dyn_1, nalto_th22d_dyn_1, nalto_th12b_dyn_1, nalto_th44_dyn_1 | none |
 
@@ -21,14 +21,14 @@ Requested: `extracted`. `extracted` = laid out by our generator, kit LVS clean, 
 
 | style | corner | cycles | TDD ps (5-interval mean) | interval min..max ps | rate MHz | energy per cycle fJ | DATA/NULL wavefronts at stage 0 | run ns |
 |---|---|---|---|---|---|---|---|---|
-| st | typ | yes | 4994.7 | 4994.7..4994.7 | 200 | 823.8 | 11/10 | 50 |
-| st | slow | yes | 7975.0 | 7974.9..7975.0 | 125 | 650.3 | 12/11 | 90 |
-| nst | typ | yes | 4176.3 | 4176.2..4176.4 | 239 | 778.9 | 13/12 | 50 |
-| nst | slow | yes | 6652.5 | 6652.4..6652.5 | 150 | 612.0 | 14/14 | 90 |
-| sst | typ | yes | 4448.7 | 4448.7..4448.7 | 225 | 707.5 | 12/11 | 50 |
-| sst | slow | yes | 6889.8 | 6889.7..6889.8 | 145 | 549.4 | 14/13 | 90 |
-| dyn | typ | yes | 3258.0 | 3258.0..3258.1 | 307 | 512.0 | 16/15 | 50 |
-| dyn | slow | yes | 5185.9 | 5185.9..5186.0 | 193 | 405.5 | 18/17 | 90 |
+| st | typ | yes | 4915.6 | 4915.5..4915.6 | 203 | 807.1 | 11/10 | 50 |
+| st | slow | yes | 7841.6 | 7841.6..7841.7 | 128 | 636.5 | 12/12 | 90 |
+| nst | typ | yes | 4793.5 | 4793.5..4793.6 | 209 | 920.5 | 11/10 | 50 |
+| nst | slow | yes | 7668.6 | 7668.6..7668.7 | 130 | 726.8 | 12/12 | 90 |
+| sst | typ | yes | 4345.5 | 4345.5..4345.5 | 230 | 679.0 | 12/12 | 50 |
+| sst | slow | yes | 6721.9 | 6721.8..6721.9 | 149 | 526.0 | 14/13 | 90 |
+| dyn | typ | yes | 3258.4 | 3258.4..3258.4 | 307 | 501.3 | 16/15 | 50 |
+| dyn | slow | yes | 5185.9 | 5185.9..5186.0 | 193 | 396.9 | 18/17 | 90 |
 
 ## Completion tree (4 bits, one TH44)
 
@@ -36,14 +36,14 @@ Four TH12b (bit Ko's) drive the TH44, loaded as in the ring (the B inputs of 8 T
 
 | style | corner | last Ko -> Ko fall ps | last Ko -> Ko rise ps |
 |---|---|---|---|
-| st | typ | 428.8 | 401.0 |
-| st | slow | 679.0 | 637.4 |
-| nst | typ | 368.4 | 372.8 |
-| nst | slow | 584.0 | 586.7 |
-| sst | typ | 441.8 | 308.6 |
-| sst | slow | 645.1 | 488.6 |
-| dyn | typ | 306.2 | 259.8 |
-| dyn | slow | 481.9 | 412.5 |
+| st | typ | 425.4 | 397.2 |
+| st | slow | 673.2 | 631.6 |
+| nst | typ | 408.1 | 419.9 |
+| nst | slow | 650.4 | 660.4 |
+| sst | typ | 437.4 | 305.3 |
+| sst | slow | 638.5 | 483.4 |
+| dyn | typ | 317.3 | 268.3 |
+| dyn | slow | 498.9 | 426.8 |
 
 ## Keeper robustness (sst)
 
@@ -76,4 +76,4 @@ The ring cycles in sst above, so the regular keeper is overpowered by the set an
 | nalto_th22n_sst_1_weakkeeper | AB -> A | loses | 4.22 |
 | nalto_th22d_sst_1_weakkeeper | AB -> A | loses | 4.19 |
 
-Wall time of the benches: 284 s (layout attempts, 8 ring, 8 tree and 1 keeper ngspice runs in parallel).
+Wall time of the benches: 1023 s (layout attempts, 8 ring, 8 tree and 1 keeper ngspice runs in parallel).

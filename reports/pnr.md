@@ -14,56 +14,20 @@ detailed route at most 20 iterations.
 
 | block | instances (with fill) | NCL cells | core (um) | core area (um^2) | utilisation | wire (um) | DRT violations | DRC | LVS | STA path | P&R s | total s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| adder (`nalto_adder2`) | - | 50 | - | - | - | - | stopped: DRT-0073 | not run | not run | no | 10.0 | 10.1 |
-| allcells (`nalto_allcells`) | - | 13 | - | - | - | - | stopped: DRT-0073 | not run | not run | no | 5.5 | 5.5 |
-| routable (`nalto_routable`) | 289 | 5 | 60.00 x 56.70 | 3402.0 | 2.0 % | 278.0 | 0 | 0 | PASS | yes | 13.2 | 57.9 |
+| adder (`nalto_adder2`) | 301 | 34 | 60.00 x 56.70 | 3402.0 | 16.0 % | 1240.0 | 0 | 0 | PASS | yes | 22.9 | 60.2 |
 
-Whole run (survey, simulation, all blocks): 89 s.
-
-## Blocker: OpenROAD finds no access point on some input pins
-
-Detailed routing of a block stops with DRT-0073 as soon as one pin has no
-access point. Pins without access in these blocks:
-
-- adder: u10/B (nalto_th12b_sst_1), u20/B (nalto_th12_sst_1), u33/B (nalto_th12_sst_1), u37/B (nalto_th12_sst_1), u44/B (nalto_th12_sst_1), u48/B (nalto_th22d_sst_1), u49/B (nalto_th12b_sst_1), u8/B (nalto_th12b_sst_1), u9/B (nalto_th12b_sst_1)
-- allcells: u0/B (nalto_th22_st_1), u11/RST (nalto_th22d_sst_1), u2/B (nalto_th12_nst_1), u4/B (nalto_th12b_st_1), u6/B (nalto_th12b_sst_1)
-
-Pin access survey of every library cell (one OpenROAD `pin_access` run
-per cell and pin, only that pin connected; `python -m nalto.flow.pinaccess`):
-
-| cell | pin | access | via room on the pin (from views/lef) |
-|---|---|---|---|
-| nalto_th22_st_1 | B | **none** | no pad fits inside the 0.16 um pin; Via1_XX overhanging the pin is clear only at centre x 1.310..2.290, y 1.800..1.810; on the pin's centre line: Via1_XX centred conflicts with Metal1 (0.665,2.140)-(2.495,2.300) and Metal2 (0.275,2.120)-(3.580,2.320); Via1_YY centred conflicts with Metal1 (0.665,2.140)-(2.495,2.300) and Metal2 (0.275,2.120)-(3.580,2.320) |
-| nalto_th12_st_1 | B | **none** | no pad fits inside the 0.16 um pin; Via1_XX overhanging the pin is clear only at centre x 0.335..1.015, y 1.565..1.620; on the pin's centre line: Via1_XX centred conflicts with Metal1 (0.340,1.120)-(2.170,1.280) and Metal2 -; Via1_YY centred conflicts with Metal1 (0.340,1.120)-(2.170,1.280) and Metal2 - |
-| nalto_th12_nst_1 | B | **none** | no pad fits inside the 0.16 um pin; Via1_XX overhanging the pin is clear only at centre x 0.335..1.015, y 1.565..1.620; on the pin's centre line: Via1_XX centred conflicts with Metal1 (0.340,1.120)-(2.170,1.280) and Metal2 -; Via1_YY centred conflicts with Metal1 (0.340,1.120)-(2.170,1.280) and Metal2 - |
-| nalto_th12_sst_1 | B | **none** | no pad fits inside the 0.16 um pin; Via1_XX overhanging the pin is clear only at centre x 0.335..1.015, y 1.565..1.620; on the pin's centre line: Via1_XX centred conflicts with Metal1 (0.340,1.120)-(2.170,1.280) and Metal2 -; Via1_YY centred conflicts with Metal1 (0.340,1.120)-(2.170,1.280) and Metal2 - |
-| nalto_th12b_st_1 | B | **none** | no pad fits inside the 0.16 um pin; Via1_XX overhanging the pin is clear only at centre x 0.365..1.045, y 1.565..1.620; on the pin's centre line: Via1_XX centred conflicts with Metal1 (0.235,1.120)-(1.550,1.280) and Metal2 -; Via1_YY centred conflicts with Metal1 (0.235,1.120)-(1.550,1.280) and Metal2 - |
-| nalto_th12b_nst_1 | B | **none** | no pad fits inside the 0.16 um pin; Via1_XX overhanging the pin is clear only at centre x 0.365..1.045, y 1.565..1.620; on the pin's centre line: Via1_XX centred conflicts with Metal1 (0.235,1.120)-(1.550,1.280) and Metal2 -; Via1_YY centred conflicts with Metal1 (0.235,1.120)-(1.550,1.280) and Metal2 - |
-| nalto_th12b_sst_1 | B | **none** | no pad fits inside the 0.16 um pin; Via1_XX overhanging the pin is clear only at centre x 0.365..1.045, y 1.565..1.620; on the pin's centre line: Via1_XX centred conflicts with Metal1 (0.235,1.120)-(1.550,1.280) and Metal2 -; Via1_YY centred conflicts with Metal1 (0.235,1.120)-(1.550,1.280) and Metal2 - |
-| nalto_th22d_sst_1 | B | **none** | no pad fits inside the 0.16 um pin; Via1_XX overhanging the pin is clear only at centre x 2.795..3.475, y 1.120..1.175; on the pin's centre line: Via1_XX centred conflicts with Metal1 (2.290,1.460)-(3.980,1.620) and Metal2 -; Via1_YY centred conflicts with Metal1 (2.290,1.460)-(3.980,1.620) and Metal2 - |
-
-36 of 44 signal pins have access; every other pin is reachable.
-Every failing pin is a horizontal 0.16 um Metal1 strip with another net's
-Metal1 (or, in TH22 st, Metal2) at minimum spacing on one side: a Via1 pad
-(Metal1 0.29 x 0.21) centred on the strip breaks the 0.18 um Metal1 space
-(0.21 um Metal2), and the only clear via centres form a band of 0.01 to
-0.055 um at the strip's far edge, where OpenROAD finds no access point.
-The passing pins either have a wider landing (e.g. a 0.26 um stub) or
-0.16 um of clear centre band. In a placed block OpenROAD reports more pins
-(all listed above, e.g. TH22d RST): access also depends on where the
-placement puts the cell against the Metal1/Metal2 tracks.
+Whole run (survey, simulation, all blocks): 108 s.
 
 ## Adder mapping
 
 Structural Verilog by `nalto.flow.blocks.adder2`; dual-rail A[1:0], B[1:0]
 without carry-in; dual-rail S[1:0] and carry-out; cell use:
 
-- input register: TH22 per rail, Ko = C-tree of TH12b(t, f)
+- input register: TH22n per rail, Ko = C-tree of TH12b(t, f)
 - bit 0: 4 TH22 minterms; s0 = TH12 ORs, c0.t = m_tt, c0.f = TH13
-- bit 1: 8 TH33 minterms; each output rail an OR4 = TH12(TH13(..), ..)
-- output register: TH22 per rail (NULL by a reset flush), completion TH12 per pair, TH22 tree ending in TH22d(RST), Ko_out = TH12b(cd, cd)
-- reset: RST=1 with NULL inputs and ki=0 sets TH22d -> Ko_out=0, which flushes every TH22 register to NULL; TH22n is not in the library
-- cells: nalto_th12_sst_1 x9, nalto_th12b_sst_1 x5, nalto_th13_sst_1 x5, nalto_th22_sst_1 x22, nalto_th22d_sst_1 x1, nalto_th33_sst_1 x8
+- bit 1: TH23 carry, TH34w2 sum (classic NCL full adder)
+- output register: TH22n per rail, Ko_out = C-tree of TH12b(t, f)
+- cells: nalto_th12_sst_1 x2, nalto_th12b_sst_1 x7, nalto_th13_sst_1 x1, nalto_th22_sst_1 x4, nalto_th22n_sst_1 x14, nalto_th23_sst_1 x2, nalto_th33_sst_1 x1, nalto_th34w2_sst_1 x2, nalto_th44_sst_1 x1
 
 Gate-level simulation (Icarus, `views/verilog/nalto.v`, four-phase handshake,
 rails of a wavefront change one at a time): PASS,
@@ -71,29 +35,36 @@ rails of a wavefront change one at a time): PASS,
 
 ## Picture
 
-![routed routable](img/pnr_routable.png)
+![routed adder](img/pnr_adder.png)
 
-The routed `nalto_routable` (merged GDS, KLayout). The adder is not routed yet (blocker above).
+The routed `nalto_adder2` (merged GDS, KLayout).
 
 ## OpenSTA on a routed block
 
-`nalto_routable`, typ Liberty, OpenRCX SPEF:
+`nalto_adder2`, typ Liberty, OpenRCX SPEF:
 
 ```
-Startpoint: i3 (input port)
-Endpoint: z4 (output port)
+Startpoint: ki (input port)
+Endpoint: u33/B (internal pin)
 Path Group: unconstrained
 Path Type: max
 
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
-                     0.000    0.000 v input external delay
-   0.016    0.000    0.000    0.000 v i3 (in)
-   0.013    0.093    0.211    0.211 v u0/Z (nalto_th13_st_1)
-   0.007    0.062    0.205    0.416 v u2/Z (nalto_th13_sst_1)
-   0.003    0.076    0.241    0.658 v u4/Z (nalto_th33_sst_1)
-            0.076    0.000    0.658 v z4 (out)
-                              0.658   data arrival time
+                     0.000    0.000 ^ input external delay
+   0.025    0.000    0.000    0.000 ^ ki (in)
+   0.008    0.098    0.186    0.186 ^ u24/Z (nalto_th22n_sst_1)
+   0.005    0.047    0.070    0.256 v u30/Z (nalto_th12b_sst_1)
+   0.027    0.185    0.351    0.607 v u33/Z (nalto_th33_sst_1)
+   0.013    0.102    0.276    0.882 v u0/Z (nalto_th22n_sst_1)
+   0.007    0.073    0.199    1.082 v u14/Z (nalto_th22_sst_1)
+   0.011    0.080    0.201    1.282 v u19/Z (nalto_th13_sst_1)
+   0.010    0.110    0.319    1.601 v u21/Z (nalto_th23_sst_1)
+   0.004    0.109    0.398    1.998 v u22/Z (nalto_th34w2_sst_1)
+   0.008    0.083    0.233    2.232 v u26/Z (nalto_th22n_sst_1)
+   0.003    0.075    0.089    2.320 ^ u31/Z (nalto_th12b_sst_1)
+            0.075    0.000    2.320 ^ u33/B (nalto_th33_sst_1)
+                              2.320   data arrival time
 ---------------------------------------------------------------------------
 (Path is unconstrained)
 ```
