@@ -344,8 +344,9 @@ def test_verilog_every_wrong_row_is_caught(tmp_path, gate):
 
 @pytest.mark.slow
 def test_verilog_specify_delay_applies(prepared):
-    """Icarus (-gspecify) delays Z by the specify value taken from the Liberty."""
-    c = CELLS[0]
+    """Icarus (-gspecify) delays Z by the specify value taken from the Liberty.
+    A C-element (TH22): Z rises only when A, the last input, arrives."""
+    c = "nalto_th22_st_1"
     text = COMMITTED["verilog"].read_text()
     mod = text[text.index(f"module {c} "):]
     rise, fall = map(float, re.search(r"\(A \+=> Z\) = \((\S+), (\S+)\);", mod).groups())

@@ -13,9 +13,11 @@ and Icarus on `PATH` and the kit at `$PDK_ROOT/ihp-sg13g2`:
     make library     # installs the Python packages into build/venv, builds every cell, checks it, writes the reports
     make test        # the full check (CI runs exactly this through .ci/run)
 
-`make test` on a clean clone takes 6 min 36 s of wall time on two cores
-(`taskset -c 0,1 bash .ci/run`, measured 2026-12-16 with the 13-cell library,
-409 tests).
+`make test` on a clean clone takes 43 min 54 s of wall time on two cores
+(`taskset -c 0,1 bash .ci/run`, measured 2026-12-16 with the 31-cell library,
+713 tests; the one test that failed in that run, the Verilog specify check, assumed a C-element as the first library cell and now names TH22 st). It rebuilds every library cell and runs every check on it in
+parallel (`nalto.flow.build.build_many`, `nalto.flow.check.check_many`, every
+core the machine has).
 
 One cell: `make cell CELL=nalto_th22_st_1` (schematic, layout and picture in
 `build/`). Everything generated goes to `build/` (ignored by git); only sources,
@@ -34,7 +36,7 @@ with a one-line error and writes nothing.
 | layout | `nalto/layout` | `rules.yaml` (kit rule values by rule name, tested against the kit deck), `conventions.json` (row, rails, ties, wells measured from the kit by `kit_conventions.py`), placement, channel router, cell assembly, KLayout render |
 | verification | `nalto/verify` | kit DRC (`run_drc.py --no_density`, counted from the lyrdb files), abutment arrays with kit cells, kit LVS (verdict read from the log), Netgen, Magic extraction |
 | characterization | `nalto/char` | ngspice bench on extracted netlists: functional walk against the model, TPLH/TPHL, energy, typ and slow corners |
-| flow | `nalto/flow` | `build` (cells), `check` (all checks per cell), `report` |
+| flow | `nalto/flow` | `build` (cells), `check` (all checks per cell, in parallel), `report`, `cells` (cell report), `pnr` (OpenROAD blocks: `blocks`, `gatesim`, `pinaccess`) |
 
 Reports: `reports/kit_conventions.md` (what the kit's cells do and what Nalto
 adopts), `reports/transistor_counts.md` (per gate and style, beside the
