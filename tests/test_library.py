@@ -30,3 +30,13 @@ def test_library_cell(checked, cell, check):
         assert c["violations"] == 0
     if check.startswith("sim"):
         assert c["mismatches"] == 0 and c["tplh_ps"] and c["tphl_ps"] and c["energy_fj"] > 0
+
+
+@pytest.mark.parametrize("cell", LIBRARY_CELLS)
+def test_library_cell_routes_its_recorded_placement(build, cell):
+    """The build routes the cell's recorded placement hint, with every pin
+    reachable by a block router (nalto.layout.access); a fallback to the
+    placement search means the hint went stale."""
+    info = build(cell)
+    assert info["placement"] == "hint", (
+        f"{cell}: recorded placement not used; run python -m nalto.flow.build --search {cell}")

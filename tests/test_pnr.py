@@ -58,14 +58,6 @@ def test_every_pin_is_reachable(built):
     assert not bad, bad
 
 
-ALLCELLS_BLOCKER = (
-    "the detailed router does not converge on the block that holds all 31 cells: "
-    "Metal2 spacing violations stay (16 -> 11 after 3 iterations, about a minute "
-    "each; 7 left and not falling after 8 minutes on the 31-cell 'routable' block) next to the cells' "
-    "in-cell Metal2; the adder (34 instances) routes with 0. Not run in CI: it "
-    "costs 20+ minutes to fail. `make pnr` runs it and reports/pnr.md records it.")
-
-
 @pytest.mark.slow
 def test_adder_routes_and_signs_off(built):
     res = pnr.run_block("adder")
@@ -76,8 +68,11 @@ def test_adder_routes_and_signs_off(built):
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(run=False, reason=ALLCELLS_BLOCKER)
 def test_allcells_block_routes_and_signs_off(built):
+    """Every library cell once, placed, routed under the platform's power
+    grid (rail via stacks under the TopMetal1 stripes), merged and signed off."""
     res = pnr.run_block("allcells")
     assert res.drt_violations == 0, res.drt_error
+    assert res.drc_total == 0, res.drc_rules
+    assert res.lvs_passed, res.lvs
     assert res.signed_off

@@ -15,26 +15,29 @@ from nalto.paths import BUILD, NaltoError
 
 CELL_INFO_DIR = BUILD / "cells"
 
-# Cells that pass every check today (python -m nalto.flow.check): kit DRC
-# alone and abutted, kit LVS, extracted simulation at typ and slow. Issue 4
-# grows this to all 45; the static and new-static TH23, TH34w2, TH44,
-# TH24comp, THxor0, THand0 (and new-static TH33w2) find no route yet, and
-# new-static TH33 routes but its pin B is walled in by in-cell Metal2, so
-# OpenROAD finds no access to it (python -m nalto.flow.pinaccess).
-LIBRARY_CELLS = [
-    "nalto_th12_st_1", "nalto_th12_nst_1", "nalto_th12_sst_1",
-    "nalto_th12b_st_1", "nalto_th12b_nst_1", "nalto_th12b_sst_1",
-    "nalto_th13_st_1", "nalto_th13_nst_1", "nalto_th13_sst_1",
-    "nalto_th22_st_1", "nalto_th22_nst_1", "nalto_th22_sst_1",
-    "nalto_th22n_st_1", "nalto_th22n_nst_1", "nalto_th22n_sst_1",
-    "nalto_th22d_st_1", "nalto_th22d_nst_1", "nalto_th22d_sst_1",
-    "nalto_th23_sst_1",
-    "nalto_th23w2_st_1", "nalto_th23w2_nst_1", "nalto_th23w2_sst_1",
-    "nalto_th33_st_1", "nalto_th33_sst_1",
-    "nalto_th33w2_st_1", "nalto_th33w2_sst_1",
-    "nalto_th34w2_sst_1", "nalto_th44_sst_1",
-    "nalto_th24comp_sst_1", "nalto_thxor0_sst_1", "nalto_thand0_sst_1",
-]
+# The library: every release gate in st, nst and sst (nalto.logic.gates)
+# except the cells no placement search has routed yet. Each library cell
+# passes every check (python -m nalto.flow.check): kit DRC alone and abutted,
+# kit LVS, extracted simulation at typ and slow; OpenROAD reaches every pin.
+# Measured with `python -m nalto.flow.build --search CELL` (up to 2 x 900 s
+# per cell, both contact styles): the new-static TH34w2, TH44, TH24comp,
+# THxor0 and THand0 need more channel than the four Metal1 tracks, the two
+# lanes over the rows and the Metal2 levels give the router. Static THand0,
+# TH34w2 and THxor0 and new-static TH23 and TH33w2 routed before two block
+# requirements were added and no longer do: every pin keeps a via with a
+# Metal2 way out for a block router (nalto.layout.access), and the cell's
+# Metal2 keeps clear of the power grid's via stacks on the rails.
+NOT_ROUTED = ["nalto_th34w2_nst_1", "nalto_th44_nst_1", "nalto_th24comp_nst_1", "nalto_thand0_nst_1",
+              "nalto_thxor0_nst_1", "nalto_thand0_st_1", "nalto_th23_nst_1", "nalto_th34w2_st_1",
+              "nalto_thxor0_st_1", "nalto_th33w2_nst_1"]
+
+
+def _library():
+    from nalto.logic.gates import library_cells
+    return [c for c in library_cells() if c not in NOT_ROUTED]
+
+
+LIBRARY_CELLS = _library()
 
 
 def check_name(cell: str):
@@ -42,10 +45,13 @@ def check_name(cell: str):
     parse_cell(cell)          # NaltoError on an unknown gate, style or drive
 
 
-def build_cell(cell: str, png: bool = True) -> dict:
-    """Write build/cdl, build/gds, build/png and build/cells for one cell."""
+def build_cell(cell: str, png: bool = True, search: bool = False) -> dict:
+    """Write build/cdl, build/gds, build/png and build/cells for one cell.
+    The layout routes the cell's placement hint (nalto/layout/placements.json)
+    unless `search` is set or the hint is missing or stale."""
     from nalto.layout.cell import write_gds
     from nalto.layout.frame import conventions
+    from nalto.layout.place import load_hints, to_hint
     from nalto.schematic.netlist import write_atomic
     from nalto.schematic.styles import build_subckt, write_cdl
 
@@ -53,7 +59,11 @@ def build_cell(cell: str, png: bool = True) -> dict:
     t0 = time.monotonic()
     write_cdl(cell)
     sub = build_subckt(cell)
-    gds, drawn = write_gds(sub)
+    hint = None if search else load_hints().get(cell)
+    notes = []
+    gds, drawn = write_gds(sub, hint=hint, log=notes.append)
+    for n in notes:
+        print(f"WARNING {n}", file=sys.stderr, flush=True)
     info = {
         "cell": cell,
         "gds": str(gds),
@@ -65,6 +75,8 @@ def build_cell(cell: str, png: bool = True) -> dict:
         "notes": drawn.notes,
         "placement_n": [_slot_name(s, i) for i, s in enumerate(drawn.placement.n)],
         "placement_p": [_slot_name(s, i) for i, s in enumerate(drawn.placement.p)],
+        "placement": "searched" if hint is None or notes else "hint",
+        "hint": {**to_hint(drawn.placement), "lanes": drawn.lanes},
         "seconds": round(time.monotonic() - t0, 1),
     }
     if png:
@@ -87,14 +99,16 @@ def cell_info(cell: str) -> dict:
     return json.loads(path.read_text())
 
 
-def build_many(cells, jobs=None, png=True) -> dict:
+def build_many(cells, jobs=None, png=True, search=False) -> dict:
     """Build cells in parallel (every core by default); report progress;
-    raise if any failed. Returns {cell: info}."""
+    raise if any failed. Returns {cell: info}. With `search`, every cell's
+    placement is searched afresh and recorded as its hint."""
+    from nalto.layout.place import save_hints
     for c in cells:
         check_name(c)
     failures, done, infos = [], 0, {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futs = {pool.submit(build_cell, c, png): c for c in cells}
+        futs = {pool.submit(build_cell, c, png, search): c for c in cells}
         for fut in as_completed(futs):
             c = futs[fut]
             done += 1
@@ -102,7 +116,10 @@ def build_many(cells, jobs=None, png=True) -> dict:
                 info = infos[c] = fut.result()
                 print(f"[{done}/{len(cells)}] {c}: {info['sites']} sites, "
                       f"{info['transistors']} transistors, Metal2: "
-                      f"{', '.join(info['metal2_nets']) or 'none'} ({info['seconds']} s)", flush=True)
+                      f"{', '.join(info['metal2_nets']) or 'none'}, placement "
+                      f"{info['placement']} ({info['seconds']} s)", flush=True)
+                if search:
+                    save_hints({c: info["hint"]})
             except NaltoError as exc:
                 failures.append((c, str(exc)))
                 print(f"[{done}/{len(cells)}] {c}: FAILED: {exc}", flush=True)
@@ -117,9 +134,12 @@ def main(argv=None) -> int:
     ap.add_argument("cells", nargs="*", help="cell names (default: the library)")
     ap.add_argument("--jobs", type=int, default=None)
     ap.add_argument("--no-png", action="store_true")
+    ap.add_argument("--search", action="store_true",
+                    help="search each cell's placement afresh and record it in "
+                         "nalto/layout/placements.json (slow: minutes for the large cells)")
     args = ap.parse_args(argv)
     try:
-        build_many(args.cells or LIBRARY_CELLS, args.jobs, png=not args.no_png)
+        build_many(args.cells or LIBRARY_CELLS, args.jobs, png=not args.no_png, search=args.search)
     except NaltoError as exc:
         print(f"BUILD ERROR: {exc}", file=sys.stderr)
         return 2

@@ -161,14 +161,16 @@ def render(rows, xors, thumbs) -> str:
         + (f"; {len(stale)} cells rebuilt since the survey, XOR not run" if stale else "") + ".**",
         "",
     ]
+    from nalto.flow.build import NOT_ROUTED
     from nalto.layout.survey import cell_sets
-    unsurveyed = [c for c in cell_sets()["all"] if c not in {r["cell"] for r in rows}]
+    unsurveyed = [c for c in cell_sets()["all"] + NOT_ROUTED if c not in {r["cell"] for r in rows}]
     if unsurveyed:
         lines += [
-            "Not in this survey (" + str(len(unsurveyed)) + " cells): "
-            + ", ".join(f"`{c}`" for c in unsurveyed) + ". These found no placement route "
-            "in this session's surveys and each search costs 10 to 20 minutes before it "
-            "gives up; `python -m nalto.layout.survey CELL` measures one.",
+            "Not laid out (" + str(len(unsurveyed)) + " cells, `NOT_ROUTED` in "
+            "`nalto/flow/build.py`): " + ", ".join(f"`{c}`" for c in unsurveyed)
+            + ". The placement search (`python -m nalto.flow.build --search CELL`, up to "
+            "2 x 900 s per cell) found no placement that routes with every pin reachable "
+            "by a block router.",
             "",
         ]
     lines += [

@@ -22,7 +22,11 @@ CORNERS = ("typ", "slow")
 ABUT_NEIGHBOURS = None     # the abutment module's default kit neighbours
 
 
-def check_cell(cell: str, corners=CORNERS) -> dict:
+def check_cell(cell: str, corners=CORNERS, drc=None) -> dict:
+    """All checks of one built cell. `drc`: the two DRC verdicts already
+    found on a check sheet ({"drc": facts, "drc_abutment": facts}, see
+    drc_many); without it the cell and its abutment array get a kit DRC
+    run each."""
     from nalto.char.bench import model_for, run_bench
     from nalto.logic.gates import parse_cell
     from nalto.verify.abutment import build_abutment_array
@@ -40,18 +44,20 @@ def check_cell(cell: str, corners=CORNERS) -> dict:
     def record(name, passed, log, **facts):
         out["checks"][name] = {"passed": bool(passed), "log": str(log), **facts}
 
-    # the four independent tool runs go side by side
+    # the independent tool runs go side by side
     with ThreadPoolExecutor(max_workers=4) as pool:
-        f_drc = pool.submit(run_drc, gds, cell, RUN_DIR / "drc" / cell)
-        abut_gds, abut_top = build_abutment_array(gds, cell, GDS_DIR / f"abut_{cell}.gds")
-        f_abut = pool.submit(run_drc, abut_gds, abut_top, RUN_DIR / "drc" / f"abut_{cell}")
+        if drc is None:
+            f_drc = pool.submit(run_drc, gds, cell, RUN_DIR / "drc" / cell)
+            abut_gds, abut_top = build_abutment_array(gds, cell, GDS_DIR / f"abut_{cell}.gds")
+            f_abut = pool.submit(run_drc, abut_gds, abut_top, RUN_DIR / "drc" / f"abut_{cell}")
         f_lvs = pool.submit(run_lvs, gds, cdl, cell, RUN_DIR / "lvs" / cell)
         f_ext = pool.submit(extract, gds, cell)
-        drc, abut, lvs, ext = f_drc.result(), f_abut.result(), f_lvs.result(), f_ext.result()
-    record("drc", drc.passed, drc.log, seconds=round(drc.seconds, 1),
-           violations=drc.total, per_rule=drc.per_rule)
-    record("drc_abutment", abut.passed, abut.log, seconds=round(abut.seconds, 1),
-           violations=abut.total, per_rule=abut.per_rule)
+        if drc is None:
+            drc = {name: _drc_facts(f.result()) for name, f in
+                   (("drc", f_drc), ("drc_abutment", f_abut))}
+        lvs, ext = f_lvs.result(), f_ext.result()
+    for name in ("drc", "drc_abutment"):
+        out["checks"][name] = drc[name]
     record("lvs", lvs.passed, lvs.log, seconds=round(lvs.seconds, 1), verdict=lvs.verdict)
 
     gate = parse_cell(cell).gate.name
@@ -75,23 +81,71 @@ def check_cell(cell: str, corners=CORNERS) -> dict:
     return out
 
 
-def _check_one(cell):
+def _drc_facts(res) -> dict:
+    return {"passed": res.passed, "log": str(res.log), "seconds": round(res.seconds, 1),
+            "violations": res.total, "per_rule": dict(res.per_rule)}
+
+
+def drc_many(cells, jobs, log=print) -> dict:
+    """Kit DRC of every cell alone and in its abutment array, on check
+    sheets (nalto.verify.sheet): `jobs` sheets side by side, each holding
+    its share of the layouts. {cell: {"drc": facts, "drc_abutment": facts}};
+    a cell whose GDS is missing is left out (check_cell reports it)."""
+    from nalto.verify.abutment import build_abutment_array
+    from nalto.verify.sheet import drc_sheet
+    targets = []
+    for c in cells:
+        gds = GDS_DIR / f"{c}.gds"
+        if not gds.is_file():
+            continue
+        abut_gds, abut_top = build_abutment_array(gds, c, GDS_DIR / f"abut_{c}.gds")
+        targets += [(c, "alone", gds), (abut_top, "abutment", abut_gds)]
+    n = max(1, min(jobs, len(targets) // 2))
+    chunks = [targets[i::n] for i in range(n)]
+    t0 = time.monotonic()
+    per = {}
+    with ThreadPoolExecutor(max_workers=n) as pool:
+        futs = [pool.submit(drc_sheet, ch, RUN_DIR / "drc" / f"sheet{i}") for i, ch in enumerate(chunks)]
+        for i, f in enumerate(futs):
+            per.update({k: (v, RUN_DIR / "drc" / f"sheet{i}" / "drc" / "nalto_drc.log")
+                        for k, v in f.result().items()})
+    seconds = round(time.monotonic() - t0, 1)
+    log(f"kit DRC of {len(targets)} layouts on {n} sheets: {seconds} s")
+    out = {}
+    for c in cells:
+        if (c, "alone") not in per:
+            continue
+        facts = {}
+        for name, key in (("drc", (c, "alone")), ("drc_abutment", (f"abut_{c}", "abutment"))):
+            counts, logf = per[key]
+            total = sum(counts.values())
+            facts[name] = {"passed": total == 0, "log": str(logf), "seconds": None,
+                           "violations": total, "per_rule": dict(counts)}
+        out[c] = facts
+    return out
+
+
+def _check_one(cell, drc=None):
     try:
-        return check_cell(cell)
+        return check_cell(cell, drc=drc)
     except NaltoError as exc:        # a missing input: the cell fails, the run goes on
         return {"cell": cell, "seconds": 0.0, "passed": False,
                 "checks": {"inputs": {"passed": False, "log": str(exc)}}}
 
 
 def check_many(cells, jobs=None, log=print) -> dict:
-    """check_cell on many cells at once. Each cell already runs its four
-    tool runs side by side, so one cell per two cores keeps them all busy.
-    Prints a progress line per cell and the wall time spent per stage."""
+    """check_cell on many cells at once: first the kit DRC of all of them
+    on check sheets (drc_many, its wall time printed), then per cell LVS,
+    extraction and the two simulations. Each cell runs its tool runs side by
+    side, so one cell per two cores keeps them all busy. Prints a progress
+    line per cell and the tool time spent per stage."""
     jobs = jobs or max(1, (os.cpu_count() or 2) // 2)
     t0 = time.monotonic()
+    drc = drc_many(cells, 2 * jobs, log=log)
+    drc_wall = time.monotonic() - t0
     results = {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futs = {pool.submit(_check_one, c): c for c in cells}
+        futs = {pool.submit(_check_one, c, drc.get(c)): c for c in cells}
         for fut in as_completed(futs):
             res = results[futs[fut]] = fut.result()
             verdicts = ", ".join(f"{k} {'ok' if v['passed'] else 'FAIL'}" for k, v in res["checks"].items())
@@ -99,9 +153,11 @@ def check_many(cells, jobs=None, log=print) -> dict:
     stages = {}
     for r in results.values():
         for k, v in r["checks"].items():
-            stages[k] = stages.get(k, 0.0) + (v.get("seconds") or 0.0)
+            if v.get("seconds") is not None:      # the DRC ran on the sheets, timed apart
+                stages[k] = stages.get(k, 0.0) + v["seconds"]
     log(f"checked {len(cells)} cells in {time.monotonic() - t0:.0f} s wall, {jobs} at a time; "
-        "tool time per stage: " + ", ".join(f"{k} {v:.0f} s" for k, v in stages.items()))
+        f"kit DRC sheets {drc_wall:.0f} s wall; tool time per stage: "
+        + ", ".join(f"{k} {v:.0f} s" for k, v in stages.items()))
     return results
 
 

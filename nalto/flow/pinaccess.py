@@ -191,17 +191,19 @@ def probe_pin(cell: str, pin: str) -> dict:
 
 def survey(cells) -> list:
     """[{cell, pin, ok, error, diagnosis}] for every signal pin of `cells`."""
+    import os
+    from concurrent.futures import ThreadPoolExecutor
     macros = parse_lef()
-    rows = []
+    jobs = []
     for cell in cells:
         if cell not in macros:
             raise NaltoError(f"{cell} is not in {LEF}: run `make views`")
-        for pin in macros[cell]["pins"]:
-            if pin in ("VDD", "VSS"):
-                continue
-            row = probe_pin(cell, pin)
-            row["diagnosis"] = diagnose(macros[cell], pin)
-            rows.append(row)
+        jobs += [(cell, pin) for pin in macros[cell]["pins"] if pin not in ("VDD", "VSS")]
+    # one OpenROAD process per pin, independent: all cores at once
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as pool:
+        rows = list(pool.map(lambda cp: probe_pin(*cp), jobs))
+    for row in rows:
+        row["diagnosis"] = diagnose(macros[row["cell"]], row["pin"])
     return rows
 
 

@@ -8,9 +8,10 @@ from dataclasses import dataclass, field
 
 import gdstk
 
+from nalto.layout.access import pin_access_problems
 from nalto.layout.frame import LAYERS, Frame, conventions, nm, r, snap_down
-from nalto.layout.place import GAP, placements
-from nalto.layout.route import Grid, Net, RouteError, Router, Store, Term
+from nalto.layout.place import GAP, HintError, from_hint, placements
+from nalto.layout.route import PDN_M2_HALF, Grid, Net, RouteError, Router, Store, Term
 from nalto.paths import GDS_DIR, NaltoError
 from nalto.schematic.netlist import Subckt
 
@@ -24,6 +25,7 @@ class Drawn:
     notes: list = field(default_factory=list)
     placement: object = None
     tracks: dict = None
+    lanes: bool = True         # the contact style (Frame.with_lanes)
 
 
 class Shapes:
@@ -123,25 +125,59 @@ def _device_geometry(lay, xs, frame):
     return out
 
 
-def place_and_route(sub: Subckt, pins, patience=4, max_tries=(40, 20, 20), time_limit=3600.0):
-    """Narrowest cell first; among equally narrow ones, fewest Metal2 nets.
-    Candidates come in order of width and estimated wire length; after the
-    first routed one, `patience` more are tried. The budget is a count of
-    placements (`max_tries`), so the result does not depend on machine load;
-    `time_limit` is only a safety net."""
-    import time
+def place_and_route(sub: Subckt, pins, hint=None, patience=4, max_tries=(40, 20, 20),
+                    time_limit=900.0, log=None):
+    """With a placement hint (place.from_hint, plus its contact style), route
+    that placement; if the hint is stale or does not route, search (and say
+    so through `log`). The search runs once per contact style (Frame) and
+    keeps the better cell: narrowest first; among equally narrow ones,
+    fewest Metal2 nets."""
     ndev = [m for m in sub.devices if not m.is_p]
     pdev = [m for m in sub.devices if m.is_p]
-    frame = Frame(max(nm(m.w) for m in ndev), max(nm(m.w) for m in pdev))
-    if not frame.tracks:
+    wn, wp = max(nm(m.w) for m in ndev), max(nm(m.w) for m in pdev)
+    if not Frame(wn, wp).tracks:
         raise NaltoError(f"{sub.name}: devices too wide, no channel track left")
+    if hint is not None:
+        frame = Frame(wn, wp, hint.get("lanes", True))
+        try:
+            pl = from_hint(hint, ndev, pdev)
+            lay = Layout(pl, frame)
+            res = _try(sub, pl, lay, frame, -(-lay.need() // frame.site), pins)
+            why = None if res is not None else "it does not route"
+        except HintError as exc:
+            res, why = None, f"stale hint: {exc}"
+        if res is not None:
+            res["frame"] = frame
+            return res
+        if log:
+            log(f"{sub.name}: placement hint not used ({why}); searching")
+    cands = placements(ndev, pdev, pins)
+    best, tried, seconds = None, 0, 0.0
+    for lanes in (True, False):
+        res, n, s = _search(sub, pins, Frame(wn, wp, lanes), cands, patience, max_tries, time_limit)
+        tried, seconds = tried + n, seconds + s
+        if res is not None and (best is None or _key(res) < _key(best)):
+            best = res
+    if best is None:
+        raise NaltoError(f"{sub.name}: no placement routes on {len(Frame(wn, wp).tracks)} tracks "
+                         f"({tried} tried, {seconds:.0f} s)")
+    return best
+
+
+def _key(res):
+    """One Metal2 net costs as much as one site."""
+    return (res["sites"] + len(res["metal2"]), len(res["metal2"]), res["sites"])
+
+
+def _search(sub, pins, frame, cands, patience, max_tries, time_limit):
+    """Candidates come in order of channel density, width and estimated
+    wire length; after the first routed one, `patience` more are tried.
+    The budget is a count of placements (`max_tries`, per padding), so the
+    result does not depend on machine load; `time_limit` is only a safety
+    net. Returns (best result or None, placements tried, seconds)."""
+    import time
     t0 = time.monotonic()
     best, since_best, tried = None, 0, 0
-    cands = placements(ndev, pdev, pins)
-
-    def key(res):          # one Metal2 net costs as much as one site
-        return (res["sites"] + len(res["metal2"]), len(res["metal2"]), res["sites"])
-
     for pad, budget in zip((0, 2, 4), max_tries):
         tried_here = 0
         for pl in cands:
@@ -150,7 +186,7 @@ def place_and_route(sub: Subckt, pins, patience=4, max_tries=(40, 20, 20), time_
             lay = Layout(pl, frame)
             sites = -(-lay.need() // frame.site)
             if best is not None:
-                if sites >= key(best)[0] or since_best >= patience:
+                if sites >= _key(best)[0] or since_best >= patience:
                     break
             if tried_here >= budget or time.monotonic() - t0 > time_limit:
                 break
@@ -160,15 +196,13 @@ def place_and_route(sub: Subckt, pins, patience=4, max_tries=(40, 20, 20), time_
             res = _try(sub, pl, lay, frame, sites, pins)
             if res is None:
                 continue
-            if best is None or key(res) < key(best):
+            if best is None or _key(res) < _key(best):
                 best, since_best = res, 0
         if best is not None:
             break
-    if best is None:
-        raise NaltoError(f"{sub.name}: no placement routes on {len(frame.tracks)} tracks "
-                         f"({tried} tried, {time.monotonic() - t0:.0f} s)")
-    best["frame"] = frame
-    return best
+    if best is not None:
+        best["frame"] = frame
+    return best, tried, time.monotonic() - t0
 
 
 def _try(sub, pl, lay, frame, sites, pins):
@@ -192,6 +226,17 @@ def _try(sub, pl, lay, frame, sites, pins):
     rh = frame.rail_half
     base.add("Metal1", (0, -rh, width, rh), "VSS")
     base.add("Metal1", (0, H - rh, width, H + rh), "VDD")
+    # the rails are wide: other Metal1 keeps M1.e from them, not M1.b; a
+    # keep-out band along each rail (never drawn) adds the difference
+    wide = r("M1.e") - r("M1.b")
+    base.add("Metal1.keep", (0, rh, width, rh + wide), None)
+    base.add("Metal1.keep", (0, H - rh - wide, width, H - rh), None)
+    # a block's power grid drops via stacks on the rails (Via1 cuts and a
+    # 0.29 um tall Metal2 pad centred on the rail, OpenROAD pdngen under each
+    # TopMetal1 stripe); the cell's Metal2 and Via1 keep their spacing to them
+    for yc in (0, H):
+        base.add("Metal2.keep", (0, yc - PDN_M2_HALF, width, yc + PDN_M2_HALF), None)
+        base.add("Via1.keep", (0, yc - r("V1.a") // 2, width, yc + r("V1.a") // 2), None)
     half_c = r("Cnt.a") // 2
     for name, n in nets.items():
         for t in n.terms:
@@ -218,6 +263,10 @@ def _try(sub, pl, lay, frame, sites, pins):
     # each pin's box is its landing strip (route.Grid.access)
     pin_boxes = {p: next(b for lay, b in grid.access(*router.access[p][1:]) if lay == "Metal1")
                  for p in pins}
+    # a pin a block router cannot reach makes the placement useless (DRT-0073)
+    if pin_access_problems(store, pin_boxes, lambda n, b: _metal1_island(store, n, b),
+                           width, frame.height):
+        return None
     metal2 = sorted({n for b, n in store.boxes.get("Metal2", ())})
     return {"pl": pl, "xs": xs, "width": width, "sites": sites, "store": store,
             "geo": geo, "pins": pin_boxes, "metal2": metal2, "nets": nets}
@@ -287,10 +336,10 @@ def _metal1_island(store, net, seed):
     return island or [seed]
 
 
-def draw_cell(sub: Subckt) -> Drawn:
+def draw_cell(sub: Subckt, hint=None, log=None) -> Drawn:
     _check_devices(sub)
     pins = [p for p in sub.pins if p not in ("VDD", "VSS")]
-    res = place_and_route(sub, pins)
+    res = place_and_route(sub, pins, hint=hint, log=log)
     frame, pl, width, sites = res["frame"], res["pl"], res["width"], res["sites"]
     cell = gdstk.Cell(sub.name)
     S = Shapes(cell)
@@ -344,12 +393,13 @@ def draw_cell(sub: Subckt) -> Drawn:
 
     metal2 = res["metal2"]
     notes = [f"{len(frame.tracks)} channel tracks, {len(res['nets']) - 2} signal nets, "
-             f"{pl.merged} shared poly columns, Metal2: {', '.join(metal2) or 'none'}"]
-    return Drawn(cell, width, sites, metal2, notes, pl, None)
+             f"{pl.merged} shared poly columns, Metal2: {', '.join(metal2) or 'none'}, "
+             f"{'one contact per column and lanes over the rows' if frame.with_lanes else 'contact stacks'}"]
+    return Drawn(cell, width, sites, metal2, notes, pl, None, frame.with_lanes)
 
 
-def write_gds(sub: Subckt, out=None) -> tuple:
-    drawn = draw_cell(sub)
+def write_gds(sub: Subckt, out=None, hint=None, log=None) -> tuple:
+    drawn = draw_cell(sub, hint=hint, log=log)
     out = out or GDS_DIR / f"{sub.name}.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
     lib = gdstk.Library(unit=1e-6, precision=1e-9)

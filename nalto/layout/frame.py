@@ -65,9 +65,16 @@ def contact_stack(lo: int, hi: int) -> list:
 
 @dataclass(frozen=True)
 class Frame:
-    """Vertical template of a cell for given NMOS/PMOS row widths (nm)."""
+    """Vertical template of a cell for given NMOS/PMOS row widths (nm).
+
+    Two contact styles: with lanes (the default), one contact per diffusion
+    column at the channel end of its Activ and a Metal1 lane over each row;
+    without, a centred stack of contacts under a vertical pad, as the kit's
+    cells do. Which one routes a cell better depends on the cell, so the
+    placement search tries both and the placement hint records the choice."""
     wn: int
     wp: int
+    with_lanes: bool = True
 
     # ---- rows and rails (measured kit conventions) ----
     @property
@@ -88,9 +95,18 @@ class Frame:
         c = conventions()
         tie_top = nm(c["tie_activ_y"]["vss"][1])
         psd_top = nm(c["psd_tie"]["y_high"])
-        return snap_up(max(tie_top + r("Gat.d") + r("Gat.c"),   # poly end cap clears the tie
-                           psd_top + r("pSD.j"),                 # NFET gate away from pSD
-                           psd_top + r("pSD.d")))                # N+ Activ away from pSD
+        low = max(tie_top + r("Gat.d") + r("Gat.c"),   # poly end cap clears the tie
+                  psd_top + r("pSD.j"),                 # NFET gate away from pSD
+                  psd_top + r("pSD.d"))                 # N+ Activ away from pSD
+        if self.with_lanes:
+            # the pads (one contact at the top of the Activ) clear the lane
+            # over the row, which keeps M1.e from the wide VSS rail
+            pad_bottom = self._n_lane_y() + r("M1.a") // 2 + r("M1.b")
+            low = max(low, pad_bottom + r("Cnt.a") + r("Cnt.c") - self.wn)
+        return snap_up(low)
+
+    def _n_lane_y(self):
+        return snap_up(self.rail_half + r("M1.e") + r("M1.a") // 2)
 
     @property
     def yn1(self):
@@ -112,14 +128,51 @@ class Frame:
 
     # ---- contacts in the diffusion columns ----
     def contacts(self, is_p: bool, w: int) -> list:
+        """Contacts (bottom y) of a diffusion column whose Activ is w tall
+        (against the row's rail side). With lanes: one, at the channel end,
+        leaving the rest of the row to the lane; else a centred stack."""
+        if not self.with_lanes:
+            if is_p:
+                return contact_stack(self.yp1 - w, self.yp1)
+            return contact_stack(self.yn0, self.yn0 + w)
         if is_p:
-            return contact_stack(self.yp1 - w, self.yp1)
-        return contact_stack(self.yn0, self.yn0 + w)
+            return [self.yp1 - w + r("Cnt.c")]
+        return [self.yn0 + w - r("Cnt.c") - r("Cnt.a")]
 
     def pad(self, is_p: bool, w: int):
-        """Metal1 pad over a diffusion contact stack: (y0, y1)."""
-        cs = self.contacts(is_p, w)
-        return cs[0] - r("M1.c1"), cs[-1] + r("Cnt.a") + r("M1.c1")
+        """Metal1 pad over a column's contacts: (y0, y1). With lanes the
+        Metal1 end caps (M1.c1) are to the left and right (pad_half_x) and
+        the enclosure above and below is M1.c = 0, so the pad is no taller
+        than the contact; a stack has its end caps above and below."""
+        if not self.with_lanes:
+            cs = self.contacts(is_p, w)
+            return cs[0] - r("M1.c1"), cs[-1] + r("Cnt.a") + r("M1.c1")
+        c = self.contacts(is_p, w)[0]
+        return c, c + r("Cnt.a")
+
+    @property
+    def pad_half_x(self):
+        if not self.with_lanes:
+            return r("M1.a") // 2
+        return r("Cnt.a") // 2 + r("M1.c1")
+
+    # ---- Metal1 lanes over the rows, between the pads and the rails ----
+    @property
+    def lanes(self) -> dict:
+        """{"n": y, "p": y} of a horizontal Metal1 lane over each row (the
+        side away from the channel), where one fits between the rail and
+        the full-width pads; a lane that does not fit is left out."""
+        half_w, space = r("M1.a") // 2, r("M1.b")
+        out = {}
+        if not self.with_lanes:
+            return out
+        y = self._n_lane_y()             # yn0 leaves the room (see there)
+        if y + half_w + space <= self.pad(False, self.wn)[0]:
+            out["n"] = y
+        y = snap_up(self.pad(True, self.wp)[1] + space + half_w)
+        if y + half_w <= self.height - self.rail_half - r("M1.e"):
+            out["p"] = y
+        return out
 
     # ---- horizontal Metal1 tracks in the channel between the rows ----
     @property
@@ -135,13 +188,16 @@ class Frame:
         hi = min(self.pad(True, self.wp)[0] - r("M1.b") - half_w,
                  self.yp0 - r("Cnt.e") - half_c,
                  self.yp0 - r("Gat.d") - r("Cnt.d") - half_c)
-        lo = snap_up(lo)
-        out = []
-        t = lo
-        while t <= hi:
-            out.append(t)
-            t += self.track_pitch
-        return out
+        lo, hi = snap_up(lo), snap_down(hi)
+        n = (hi - lo) // self.track_pitch + 1 if hi >= lo else 0
+        if n < 2:
+            return [lo] if n else []
+        # as many tracks as fit at the minimum pitch, spread over the whole
+        # channel: the spare room goes between the tracks, so that a pin's
+        # landing strip or a via pad (0.21 um of Metal1, taller than a 0.16 um
+        # wire) still keeps the Metal1 space to a wire on the next track
+        pitch = snap_down((hi - lo) // (n - 1))
+        return [lo + i * pitch for i in range(n)]
 
     # ---- horizontal template ----
     @property
@@ -164,7 +220,9 @@ class Frame:
         """Nothing of ours closer than half a spacing to the cell edge, so the
         cell abuts itself, its mirror and the kit's cells (kit shapes keep at
         least the same)."""
-        return max(r("Act.b"), r("M1.b"), r("Gat.b")) // 2
+        psd_overhang = -nm(conventions()["psd_pmos"][0]["x_low"])
+        return max(max(r("Act.b"), r("M1.b"), r("Gat.b")) // 2,
+                   r("pSD.c") - psd_overhang)     # the pSD strip encloses P+ Activ
 
     @property
     def poly_pad(self):

@@ -6,9 +6,15 @@ an empty gate slot. Slots alternate diffusion / gate on one grid common to
 both rows, so a gate signal present in both rows at the same slot becomes one
 vertical poly line, as in the kit's cells."""
 import itertools
+import math
+import random
 from dataclasses import dataclass, field
+from pathlib import Path
 
 GAP = None  # an empty gate slot between two chains
+# A placement whose channel density (see channel_density) is at most this
+# leaves one of the four channel tracks free; denser ones are tried later.
+EASY_DENSITY = 3
 
 
 @dataclass
@@ -120,8 +126,112 @@ class Placement:
                          self.n_slots + k, self.merged, list(self.notes), self.blocked, self.density)
 
 
+def _join(chains):
+    """Row slots of chains given as (chain, reversed) pairs, GAP between."""
+    slots = []
+    for c, rev in chains:
+        if slots:
+            slots.append(GAP)
+        slots.extend(reversed(c) if rev else c)
+    return slots
+
+
+def _pair(ns, ps, off):
+    """N and P slots on one grid, the P row shifted by `off` (even) slots."""
+    on, op = (0, off) if off >= 0 else (-off, 0)
+    span = max(len(ns) + on, len(ps) + op)
+    n, p = [None] * span, [None] * span
+    n[on:on + len(ns)] = ns
+    p[op:op + len(ps)] = ps
+    return Placement(n, p, span)
+
+
+def _merged(pl):
+    return sum(1 for i in range(1, pl.n_slots, 2)
+               if gate_net(pl.n[i]) is not None and gate_net(pl.n[i]) == gate_net(pl.p[i]))
+
+
+def annealed(ndevs, pdevs, restarts=16, steps=2500, seed=1):
+    """Placements that keep the channel density low, by simulated annealing
+    over chain decompositions (fewest chains and one more), the order and
+    direction of the chains in each row, and the offset of the P row. The
+    enumeration in placements() keeps the narrowest rows but lists chain
+    orders only as the chain search finds them; on cells of 16 or more
+    devices none of those orders brings the density under 5, while other
+    orders reach 3 for two more slots. Seeded: the result is the same on
+    every run. Returns the best placement of each restart."""
+    rng = random.Random(seed)
+    decs = []
+    for devs in (ndevs, pdevs):
+        d = _chains(devs, 400)
+        fewest = min(len(c) for c in d)
+        decs.append([c for c in d if len(c) <= fewest + 1])
+
+    def build(state):
+        return _pair(_join(state[0]), _join(state[1]), state[2])
+
+    def cost(pl):
+        # density first (it decides routability), then width, then wiring
+        return (100 * channel_density(pl) + 30 * crossing_density(pl) + 3 * pl.n_slots
+                + 0.2 * (wire_score(pl) - 4 * _merged(pl)))
+
+    def fresh(r):
+        chains = [(c, rng.random() < 0.5) for c in rng.choice(decs[r])]
+        rng.shuffle(chains)
+        return chains
+
+    out = []
+    for _ in range(restarts):
+        state = [fresh(0), fresh(1), rng.choice((-4, -2, 0, 2, 4))]
+        cur = cost(build(state))
+        best = (cur, state)
+        temp = 2.0
+        for _ in range(steps):
+            new = [list(state[0]), list(state[1]), state[2]]
+            r, k = rng.randrange(2), rng.random()
+            row = new[r]
+            if k < 0.3 and len(row) > 1:
+                i, j = rng.sample(range(len(row)), 2)
+                row[i], row[j] = row[j], row[i]
+            elif k < 0.6:
+                i = rng.randrange(len(row))
+                row[i] = (row[i][0], not row[i][1])
+            elif k < 0.75:
+                new[2] += rng.choice((-2, 2))
+            elif k < 0.85:
+                # split a chain at one of its inner diffusion nodes: a wider
+                # row whose pieces can sit next to the devices they wire to
+                i = rng.randrange(len(row))
+                c, rev = row[i]
+                if len(c) >= 5:
+                    cut = 2 * rng.randrange(1, len(c) // 2)
+                    row[i:i + 1] = [(c[:cut + 1], rev), (c[cut:], rev)]
+            elif k < 0.95 and len(row) > 1:
+                # join two chains that end and start on the same net
+                i, j = rng.sample(range(len(row)), 2)
+                a = row[i][0][::-1] if row[i][1] else row[i][0]
+                b = row[j][0][::-1] if row[j][1] else row[j][0]
+                if a[-1] == b[0]:
+                    row[i] = (a + b[1:], False)
+                    del row[j]
+            else:
+                new[r] = fresh(r)
+            c = cost(build(new))
+            if c <= cur or rng.random() < math.exp(-(c - cur) / temp):
+                state, cur = new, c
+                if c < best[0]:
+                    best = (c, new)
+            temp *= 0.999
+        pl = build(best[1])
+        pl.merged = _merged(pl)
+        out.append(pl)
+    return out
+
+
 def placements(ndevs, pdevs, pins=(), limit_rows=60):
-    """Pairs of rows on a common slot grid, narrowest and best-aligned first."""
+    """Pairs of rows on a common slot grid: those with a channel density
+    the four tracks can take (3 or less) first, then narrowest and
+    best-aligned first."""
     nrows = row_orders(ndevs, False, limit=400)[:limit_rows]
     prows = row_orders(pdevs, True, limit=400)[:limit_rows]
     cands = []
@@ -140,6 +250,7 @@ def placements(ndevs, pdevs, pins=(), limit_rows=60):
                 for i, s in enumerate(p.slots):
                     ps[i + op] = s
                 cands.append(Placement(ns, ps, span, m))
+    cands += annealed(ndevs, pdevs)
     unique = {}
     for c in cands:
         key = (tuple(gate_net(s) if i % 2 else s for i, s in enumerate(c.n)),
@@ -149,7 +260,8 @@ def placements(ndevs, pdevs, pins=(), limit_rows=60):
     for c in cands:
         c.blocked = wire_score(c)
         c.density = channel_density(c)
-    cands.sort(key=lambda c: (c.n_slots, c.density, c.blocked - 4 * c.merged))
+    cands.sort(key=lambda c: (max(c.density - EASY_DENSITY, 0), c.n_slots, c.density,
+                              c.blocked - 4 * c.merged))
     return cands
 
 
@@ -182,6 +294,15 @@ def channel_density(pl, rails=("VDD", "VSS")):
     return max([sum(1 for lo, hi in chan if lo <= x < hi) for x in range(pl.n_slots)] + [0])
 
 
+def crossing_density(pl, rails=("VDD", "VSS")):
+    """The most signal nets of any kind that cross one column boundary.
+    A net on one row's diffusion alone cannot run along its row in Metal1
+    past another net's contact pad, so it too needs the channel or Metal2."""
+    spans = _spans(pl, rails)[0]
+    return max([sum(1 for lo, hi in spans.values() if lo <= x < hi)
+                for x in range(pl.n_slots)] + [0])
+
+
 def wire_score(pl, rails=("VDD", "VSS")):
     """Estimated wiring: the column span of every signal net, plus a
     penalty for each column where the two rows hold different gates (two
@@ -194,3 +315,67 @@ def wire_score(pl, rails=("VDD", "VSS")):
             score += 2
     return score
 
+
+
+# ---- placement hints: the placement the search chose, kept as data ----
+# The search (place_and_route without a hint) takes seconds to many minutes
+# per cell; its winner is recorded in placements.json beside this file, and a
+# build routes that placement directly. A hint that no longer fits the
+# schematic is refused (HintError) and the build searches again.
+HINTS_FILE = Path(__file__).with_name("placements.json")
+
+
+class HintError(ValueError):
+    pass
+
+
+def to_hint(pl) -> dict:
+    """Slots as names: diffusion nets at even slots, device names at odd
+    slots, null for an empty slot."""
+    def names(row):
+        return [None if s is None else (s if i % 2 == 0 else s.name) for i, s in enumerate(row)]
+    return {"n": names(pl.n), "p": names(pl.p)}
+
+
+def from_hint(hint: dict, ndevs, pdevs) -> Placement:
+    """The Placement a hint describes, checked against the devices: every
+    device once, in its own row, between its own source and drain."""
+    rows = []
+    for tag, devs in (("n", ndevs), ("p", pdevs)):
+        by_name = {m.name: m for m in devs}
+        row, seen = [], set()
+        for i, s in enumerate(hint[tag]):
+            if i % 2 == 0 or s is None:
+                row.append(s)
+                continue
+            m = by_name.get(s)
+            if m is None or s in seen:
+                raise HintError(f"{tag} row: device {s} unknown or placed twice")
+            seen.add(s)
+            if {hint[tag][i - 1], hint[tag][i + 1] if i + 1 < len(hint[tag]) else None} != {m.s, m.d}:
+                raise HintError(f"{tag} row: {s} is not between its source and drain")
+            row.append(m)
+        if seen != set(by_name):
+            raise HintError(f"{tag} row: devices missing: {sorted(set(by_name) - seen)}")
+        rows.append(row)
+    if len(rows[0]) != len(rows[1]):
+        raise HintError("rows of different length")
+    pl = Placement(rows[0], rows[1], len(rows[0]))
+    pl.merged = _merged(pl)
+    pl.density = channel_density(pl)
+    return pl
+
+
+def load_hints() -> dict:
+    import json
+    return json.loads(HINTS_FILE.read_text()) if HINTS_FILE.is_file() else {}
+
+
+def save_hints(new: dict):
+    """Merge hints into placements.json (sorted, one cell per entry)."""
+    import json
+    from nalto.schematic.netlist import write_atomic
+    hints = load_hints()
+    hints.update(new)
+    lines = [f" {json.dumps(k)}: {json.dumps(v)}" for k, v in sorted(hints.items())]
+    write_atomic(HINTS_FILE, "{\n" + ",\n".join(lines) + "\n}\n")

@@ -22,7 +22,7 @@ import itertools
 import math
 from dataclasses import dataclass, field
 
-from nalto.layout.frame import conventions, nm, r
+from nalto.layout.frame import conventions, nm, r, snap_down
 from nalto.layout.rules import rule
 
 
@@ -69,6 +69,7 @@ def _touch(a, b):
     return (dx < 0 and dy <= 0) or (dx <= 0 and dy < 0)
 
 
+PDN_M2_HALF = 145  # nm: half the Metal2 pad of the platform's rail via stack (measured in a routed block)
 ACCESS_RUN = 215  # nm, see Grid.access_run
 BIN = 800        # nm: Store indexes its boxes in square bins this wide
 
@@ -171,9 +172,18 @@ class Grid:
     def __init__(self, frame, xs, kinds, width, lp):
         self.f, self.xs, self.kinds, self.width = frame, xs, kinds, width
         self.T = len(frame.tracks)
-        self.ys = [lp["yn"]] + list(frame.tracks) + [lp["yp"]]
-        self.lp = lp
         self.L = self.T + 1       # index of the P row level
+        # levels: 0 the N row (its pads), 1..T the channel tracks, L the P
+        # row; -1 and L + 1 the Metal1 lanes over the rows, where they fit
+        self.ys = {0: lp["yn"], self.L: lp["yp"]}
+        self.ys.update({l: y for l, y in enumerate(frame.tracks, 1)})
+        lanes = frame.lanes
+        if "n" in lanes:
+            self.ys[-1] = lanes["n"]
+        if "p" in lanes:
+            self.ys[self.L + 1] = lanes["p"]
+        self.lp = lp
+        self.pad_hx = frame.pad_half_x
         hm = r("M1.a") // 2
         self.hm = hm
         self.margin = frame.edge_margin
@@ -184,16 +194,37 @@ class Grid:
         # Metal2 levels: the row levels, the channel tracks and one more level
         # over each row towards its rail (pins are kept reachable by
         # keep-outs, see access())
+        # The outer levels stay M2.b from the Metal2 pad of a block's rail
+        # via stack (PDN_M2_HALF); where that brings them nearer a via on
+        # the row level, the spacing check of the router decides per column.
         off = r("V1.a") // 2 + r("M2.c1") + r("M2.b") + r("M2.a") // 2
-        self.m2_levels = {-1: self.ys[0] - off, self.L + 1: self.ys[self.L] + off}
+        edge = PDN_M2_HALF + r("M2.b") + r("M2.a") // 2
+        self.m2_levels = {-1: max(self.ys[0] - off, edge),
+                          self.L + 1: min(self.ys[self.L] + off, frame.height - edge)}
         for l in range(0, self.L + 1):
             self.m2_levels[l] = self.ys[l]
+        # Metal2 in the channel: the Metal1 tracks are closer than the Metal2
+        # pitch, so Metal2 levels on them would clash pairwise; the channel
+        # levels sit at the Metal2 pitch, centred on the tracks (a via on
+        # track l reaches level l by a short Metal2 stub), if they fit
+        # between the row levels
+        pitch = r("M2.a") + r("M2.b")
+        mid = (self.ys[1] + self.ys[self.T]) // 2
+        levels = [snap_down(mid + (2 * l - self.T - 1) * pitch // 2) for l in range(1, self.T + 1)]
+        if levels[0] - self.ys[0] >= pitch and self.ys[self.L] - levels[-1] >= pitch:
+            for l, y in enumerate(levels, 1):
+                self.m2_levels[l] = y
 
     def pad(self, c, l):
         return self.pads.get((c, l)) or (self.ys[l] - self.hm, self.ys[l] + self.hm)
 
     def is_track(self, l):
         return 1 <= l <= self.T
+
+    def is_lane(self, l):
+        """A level where Metal1 runs from column to column: a channel track
+        or a lane over a row."""
+        return 1 <= l <= self.T or (l in (-1, self.L + 1) and l in self.ys)
 
     def inside(self, boxes):
         m = self.margin
@@ -206,12 +237,8 @@ class Grid:
 
     def m1_v(self, c, l0, l1):
         x, hm = self.xs[c], self.hm
-        y0 = self.ys[l0] if self.is_track(l0) else self.pad(c, l0)[0]
-        y1 = self.ys[l1] if self.is_track(l1) else self.pad(c, l1)[1]
-        if self.is_track(l0):
-            y0 -= hm
-        if self.is_track(l1):
-            y1 += hm
+        y0 = self.ys[l0] - hm if self.is_lane(l0) else self.pad(c, l0)[0]
+        y1 = self.ys[l1] + hm if self.is_lane(l1) else self.pad(c, l1)[1]
         return [("Metal1", (x - hm, y0, x + hm, y1))]
 
     def poly_v(self, c, l0, l1):
@@ -244,33 +271,29 @@ class Grid:
         xp = x + side * off
         out.append(("GatPoly", (min(x - h, xp - hp), y - hp, max(x + h, xp + hp), y + hp)))
         out.append(("Cont", (xp - hc, y - hc, xp + hc, y + hc)))
-        out.append(("Metal1", (xp - hc, y - hc - e, xp + hc, y + hc + e)))
+        # the endcap enclosure along the track (as for side == 0): Metal1 no
+        # taller than a track wire, so the tracks above and below stay free
         xd = self.xs[c + side]
-        out.append(("Metal1", (min(xp - hc, xd - self.hm), y - self.hm,
-                               max(xp + hc, xd + self.hm), y + self.hm)))
+        out.append(("Metal1", (min(xp - hc - e, xd - self.hm), y - self.hm,
+                               max(xp + hc + e, xd + self.hm), y + self.hm)))
         return out
 
     def via(self, c, l):
         x, y = self.xs[c], self.ys[l]
         vh = r("V1.a") // 2
         ex, ec = r("V1.c"), r("V1.c1")
-        area = rule("M1.d") * 1e6
-        g = r("grid")
         out = [("Via1", (x - vh, y - vh, x + vh, y + vh))]
         m2 = vh + r("M2.c1")
         out.append(("Metal2", (x - m2, y - m2, x + m2, y + m2)))
-        if self.is_track(l):
-            wy = vh + ex
-            wx = max(vh + ec, math.ceil(area / (4 * wy) / g) * g)
-            out.append(("Metal1", (x - wx, y - wy, x + wx, y + wy)))
-        else:
-            wx = vh + ex
-            h = max(2 * (vh + ec), math.ceil(area / (2 * wx) / g) * g)
-            p0, p1 = self.pad(c, l)
-            if l == 0:      # grow towards the rail
-                out.append(("Metal1", (x - wx, min(p0, y + vh + ec - h), x + wx, y + vh + ec)))
-            else:
-                out.append(("Metal1", (x - wx, y - vh - ec, x + wx, max(p1, y - vh - ec + h))))
+        ym = self.m2_levels[l]
+        if ym != y:          # stub to this track's Metal2 level
+            h = r("M2.a") // 2
+            out.append(("Metal2", (x - h, min(y, ym) - h, x + h, max(y, ym) + h)))
+        # the smallest pad (as the kit's Via1 in sg13g2_tech.lef), end caps
+        # along the row: a via always joins a wire or a diffusion pad, and
+        # fix_net grows a polygon below the Metal1 area afterwards
+        wy, wx = vh + ex, vh + ec
+        out.append(("Metal1", (x - wx, y - wy, x + wx, y + wy)))
         return out
 
     def access(self, c, l):
@@ -315,7 +338,7 @@ class Router:
         out = []
         if lay == "1":
             diff = g.kinds[c] == "d"
-            if g.is_track(l):
+            if g.is_lane(l):
                 for dc in (-1, 1):
                     c2 = c + dc
                     if 0 <= c2 < n_cols:
@@ -327,7 +350,7 @@ class Router:
                         out.append((("1", c2, l), COST["m1h"] * 2, lambda a=min(c, c2), b=max(c, c2): g.m1_h(a, b, l)))
             for dl in (-1, 1):
                 l2 = l + dl
-                if not 0 <= l2 <= g.L:
+                if l2 not in g.ys:
                     continue
                 if not g.is_track(l2) and not diff:
                     continue
@@ -336,7 +359,7 @@ class Router:
                 if not diff and not (g.is_track(l) and g.is_track(l2)):
                     continue
                 out.append((("1", c, l2), COST["m1v"], lambda a=min(l, l2), b=max(l, l2): g.m1_v(c, a, b)))
-            if diff or g.is_track(l):
+            if g.is_track(l) or (diff and l in (0, g.L)):
                 out.append((("2", c, l), COST["via"], lambda: g.via(c, l)))
             if g.is_track(l) and self.nets[net].pin:
                 out.append((("a", c, l), COST["cont"], lambda: g.access(c, l)))
@@ -393,7 +416,7 @@ class Router:
         h = r("Gat.a") // 2
         if t.kind in ("nd", "pd"):
             y0, y1 = t.pad
-            return [("Metal1", (t.x - g.hm, y0, t.x + g.hm, y1))]
+            return [("Metal1", (t.x - g.pad_hx, y0, t.x + g.pad_hx, y1))]
         if t.kind == "ng":
             return [("GatPoly", (t.x - h, t.ytop, t.x + h, g.ys[1]))]
         if t.kind == "pg":
@@ -454,10 +477,14 @@ class Router:
 
     @staticmethod
     def _cut_near_path(boxes, node, prev):
-        """A cut of this edge too close to a cut earlier on the same path
-        (those are not in the store yet)."""
+        """A cut of this edge too close to a cut earlier on the same path, or
+        a keep-out of this edge (a pin's landing strip) too close to any
+        shape of its layer earlier on the path (the path is not in the store
+        yet; a via just before the strip would put the net's own Metal2
+        where the block router's via must land)."""
         cuts = [(lay, b) for lay, b in boxes if lay in CUTS]
-        if not cuts:
+        keeps = [(lay.split(".")[0], b) for lay, b in boxes if lay.endswith(".keep")]
+        if not cuts and not keeps:
             return False
         n = node
         while n in prev:
@@ -465,6 +492,9 @@ class Router:
             for lay, b in earlier:
                 for lay2, b2 in cuts:
                     if lay == lay2 and b != b2 and _too_close(b, b2, r(SPACING[lay])):
+                        return True
+                for lay2, b2 in keeps:
+                    if lay == lay2 and _too_close(b, b2, r(SPACING[lay])):
                         return True
         return False
 
@@ -631,14 +661,15 @@ class Router:
         (x0, y0), (x1, y1) = p.bounding_box()
         inside = [b for b in boxes if b[0] >= x0 and b[2] <= x1 and b[1] >= y0 and b[3] <= y1]
         for b in sorted(inside, key=lambda b: -(b[2] - b[0]) * (b[3] - b[1])):
-            horiz = (b[2] - b[0]) >= (b[3] - b[1])
-            w = (b[3] - b[1]) if horiz else (b[2] - b[0])
-            extra = math.ceil((need - p.area()) / w / (2 * r("grid"))) * r("grid") + r("grid")
-            for lo, hi in ((extra, extra), (2 * extra, 0), (0, 2 * extra)):
-                nb = (b[0] - lo, b[1], b[2] + hi, b[3]) if horiz else (b[0], b[1] - lo, b[2], b[3] + hi)
-                if not store.conflict(layer, nb, name) and self.g.inside([(layer, nb)]):
-                    store.add(layer, nb, name)
-                    return True
+            long_x = (b[2] - b[0]) >= (b[3] - b[1])
+            for horiz in (long_x, not long_x):     # along the box first, then across
+                w = (b[3] - b[1]) if horiz else (b[2] - b[0])
+                extra = math.ceil((need - p.area()) / w / (2 * r("grid"))) * r("grid") + r("grid")
+                for lo, hi in ((extra, extra), (2 * extra, 0), (0, 2 * extra)):
+                    nb = (b[0] - lo, b[1], b[2] + hi, b[3]) if horiz else (b[0], b[1] - lo, b[2], b[3] + hi)
+                    if not store.conflict(layer, nb, name) and self.g.inside([(layer, nb)]):
+                        store.add(layer, nb, name)
+                        return True
         return False
 
     def solve(self, max_rounds=25):
@@ -689,6 +720,8 @@ class Router:
                             store.add(lay, b, k)
                 bad = [k for k in names if not self.fix_net(k, store)]
                 if not bad:
+                    if DEBUG:
+                        print("routed in round", _, "schedule", hist_step, growth)
                     self.store = store
                     return store
                 hot = {k: self.nodes[k] for k in bad}

@@ -21,7 +21,8 @@ SURVEY_JSON = BUILD / "survey.json"
 def cell_sets():
     from nalto.logic.gates import library_cells
     from nalto.schematic.styles import weakkeeper_cells
-    lib = library_cells()
+    from nalto.flow.build import NOT_ROUTED
+    lib = [c for c in library_cells() if c not in NOT_ROUTED]   # the search has routed no placement
     dyn = library_cells(("dyn",))
     weak = weakkeeper_cells()
     return {"lib": lib, "dyn": dyn, "weak": weak, "all": lib + dyn + weak}

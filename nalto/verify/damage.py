@@ -49,6 +49,7 @@ from pathlib import Path
 from typing import Callable
 
 from nalto.paths import BUILD, CDL_DIR, GDS_DIR, NaltoError
+from nalto.verify.sheet import drc_sheet, lvs_sheet
 
 DAMAGE_DIR = BUILD / "damage"
 
@@ -652,7 +653,6 @@ def make_all(cell: str, gds=None, out_dir=None, damages=None):
 # cell per library style only, to keep the suite within its CI budget; kit
 # DRC and kit LVS run on every cell.
 BENCH_CELLS = ("nalto_th22_st_1", "nalto_th22_nst_1", "nalto_th22_sst_1")
-SHEET_GAP_NM = 20000           # space between the cells placed on a check sheet
 DRC_PER_SHEET = 22             # layouts per kit DRC run
 LVS_PER_SHEET = 40             # layouts per kit LVS run
 
@@ -694,157 +694,6 @@ def run_check(check: str, gds, cell: str, run_dir) -> CheckOutcome:
                             f"{'PASS' if res.passed else 'FAIL'} typ, "
                             f"{len(res.mismatches)}/{len(res.steps)} steps wrong")
     raise NaltoError(f"unknown check '{check}'")
-
-
-# Check sheets: many small layouts on one sheet, one kit run for all of them.
-# Each layout keeps its own cell (renamed <cell>__<target>), SHEET_GAP_NM from
-# the next, so nothing interacts; kit DRC violations are given to the layout
-# whose frame holds them, and kit LVS (deep mode, one schematic subcircuit per
-# layout) gives a verdict per subcircuit in its database.
-
-def _sheet_name(cell, target):
-    return f"{cell}__{target}"
-
-
-def _ports(cell):
-    for ln in (CDL_DIR / f"{cell}.cdl").read_text().splitlines():
-        tok = ln.split()
-        if tok and tok[0].upper() == ".SUBCKT" and tok[1] == cell:
-            return tok[2:]
-    raise NaltoError(f"no .SUBCKT {cell} in {CDL_DIR / f'{cell}.cdl'}")
-
-
-def build_sheet(targets, gds_out, lvs: bool = False):
-    """targets: [(cell, target, gds)]. Writes the sheet GDS (top cell SHEET) and,
-    for LVS, its CDL beside it. Returns {(cell, target): frame box (dbu)}."""
-    import klayout.db as db
-    sheet = db.Layout()
-    sheet.dbu = 0.001
-    top = sheet.create_cell("SHEET")
-    frames, cdl, inst = {}, [], []
-    x = 0
-    for i, (cell, target, gds) in enumerate(targets):
-        src = db.Layout()
-        src.read(str(gds))
-        sc = src.cell(cell)
-        if sc is None:
-            raise NaltoError(f"{gds} has no cell {cell}")
-        sc.flatten(True)
-        name = _sheet_name(cell, target)
-        new = sheet.create_cell(name)
-        new.copy_tree(sc)
-        box = new.bbox()
-        dx = x - box.left
-        top.insert(db.CellInstArray(new.cell_index(), db.Trans(dx, 0)))
-        frames[(cell, target)] = box.moved(dx, 0)
-        x += box.width() + SHEET_GAP_NM
-        if not lvs:
-            continue
-        ports = _ports(cell)
-        # lift the pin labels to the sheet (VSS is one net through the substrate)
-        lt, lp = sheet.layer(*METAL1_TEXT), sheet.layer(8, 2)
-        for sh in new.shapes(sheet.layer(*METAL1_TEXT)).each():
-            if sh.is_text() and sh.text.string in ports:
-                t, d = sh.text, sh.text.trans.disp
-                net = "VSS" if t.string == "VSS" else f"{t.string}_{i}"
-                top.shapes(lt).insert(db.Text(net, db.Trans(d.x + dx, d.y)))
-                top.shapes(lp).insert(db.Box(d.x + dx - 5, d.y - 5, d.x + dx + 5, d.y + 5))
-        text = (CDL_DIR / f"{cell}.cdl").read_text()
-        out = []
-        for ln in text.splitlines():
-            tok = ln.split()
-            if tok and tok[0].upper() == ".SUBCKT" and tok[1] == cell:
-                ln = " ".join([tok[0], name] + tok[2:])
-            out.append(ln)
-        cdl.append("\n".join(out))
-        inst.append(f"X{i} " + " ".join("VSS" if p == "VSS" else f"{p}_{i}" for p in ports)
-                    + f" {name}")
-    gds_out = Path(gds_out)
-    gds_out.parent.mkdir(parents=True, exist_ok=True)
-    sheet.write(str(gds_out))
-    if lvs:
-        gds_out.with_suffix(".cdl").write_text(
-            "\n\n".join(cdl) + "\n\n.SUBCKT SHEET\n" + "\n".join(inst) + "\n.ENDS\n")
-    return frames
-
-
-_POINT = None
-
-
-def _lyrdb_points(path):
-    """[(category, cell, (x_um, y_um))] of every item of a KLayout report database
-    (the coordinates are in the item's cell)."""
-    import re
-    import xml.etree.ElementTree as ET
-    from nalto.verify.drc import _strip_quotes
-    global _POINT
-    _POINT = _POINT or re.compile(r"(-?\d+(?:\.\d+)?),(-?\d+(?:\.\d+)?)")
-    out = []
-    items = ET.parse(path).getroot().find("items")
-    for item in (items.findall("item") if items is not None else []):
-        cat = _strip_quotes(item.findtext("category"))
-        text = " ".join(v.text or "" for v in item.iter("value"))
-        m = _POINT.search(text)
-        out.append((cat, (item.findtext("cell") or "").strip(),
-                    (float(m.group(1)), float(m.group(2))) if m else None))
-    return out
-
-
-def drc_sheet(targets, run_dir):
-    """Kit DRC once over a sheet of `targets`; {(cell, target): Counter rule -> n}."""
-    from collections import Counter
-    from nalto.verify.drc import run_drc
-    run_dir = Path(run_dir)
-    frames = build_sheet(targets, run_dir / "sheet.gds")
-    res = run_drc(run_dir / "sheet.gds", "SHEET", run_dir / "drc")
-    per = {k: Counter() for k in frames}
-    by_name = {_sheet_name(*k): k for k in frames}
-    lost = Counter()
-    for db_path in res.lyrdbs:
-        for cat, where, pt in _lyrdb_points(db_path):
-            key = by_name.get(where)
-            if key is None and where in ("", "SHEET") and pt is not None:
-                x, y = round(pt[0] * 1000), round(pt[1] * 1000)
-                for k, f in frames.items():
-                    if f.left - 1000 <= x <= f.right + 1000:
-                        key = k
-                        break
-            if key is None:
-                lost[cat] += 1
-            else:
-                per[key][cat] += 1
-    if lost:
-        raise NaltoError(f"kit DRC of {run_dir / 'sheet.gds'}: {sum(lost.values())} violations "
-                         f"outside every cell ({dict(lost)}); log {res.log}")
-    return per
-
-
-def lvs_sheet(targets, run_dir):
-    """Kit LVS (deep mode) once over a sheet of `targets`; {(cell, target): passed}."""
-    import klayout.db as db
-    from nalto.verify.lvs import run_lvs
-    run_dir = Path(run_dir)
-    frames = build_sheet(targets, run_dir / "sheet.gds", lvs=True)
-    res = run_lvs(run_dir / "sheet.gds", run_dir / "sheet.cdl", "SHEET", run_dir / "lvs",
-                  extra_args=["--run_mode=deep"])
-    dbs = sorted((run_dir / "lvs").glob("*.lvsdb"))
-    if not dbs:
-        raise NaltoError(f"kit LVS of {run_dir / 'sheet.gds'} wrote no .lvsdb; log {res.log}")
-    lvsdb = db.LayoutVsSchematic()
-    lvsdb.read(str(dbs[0]))
-    status = {}
-    for cp in lvsdb.xref().each_circuit_pair():
-        a, b = cp.first(), cp.second()
-        name = (a or b).name
-        status[name.lower()] = (a is not None and b is not None
-                                and cp.status() == db.NetlistCrossReference.Match)
-    out = {}
-    for cell, target in frames:
-        name = _sheet_name(cell, target).lower()
-        if name not in status:
-            raise NaltoError(f"kit LVS of {run_dir / 'sheet.gds'}: no verdict for {name}; log {res.log}")
-        out[(cell, target)] = status[name]
-    return out
 
 
 @dataclass

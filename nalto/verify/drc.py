@@ -68,7 +68,7 @@ def parse_lyrdb(path: Path):
     return top, counts
 
 
-def run_drc(gds, topcell: str = None, run_dir=None, timeout: float = 3600) -> DrcResult:
+def run_drc(gds, topcell: str = None, run_dir=None, timeout: float = 900) -> DrcResult:
     """Run the kit DRC deck on `gds` (top cell `topcell`, default the file stem)."""
     gds = Path(gds).resolve()
     if not gds.is_file():
@@ -77,7 +77,7 @@ def run_drc(gds, topcell: str = None, run_dir=None, timeout: float = 3600) -> Dr
     run_dir = Path(run_dir or RUN_DIR / "drc" / topcell).resolve()
     proc, log, seconds = run_kit_script(
         "drc", [f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}",
-                "--no_density", "--mp=1"], run_dir, ("*.lyrdb", "*.log"), topcell, timeout)
+                "--no_density", "--mp=1", "--density_thr=1"], run_dir, ("*.lyrdb", "*.log"), topcell, timeout)
     text = log.read_text(errors="replace")
     lyrdbs = sorted(run_dir.glob("*.lyrdb"))
     if "Traceback (most recent call last)" in text or proc.returncode not in (0, 1):

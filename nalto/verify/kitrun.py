@@ -1,5 +1,7 @@
 """Running one of the kit's KLayout scripts (run_drc.py, run_lvs.py) in its
 own run folder, with its output in a log we can point the user to."""
+import os
+import signal
 import subprocess
 import time
 from pathlib import Path
@@ -26,9 +28,13 @@ def run_kit_script(kind: str, args: list, run_dir: Path, stale: tuple, label: st
     with open(log, "w") as fh:
         fh.write("$ " + " ".join(cmd) + "\n")
         fh.flush()
+        # its own process group: on a timeout the klayout it started goes too
+        proc = subprocess.Popen(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=run_dir,
+                                env=tool_env(), start_new_session=True)
         try:
-            proc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=run_dir,
-                                  env=tool_env(), timeout=timeout)
+            proc.wait(timeout=timeout)
         except subprocess.TimeoutExpired as exc:
+            os.killpg(proc.pid, signal.SIGKILL)
+            proc.wait()
             raise NaltoError(f"{kind.upper()} of {label} timed out after {timeout} s; log {log}") from exc
     return proc, log, time.time() - t0

@@ -17,16 +17,16 @@ primitive nalto_udp_th12 (Z, A, B);
   endtable
 endprimitive
 
-primitive nalto_udp_th12b (Z, A, B);
+primitive nalto_udp_th22 (Z, A, B);
   output Z;
   reg Z;
   input A, B;
   table
   // A B : Z : Z+
-     0 0 : ? : 1;
-     0 1 : ? : 0;
-     1 0 : ? : 0;
-     1 1 : ? : 0;
+     0 0 : ? : 0;
+     0 1 : ? : -;
+     1 0 : ? : -;
+     1 1 : ? : 1;
   endtable
 endprimitive
 
@@ -47,47 +47,6 @@ primitive nalto_udp_th13 (Z, A, B, C);
   endtable
 endprimitive
 
-primitive nalto_udp_th22 (Z, A, B);
-  output Z;
-  reg Z;
-  input A, B;
-  table
-  // A B : Z : Z+
-     0 0 : ? : 0;
-     0 1 : ? : -;
-     1 0 : ? : -;
-     1 1 : ? : 1;
-  endtable
-endprimitive
-
-primitive nalto_udp_th22n (Z, A, B, RST);
-  output Z;
-  reg Z;
-  input A, B, RST;
-  table
-  // A B RST : Z : Z+
-     ? ? 1 : ? : 0;
-     0 0 0 : ? : 0;
-     0 1 0 : ? : -;
-     1 0 0 : ? : -;
-     1 1 0 : ? : 1;
-  endtable
-endprimitive
-
-primitive nalto_udp_th22d (Z, A, B, RST);
-  output Z;
-  reg Z;
-  input A, B, RST;
-  table
-  // A B RST : Z : Z+
-     ? ? 1 : ? : 1;
-     0 0 0 : ? : 0;
-     0 1 0 : ? : -;
-     1 0 0 : ? : -;
-     1 1 0 : ? : 1;
-  endtable
-endprimitive
-
 primitive nalto_udp_th23 (Z, A, B, C);
   output Z;
   reg Z;
@@ -99,23 +58,6 @@ primitive nalto_udp_th23 (Z, A, B, C);
      0 1 0 : ? : -;
      0 1 1 : ? : 1;
      1 0 0 : ? : -;
-     1 0 1 : ? : 1;
-     1 1 0 : ? : 1;
-     1 1 1 : ? : 1;
-  endtable
-endprimitive
-
-primitive nalto_udp_th23w2 (Z, A, B, C);
-  output Z;
-  reg Z;
-  input A, B, C;
-  table
-  // A B C : Z : Z+
-     0 0 0 : ? : 0;
-     0 0 1 : ? : -;
-     0 1 0 : ? : -;
-     0 1 1 : ? : 1;
-     1 0 0 : ? : 1;
      1 0 1 : ? : 1;
      1 1 0 : ? : 1;
      1 1 1 : ? : 1;
@@ -135,6 +77,23 @@ primitive nalto_udp_th33 (Z, A, B, C);
      1 0 0 : ? : -;
      1 0 1 : ? : -;
      1 1 0 : ? : -;
+     1 1 1 : ? : 1;
+  endtable
+endprimitive
+
+primitive nalto_udp_th23w2 (Z, A, B, C);
+  output Z;
+  reg Z;
+  input A, B, C;
+  table
+  // A B C : Z : Z+
+     0 0 0 : ? : 0;
+     0 0 1 : ? : -;
+     0 1 0 : ? : -;
+     0 1 1 : ? : 1;
+     1 0 0 : ? : 1;
+     1 0 1 : ? : 1;
+     1 1 0 : ? : 1;
      1 1 1 : ? : 1;
   endtable
 endprimitive
@@ -281,6 +240,47 @@ primitive nalto_udp_thand0 (Z, A, B, C, D);
   endtable
 endprimitive
 
+primitive nalto_udp_th22n (Z, A, B, RST);
+  output Z;
+  reg Z;
+  input A, B, RST;
+  table
+  // A B RST : Z : Z+
+     ? ? 1 : ? : 0;
+     0 0 0 : ? : 0;
+     0 1 0 : ? : -;
+     1 0 0 : ? : -;
+     1 1 0 : ? : 1;
+  endtable
+endprimitive
+
+primitive nalto_udp_th22d (Z, A, B, RST);
+  output Z;
+  reg Z;
+  input A, B, RST;
+  table
+  // A B RST : Z : Z+
+     ? ? 1 : ? : 1;
+     0 0 0 : ? : 0;
+     0 1 0 : ? : -;
+     1 0 0 : ? : -;
+     1 1 0 : ? : 1;
+  endtable
+endprimitive
+
+primitive nalto_udp_th12b (Z, A, B);
+  output Z;
+  reg Z;
+  input A, B;
+  table
+  // A B : Z : Z+
+     0 0 : ? : 1;
+     0 1 : ? : 0;
+     1 0 : ? : 0;
+     1 1 : ? : 0;
+  endtable
+endprimitive
+
 `endif
 
 `celldefine
@@ -293,8 +293,8 @@ module nalto_th12_st_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th12 u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.1821, 0.2097);
-    (B +=> Z) = (0.1882, 0.2147);
+    (A +=> Z) = (0.1848, 0.2151);
+    (B +=> Z) = (0.1900, 0.2182);
   endspecify
 `endif
 endmodule
@@ -310,8 +310,8 @@ module nalto_th12_nst_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th12 u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.1821, 0.2097);
-    (B +=> Z) = (0.1882, 0.2147);
+    (A +=> Z) = (0.1848, 0.2151);
+    (B +=> Z) = (0.1900, 0.2182);
   endspecify
 `endif
 endmodule
@@ -327,113 +327,8 @@ module nalto_th12_sst_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th12 u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.1821, 0.2097);
-    (B +=> Z) = (0.1882, 0.2147);
-  endspecify
-`endif
-endmodule
-`endcelldefine
-
-`celldefine
-`ifdef YOSYS
-(* blackbox *)
-`endif
-module nalto_th12b_st_1 (Z, A, B);
-  output Z;
-  input A, B;
-`ifndef YOSYS
-  nalto_udp_th12b u0 (Z, A, B);
-  specify
-    (A -=> Z) = (0.2669, 0.1359);
-    (B -=> Z) = (0.2703, 0.1391);
-  endspecify
-`endif
-endmodule
-`endcelldefine
-
-`celldefine
-`ifdef YOSYS
-(* blackbox *)
-`endif
-module nalto_th12b_nst_1 (Z, A, B);
-  output Z;
-  input A, B;
-`ifndef YOSYS
-  nalto_udp_th12b u0 (Z, A, B);
-  specify
-    (A -=> Z) = (0.2669, 0.1359);
-    (B -=> Z) = (0.2703, 0.1391);
-  endspecify
-`endif
-endmodule
-`endcelldefine
-
-`celldefine
-`ifdef YOSYS
-(* blackbox *)
-`endif
-module nalto_th12b_sst_1 (Z, A, B);
-  output Z;
-  input A, B;
-`ifndef YOSYS
-  nalto_udp_th12b u0 (Z, A, B);
-  specify
-    (A -=> Z) = (0.2669, 0.1359);
-    (B -=> Z) = (0.2703, 0.1391);
-  endspecify
-`endif
-endmodule
-`endcelldefine
-
-`celldefine
-`ifdef YOSYS
-(* blackbox *)
-`endif
-module nalto_th13_st_1 (Z, A, B, C);
-  output Z;
-  input A, B, C;
-`ifndef YOSYS
-  nalto_udp_th13 u0 (Z, A, B, C);
-  specify
-    (A +=> Z) = (0.1874, 0.2640);
-    (B +=> Z) = (0.1929, 0.2773);
-    (C +=> Z) = (0.1963, 0.2787);
-  endspecify
-`endif
-endmodule
-`endcelldefine
-
-`celldefine
-`ifdef YOSYS
-(* blackbox *)
-`endif
-module nalto_th13_nst_1 (Z, A, B, C);
-  output Z;
-  input A, B, C;
-`ifndef YOSYS
-  nalto_udp_th13 u0 (Z, A, B, C);
-  specify
-    (A +=> Z) = (0.1874, 0.2640);
-    (B +=> Z) = (0.1929, 0.2773);
-    (C +=> Z) = (0.1963, 0.2787);
-  endspecify
-`endif
-endmodule
-`endcelldefine
-
-`celldefine
-`ifdef YOSYS
-(* blackbox *)
-`endif
-module nalto_th13_sst_1 (Z, A, B, C);
-  output Z;
-  input A, B, C;
-`ifndef YOSYS
-  nalto_udp_th13 u0 (Z, A, B, C);
-  specify
-    (A +=> Z) = (0.1874, 0.2640);
-    (B +=> Z) = (0.1929, 0.2773);
-    (C +=> Z) = (0.1963, 0.2787);
+    (A +=> Z) = (0.1848, 0.2151);
+    (B +=> Z) = (0.1900, 0.2182);
   endspecify
 `endif
 endmodule
@@ -449,8 +344,8 @@ module nalto_th22_st_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th22 u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.2549, 0.2636);
-    (B +=> Z) = (0.2501, 0.2602);
+    (A +=> Z) = (0.2479, 0.2547);
+    (B +=> Z) = (0.2446, 0.2526);
   endspecify
 `endif
 endmodule
@@ -466,8 +361,8 @@ module nalto_th22_nst_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th22 u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.2010, 0.1973);
-    (B +=> Z) = (0.1996, 0.1958);
+    (A +=> Z) = (0.2021, 0.1989);
+    (B +=> Z) = (0.2030, 0.1981);
   endspecify
 `endif
 endmodule
@@ -483,8 +378,375 @@ module nalto_th22_sst_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th22 u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.2364, 0.2695);
-    (B +=> Z) = (0.2315, 0.2647);
+    (A +=> Z) = (0.2356, 0.2683);
+    (B +=> Z) = (0.2308, 0.2638);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th13_st_1 (Z, A, B, C);
+  output Z;
+  input A, B, C;
+`ifndef YOSYS
+  nalto_udp_th13 u0 (Z, A, B, C);
+  specify
+    (A +=> Z) = (0.1955, 0.2796);
+    (B +=> Z) = (0.2005, 0.2925);
+    (C +=> Z) = (0.2051, 0.2972);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th13_nst_1 (Z, A, B, C);
+  output Z;
+  input A, B, C;
+`ifndef YOSYS
+  nalto_udp_th13 u0 (Z, A, B, C);
+  specify
+    (A +=> Z) = (0.1955, 0.2796);
+    (B +=> Z) = (0.2005, 0.2925);
+    (C +=> Z) = (0.2051, 0.2972);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th13_sst_1 (Z, A, B, C);
+  output Z;
+  input A, B, C;
+`ifndef YOSYS
+  nalto_udp_th13 u0 (Z, A, B, C);
+  specify
+    (A +=> Z) = (0.1955, 0.2796);
+    (B +=> Z) = (0.2005, 0.2925);
+    (C +=> Z) = (0.2051, 0.2972);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th23_st_1 (Z, A, B, C);
+  output Z;
+  input A, B, C;
+`ifndef YOSYS
+  nalto_udp_th23 u0 (Z, A, B, C);
+  specify
+    (A +=> Z) = (0.3575, 0.4510);
+    (B +=> Z) = (0.3355, 0.4628);
+    (C +=> Z) = (0.3337, 0.4552);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th23_sst_1 (Z, A, B, C);
+  output Z;
+  input A, B, C;
+`ifndef YOSYS
+  nalto_udp_th23 u0 (Z, A, B, C);
+  specify
+    (A +=> Z) = (0.2474, 0.3836);
+    (B +=> Z) = (0.2608, 0.3946);
+    (C +=> Z) = (0.2555, 0.3865);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th33_st_1 (Z, A, B, C);
+  output Z;
+  input A, B, C;
+`ifndef YOSYS
+  nalto_udp_th33 u0 (Z, A, B, C);
+  specify
+    (A +=> Z) = (0.2947, 0.3307);
+    (B +=> Z) = (0.2986, 0.3407);
+    (C +=> Z) = (0.2930, 0.3355);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th33_nst_1 (Z, A, B, C);
+  output Z;
+  input A, B, C;
+`ifndef YOSYS
+  nalto_udp_th33 u0 (Z, A, B, C);
+  specify
+    (A +=> Z) = (0.3015, 0.3601);
+    (B +=> Z) = (0.3190, 0.3518);
+    (C +=> Z) = (0.3282, 0.3275);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th33_sst_1 (Z, A, B, C);
+  output Z;
+  input A, B, C;
+`ifndef YOSYS
+  nalto_udp_th33 u0 (Z, A, B, C);
+  specify
+    (A +=> Z) = (0.2727, 0.3508);
+    (B +=> Z) = (0.2780, 0.3617);
+    (C +=> Z) = (0.2711, 0.3541);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th23w2_st_1 (Z, A, B, C);
+  output Z;
+  input A, B, C;
+`ifndef YOSYS
+  nalto_udp_th23w2 u0 (Z, A, B, C);
+  specify
+    (A +=> Z) = (0.2347, 0.3677);
+    (B +=> Z) = (0.2619, 0.3397);
+    (C +=> Z) = (0.2585, 0.3432);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th23w2_nst_1 (Z, A, B, C);
+  output Z;
+  input A, B, C;
+`ifndef YOSYS
+  nalto_udp_th23w2 u0 (Z, A, B, C);
+  specify
+    (A +=> Z) = (0.2404, 0.2592);
+    (B +=> Z) = (0.2061, 0.2459);
+    (C +=> Z) = (0.2126, 0.2503);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th23w2_sst_1 (Z, A, B, C);
+  output Z;
+  input A, B, C;
+`ifndef YOSYS
+  nalto_udp_th23w2 u0 (Z, A, B, C);
+  specify
+    (A +=> Z) = (0.2122, 0.3823);
+    (B +=> Z) = (0.2660, 0.4014);
+    (C +=> Z) = (0.2606, 0.3932);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th33w2_st_1 (Z, A, B, C);
+  output Z;
+  input A, B, C;
+`ifndef YOSYS
+  nalto_udp_th33w2 u0 (Z, A, B, C);
+  specify
+    (A +=> Z) = (0.3126, 0.4079);
+    (B +=> Z) = (0.3011, 0.4067);
+    (C +=> Z) = (0.3072, 0.4076);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th33w2_sst_1 (Z, A, B, C);
+  output Z;
+  input A, B, C;
+`ifndef YOSYS
+  nalto_udp_th33w2 u0 (Z, A, B, C);
+  specify
+    (A +=> Z) = (0.2358, 0.3533);
+    (B +=> Z) = (0.2361, 0.3551);
+    (C +=> Z) = (0.2367, 0.3566);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th34w2_sst_1 (Z, A, B, C, D);
+  output Z;
+  input A, B, C, D;
+`ifndef YOSYS
+  nalto_udp_th34w2 u0 (Z, A, B, C, D);
+  specify
+    (A +=> Z) = (0.2458, 0.4987);
+    (B +=> Z) = (0.2637, 0.5192);
+    (C +=> Z) = (0.2516, 0.5155);
+    (D +=> Z) = (0.2516, 0.5174);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th44_st_1 (Z, A, B, C, D);
+  output Z;
+  input A, B, C, D;
+`ifndef YOSYS
+  nalto_udp_th44 u0 (Z, A, B, C, D);
+  specify
+    (A +=> Z) = (0.3555, 0.4069);
+    (B +=> Z) = (0.3628, 0.4240);
+    (C +=> Z) = (0.3604, 0.4272);
+    (D +=> Z) = (0.3613, 0.4256);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th44_sst_1 (Z, A, B, C, D);
+  output Z;
+  input A, B, C, D;
+`ifndef YOSYS
+  nalto_udp_th44 u0 (Z, A, B, C, D);
+  specify
+    (A +=> Z) = (0.3146, 0.4558);
+    (B +=> Z) = (0.3278, 0.4805);
+    (C +=> Z) = (0.3245, 0.4816);
+    (D +=> Z) = (0.3213, 0.4755);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th24comp_st_1 (Z, A, B, C, D);
+  output Z;
+  input A, B, C, D;
+`ifndef YOSYS
+  nalto_udp_th24comp u0 (Z, A, B, C, D);
+  specify
+    (A +=> Z) = (0.3361, 0.5303);
+    (B +=> Z) = (0.3304, 0.5464);
+    (C +=> Z) = (0.3229, 0.5467);
+    (D +=> Z) = (0.3284, 0.5411);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th24comp_sst_1 (Z, A, B, C, D);
+  output Z;
+  input A, B, C, D;
+`ifndef YOSYS
+  nalto_udp_th24comp u0 (Z, A, B, C, D);
+  specify
+    (A +=> Z) = (0.2521, 0.5178);
+    (B +=> Z) = (0.2650, 0.5381);
+    (C +=> Z) = (0.2645, 0.5310);
+    (D +=> Z) = (0.2654, 0.5330);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_thxor0_sst_1 (Z, A, B, C, D);
+  output Z;
+  input A, B, C, D;
+`ifndef YOSYS
+  nalto_udp_thxor0 u0 (Z, A, B, C, D);
+  specify
+    (A +=> Z) = (0.2646, 0.5465);
+    (B +=> Z) = (0.2594, 0.5551);
+    (C +=> Z) = (0.2909, 0.5840);
+    (D +=> Z) = (0.2860, 0.5759);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_thand0_sst_1 (Z, A, B, C, D);
+  output Z;
+  input A, B, C, D;
+`ifndef YOSYS
+  nalto_udp_thand0 u0 (Z, A, B, C, D);
+  specify
+    (A +=> Z) = (0.2590, 0.5400);
+    (B +=> Z) = (0.2761, 0.5682);
+    (C +=> Z) = (0.2684, 0.5585);
+    (D +=> Z) = (0.2607, 0.5604);
   endspecify
 `endif
 endmodule
@@ -500,9 +762,9 @@ module nalto_th22n_st_1 (Z, A, B, RST);
 `ifndef YOSYS
   nalto_udp_th22n u0 (Z, A, B, RST);
   specify
-    (A +=> Z) = (0.3075, 0.2796);
-    (B +=> Z) = (0.3054, 0.2773);
-    (RST -=> Z) = (0.2572, 0.2572);
+    (A +=> Z) = (0.3031, 0.2741);
+    (B +=> Z) = (0.3017, 0.2736);
+    (RST -=> Z) = (0.2549, 0.2549);
   endspecify
 `endif
 endmodule
@@ -518,9 +780,9 @@ module nalto_th22n_nst_1 (Z, A, B, RST);
 `ifndef YOSYS
   nalto_udp_th22n u0 (Z, A, B, RST);
   specify
-    (A +=> Z) = (0.2601, 0.2097);
-    (B +=> Z) = (0.2586, 0.2123);
-    (RST -=> Z) = (0.2710, 0.2710);
+    (A +=> Z) = (0.2549, 0.2088);
+    (B +=> Z) = (0.2529, 0.2063);
+    (RST -=> Z) = (0.2609, 0.2609);
   endspecify
 `endif
 endmodule
@@ -536,9 +798,9 @@ module nalto_th22n_sst_1 (Z, A, B, RST);
 `ifndef YOSYS
   nalto_udp_th22n u0 (Z, A, B, RST);
   specify
-    (A +=> Z) = (0.3044, 0.2985);
-    (B +=> Z) = (0.3009, 0.2933);
-    (RST -=> Z) = (0.2494, 0.2494);
+    (A +=> Z) = (0.3060, 0.3002);
+    (B +=> Z) = (0.3029, 0.2953);
+    (RST -=> Z) = (0.2472, 0.2472);
   endspecify
 `endif
 endmodule
@@ -554,8 +816,8 @@ module nalto_th22d_st_1 (Z, A, B, RST);
 `ifndef YOSYS
   nalto_udp_th22d u0 (Z, A, B, RST);
   specify
-    (A +=> Z) = (0.2623, 0.3381);
-    (B +=> Z) = (0.2591, 0.3427);
+    (A +=> Z) = (0.2619, 0.3397);
+    (B +=> Z) = (0.2585, 0.3432);
     (RST +=> Z) = (0.2348, 0.2348);
   endspecify
 `endif
@@ -572,9 +834,9 @@ module nalto_th22d_nst_1 (Z, A, B, RST);
 `ifndef YOSYS
   nalto_udp_th22d u0 (Z, A, B, RST);
   specify
-    (A +=> Z) = (0.2093, 0.2797);
-    (B +=> Z) = (0.2114, 0.2808);
-    (RST +=> Z) = (0.2373, 0.2373);
+    (A +=> Z) = (0.2132, 0.2866);
+    (B +=> Z) = (0.2103, 0.2826);
+    (RST +=> Z) = (0.2357, 0.2357);
   endspecify
 `endif
 endmodule
@@ -590,9 +852,9 @@ module nalto_th22d_sst_1 (Z, A, B, RST);
 `ifndef YOSYS
   nalto_udp_th22d u0 (Z, A, B, RST);
   specify
-    (A +=> Z) = (0.2468, 0.3782);
-    (B +=> Z) = (0.2417, 0.3786);
-    (RST +=> Z) = (0.2171, 0.2171);
+    (A +=> Z) = (0.2475, 0.3804);
+    (B +=> Z) = (0.2424, 0.3808);
+    (RST +=> Z) = (0.2178, 0.2178);
   endspecify
 `endif
 endmodule
@@ -602,15 +864,14 @@ endmodule
 `ifdef YOSYS
 (* blackbox *)
 `endif
-module nalto_th23_sst_1 (Z, A, B, C);
+module nalto_th12b_st_1 (Z, A, B);
   output Z;
-  input A, B, C;
+  input A, B;
 `ifndef YOSYS
-  nalto_udp_th23 u0 (Z, A, B, C);
+  nalto_udp_th12b u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.2535, 0.3941);
-    (B +=> Z) = (0.2720, 0.4138);
-    (C +=> Z) = (0.2658, 0.4042);
+    (A -=> Z) = (0.2672, 0.1361);
+    (B -=> Z) = (0.2710, 0.1395);
   endspecify
 `endif
 endmodule
@@ -620,15 +881,14 @@ endmodule
 `ifdef YOSYS
 (* blackbox *)
 `endif
-module nalto_th23w2_st_1 (Z, A, B, C);
+module nalto_th12b_nst_1 (Z, A, B);
   output Z;
-  input A, B, C;
+  input A, B;
 `ifndef YOSYS
-  nalto_udp_th23w2 u0 (Z, A, B, C);
+  nalto_udp_th12b u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.2347, 0.3655);
-    (B +=> Z) = (0.2623, 0.3381);
-    (C +=> Z) = (0.2591, 0.3427);
+    (A -=> Z) = (0.2672, 0.1361);
+    (B -=> Z) = (0.2710, 0.1395);
   endspecify
 `endif
 endmodule
@@ -638,200 +898,14 @@ endmodule
 `ifdef YOSYS
 (* blackbox *)
 `endif
-module nalto_th23w2_nst_1 (Z, A, B, C);
+module nalto_th12b_sst_1 (Z, A, B);
   output Z;
-  input A, B, C;
+  input A, B;
 `ifndef YOSYS
-  nalto_udp_th23w2 u0 (Z, A, B, C);
+  nalto_udp_th12b u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.2375, 0.2542);
-    (B +=> Z) = (0.2066, 0.2430);
-    (C +=> Z) = (0.2087, 0.2450);
-  endspecify
-`endif
-endmodule
-`endcelldefine
-
-`celldefine
-`ifdef YOSYS
-(* blackbox *)
-`endif
-module nalto_th23w2_sst_1 (Z, A, B, C);
-  output Z;
-  input A, B, C;
-`ifndef YOSYS
-  nalto_udp_th23w2 u0 (Z, A, B, C);
-  specify
-    (A +=> Z) = (0.2150, 0.3900);
-    (B +=> Z) = (0.2703, 0.4102);
-    (C +=> Z) = (0.2650, 0.4022);
-  endspecify
-`endif
-endmodule
-`endcelldefine
-
-`celldefine
-`ifdef YOSYS
-(* blackbox *)
-`endif
-module nalto_th33_st_1 (Z, A, B, C);
-  output Z;
-  input A, B, C;
-`ifndef YOSYS
-  nalto_udp_th33 u0 (Z, A, B, C);
-  specify
-    (A +=> Z) = (0.3061, 0.3469);
-    (B +=> Z) = (0.3213, 0.3548);
-    (C +=> Z) = (0.3144, 0.3525);
-  endspecify
-`endif
-endmodule
-`endcelldefine
-
-`celldefine
-`ifdef YOSYS
-(* blackbox *)
-`endif
-module nalto_th33_sst_1 (Z, A, B, C);
-  output Z;
-  input A, B, C;
-`ifndef YOSYS
-  nalto_udp_th33 u0 (Z, A, B, C);
-  specify
-    (A +=> Z) = (0.2739, 0.3526);
-    (B +=> Z) = (0.2789, 0.3630);
-    (C +=> Z) = (0.2721, 0.3555);
-  endspecify
-`endif
-endmodule
-`endcelldefine
-
-`celldefine
-`ifdef YOSYS
-(* blackbox *)
-`endif
-module nalto_th33w2_st_1 (Z, A, B, C);
-  output Z;
-  input A, B, C;
-`ifndef YOSYS
-  nalto_udp_th33w2 u0 (Z, A, B, C);
-  specify
-    (A +=> Z) = (0.3104, 0.4054);
-    (B +=> Z) = (0.3019, 0.4088);
-    (C +=> Z) = (0.3074, 0.4090);
-  endspecify
-`endif
-endmodule
-`endcelldefine
-
-`celldefine
-`ifdef YOSYS
-(* blackbox *)
-`endif
-module nalto_th33w2_sst_1 (Z, A, B, C);
-  output Z;
-  input A, B, C;
-`ifndef YOSYS
-  nalto_udp_th33w2 u0 (Z, A, B, C);
-  specify
-    (A +=> Z) = (0.2355, 0.3521);
-    (B +=> Z) = (0.2358, 0.3539);
-    (C +=> Z) = (0.2357, 0.3555);
-  endspecify
-`endif
-endmodule
-`endcelldefine
-
-`celldefine
-`ifdef YOSYS
-(* blackbox *)
-`endif
-module nalto_th34w2_sst_1 (Z, A, B, C, D);
-  output Z;
-  input A, B, C, D;
-`ifndef YOSYS
-  nalto_udp_th34w2 u0 (Z, A, B, C, D);
-  specify
-    (A +=> Z) = (0.2586, 0.5389);
-    (B +=> Z) = (0.2712, 0.5586);
-    (C +=> Z) = (0.2662, 0.5631);
-    (D +=> Z) = (0.2631, 0.5563);
-  endspecify
-`endif
-endmodule
-`endcelldefine
-
-`celldefine
-`ifdef YOSYS
-(* blackbox *)
-`endif
-module nalto_th44_sst_1 (Z, A, B, C, D);
-  output Z;
-  input A, B, C, D;
-`ifndef YOSYS
-  nalto_udp_th44 u0 (Z, A, B, C, D);
-  specify
-    (A +=> Z) = (0.3163, 0.4583);
-    (B +=> Z) = (0.3291, 0.4825);
-    (C +=> Z) = (0.3258, 0.4835);
-    (D +=> Z) = (0.3226, 0.4775);
-  endspecify
-`endif
-endmodule
-`endcelldefine
-
-`celldefine
-`ifdef YOSYS
-(* blackbox *)
-`endif
-module nalto_th24comp_sst_1 (Z, A, B, C, D);
-  output Z;
-  input A, B, C, D;
-`ifndef YOSYS
-  nalto_udp_th24comp u0 (Z, A, B, C, D);
-  specify
-    (A +=> Z) = (0.2673, 0.5565);
-    (B +=> Z) = (0.2796, 0.5767);
-    (C +=> Z) = (0.2815, 0.5753);
-    (D +=> Z) = (0.2801, 0.5766);
-  endspecify
-`endif
-endmodule
-`endcelldefine
-
-`celldefine
-`ifdef YOSYS
-(* blackbox *)
-`endif
-module nalto_thxor0_sst_1 (Z, A, B, C, D);
-  output Z;
-  input A, B, C, D;
-`ifndef YOSYS
-  nalto_udp_thxor0 u0 (Z, A, B, C, D);
-  specify
-    (A +=> Z) = (0.2493, 0.5049);
-    (B +=> Z) = (0.2445, 0.5109);
-    (C +=> Z) = (0.2729, 0.5369);
-    (D +=> Z) = (0.2659, 0.5257);
-  endspecify
-`endif
-endmodule
-`endcelldefine
-
-`celldefine
-`ifdef YOSYS
-(* blackbox *)
-`endif
-module nalto_thand0_sst_1 (Z, A, B, C, D);
-  output Z;
-  input A, B, C, D;
-`ifndef YOSYS
-  nalto_udp_thand0 u0 (Z, A, B, C, D);
-  specify
-    (A +=> Z) = (0.2582, 0.5352);
-    (B +=> Z) = (0.2726, 0.5577);
-    (C +=> Z) = (0.2664, 0.5518);
-    (D +=> Z) = (0.2595, 0.5529);
+    (A -=> Z) = (0.2672, 0.1361);
+    (B -=> Z) = (0.2710, 0.1395);
   endspecify
 `endif
 endmodule

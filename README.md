@@ -47,27 +47,47 @@ kit's OR/AND/NOR/NAND; `make cells JOBS=n`).
 
 ## Status
 
-- The library is 31 cells (`LIBRARY_CELLS` in `nalto/flow/build.py`): every
-  gate in semi-static (`sst`); TH12, TH12b, TH13, TH22, TH22n, TH22d, TH23w2
-  in static and new-static; TH33 and TH33w2 static. Each passes kit DRC alone and
-  in an abutment array with kit cells, kit LVS against its independent
-  schematic, and the Magic-extracted simulation at typ and slow
-  (`python -m nalto.flow.check --jobs N`), and is in the LEF, Liberty and
-  Verilog views. OpenROAD's `pin_access` reaches every signal pin.
-- Not yet laid out (no placement routes on the four channel tracks, measured
-  with `python -m nalto.layout.survey CELL`): static and new-static TH23,
-  TH34w2, TH44, TH24comp, THxor0, THand0, and new-static TH33w2 (13 cells).
-  Their channel density (nets that must cross one column boundary) is 4 to 6
-  for 4 Metal1 tracks. New-static TH33 routes and passes DRC, LVS and the
-  extracted bench, but its pin B is walled in by the cell's own Metal2 and
-  OpenROAD finds no access (`python -m nalto.flow.pinaccess
-  nalto_th33_nst_1`), so it stays out of the library.
+- The library is 35 cells (`LIBRARY_CELLS` in `nalto/flow/build.py`): every
+  gate in semi-static (`sst`); in static (`st`) every gate but TH34w2, THxor0
+  and THand0; in new-static TH12, TH12b, TH13, TH22, TH22n, TH22d, TH23w2 and
+  TH33. Each passes kit DRC alone and in an abutment array with kit cells,
+  kit LVS against its independent schematic, and the Magic-extracted
+  simulation at typ and slow (`python -m nalto.flow.check --jobs N`), and is
+  in the LEF, Liberty and Verilog views. OpenROAD's `pin_access` reaches every
+  signal pin (`python -m nalto.flow.pinaccess`), and the block that holds
+  every library cell routes and signs off (`make pnr`, `reports/pnr.md`).
+- Not laid out (`NOT_ROUTED`, 10 cells): new-static TH23, TH33w2, TH34w2,
+  TH44, TH24comp, THxor0, THand0 and static TH34w2, THxor0, THand0. The
+  search (`python -m nalto.flow.build --search CELL`, both contact styles, up
+  to 2 x 900 s) finds no placement that routes on the four channel tracks,
+  the two lanes over the rows and the Metal2 levels while meeting the two
+  block requirements below. Static TH34w2 and THxor0, and new-static TH23 and
+  TH33w2, did route before those requirements.
+- Placement: a search (Euler-like chains, then simulated annealing on
+  channel density, crossings and width, `nalto/layout/place.py`) is slow for
+  big cells (up to half an hour), so its result is recorded per cell in
+  `nalto/layout/placements.json` and every build routes that placement (all
+  65 laid-out cells rebuild in about 20 s on 8 cores). A hint that no longer
+  fits the schematic, or no longer routes, is reported and the build falls
+  back to the search; the tests require every library cell to build from its
+  hint. `python -m nalto.flow.build --search CELL` re-records one.
+- Two contact styles (`nalto/layout/frame.py`): contact stacks per diffusion
+  column, or one contact per column with Metal1 lanes over the rows that
+  the router may use; the search keeps the narrower cell.
 - The router (`nalto/layout/route.py`) routes by negotiated congestion
   (PathFinder) on a poly/Metal1/Metal2 grid; every pin ends in a landing
-  strip for a block router's Via1 with Metal2 and Via1 keep-outs (issue 8's
-  DRT-0073 came from in-cell Metal2 beside input pins). Internal nets carry
-  Metal1 text labels so that KLayout LVS matches symmetric nets (the p1/p2
-  pair of new-static TH22) by name; a label on a wrong net fails LVS.
+  strip for a block router's Via1 with Metal2 and Via1 keep-outs. A routed
+  placement is accepted only if every pin keeps a via with a Metal2 way out
+  in the model of OpenROAD's pin access (`nalto/layout/access.py`: via at a
+  pin rectangle's centre or on the Metal2 tracks at every track phase, and a
+  three-width Metal2 stub free in one direction; the model flagged exactly
+  the four pins that `pin_access` refused, and three more that it reached
+  only at some track phases). The cell's Metal2 and Via1 also keep their
+  spacing to the via stacks that the platform's power grid drops on the
+  rails under each TopMetal1 stripe (a 0.29 um Metal2 pad centred on the
+  rail; kit DRC of the all-cells block found 15 `M2.b` violations inside two
+  cells before). Internal nets carry Metal1 text labels so that
+  KLayout LVS matches symmetric nets by name; a label on a wrong net fails LVS.
 - `nalto_th22_st_1` (static TH22, 12 transistors) is the walking skeleton
   (`reports/walking_skeleton.md`).
 - Every gate's schematic in every style is proven at switch level and in
