@@ -54,8 +54,10 @@ kit's OR/AND/NOR/NAND; `make cells JOBS=n`).
   kit LVS against its independent schematic, and the Magic-extracted
   simulation at typ and slow (`python -m nalto.flow.check --jobs N`), and is
   in the LEF, Liberty and Verilog views. OpenROAD's `pin_access` reaches every
-  signal pin (`python -m nalto.flow.pinaccess`), and the block that holds
-  every library cell routes and signs off (`make pnr`, `reports/pnr.md`).
+  signal pin (`python -m nalto.flow.pinaccess`). The NCL adder routes and
+  signs off; the block that holds every library cell does not yet converge
+  in OpenROAD's detailed router (Metal2 spacing next to in-cell Metal2 at
+  some pins; `tests/test_pnr.py::ALLCELLS_BLOCKER`).
 - Not laid out (`NOT_ROUTED`, 10 cells): new-static TH23, TH33w2, TH34w2,
   TH44, TH24comp, THxor0, THand0 and static TH34w2, THxor0, THand0. The
   search (`python -m nalto.flow.build --search CELL`, both contact styles, up
