@@ -7,14 +7,14 @@ Simulation: Magic extraction with parasitic C, PSP models, 10 fF on Z, inputs dr
 
 | cell | sites | width um | area um2 | transistors | Metal2 nets | DRC alone | DRC abutment | LVS |
 |---|---|---|---|---|---|---|---|---|
-| nalto_th22_st_1 | 8 | 3.84 | 14.52 | 12 | n2, p2 | 0 | 0 | PASS |
+| nalto_th22_st_1 | 9 | 4.32 | 16.33 | 12 | n2, p2 | 0 | 0 | PASS |
 
 ## Extracted netlist against the model
 
 | cell | corner | functional | TPLH ps mean (min .. max) | TPHL ps mean (min .. max) | energy/op fJ |
 |---|---|---|---|---|---|
-| nalto_th22_st_1 | typ | PASS | 182.4 (174.8 .. 190.8) | 197.9 (191.3 .. 205.6) | 38.21 |
-| nalto_th22_st_1 | slow | PASS | 293.7 (282.0 .. 306.9) | 315.8 (305.9 .. 327.8) | 30.68 |
+| nalto_th22_st_1 | typ | PASS | 175.1 (169.4 .. 182.2) | 189.0 (184.0 .. 195.3) | 36.89 |
+| nalto_th22_st_1 | slow | PASS | 281.5 (272.7 .. 292.8) | 301.2 (293.9 .. 311.2) | 29.60 |
 
 ## Metal2
 
