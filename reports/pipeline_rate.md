@@ -10,7 +10,7 @@ Requested: `extracted`. `extracted` = laid out by our generator, kit LVS clean, 
 
 | style | extracted | schematic (why) |
 |---|---|---|
-| st | nalto_th22n_st_1, nalto_th22d_st_1, nalto_th12b_st_1 | nalto_th44_st_1 (does not lay out) |
+| st | nalto_th22n_st_1, nalto_th22d_st_1, nalto_th12b_st_1, nalto_th44_st_1 | none |
 | nst | nalto_th22n_nst_1, nalto_th22d_nst_1, nalto_th12b_nst_1 | nalto_th44_nst_1 (does not lay out) |
 | sst | nalto_th22n_sst_1, nalto_th22d_sst_1, nalto_th12b_sst_1, nalto_th44_sst_1 | none |
 | dyn | nalto_th22n_dyn_1, nalto_th22d_dyn_1, nalto_th12b_dyn_1, nalto_th44_dyn_1 | none |
@@ -21,14 +21,14 @@ Requested: `extracted`. `extracted` = laid out by our generator, kit LVS clean, 
 
 | style | corner | cycles | TDD ps (5-interval mean) | interval min..max ps | rate MHz | energy per cycle fJ | DATA/NULL wavefronts at stage 0 | run ns |
 |---|---|---|---|---|---|---|---|---|
-| st | typ | yes | 4915.6 | 4915.5..4915.6 | 203 | 807.1 | 11/10 | 50 |
-| st | slow | yes | 7841.6 | 7841.6..7841.7 | 128 | 636.5 | 12/12 | 90 |
-| nst | typ | yes | 4793.5 | 4793.5..4793.6 | 209 | 920.5 | 11/10 | 50 |
-| nst | slow | yes | 7668.6 | 7668.6..7668.7 | 130 | 726.8 | 12/12 | 90 |
-| sst | typ | yes | 4345.5 | 4345.5..4345.5 | 230 | 679.0 | 12/12 | 50 |
-| sst | slow | yes | 6721.9 | 6721.8..6721.9 | 149 | 526.0 | 14/13 | 90 |
-| dyn | typ | yes | 3258.4 | 3258.4..3258.4 | 307 | 501.3 | 16/15 | 50 |
-| dyn | slow | yes | 5185.9 | 5185.9..5186.0 | 193 | 396.9 | 18/17 | 90 |
+| st | typ | yes | 5353.5 | 5353.4..5353.5 | 187 | 844.3 | 10/9 | 50 |
+| st | slow | yes | 8544.1 | 8544.0..8544.3 | 117 | 666.7 | 11/11 | 90 |
+| nst | typ | yes | 4705.1 | 4705.0..4705.2 | 213 | 898.0 | 11/11 | 50 |
+| nst | slow | yes | 7518.6 | 7518.5..7518.6 | 133 | 707.9 | 13/12 | 90 |
+| sst | typ | yes | 4394.8 | 4394.8..4394.8 | 228 | 689.7 | 12/11 | 50 |
+| sst | slow | yes | 6799.1 | 6799.1..6799.1 | 147 | 534.5 | 14/13 | 90 |
+| dyn | typ | yes | 3451.0 | 3451.0..3451.0 | 290 | 515.1 | 15/14 | 50 |
+| dyn | slow | yes | 5502.9 | 5502.9..5502.9 | 182 | 408.2 | 17/16 | 90 |
 
 ## Completion tree (4 bits, one TH44)
 
@@ -36,14 +36,14 @@ Four TH12b (bit Ko's) drive the TH44, loaded as in the ring (the B inputs of 8 T
 
 | style | corner | last Ko -> Ko fall ps | last Ko -> Ko rise ps |
 |---|---|---|---|
-| st | typ | 425.4 | 397.2 |
-| st | slow | 673.2 | 631.6 |
-| nst | typ | 408.1 | 419.9 |
-| nst | slow | 650.4 | 660.4 |
-| sst | typ | 437.4 | 305.3 |
-| sst | slow | 638.5 | 483.4 |
-| dyn | typ | 317.3 | 268.3 |
-| dyn | slow | 498.9 | 426.8 |
+| st | typ | 479.0 | 443.4 |
+| st | slow | 754.5 | 705.2 |
+| nst | typ | 401.0 | 411.1 |
+| nst | slow | 638.3 | 646.4 |
+| sst | typ | 441.7 | 308.7 |
+| sst | slow | 644.7 | 488.2 |
+| dyn | typ | 351.6 | 294.0 |
+| dyn | slow | 551.7 | 469.3 |
 
 ## Keeper robustness (sst)
 
@@ -76,4 +76,4 @@ The ring cycles in sst above, so the regular keeper is overpowered by the set an
 | nalto_th22n_sst_1_weakkeeper | AB -> A | loses | 4.22 |
 | nalto_th22d_sst_1_weakkeeper | AB -> A | loses | 4.19 |
 
-Wall time of the benches: 1023 s (layout attempts, 8 ring, 8 tree and 1 keeper ngspice runs in parallel).
+Wall time of the benches: 2263 s (layout attempts, 8 ring, 8 tree and 1 keeper ngspice runs in parallel).
