@@ -112,3 +112,37 @@ def test_committed_report_agrees(results):
             committed = float(cols[col].split()[0])
             fresh = sum(b[key]) / len(b[key]) * scale
             assert abs(committed - fresh) <= 0.10 * fresh, (cell, key, committed, fresh)
+
+
+def test_bistable_held_states_hold_in_dc():
+    """TH33 st is bistable in its hold states: a DC solve steered by Z alone
+    landed on the other state or the metastable point (Z 0.61 V, 19.5 uW).
+    Seeded with every node at the end of the transient that reaches the
+    state, each state holds at a leakage well under a nW."""
+    unit = compare.nalto_unit("nalto_th33_st_1")
+    p = compare.prepare(unit, reuse=True)
+    assert p["ok"], p
+    ins, nz = compare.model("th33")
+    r = compare.aux_bench(p["spice"], p["ports"], ins, nz, "typ", unit.name,
+                          run_dir=compare.RUN_DIR / "test_compare" / "th33_st")
+    assert r["n_held"] == 14 and not r["aux_errors"], r["aux_errors"]
+    assert len(r["leakage"]) == 14 and all(1e-12 < x < 1e-9 for x in r["leakage"])
+
+
+def test_lost_hold_is_caught(results):
+    """Planted fault: TH22 st with its hold0 network cut off (the damage
+    harness's hold0_cut) cannot hold Z = 0 with one input high; at typ the DC
+    solve, started in the state the transient reached, loses both."""
+    from nalto.verify.damage import make_damage
+    from nalto.verify.extract import extract
+    work = compare.BUILD / "test_compare" / "hold0_cut"
+    d = make_damage(TH22, "hold0_cut", out_dir=work)
+    ext = extract(d.gds, TH22, out=work / f"{TH22}.spice")
+    ins, nz = compare.model("th22")
+    r = compare.aux_bench(ext.path, ext.ports, ins, nz, "typ", TH22, run_dir=work / "aux")
+    lost = sorted(m.split(": DC Z=")[0] for m in r["aux_errors"] if ": DC Z=" in m)
+    assert lost == ["held state {'A': 0, 'B': 1} Z=0", "held state {'A': 1, 'B': 0} Z=0"], \
+        r["aux_errors"]
+    # the same deck passes the undamaged cell (test_pipeline_th22_st_and_kit_and2)
+    assert not _row(results, TH22)["aux_errors"]
+

@@ -16,12 +16,13 @@ cells sg13g2_and2_1/or2_1/or3_1/and3_1/and4_1:
    dyn cells): Z must follow the model after every step and never move in a
    hold step; TPLH/TPHL are every data arc of the walk (the arcs caused by RST
    are left out);
-3. at each corner run one more ngspice deck (nalto.char.compare.aux_bench):
+3. at each corner run the ngspice decks of nalto.char.compare.aux_bench:
    one instance per DATA vector applied at once from NULL and removed at once
-   (DUT supply energy over the second DATA+NULL cycle = energy per operation),
-   and one instance per reachable held state with RST = 0 (the state is
-   reached by single-input changes, then held; leakage = VDD x mean supply
-   current over the last ns).
+   (DUT supply energy over the second DATA+NULL cycle = energy per operation);
+   then one instance per reachable held state with RST = 0, reached by
+   single-input changes in a transient and held, and a DC operating point
+   with a nodeset on every node at its voltage at the end of that transient
+   (leakage = VDD x supply current; Z must stay at the held value).
 Preparation and benches run in parallel (--jobs, default the CPU count), with
 a progress line; the wall time is printed, written to build/compare/ and put
 on the report's last line, which --check ignores.
@@ -185,13 +186,16 @@ def reachable_states(inputs, next_z):
 
 def aux_bench(spice, ports, inputs, next_z, corner, cell, output="Z", load=10e-15,
               slew=50e-12, run_dir=None, timeout=1800, dynamic=False) -> dict:
-    """Energy per DATA vector and leakage per held state (two ngspice runs)."""
+    """Energy per DATA vector and leakage per held state (three ngspice runs: energy,
+    the transient that reaches each held state, the DC solve in those states)."""
     import numpy as np
 
-    from nalto.char.bench import _pwl, _sanitize_body, _wave, get_corner, read_subckt
+    from nalto.char.bench import _node_slots, _sanitize_body, get_corner, read_subckt
     c = get_corner(corner)
     name, file_ports, body, others = read_subckt(Path(spice), cell)
     body, _ = _sanitize_body(body, file_ports)
+    inner = sorted({tok[i] for tok in map(str.split, body) if tok and tok[0][0] in "XxMm"
+                    for i in _node_slots(tok)} - set(file_ports) - {"0"})
     run_dir = Path(run_dir or RUN_DIR / "compare" / f"{name}_{c.name}").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "dut.spice").write_text("\n".join(others) + "\n" + "\n".join(
@@ -199,7 +203,6 @@ def aux_bench(spice, ports, inputs, next_z, corner, cell, output="Z", load=10e-1
 
     start, paths = reachable_states(inputs, next_z)
     z_null = start[1]
-    data_pins = [p for p in inputs if p != "RST"]
     rst0 = lambda vec: all(b == 0 for p, b in zip(inputs, vec) if p == "RST")  # noqa: E731
     nullv = (0,) * len(inputs)
     data_vecs = [v for (v, z) in paths if rst0(v) and v != nullv
@@ -212,101 +215,147 @@ def aux_bench(spice, ports, inputs, next_z, corner, cell, output="Z", load=10e-1
     t_start = 1e-9
     e_times = [t_start + k * step for k in range(4)]          # DATA NULL DATA NULL
     e_window = (e_times[2], e_times[2] + 2 * step)
-    tstop = e_window[1] + 1e-9
-
-    insts = []   # (kind, key, levels per input {pin: [(t, level)]}, expected z)
-    for v in data_vecs:
-        lv = {p: [] for p in inputs}
-        for k, t in enumerate(e_times):
-            for p, b in zip(inputs, v):
-                lv[p].append((t, b if k % 2 == 0 else 0))
-        insts.append(("energy", v, lv, z_null))
+    # levels per input {pin: [(t, level)]} of each instance
+    e_levels = [{p: [(t, b if k % 2 == 0 else 0) for k, t in enumerate(e_times)]
+                 for p, b in zip(inputs, v)} for v in data_vecs]
+    # a held state is reached from NULL by its single-input changes, one per
+    # step, and held at least a step: the state a real circuit reaches
+    h_levels = []
+    for s in held:
+        vec, lv = [0] * len(inputs), {p: [] for p in inputs}
+        for j, i in enumerate(paths[s]):
+            vec[i] ^= 1
+            lv[inputs[i]].append((t_start + j * step, vec[i]))
+        h_levels.append(lv)
+    h_stop = t_start + max(len(paths[s]) for s in held) * step + 1e-9
 
     vd = c.vdd
-    lines = [f"* nalto compare aux {name} corner {c.name}: {c.lib} {c.vdd} V {c.temp} C",
+    deck = dict(name=name, ports=file_ports, inputs=inputs, output=output, c=c, load=load,
+                ramp=ramp, run_dir=run_dir, timeout=timeout)
+    probes = [x for k in range(len(data_vecs)) for x in (f"v(z{k})", f"i(v_vdd{k})")]
+    arr, _ = _tran("aux", e_levels, e_window[1] + 1e-9, 10e-12, probes, [], **deck)
+    # the held instances only seed the DC solve below: a coarser step will do
+    ends = [x for k in range(len(held)) for x in
+            [f"v(z{k})[last]"] + [f"v(xdut{k}.{n.lower()})[last]" for n in inner]]
+    _, vals = _tran("hold", h_levels, h_stop, 100e-12, [], ends, **deck)
+    tt = arr[:, 0]
+    integrate = getattr(np, "trapezoid", None) or getattr(np, "trapz")
+    energies, bad, reached = [], [], []
+    floating = [] if dynamic else None
+    i0, i1 = np.searchsorted(tt, e_window[0]), np.searchsorted(tt, e_window[1])
+    for k, key in enumerate(data_vecs):
+        vz, idd = arr[:, 1 + 2 * k], arr[:, 2 + 2 * k]
+        energies.append(float(integrate(-idd[i0:i1 + 1] * vd, tt[i0:i1 + 1])))
+        # the DATA must have moved Z in both cycles
+        tz = e_times[2] + step - 20e-12
+        vmid = float(np.interp(tz, tt, vz))
+        if (vmid > 0.5 * vd) == bool(z_null):
+            bad.append(f"energy vector {key}: Z did not switch")
+    for k, (vec, z) in enumerate(held):
+        vz = vals[f"v(z{k})[last]"]
+        if _level(vz, vd) != z:      # dyn: lost on charge on the way
+            msg = (f"held state {dict(zip(inputs, vec))} Z={z}: Z={vz:.2f} V at the end "
+                   "of the transient that reaches it")
+            (floating if floating is not None else bad).append(msg)
+            continue
+        reached.append(((vec, z), vz, {n.lower(): vals[f"v(xdut{k}.{n.lower()})[last]"]
+                                       for n in inner}))
+    leaks = _leakage(name, file_ports, inputs, reached, output, c, run_dir, timeout, bad,
+                     floating)
+    return {"energy": energies, "leakage": leaks, "n_data": len(data_vecs),
+            "n_held": len(held), "aux_errors": bad, "floating": floating or [],
+            "log": str(run_dir / "aux.log")}
+
+
+def _tran(tag, levels, tstop, max_step, probes, ends, name, ports, inputs, output, c, load,
+          ramp, run_dir, timeout):
+    """One transient in run_dir/<tag>.cir, an instance per input levels in
+    `levels`: (waves of `probes`, {end value of each of `ends`})."""
+    import numpy as np
+
+    from nalto.char.bench import _pwl, _wave
+    vd = c.vdd
+    lines = [f"* nalto compare {tag} {name} corner {c.name}: {c.lib} {c.vdd} V {c.temp} C",
              f".lib cornerMOSlv.lib {c.lib}", f".include {run_dir / 'dut.spice'}",
              f".include {stdcell('spice', 'sg13g2_stdcell.spice')}", f".temp {c.temp}",
              f"V_vdrv vdrv 0 DC {vd}"]
-    probes = []
-    for k, (_, _, lv, _) in enumerate(insts):
+    for k, lv in enumerate(levels):
         lines.append(f"V_vdd{k} vdd{k} 0 DC {vd}")
         for p in inputs:
             lines.append(f"V_{k}_{p} s{k}_{p} 0 " + _pwl(_wave(lv[p], vd, ramp)))
             lines.append(f"Xdrv{k}_{p} p{k}_{p} s{k}_{p} vdrv 0 sg13g2_buf_1")
-
-        def net(p):
-            if p == "VDD":
-                return f"vdd{k}"
-            if p == "VSS":
-                return "0"
-            if p == output:
-                return f"z{k}"
-            return f"p{k}_{p}"
-        lines.append(f"Xdut{k} {' '.join(net(p) for p in file_ports)} {name}__aux")
+        lines.append(f"Xdut{k} {' '.join(_net(p, k, output) for p in ports)} {name}__aux")
         lines.append(f"Cload{k} z{k} 0 {load:.4e}")
-        probes += [f"v(z{k})", f"i(v_vdd{k})"]
-    data = run_dir / "aux.txt"
+    data = run_dir / f"{tag}.txt"
     if data.exists():
         data.unlink()
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
-              f"tran 10p {tstop:.6e} 0 10p", f"wrdata {data.name} {' '.join(probes)}",
-              "quit", ".endc", ".end"]
-    (run_dir / "aux.cir").write_text("\n".join(lines) + "\n")
+              f"tran 10p {tstop:.6e} 0 {max_step:.0e}"]
+    if probes:
+        lines.append(f"wrdata {data.name} {' '.join(probes)}")
+    lines += ["let last = length(time) - 1"] + [f"print {e}" for e in ends]
+    lines += ["print time[last]", "quit", ".endc", ".end"]
+    (run_dir / f"{tag}.cir").write_text("\n".join(lines) + "\n")
     shutil.copyfile(kit_path("libs.tech", "ngspice", ".spiceinit"), run_dir / ".spiceinit")
-    log = run_dir / "ngspice.log"
+    log = run_dir / f"{tag}.log"
     with open(log, "w") as fh:
-        proc = subprocess.run(["ngspice", "-b", "aux.cir"], stdout=fh, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, cwd=run_dir, env=tool_env(),
-                              timeout=timeout)
-    if proc.returncode != 0 or not data.is_file():
-        raise NaltoError(f"aux bench of {name} failed (exit {proc.returncode}); log {log}")
-    arr = np.loadtxt(data, skiprows=1)
-    tt = arr[:, 0]
-    if tt[-1] < tstop * 0.999:
-        raise NaltoError(f"aux bench of {name} stopped early; log {log}")
-    integrate = getattr(np, "trapezoid", None) or getattr(np, "trapz")
-    energies, bad = [], []
-    i0, i1 = np.searchsorted(tt, e_window[0]), np.searchsorted(tt, e_window[1])
-    for k, (kind, key, _, zexp) in enumerate(insts):
-        vz, idd = arr[:, 1 + 2 * k], arr[:, 2 + 2 * k]
-        if kind == "energy":
-            energies.append(float(integrate(-idd[i0:i1 + 1] * vd, tt[i0:i1 + 1])))
-            # the DATA must have moved Z in both cycles
-            tz = e_times[2] + step - 20e-12
-            vmid = float(np.interp(tz, tt, vz))
-            if (vmid > 0.5 * vd) == bool(z_null):
-                bad.append(f"energy vector {key}: Z did not switch")
-    floating = [] if dynamic else None
-    leaks = _leakage(name, file_ports, inputs, held, output, c, run_dir, timeout, bad, floating)
-    return {"energy": energies, "leakage": leaks, "n_data": len(data_vecs),
-            "n_held": len(held), "aux_errors": bad, "floating": floating or [], "log": str(log)}
+        proc = subprocess.run(["ngspice", "-b", f"{tag}.cir"], stdout=fh,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, cwd=run_dir,
+                              env=tool_env(), timeout=timeout)
+    vals = _printed(log)
+    if proc.returncode != 0 or (probes and not data.is_file()) or \
+            any(e not in vals for e in ends + ["time[last]"]):
+        raise NaltoError(f"{tag} bench of {name} failed (exit {proc.returncode}); log {log}")
+    if vals["time[last]"] < tstop * 0.999:
+        raise NaltoError(f"{tag} bench of {name} stopped early; log {log}")
+    return (np.loadtxt(data, skiprows=1, ndmin=2) if probes else None), vals
 
 
-def _leakage(name, file_ports, inputs, held, output, c, run_dir, timeout, bad, floating):
+def _net(p, k, output):
+    """Net of port p of instance k in the aux and leakage decks."""
+    return {"VDD": f"vdd{k}", "VSS": "0", output: f"z{k}"}.get(p, f"p{k}_{p}")
+
+
+def _level(v, vd):
+    """0 / 1 / None (between 0.1 and 0.9 VDD, as the walk's 'X')."""
+    return 1 if v > 0.9 * vd else 0 if v < 0.1 * vd else None
+
+
+def _printed(log) -> dict:
+    """{name: value} of the `print` lines of an ngspice log (names lower case)."""
+    vals = {}
+    for ln in Path(log).read_text(errors="replace").splitlines():
+        tok = ln.split("=")
+        if len(tok) == 2:
+            try:
+                vals[tok[0].strip().lower()] = float(tok[1])
+            except ValueError:
+                pass
+    return vals
+
+
+def _leakage(name, file_ports, inputs, reached, output, c, run_dir, timeout, bad, floating):
     """DC leakage power per held state: one instance per state, inputs at DC,
-    `.nodeset` on Z selects the held value; Z must come out at that value.
-    With `floating` a list (dyn cells, whose held node has no DC path), a state
-    that DC loses goes there instead of `bad` and has no leakage value."""
+    a `.nodeset` on every node at its voltage at the end of the transient that
+    reached the state (a bistable cell has other DC solutions: the other state
+    and the metastable point, which a nodeset on Z alone can land on); once the
+    nodesets are released Z must still be at the held value (within 0.1 VDD of
+    its rail). With `floating` a list (dyn cells, whose held node has no DC
+    path), a state that DC loses goes there instead of `bad` and has no
+    leakage value."""
     vd = c.vdd
+    if not reached:
+        return []
     lines = [f"* nalto compare leakage {name} corner {c.name}", f".lib cornerMOSlv.lib {c.lib}",
              f".include {run_dir / 'dut.spice'}", f".temp {c.temp}"]
-    for k, (vec, z) in enumerate(held):
+    for k, ((vec, z), vz0, volts) in enumerate(reached):
         lines.append(f"V_vdd{k} vdd{k} 0 DC {vd}")
         levels = dict(zip(inputs, vec))
-        nets = []
-        for p in file_ports:
-            if p == "VDD":
-                nets.append(f"vdd{k}")
-            elif p == "VSS":
-                nets.append("0")
-            elif p == output:
-                nets.append(f"z{k}")
-            else:
-                nets.append(f"p{k}_{p}")
-                lines.append(f"V_{k}_{p} p{k}_{p} 0 DC {vd * levels[p]}")
-        lines.append(f"Xdut{k} {' '.join(nets)} {name}__aux")
-        lines.append(f".nodeset v(z{k})={vd * z}")
-    probes = [x for k in range(len(held)) for x in (f"v(z{k})", f"i(v_vdd{k})")]
+        lines += [f"V_{k}_{p} {_net(p, k, output)} 0 DC {vd * levels[p]}" for p in inputs]
+        lines.append(f"Xdut{k} {' '.join(_net(p, k, output) for p in file_ports)} {name}__aux")
+        lines.append(f".nodeset v(z{k})={vz0:.6f}")
+        lines += [f".nodeset v(xdut{k}.{n})={v:.6f}" for n, v in volts.items()]
+    probes = [x for k in range(len(reached)) for x in (f"v(z{k})", f"i(v_vdd{k})")]
     lines += [".control", "op"] + [f"print {p}" for p in probes] + ["quit", ".endc", ".end"]
     (run_dir / "leak.cir").write_text("\n".join(lines) + "\n")
     log = run_dir / "leak.log"
@@ -314,20 +363,13 @@ def _leakage(name, file_ports, inputs, held, output, c, run_dir, timeout, bad, f
         proc = subprocess.run(["ngspice", "-b", "leak.cir"], stdout=fh, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL, cwd=run_dir, env=tool_env(),
                               timeout=timeout)
-    vals = {}
-    for ln in log.read_text(errors="replace").splitlines():
-        tok = ln.split("=")
-        if len(tok) == 2 and tok[0].strip().lower() in probes:
-            try:
-                vals[tok[0].strip().lower()] = float(tok[1])
-            except ValueError:
-                pass
-    if proc.returncode != 0 or len(vals) != len(probes):
+    vals = _printed(log)
+    if proc.returncode != 0 or any(p not in vals for p in probes):
         raise NaltoError(f"leakage deck of {name} failed (exit {proc.returncode}); log {log}")
     leaks = []
-    for k, (vec, z) in enumerate(held):
+    for k, ((vec, z), _, _) in enumerate(reached):
         vz = vals[f"v(z{k})"]
-        if (vz > 0.5 * vd) != bool(z):
+        if _level(vz, vd) != z:
             msg = f"held state {dict(zip(inputs, vec))} Z={z}: DC Z={vz:.2f} V"
             (floating if floating is not None else bad).append(msg)
             continue
@@ -499,10 +541,15 @@ def render(results) -> str:
         "NULL and removed at once; supply energy of the cell (10 fF load included) over the "
         "second DATA+NULL cycle: mean (min .. max) over the DATA vectors, fJ.",
         "- Leakage: VDD x supply current in every reachable held state with RST = 0, "
-        "mean (min .. max) over the states, nW; DC operating point with the inputs at their "
-        "levels and `.nodeset` on Z; Z must come out at the held value. In dyn cells a held "
-        "node has no DC path, so leakage is not given for a dyn cell with such states "
-        "(`n/a`, with the number of states whose Z the DC solution loses).",
+        "mean (min .. max) over the states, nW. Each state is reached from NULL by its "
+        "single-input changes in a transient (through the same drivers, a step each, then "
+        "held), and Z must be at the held value at its end; then a DC operating point with "
+        "the inputs at their levels and a `.nodeset` on every node of the cell at its voltage "
+        "at the end of that transient (a nodeset on Z alone lets a bistable cell land on its "
+        "other state or its metastable point); Z must come out within 0.1 VDD of the held "
+        "rail. In dyn cells a held node has no DC path, so leakage is not given for a dyn cell "
+        "with such states (`n/a`, with the number of states whose Z the transient or the DC "
+        "solution loses).",
         "- Area: our cell's width x 3.78 um row (build/cells), the kit's LEF SIZE; transistors "
         "from our schematic or the kit SPICE.",
         "- Kit cells sit beside the NCL gate whose set function they compute (TH12 ~ or2, "
