@@ -146,3 +146,15 @@ def test_lost_hold_is_caught(results):
     # the same deck passes the undamaged cell (test_pipeline_th22_st_and_kit_and2)
     assert not _row(results, TH22)["aux_errors"]
 
+
+def test_dyn_charge_loss_reported_apart(results):
+    """A dyn hold step lost on charge is listed with its numbers in its own
+    section and not as a functional failure."""
+    b = dict(_row(results, TH22), charge_lost=[
+        {"step": 145, "vector": {"A": 1, "B": 1}, "held": 0, "got": "X", "v_z": 0.17,
+         "zb": (0.74, 0.64)}])
+    text = compare.render(dict(results, benches={**results["benches"], (TH22, "typ"): b}))
+    sec = text.split("## Dynamic references: holds lost to charge sharing", 1)[1]
+    assert f"| {TH22} | typ | 145 | A=1 B=1 | 0 | 0.17 V (X) | 0.74 -> 0.64 V |" in sec
+    assert "## Functional failures" not in text
+    assert f"| {TH22} | PASS except 1 hold steps lost to charge sharing |" in text

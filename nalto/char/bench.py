@@ -104,6 +104,7 @@ class Mismatch:
     expected: int
     got: str                # '0', '1', 'X' (between thresholds) or 'glitch'
     v_z: float
+    nets: dict = field(default_factory=dict)    # watched net -> (V at start, V at end)
 
     def __iter__(self):     # (step, expected, got) unpacking
         return iter((self.step, self.expected, self.got))
@@ -355,9 +356,11 @@ def run_bench(subckt_file, ports, inputs, next_z: Callable, corner="typ", cell: 
               load: float = 10e-15, slew: float = 50e-12, driver: str = "pwl",
               step_time: float = None, settle: float = None, stress: bool = True,
               stress_nets=None, stress_i: float = 3e-6, max_step: float = 10e-12,
-              run_dir=None, timeout: float = 900) -> BenchResult:
+              run_dir=None, timeout: float = 900, watch=()) -> BenchResult:
     """Simulate the walk on `cell` (subckt in `subckt_file`, port order
-    `ports`) and compare Z with next_z(inputs, z_prev) after every step."""
+    `ports`) and compare Z with next_z(inputs, z_prev) after every step.
+    `watch`: internal nets (those the cell has) whose voltages at the start
+    and end of a mismatching step go into the Mismatch."""
     c = get_corner(corner)
     if driver not in ("pwl", "buf"):
         raise NaltoError(f"unknown driver '{driver}' (pwl or buf)")
@@ -463,7 +466,9 @@ def run_bench(subckt_file, ports, inputs, next_z: Callable, corner="typ", cell: 
             return "vdd" if fixed[p] else "0"
         return f"p_{p}"
 
+    watched = [n for n in watch if any(mapping.get(n, n) in ln.split()[1:] for ln in body)]
     probes = ["v(z)"] + [f"v(p_{p})" for p in inputs] + ["i(v_vdd)"]
+    probes += [f"v(xdut.{mapping.get(n, n).lower()})" for n in watched]
     data = run_dir / "wave.txt"
     if data.exists():
         data.unlink()
@@ -520,7 +525,8 @@ def run_bench(subckt_file, ports, inputs, next_z: Callable, corner="typ", cell: 
         raise NaltoError(f"ngspice stopped at {tt[-1]:.3e} s of {tstop:.3e} s; log {log}")
     vz = arr[:, 1]
     vin = {p: arr[:, 2 + k] for k, p in enumerate(inputs)}
-    idd = arr[:, -1]
+    idd = arr[:, len(inputs) + 2]
+    wave_of = {n: arr[:, len(inputs) + 3 + j] for j, n in enumerate(watched)}
 
     def at(sig, time_):
         return float(np.interp(time_, tt, sig))
@@ -568,6 +574,8 @@ def run_bench(subckt_file, ports, inputs, next_z: Callable, corner="typ", cell: 
                 d = float(d)
                 res.arcs.append(Arc(s.index, p, "rise" if rising else "fall", d))
                 (res.tplh if rising else res.tphl).append(d)
+        for m in res.mismatches[n_before:]:
+            m.nets = {n: (at(w, s.t0), at(w, s.t1 - 20e-12)) for n, w in wave_of.items()}
         prev_z = s.expected
         prev_ok = len(res.mismatches) == n_before
     if energy_window is not None:

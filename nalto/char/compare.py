@@ -384,13 +384,22 @@ def bench_unit(unit: Unit, prep: dict, corner: str) -> dict:
     inputs, nz = model(unit.model)
     row = {"cell": unit.name, "corner": corner, "ok": False, "error": None}
     try:
+        dyn = unit.style == "dyn"
         b = run_bench(prep["spice"], prep["ports"], inputs, nz, corner=corner, cell=unit.name,
-                      output=unit.output, driver="buf", stress=unit.style != "dyn",
+                      output=unit.output, driver="buf", stress=not dyn, watch=("zb",),
                       run_dir=RUN_DIR / "compare" / f"{unit.name}_{corner}" / "walk")
         data_arcs = [a for a in b.arcs if a.pin != "RST" and not b.steps[a.step].vector.get("RST")]
-        row.update(passed=b.passed, mismatches=len(b.mismatches),
+        # a dyn cell holds Z as charge on zb only: a hold step that loses it
+        # (charge sharing with the stacks) is that style's property, kept apart
+        lost = [m for m in b.mismatches if dyn and b.steps[m.step].kind == "walk"
+                and b.steps[m.step - 1].expected == m.expected]
+        wrong = [m for m in b.mismatches if m not in lost]
+        row.update(passed=not wrong, mismatches=len(wrong),
                    first_mismatches=[f"step {m.step} {m.vector}: expected {m.expected}, got {m.got}"
-                                     for m in b.mismatches[:3]],
+                                     for m in wrong[:3]],
+                   charge_lost=[{"step": m.step, "vector": m.vector, "held": m.expected,
+                                 "got": m.got, "v_z": m.v_z, "zb": m.nets.get("zb")}
+                                for m in lost],
                    tplh=[a.delay for a in data_arcs if a.direction == "rise"],
                    tphl=[a.delay for a in data_arcs if a.direction == "fall"],
                    walk_steps=len(b.steps), walk_log=str(b.log))
@@ -532,7 +541,8 @@ def render(results) -> str:
         "single-input change from NULL back to NULL; Z is compared with the gate model after each "
         "step and must not cross VDD/2 in a hold step; held internal nodes are stressed with a "
         "small current (not in dyn cells, which keep state on charge). `func` = PASS when the walk "
-        "and the energy/leakage deck agree with the model everywhere.",
+        "and the energy/leakage deck agree with the model everywhere (for dyn cells, apart from "
+        "hold steps lost to charge sharing, listed in their own section).",
         "- TPLH / TPHL: every data arc of the walk that moves Z (the completing input's edge at "
         "the cell pin, 50 % to 50 %): mean (min .. max) in ps. For the NCL gates TPLH is the set "
         "by a DATA vector, TPHL the return to NULL (for th12b, with an inverted output, the "
@@ -585,6 +595,27 @@ def render(results) -> str:
                      f"{'; '.join(b['first_mismatches'][:2]) or '-'} | "
                      f"{len(b['aux_errors'])}{': ' + b['aux_errors'][0] if b['aux_errors'] else ''} |")
         L.append("")
+    lost = [(u, c, m) for u in units for c in results["corners"]
+            for m in (results["benches"].get((u.name, c)) or {}).get("charge_lost") or []]
+    if lost:
+        L += ["## Dynamic references: holds lost to charge sharing", "",
+              "The dyn cells are the speed reference only: they keep a held Z as charge on zb, "
+              "with no hold network and no keeper. In a hold step an input edge that turns on a "
+              "transistor of the set stack or of the reset chain joins zb to stack nodes that "
+              "earlier steps left at the other rail, and the edge couples onto zb through the "
+              "gate; nothing restores zb, so it drifts from step to step until Z leaves the "
+              "0.1 / 0.9 VDD band. That is charge sharing, a property of the dynamic style, not a "
+              "fault of the bench or of the layout (the library styles restore zb through their "
+              "hold networks or keeper, and are walked with their held nodes stressed). These "
+              "steps are not counted as walk mismatches.", "",
+              "| cell | corner | walk step | inputs | Z held | V(Z) at the end | "
+              "zb at the start -> end |", "|---|---|---|---|---|---|---|"]
+        for u, c, m in lost:
+            zb = f"{m['zb'][0]:.2f} -> {m['zb'][1]:.2f} V" if m["zb"] else "-"
+            vec = " ".join(f"{k}={v}" for k, v in m["vector"].items())
+            L.append(f"| {u.name} | {c} | {m['step']} | {vec} | {m['held']} | "
+                     f"{m['v_z']:.2f} V ({m['got']}) | {zb} |")
+        L.append("")
     for c in results["corners"]:
         rows = summ[c]
         L += [f"## Corner {c}", "",
@@ -605,6 +636,9 @@ def render(results) -> str:
                     continue
                 func = "PASS" if r["functional"] else \
                     f"FAIL ({b['mismatches']} walk, {len(b['aux_errors'])} aux)"
+                if b.get("charge_lost"):
+                    func += (" except" if r["functional"] else ",") + \
+                        f" {len(b['charge_lost'])} hold steps lost to charge sharing"
                 L.append(f"| {g} | {s} | {r['unit'].name} | {func} | {_m(b['tplh'], 1e12)} | "
                          f"{_m(b['tphl'], 1e12)} | {_m(b['energy'], 1e15, '{:.2f}')} | "
                          f"{_leak(r['unit'], b)} | {p['area_um2']:.2f} | "
