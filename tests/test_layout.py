@@ -90,9 +90,9 @@ def test_annealed_placement_is_deterministic_and_lowers_density():
     assert channel_density(best) <= 4
 
 
-def _access_case(m2_boxes):
+def _access_case(m2_boxes, net="n1"):
     """A 2.4 um wide cell with input pin A: a horizontal 0.21 um Metal1
-    landing strip, and `m2_boxes` of in-cell Metal2 around it."""
+    landing strip, and `m2_boxes` of in-cell Metal2 (of `net`) around it."""
     from nalto.layout.access import pin_access_problems
     from nalto.layout.route import Store
     s = Store()
@@ -101,7 +101,7 @@ def _access_case(m2_boxes):
     strip = (900, 1500, 1405, 1710)
     s.add("Metal1", strip, "A")
     for b in m2_boxes:
-        s.add("Metal2", b, "n1")
+        s.add("Metal2", b, net)
     return pin_access_problems(s, {"A": strip}, lambda n, b: [strip], 2400, 3780)
 
 
@@ -111,10 +111,44 @@ def test_pin_access_model_needs_a_metal2_way_out():
     via can send a Metal2 stub out, DRT-0073 in a block) is refused; one
     side opened again passes."""
     assert _access_case([]) == {}
-    above, below = (300, 2200, 2100, 2400), (300, 800, 2100, 1000)
-    left, right = (300, 1000, 500, 2200), (1900, 1000, 2100, 2200)
+    above, below = (300, 2000, 2100, 2200), (300, 1000, 2100, 1200)
+    left, right = (300, 1200, 500, 2000), (1900, 1200, 2100, 2000)
     assert "A" in _access_case([above, below, left, right])
     assert _access_case([above, left, right]) == {}
+
+
+def test_pin_access_model_needs_a_vertical_escape():
+    """A pin between two horizontal Metal2 bars of the cell, each far enough
+    for a via but too near for a Via2 on every Metal3 track phase, is
+    refused although it is open sideways: OpenROAD's detailed router left
+    shorts there (new-static TH22 in the all-cells block). Either bar alone
+    passes, so do bars far enough apart for a Via2 between them at every
+    track phase, and the pin's own Metal2 (part of its LEF pin) is no
+    obstacle."""
+    above, below = (300, 2000, 2100, 2200), (300, 1000, 2100, 1200)
+    assert "A" in _access_case([above, below])
+    assert _access_case([above]) == {}
+    assert _access_case([below]) == {}
+    assert _access_case([(300, 2200, 2100, 2400), (300, 800, 2100, 1000)]) == {}
+    assert _access_case([above, below], net="A") == {}
+
+
+def test_pin_access_model_keeps_off_another_pins_strip():
+    """Pin A's only way out (down is walled by Metal2) passes over pin B's
+    landing strip, where B's via lands: refused (two stacked inputs left a
+    short between their nets in the all-cells block). B itself escapes up."""
+    from nalto.layout.access import pin_access_problems
+    from nalto.layout.route import Store
+    s = Store()
+    s.add("Metal1", (0, -150, 2400, 150), "VSS")
+    s.add("Metal1", (0, 3630, 2400, 3930), "VDD")
+    a, b = (900, 1100, 1405, 1310), (900, 1600, 1405, 1810)
+    s.add("Metal1", a, "A")
+    s.add("Metal1", b, "B")
+    s.add("Metal2", (300, 600, 2100, 800), "n1")
+    probs = pin_access_problems(s, {"A": a, "B": b}, lambda n, box: [box], 2400, 3780)
+    assert "A" in probs and "B" not in probs
+    assert pin_access_problems(s, {"A": a}, lambda n, box: [box], 2400, 3780) == {}
 
 
 def test_library_metal2_clears_the_power_grid_via_stacks():

@@ -73,8 +73,14 @@ def test_lef_macros(prepared):
             assert re.search(rf"PIN {p}\n    DIRECTION INPUT ;", body), (c, p)
         assert re.search(r"PIN Z\n    DIRECTION OUTPUT ;", body)
         assert "OBS" in body and "LAYER Metal1 ;" in body
-        if cell_info(c)["metal2_nets"]:
-            assert re.search(r"OBS.*LAYER Metal2 ;", body, re.S), f"{c} uses Metal2: OBS must show it"
+        # a pin net's Metal2 is in its PORT, every other net's in the OBS
+        m2 = set(cell_info(c)["metal2_nets"])
+        pins = {p for p in m2 if re.search(rf"\n  PIN {p}\n", body)}
+        for p in pins:
+            port = re.search(rf"\n  PIN {p}\n(.*?)\n  END {p}\n", body, re.S).group(1)
+            assert "LAYER Metal2 ;" in port, f"{c}: pin {p} has Metal2: its PORT must show it"
+        obs = body.split("\n  OBS\n", 1)[1]
+        assert ("LAYER Metal2 ;" in obs) == bool(m2 - pins), f"{c}: OBS Metal2 vs nets {sorted(m2)}"
 
 
 @pytest.mark.slow

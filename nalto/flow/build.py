@@ -19,17 +19,16 @@ CELL_INFO_DIR = BUILD / "cells"
 # except the cells no placement search has routed yet. Each library cell
 # passes every check (python -m nalto.flow.check): kit DRC alone and abutted,
 # kit LVS, extracted simulation at typ and slow; OpenROAD reaches every pin.
-# Measured with `python -m nalto.flow.build --search CELL` (up to 2 x 900 s
-# per cell, both contact styles): the new-static TH34w2, TH44, TH24comp,
-# THxor0 and THand0 need more channel than the four Metal1 tracks, the two
-# lanes over the rows and the Metal2 levels give the router. Static THand0,
-# TH34w2 and THxor0 and new-static TH23 and TH33w2 routed before two block
-# requirements were added and no longer do: every pin keeps a via with a
-# Metal2 way out for a block router (nalto.layout.access), and the cell's
-# Metal2 keeps clear of the power grid's via stacks on the rails.
+# Measured 2026-12-16 with `python -m nalto.flow.build --search CELL`
+# (layout.cell.WIDE_SEARCH: paddings up to 8 slots, both contact styles, up
+# to an hour per cell): the cells below find no placement that routes on the four
+# Metal1 tracks, the two lanes over the rows and the Metal2 levels while
+# every pin keeps a via with a vertical Metal2 escape for a block router
+# (nalto.layout.access) and the cell's Metal2 keeps clear of the power grid's
+# via stacks on the rails.
 NOT_ROUTED = ["nalto_th34w2_nst_1", "nalto_th44_nst_1", "nalto_th24comp_nst_1", "nalto_thand0_nst_1",
               "nalto_thxor0_nst_1", "nalto_thand0_st_1", "nalto_th23_nst_1", "nalto_th34w2_st_1",
-              "nalto_thxor0_st_1", "nalto_th33w2_nst_1"]
+              "nalto_thxor0_st_1", "nalto_th23_st_1", "nalto_th22d_nst_1"]
 
 
 def _library():
@@ -49,7 +48,7 @@ def build_cell(cell: str, png: bool = True, search: bool = False) -> dict:
     """Write build/cdl, build/gds, build/png and build/cells for one cell.
     The layout routes the cell's placement hint (nalto/layout/placements.json)
     unless `search` is set or the hint is missing or stale."""
-    from nalto.layout.cell import write_gds
+    from nalto.layout.cell import SEARCH, WIDE_SEARCH, write_gds
     from nalto.layout.frame import conventions
     from nalto.layout.place import load_hints, to_hint
     from nalto.schematic.netlist import write_atomic
@@ -61,7 +60,8 @@ def build_cell(cell: str, png: bool = True, search: bool = False) -> dict:
     sub = build_subckt(cell)
     hint = None if search else load_hints().get(cell)
     notes = []
-    gds, drawn = write_gds(sub, hint=hint, log=notes.append)
+    gds, drawn = write_gds(sub, hint=hint, log=notes.append,
+                           budget=WIDE_SEARCH if search else SEARCH)
     for n in notes:
         print(f"WARNING {n}", file=sys.stderr, flush=True)
     info = {
@@ -135,8 +135,9 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=None)
     ap.add_argument("--no-png", action="store_true")
     ap.add_argument("--search", action="store_true",
-                    help="search each cell's placement afresh and record it in "
-                         "nalto/layout/placements.json (slow: minutes for the large cells)")
+                    help="search each cell's placement afresh (paddings up to 8 slots) and "
+                         "record it in nalto/layout/placements.json (slow: up to an hour "
+                         "for a large cell)")
     args = ap.parse_args(argv)
     try:
         build_many(args.cells or LIBRARY_CELLS, args.jobs, png=not args.no_png, search=args.search)

@@ -125,8 +125,16 @@ def _device_geometry(lay, xs, frame):
     return out
 
 
-def place_and_route(sub: Subckt, pins, hint=None, patience=4, max_tries=(40, 20, 20),
-                    time_limit=900.0, log=None):
+# placement search budgets: (placements tried per padding of 0, 2, 4 ...
+# empty slots, safety time limit per contact style in s). A stale hint in a
+# build falls back to the first; `python -m nalto.flow.build --search` takes
+# the second, which only costs more on cells that find no route.
+SEARCH = ((40, 20, 20), 900.0)
+WIDE_SEARCH = ((40, 20, 20, 20, 20), 1800.0)
+
+
+def place_and_route(sub: Subckt, pins, hint=None, patience=4, max_tries=SEARCH[0],
+                    time_limit=SEARCH[1], log=None):
     """With a placement hint (place.from_hint, plus its contact style), route
     that placement; if the hint is stale or does not route, search (and say
     so through `log`). The search runs once per contact style (Frame) and
@@ -172,13 +180,14 @@ def _key(res):
 def _search(sub, pins, frame, cands, patience, max_tries, time_limit):
     """Candidates come in order of channel density, width and estimated
     wire length; after the first routed one, `patience` more are tried.
-    The budget is a count of placements (`max_tries`, per padding), so the
+    The budget is a count of placements (`max_tries`, one entry per padding
+    of 0, 2, 4 ... empty slots), so the
     result does not depend on machine load; `time_limit` is only a safety
     net. Returns (best result or None, placements tried, seconds)."""
     import time
     t0 = time.monotonic()
     best, since_best, tried = None, 0, 0
-    for pad, budget in zip((0, 2, 4), max_tries):
+    for pad, budget in zip(range(0, 2 * len(max_tries), 2), max_tries):
         tried_here = 0
         for pl in cands:
             if pad:
@@ -261,8 +270,8 @@ def _try(sub, pl, lay, frame, sites, pins):
     if store is None:
         return None
     # each pin's box is its landing strip (route.Grid.access)
-    pin_boxes = {p: next(b for lay, b in grid.access(*router.access[p][1:]) if lay == "Metal1")
-                 for p in pins}
+    pin_boxes = {p: next(b for lay, b in grid.access(*router.access[p][1:], router.access[p][0])
+                         if lay == "Metal1") for p in pins}
     # a pin a block router cannot reach makes the placement useless (DRT-0073)
     if pin_access_problems(store, pin_boxes, lambda n, b: _metal1_island(store, n, b),
                            width, frame.height):
@@ -336,10 +345,10 @@ def _metal1_island(store, net, seed):
     return island or [seed]
 
 
-def draw_cell(sub: Subckt, hint=None, log=None) -> Drawn:
+def draw_cell(sub: Subckt, hint=None, log=None, budget=SEARCH) -> Drawn:
     _check_devices(sub)
     pins = [p for p in sub.pins if p not in ("VDD", "VSS")]
-    res = place_and_route(sub, pins, hint=hint, log=log)
+    res = place_and_route(sub, pins, hint=hint, log=log, max_tries=budget[0], time_limit=budget[1])
     frame, pl, width, sites = res["frame"], res["pl"], res["width"], res["sites"]
     cell = gdstk.Cell(sub.name)
     S = Shapes(cell)
@@ -349,7 +358,7 @@ def draw_cell(sub: Subckt, hint=None, log=None) -> Drawn:
         if layer == "Activ":
             S.rect(layer, *box)
     for layer, items in res["store"].boxes.items():
-        if layer.endswith(".keep"):
+        if layer.endswith((".keep", ".corr")):
             continue          # keep-outs are promises to the block router, not shapes
         for b, n in items:
             S.rect(layer, *b)
@@ -359,6 +368,11 @@ def draw_cell(sub: Subckt, hint=None, log=None) -> Drawn:
         for mb in _metal1_island(res["store"], name, b):
             S.rect("Metal1.pin", *mb)
         S.label(name, (b[0] + b[2]) // 2, (b[1] + b[3]) // 2)
+        # the pin net's Metal2 is pin too (LEF PORT on Metal2): a block router
+        # lands on it, and does not take it for an obstruction beside the pin
+        for mb, n in res["store"].boxes.get("Metal2", ()):
+            if n == name:
+                S.rect("Metal2.pin", *mb)
     # internal nets are named too (text only, no pin shape): KLayout LVS then
     # matches them by name instead of guessing between symmetric nets (the
     # p1/p2 pair of new-static TH22 was matched crosswise); a label on the
@@ -398,8 +412,8 @@ def draw_cell(sub: Subckt, hint=None, log=None) -> Drawn:
     return Drawn(cell, width, sites, metal2, notes, pl, None, frame.with_lanes)
 
 
-def write_gds(sub: Subckt, out=None, hint=None, log=None) -> tuple:
-    drawn = draw_cell(sub, hint=hint, log=log)
+def write_gds(sub: Subckt, out=None, hint=None, log=None, budget=SEARCH) -> tuple:
+    drawn = draw_cell(sub, hint=hint, log=log, budget=budget)
     out = out or GDS_DIR / f"{sub.name}.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
     lib = gdstk.Library(unit=1e-6, precision=1e-9)

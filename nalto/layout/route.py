@@ -71,6 +71,12 @@ def _touch(a, b):
 
 PDN_M2_HALF = 145  # nm: half the Metal2 pad of the platform's rail via stack (measured in a routed block)
 ACCESS_RUN = 215  # nm, see Grid.access_run
+# nm: a Via1 on a pin reaches a Via2 on the next Metal3 track (pitch 0.48 um,
+# make_tracks.tcl) in a straight Metal2 run, plus that Via2's Metal2 pad
+# half-height (0.105 um, Via2_XX in sg13g2_tech.lef); see Grid.access
+ESCAPE = 480 + 105
+# nm: the same run centred on the via, Via2 above or below by the track phase
+ESCAPE_MID = (480 + 2 * 105) // 2
 BIN = 800        # nm: Store indexes its boxes in square bins this wide
 
 
@@ -97,15 +103,22 @@ class Store:
         """The nets (this one too, for a cut too close to its own) whose
         shapes on `layer` are too close to `box`. A keep-out (layer
         "Metal2.keep", "Via1.keep": where a block router's via will land on a
-        pin) counts as that layer against every shape, the pin's own too: the
-        LEF puts the pin's Metal2 in the OBS, where a block router cannot
-        tell it is the pin's, and cut spacing holds within a net."""
+        pin) counts as that layer against every shape, the pin's own too
+        (cut spacing holds within a net; for Metal2 this is stricter than
+        needed since the pin's Metal2 is in its LEF pin, and the recorded
+        placements were found with it). An escape corridor ("Metal2.corr",
+        see Grid.access) counts against the Metal2 and the landing strips of
+        every other net only: the pin's own Metal2 is part of its LEF pin."""
         out = set()
         real = layer.split(".")[0]
         space = _space(real)
         if space is None:
             return out
-        kinds = (real, real + ".keep") if layer == real else (real,)
+        corr = layer.endswith(".corr")
+        if layer == real:
+            kinds = (real, real + ".keep", real + ".corr")
+        else:       # a corridor and another pin's landing strip exclude each other
+            kinds = (real, real + (".keep" if corr else ".corr"))
         x0, y0, x1, y1 = box
         cells = [(i, j) for i in range((x0 - space) // BIN, (x1 + space) // BIN + 1)
                  for j in range((y0 - space) // BIN, (y1 + space) // BIN + 1)]
@@ -123,7 +136,11 @@ class Store:
                     dy = max(b[1] - y1, y0 - b[3])
                     if dy >= space or (dx > 0 and dy > 0 and dx * dx + dy * dy >= space * space):
                         continue
-                    if n != net or k != real or layer != real or (cut and b != box):
+                    if n != net:
+                        out.add(n)
+                    elif corr or k.endswith(".corr"):
+                        continue        # a pin's own Metal2 is pin (LEF PORT), not obstacle
+                    elif k != real or layer != real or (cut and b != box):
                         out.add(n)
         return out
 
@@ -296,18 +313,26 @@ class Grid:
         out.append(("Metal1", (x - wx, y - wy, x + wx, y + wy)))
         return out
 
-    def access(self, c, l):
+    def access(self, c, l, escape="a"):
         """A pin's landing strip from column c along track l: Metal1 as tall
         as the kit's Via1 Metal1 pad (0.21 um) and one Metal2 pitch plus a
         pad long, with keep-outs for that via's cut and Metal2 pad, so a
-        block router finds a via on it whatever its track offset."""
+        block router finds a via on it whatever its track offset; and an
+        escape corridor in Metal2, the platform's vertical layer, to a Via2
+        on the next Metal3 track wherever the row puts the tracks: up ("a"),
+        down ("b") or both ways ("c"). A pin boxed in between horizontal Metal2 of the cell left
+        OpenROAD's detailed router with shorts it never resolved (the
+        all-cells block, 2026-12-16)."""
         x0, y = self.xs[c], self.ys[l]
         run = self.access_run
         if x0 - 145 < self.margin or x0 + run + 145 > self.width - self.margin:
             return None
+        y0, y1 = {"a": (y, y + ESCAPE), "b": (y - ESCAPE, y),
+                  "c": (y - ESCAPE_MID, y + ESCAPE_MID)}[escape]
         return [("Metal1", (x0 - 145, y - 105, x0 + run + 145, y + 105)),
                 ("Via1.keep", (x0 - 95, y - 95, x0 + run + 95, y + 95)),
-                ("Metal2.keep", (x0 - 145, y - 100, x0 + run + 145, y + 100))]
+                ("Metal2.keep", (x0 - 145, y - 100, x0 + run + 145, y + 100)),
+                ("Metal2.corr", (x0 - 145, y0, x0 + run + 145, y1))]
 
     def m2_h(self, c0, c1, l):
         y, h = self.m2_levels[l], r("M2.a") // 2
@@ -323,12 +348,14 @@ class Grid:
 # schedule settles crowded cells, a fast one cells with one hard crossing;
 # neither alone routes every cell that the pair routes.
 SCHEDULES = ((30, 1.2), (8, 1.4))
+ESCAPES = ("a", "b", "c")      # a pin's landing-strip node: escape up, down, both ways
 COST = {"m1h": 2, "m1v": 2, "poly": 3, "cont": 4, "via": 60, "m2": 4}
 
 
 class Router:
     def __init__(self, grid, nets, fixed_store):
         self.g, self.nets, self.base = grid, nets, fixed_store
+        self.metal2 = True
 
     # nodes: (layer, c, l) with layer in "p", "1", "2"
     def neighbours(self, node, net):
@@ -359,10 +386,11 @@ class Router:
                 if not diff and not (g.is_track(l) and g.is_track(l2)):
                     continue
                 out.append((("1", c, l2), COST["m1v"], lambda a=min(l, l2), b=max(l, l2): g.m1_v(c, a, b)))
-            if g.is_track(l) or (diff and l in (0, g.L)):
+            if self.metal2 and (g.is_track(l) or (diff and l in (0, g.L))):
                 out.append((("2", c, l), COST["via"], lambda: g.via(c, l)))
             if g.is_track(l) and self.nets[net].pin:
-                out.append((("a", c, l), COST["cont"], lambda: g.access(c, l)))
+                for k in ESCAPES:
+                    out.append(((k, c, l), COST["cont"], lambda k=k: g.access(c, l, k)))
             if g.is_track(l) and g.kinds[c] == "g":
                 out.append((("p", c, l), COST["cont"], lambda: g.contact(c, l, 0)))
             if g.is_track(l) and diff:
@@ -370,7 +398,7 @@ class Router:
                     cg = c - side
                     if 0 <= cg < n_cols and g.kinds[cg] == "g":
                         out.append((("p", cg, l), COST["cont"] + 1, lambda cg=cg, side=side: g.contact(cg, l, side)))
-        elif lay == "a":
+        elif lay in ESCAPES:
             pass             # a pin's landing strip ends the path
         elif lay == "p":
             for dc in (-2, 2):       # a poly jumper to the next gate column, under the Metal1
@@ -451,7 +479,8 @@ class Router:
             pending = [p for p in pending if not (p & tree)]
         if net.pin:
             # a pin ends in a landing strip on a channel track
-            targets = {("a", c, l) for c in range(len(self.g.xs)) for l in range(1, self.g.T + 1)}
+            targets = {(k, c, l) for k in ESCAPES for c in range(len(self.g.xs))
+                       for l in range(1, self.g.T + 1)}
             path = self._dijkstra(tree, targets, net.name, soft, used_nodes, penalty)
             if path is None:
                 return None
@@ -673,10 +702,15 @@ class Router:
         return False
 
     def solve(self, max_rounds=25):
-        for hist_step, growth in SCHEDULES:
-            store = self._negotiate(max_rounds, hist_step, growth)
-            if store is not None:
-                return store
+        """Metal1 and poly alone first; Metal2 only for a cell that does not
+        route without it (in-cell Metal2 walls off a block router's Metal2:
+        an OR2-like TH12 took a Metal2 wire when it was always allowed, and
+        OpenROAD then found no access pattern for the cell at some sites)."""
+        for self.metal2 in (False, True):
+            for hist_step, growth in SCHEDULES:
+                store = self._negotiate(max_rounds, hist_step, growth)
+                if store is not None:
+                    return store
         return None
 
     def _negotiate(self, max_rounds, hist_step, growth):

@@ -12,8 +12,12 @@ For every cell of LIBRARY_CELLS (build/gds/<cell>.gds, top cell <cell>):
 - Antenna data from the Magic netlist of the same GDS when present
   (build/ext/<cell>.spice): ANTENNAGATEAREA = sum of W*L of the gates on an
   input, ANTENNADIFFAREA = sum of the drain/source areas on the output.
+- A pin net's Metal2 is drawn on Metal2 pin (10/2) too and written into the
+  pin's PORT (LAYER Metal2): a block router may land on it, and does not
+  take the pin's own Metal2 for an obstruction next to the pin.
 - OBS: everything else on Metal1 (Metal1 minus the pin shapes), and Metal2
-  and Via1 when the cell uses them, decomposed into rectangles.
+  (minus the pin shapes) and Via1 when the cell uses them, decomposed into
+  rectangles.
 
 The SITE CoreSite is written at the top with the kit's values (the kit keeps
 it in sg13g2_stdcell.lef, not in the tech LEF), so that our LEF reads on top
@@ -34,6 +38,7 @@ DBU = 1000                      # nm per um (tech LEF DATABASE MICRONS 1000)
 
 L_M1, L_M1PIN, L_M1TXT = (8, 0), (8, 2), (8, 25)
 L_M2, L_M2PIN, L_V1 = (10, 0), (10, 2), (19, 0)
+L_POLY, L_CONT = (5, 0), (6, 0)
 L_BND = (189, 4)
 
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
@@ -46,6 +51,7 @@ class CellGeom:
     height: int
     pins: dict                  # pin -> list of klayout.db.Polygon (pin shapes, 8/2)
     obs: dict = field(default_factory=dict)     # LEF layer -> list of Polygon
+    pins_m2: dict = field(default_factory=dict)  # pin -> Metal2 pin shapes (10/2)
 
 
 def _region(cell, layout, lay):
@@ -151,16 +157,70 @@ def read_cell_geom(gds, cell: str) -> CellGeom:
     for k, s in enumerate(shapes):
         pins.setdefault(owner[k], []).append(s)
 
+    pins_m2 = _metal2_pins(top, layout, islands, pins)
     obs = {}
     m1_obs = m1 - pin_reg
     if not m1_obs.is_empty():
         obs["Metal1"] = m1_obs
-    for lay, lname in ((L_M2, "Metal2"), (L_M2PIN, "Metal2"), (L_V1, "Via1")):
-        reg = _region(top, layout, lay)
+    m2_pin = _region(top, layout, L_M2PIN)
+    for lay, lname, reg in ((L_M2, "Metal2", _region(top, layout, L_M2) - m2_pin),
+                            (L_V1, "Via1", _region(top, layout, L_V1))):
         if not reg.is_empty():
-            obs[lname] = (obs.get(lname, kdb.Region()) + reg)
+            obs[lname] = reg
     obs = {k: _rects(v) for k, v in obs.items()}
-    return CellGeom(cell, box.width(), box.height(), pins, obs)
+    return CellGeom(cell, box.width(), box.height(), pins, obs, pins_m2)
+
+
+def _metal2_pins(top, layout, m1_islands, pins) -> dict:
+    """{pin: Metal2 pin shapes (10/2)}: each shape belongs to the pin whose
+    Metal1 pin shapes it reaches through the cell's own wiring (Metal2,
+    Via1, Metal1, Cont on GatPoly, GatPoly), so no label is needed on Metal2."""
+    import klayout.db as kdb
+    shapes = []
+    li = layout.find_layer(*L_M2PIN)
+    it = top.begin_shapes_rec(li) if li is not None else None
+    while it is not None and not it.at_end():
+        sh = it.shape()
+        if sh.is_box() or sh.is_polygon() or sh.is_path():
+            shapes.append(sh.polygon.transformed(it.trans()))
+        it.next()
+    if not shapes:
+        return {}
+    poly = _region(top, layout, L_POLY)
+    layers = [m1_islands,
+              list((_region(top, layout, L_M2) + _region(top, layout, L_M2PIN)).merged().each()),
+              list(poly.merged().each())]
+    base = [0, len(layers[0]), len(layers[0]) + len(layers[1])]
+    parent = list(range(base[2] + len(layers[2])))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    def touching(k, reg):
+        return [base[k] + j for j, isl in enumerate(layers[k]) if kdb.Region(isl).interacting(reg).count()]
+    cuts = [(cut, (0, 1)) for cut in _region(top, layout, L_V1).each()]
+    cuts += [(cut, (0, 2)) for cut in _region(top, layout, L_CONT).interacting(poly).each()]
+    for cut, (a, b) in cuts:
+        hit = touching(a, kdb.Region(cut)) + touching(b, kdb.Region(cut))
+        for k in hit[1:]:
+            parent[find(k)] = find(hit[0])
+    owner = {}
+    for p, polys in pins.items():
+        for q in polys:
+            for k in touching(0, kdb.Region(q)):
+                owner.setdefault(find(k), set()).add(p)
+    out = {}
+    for q in shapes:
+        names = set()
+        for k in touching(1, kdb.Region(q)):
+            names |= owner.get(find(k), set())
+        if len(names) != 1:
+            raise NaltoError(f"Metal2 pin shape {q} reaches pins {sorted(names) or 'none'}")
+        out.setdefault(names.pop(), []).append(q)
+    return out
 
 
 def _rects(region):
@@ -273,6 +333,10 @@ def macro_text(g: CellGeom, ant: dict = None) -> str:
         lines += ["    PORT", "      LAYER Metal1 ;"]
         for s in sorted(g.pins[p], key=lambda q: (q.bbox().bottom, q.bbox().left)):
             lines += _shape_lines(s)
+        if g.pins_m2.get(p):
+            lines.append("      LAYER Metal2 ;")
+            for s in sorted(g.pins_m2[p], key=lambda q: (q.bbox().bottom, q.bbox().left)):
+                lines += _shape_lines(s)
         lines += ["    END", f"  END {p}"]
     if g.obs:
         lines.append("  OBS")
@@ -307,7 +371,7 @@ def lef_text(cells, gds_dir=GDS_DIR, ext_dir=EXT_DIR) -> str:
 # ----------------------------------------------------------------- LEF vs GDS
 
 def parse_lef_ports(text: str) -> dict:
-    """{macro: {pin: sorted list of shape tuples}} from a LEF (Metal1 ports)."""
+    """{macro: {pin: sorted list of (layer, shape tuple)}} from a LEF."""
     out, macro, pin, layer, in_port = {}, None, None, None, False
     for raw in text.splitlines():
         tok = raw.replace(";", " ; ").split()
@@ -349,7 +413,8 @@ def _canon(nums):
 
 
 def compare_lef_gds(lef_file, cells, gds_dir=GDS_DIR) -> list:
-    """Differences between the LEF Metal1 ports and the GDS pin shapes; [] when equal."""
+    """Differences between the LEF ports and the GDS pin shapes (Metal1 8/2,
+    Metal2 10/2); [] when equal."""
     ports = parse_lef_ports(Path(lef_file).read_text())
     errs = []
     for c in cells:
@@ -359,8 +424,9 @@ def compare_lef_gds(lef_file, cells, gds_dir=GDS_DIR) -> list:
             continue
         lp = ports[c]
         for p in sorted(set(g.pins) | set(lp)):
-            want = sorted(("Metal1", tuple((q.x, q.y) for q in s.each_point_hull()))
-                          for s in g.pins.get(p, []))
+            want = sorted([(layer, tuple((q.x, q.y) for q in s.each_point_hull()))
+                           for layer, shapes in (("Metal1", g.pins), ("Metal2", g.pins_m2))
+                           for s in shapes.get(p, [])])
             have = lp.get(p, [])
             if want != have:
                 errs.append(f"{c} pin {p}: LEF {have} != GDS {want}")
