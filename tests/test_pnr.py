@@ -1,8 +1,7 @@
 """Issue 8: NCL blocks through OpenROAD and sign-off (nalto.flow.pnr).
 
-The adder, the block that uses every library cell and the `routable` block
-(every cell whose pins are all reachable) go through placement, routing,
-merge, kit DRC, kit LVS and OpenSTA."""
+The adder and the block that uses every library cell go through
+placement, routing, merge, kit DRC, kit LVS and OpenSTA."""
 import pytest
 
 from nalto.flow import blocks, gatesim, pnr
@@ -67,21 +66,13 @@ def test_adder_routes_and_signs_off(built):
     assert "nalto_" in res.sta_path and "data arrival time" in res.sta_path
 
 
-ALLCELLS_BLOCKER = (
-    "the detailed router leaves Metal2 spacing violations and shorts next to the "
-    "pins of some cells in the 35-cell block (30 after one iteration, 70 -> 73 in "
-    "the first optimisation iteration, 2026-12-16; in-cell Metal2 of th33_st, "
-    "th44_st, th23w2_nst, th24comp_sst among the sources). The 38-cell layouts "
-    "of the same day routed with 0 but put Metal2 into the power grid's rail via "
-    "stacks; the cells now keep clear of those and DRT does not converge. Not run "
-    "in CI (20+ minutes to fail); `make pnr` runs it and reports/pnr.md records it.")
-
-
 @pytest.mark.slow
-@pytest.mark.xfail(run=False, reason=ALLCELLS_BLOCKER)
 def test_allcells_block_routes_and_signs_off(built):
     """Every library cell once, placed, routed under the platform's power
-    grid (rail via stacks under the TopMetal1 stripes), merged and signed off."""
+    grid (rail via stacks under the TopMetal1 stripes), merged and signed off.
+    Every pin has a vertical Metal2 escape (nalto.layout.access) and a pin
+    net's Metal2 is in its LEF pin: without those the detailed router left
+    shorts next to stacked pins that it never resolved."""
     res = pnr.run_block("allcells")
     assert res.drt_violations == 0, res.drt_error
     assert res.drc_total == 0, res.drc_rules

@@ -1,8 +1,9 @@
 """Which pins of which cells OpenROAD's detailed router can reach, and why not.
 
-For every (cell, signal pin) one OpenROAD run places the cell alone with only
-that pin connected to a port and runs `pin_access` (DRT-0073 'No access point'
-aborts the run, so one pin per run gives the full list, not the first one).
+For every cell one OpenROAD run places the cell alone with its signal pins
+connected to ports and runs `pin_access`. DRT-0073 'No access point' or
+DRT-0085 (no combination of access points) aborts the run, so a cell that
+fails gets one run per pin, which gives the full list, not the first one.
 
 Each failing pin also gets a geometric diagnosis from our LEF: for the Via1
 pads the tech LEF offers (Metal1 0.29 x 0.21 either way, Metal2 0.29 x 0.20
@@ -72,7 +73,7 @@ def diagnose(macro: dict, pin: str) -> dict:
     others = [r for p, rs in macro["pins"].items() if p not in (pin,) for r in rs] + macro["obs"]
     pin_m1 = _region(macro["pins"][pin], "Metal1")
     oth_m1 = _region([r for r in others if r[0] == "Metal1"], "Metal1")
-    oth_m2 = _region(others, "Metal2") + _region(macro["pins"][pin], "Metal2")
+    oth_m2 = _region(others, "Metal2")      # the pin's own Metal2 is pin (PORT)
     um = lambda v: round(v * 1000)
     strict, loose, reasons = None, None, []
     for name, (w1, h1), (w2, h2) in VIAS:
@@ -170,23 +171,41 @@ def _pa_tcl(work: Path) -> str:
     ]) + "\n"
 
 
-def probe_pin(cell: str, pin: str) -> dict:
-    """OpenROAD pin access with only `pin` of one `cell` instance connected."""
+def _probe(cell: str, pins, work: Path) -> list:
+    """OpenROAD pin access on one `cell` instance with `pins` connected to
+    ports; the DRT-0073/0085 lines of the log ([] when every pin is reached)."""
     openroad = require_tool("openroad")
-    work = PA_DIR / cell / pin
     work.mkdir(parents=True, exist_ok=True)
-    (work / "top.v").write_text(f"module pa_top (p);\n  input p;\n  {cell} u0 (.{pin}(p));\nendmodule\n"
-                                if pin != "Z" else
-                                f"module pa_top (p);\n  output p;\n  {cell} u0 (.{pin}(p));\nendmodule\n")
+    ports = [f"p{k}" for k in range(len(pins))]
+    decl = [f"  {'output' if pin == 'Z' else 'input'} {q};" for pin, q in zip(pins, ports)]
+    conn = ", ".join(f".{pin}({q})" for pin, q in zip(pins, ports))
+    (work / "top.v").write_text(f"module pa_top ({', '.join(ports)});\n" + "\n".join(decl)
+                                + f"\n  {cell} u0 ({conn});\nendmodule\n")
     (work / "pa.tcl").write_text(_pa_tcl(work))
     p = subprocess.run([openroad, "-no_init", "-exit", str(work / "pa.tcl")], cwd=work,
                        capture_output=True, text=True, timeout=300)
     log = p.stdout + p.stderr
     (work / "pa.log").write_text(log)
-    errs = [ln for ln in log.splitlines() if "DRT-0073" in ln]
+    # DRT-0073: no access point on a pin; DRT-0085: no combination of the
+    # cell's access points that fits together (either aborts a block's route)
+    errs = [ln for ln in log.splitlines() if "DRT-0073" in ln or "DRT-0085" in ln]
     if not errs and "Complete pin access" not in log:
-        raise NaltoError(f"OpenROAD pin access on {cell}/{pin} did not finish; log {work / 'pa.log'}")
-    return {"cell": cell, "pin": pin, "ok": not errs, "error": errs[0] if errs else ""}
+        raise NaltoError(f"OpenROAD pin access on {cell} ({' '.join(pins)}) did not finish; "
+                         f"log {work / 'pa.log'}")
+    return errs
+
+
+def probe_cell(cell: str, pins) -> list:
+    """[{cell, pin, ok, error}]: one run with every pin connected; only when
+    it fails, one run per pin (the first failure aborts OpenROAD, so one pin
+    per run gives the full list)."""
+    if not _probe(cell, list(pins), PA_DIR / cell / "all"):
+        return [{"cell": cell, "pin": pin, "ok": True, "error": ""} for pin in pins]
+    rows = []
+    for pin in pins:
+        errs = _probe(cell, [pin], PA_DIR / cell / pin)
+        rows.append({"cell": cell, "pin": pin, "ok": not errs, "error": errs[0] if errs else ""})
+    return rows
 
 
 def survey(cells) -> list:
@@ -198,10 +217,10 @@ def survey(cells) -> list:
     for cell in cells:
         if cell not in macros:
             raise NaltoError(f"{cell} is not in {LEF}: run `make views`")
-        jobs += [(cell, pin) for pin in macros[cell]["pins"] if pin not in ("VDD", "VSS")]
-    # one OpenROAD process per pin, independent: all cores at once
+        jobs.append((cell, [pin for pin in macros[cell]["pins"] if pin not in ("VDD", "VSS")]))
+    # one OpenROAD process per cell, independent: all cores at once
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as pool:
-        rows = list(pool.map(lambda cp: probe_pin(*cp), jobs))
+        rows = [row for rs in pool.map(lambda cp: probe_cell(*cp), jobs) for row in rs]
     for row in rows:
         row["diagnosis"] = diagnose(macros[row["cell"]], row["pin"])
     return rows

@@ -2,10 +2,8 @@
 
     python -m nalto.flow.pnr [--block NAME ...] [--no-report]
 
-Blocks: `adder` (2-bit NCL adder with registers, nalto.flow.blocks.adder2),
-`allcells` (every LIBRARY_CELLS cell once) and `routable` (every library
-cell whose pins OpenROAD can all reach today, from nalto.flow.pinaccess: it
-proves the sign-off chain while the other two are blocked).
+Blocks: `adder` (2-bit NCL adder with registers, nalto.flow.blocks.adder2)
+and `allcells` (every LIBRARY_CELLS cell once).
 
 Per block, under build/pnr/<block>/: plain OpenROAD Tcl (kit tech LEF + kit
 stdcell LEF + views/lef/nalto.lef, kit + our typ Liberty, floorplan on
@@ -38,7 +36,7 @@ UTILISATION = 35            # percent: small blocks, generous routing room
 PAD_SITES = 1               # free sites left and right of every cell (see the Tcl)
 DRT_END_ITER = 20           # bounds run time; leftover violations still fail the block
 MIN_CORE = 60.0             # um: the platform's TopMetal stripes need a core this wide
-BLOCKS = ("adder", "allcells", "routable")
+BLOCKS = ("adder", "allcells")
 
 
 @dataclass
@@ -322,7 +320,7 @@ _BLOCK_CACHE = {}
 
 
 def _block(block: str):
-    """The Block for a block name (built once: `routable` needs the pin survey)."""
+    """The Block for a block name (built once)."""
     if block in _BLOCK_CACHE:
         return _BLOCK_CACHE[block]
     from nalto.flow.blocks import adder2, allcells
@@ -331,12 +329,6 @@ def _block(block: str):
         blk = adder2(LIBRARY_CELLS)
     elif block == "allcells":
         blk = allcells(LIBRARY_CELLS)
-    elif block == "routable":
-        ok = routable_cells(LIBRARY_CELLS)
-        if not ok:
-            raise NaltoError("no library cell has every pin reachable by OpenROAD")
-        blk = allcells(ok)
-        blk.name = "nalto_routable"
     else:
         raise NaltoError(f"unknown block '{block}' (known: {', '.join(BLOCKS)})")
     _BLOCK_CACHE[block] = blk
@@ -352,12 +344,6 @@ def pin_survey(cells):
     if key not in _SURVEY:
         _SURVEY[key] = survey(cells)
     return _SURVEY[key]
-
-
-def routable_cells(cells) -> list:
-    rows = pin_survey(cells)
-    bad = {r["cell"] for r in rows if not r["ok"]}
-    return [c for c in cells if c not in bad]
 
 
 def run_block(block: str) -> PnrResult:

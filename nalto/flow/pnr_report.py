@@ -77,7 +77,7 @@ def write_report(results, survey, sim, seconds) -> Path:
           f"rails of a wavefront change one at a time): {'PASS' if sim['passed'] else 'FAIL'},",
           f"{sim['pairs']} of 16 input pairs checked.", ""]
     pic = None
-    for want in ("adder", "routable", "allcells"):
+    for want in ("adder", "allcells"):
         r = next((x for x in results if x.block == want and x.signed_off), None)
         if r:
             src = Path(r.work) / f"{r.top}.png"
