@@ -130,10 +130,13 @@ def _source_hash() -> str:
 
 def _layout_one(cell: str) -> dict:
     """Build, LVS and extract one cell (in a worker process)."""
-    from nalto.flow.build import build_cell
+    from nalto.flow.build import NOT_ROUTED, build_cell
     from nalto.verify.extract import extract
     from nalto.verify.lvs import run_lvs
     t0 = time.monotonic()
+    if cell in NOT_ROUTED:       # a search of up to half an hour that finds nothing
+        return {"cell": cell, "ok": False, "why": "does not lay out",
+                "detail": "no placement routes (NOT_ROUTED in nalto/flow/build.py)"}
     try:
         build_cell(cell, png=False)
     except Exception as exc:                      # noqa: BLE001 - any layout failure
