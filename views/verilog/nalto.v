@@ -344,8 +344,8 @@ module nalto_th22_st_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th22 u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.2479, 0.2547);
-    (B +=> Z) = (0.2446, 0.2526);
+    (A +=> Z) = (0.2478, 0.2550);
+    (B +=> Z) = (0.2442, 0.2527);
   endspecify
 `endif
 endmodule
@@ -361,8 +361,8 @@ module nalto_th22_nst_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th22 u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.2021, 0.1989);
-    (B +=> Z) = (0.2030, 0.1981);
+    (A +=> Z) = (0.1973, 0.1948);
+    (B +=> Z) = (0.1981, 0.1926);
   endspecify
 `endif
 endmodule
@@ -378,8 +378,8 @@ module nalto_th22_sst_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th22 u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.2356, 0.2683);
-    (B +=> Z) = (0.2308, 0.2638);
+    (A +=> Z) = (0.2370, 0.2704);
+    (B +=> Z) = (0.2317, 0.2652);
   endspecify
 `endif
 endmodule
@@ -395,9 +395,9 @@ module nalto_th13_st_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th13 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.1955, 0.2796);
-    (B +=> Z) = (0.2005, 0.2925);
-    (C +=> Z) = (0.2051, 0.2972);
+    (A +=> Z) = (0.1919, 0.2743);
+    (B +=> Z) = (0.1969, 0.2868);
+    (C +=> Z) = (0.2011, 0.2903);
   endspecify
 `endif
 endmodule
@@ -413,9 +413,9 @@ module nalto_th13_nst_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th13 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.1955, 0.2796);
-    (B +=> Z) = (0.2005, 0.2925);
-    (C +=> Z) = (0.2051, 0.2972);
+    (A +=> Z) = (0.1919, 0.2743);
+    (B +=> Z) = (0.1969, 0.2868);
+    (C +=> Z) = (0.2011, 0.2903);
   endspecify
 `endif
 endmodule
@@ -431,27 +431,9 @@ module nalto_th13_sst_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th13 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.1955, 0.2796);
-    (B +=> Z) = (0.2005, 0.2925);
-    (C +=> Z) = (0.2051, 0.2972);
-  endspecify
-`endif
-endmodule
-`endcelldefine
-
-`celldefine
-`ifdef YOSYS
-(* blackbox *)
-`endif
-module nalto_th23_st_1 (Z, A, B, C);
-  output Z;
-  input A, B, C;
-`ifndef YOSYS
-  nalto_udp_th23 u0 (Z, A, B, C);
-  specify
-    (A +=> Z) = (0.3575, 0.4510);
-    (B +=> Z) = (0.3355, 0.4628);
-    (C +=> Z) = (0.3337, 0.4552);
+    (A +=> Z) = (0.1919, 0.2743);
+    (B +=> Z) = (0.1969, 0.2868);
+    (C +=> Z) = (0.2011, 0.2903);
   endspecify
 `endif
 endmodule
@@ -467,9 +449,9 @@ module nalto_th23_sst_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th23 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.2474, 0.3836);
-    (B +=> Z) = (0.2608, 0.3946);
-    (C +=> Z) = (0.2555, 0.3865);
+    (A +=> Z) = (0.2474, 0.3835);
+    (B +=> Z) = (0.2608, 0.3947);
+    (C +=> Z) = (0.2555, 0.3864);
   endspecify
 `endif
 endmodule
@@ -485,9 +467,9 @@ module nalto_th33_st_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th33 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.2947, 0.3307);
-    (B +=> Z) = (0.2986, 0.3407);
-    (C +=> Z) = (0.2930, 0.3355);
+    (A +=> Z) = (0.2979, 0.3307);
+    (B +=> Z) = (0.3004, 0.3383);
+    (C +=> Z) = (0.2944, 0.3331);
   endspecify
 `endif
 endmodule
@@ -503,9 +485,9 @@ module nalto_th33_nst_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th33 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.3015, 0.3601);
-    (B +=> Z) = (0.3190, 0.3518);
-    (C +=> Z) = (0.3282, 0.3275);
+    (A +=> Z) = (0.3031, 0.3639);
+    (B +=> Z) = (0.3205, 0.3571);
+    (C +=> Z) = (0.3304, 0.3303);
   endspecify
 `endif
 endmodule
@@ -521,9 +503,9 @@ module nalto_th33_sst_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th33 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.2727, 0.3508);
-    (B +=> Z) = (0.2780, 0.3617);
-    (C +=> Z) = (0.2711, 0.3541);
+    (A +=> Z) = (0.2749, 0.3542);
+    (B +=> Z) = (0.2795, 0.3641);
+    (C +=> Z) = (0.2727, 0.3566);
   endspecify
 `endif
 endmodule
@@ -539,9 +521,9 @@ module nalto_th23w2_st_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th23w2 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.2347, 0.3677);
-    (B +=> Z) = (0.2619, 0.3397);
-    (C +=> Z) = (0.2585, 0.3432);
+    (A +=> Z) = (0.2316, 0.3625);
+    (B +=> Z) = (0.2639, 0.3432);
+    (C +=> Z) = (0.2585, 0.3428);
   endspecify
 `endif
 endmodule
@@ -557,9 +539,9 @@ module nalto_th23w2_nst_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th23w2 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.2404, 0.2592);
-    (B +=> Z) = (0.2061, 0.2459);
-    (C +=> Z) = (0.2126, 0.2503);
+    (A +=> Z) = (0.2374, 0.2554);
+    (B +=> Z) = (0.2040, 0.2428);
+    (C +=> Z) = (0.2093, 0.2475);
   endspecify
 `endif
 endmodule
@@ -575,9 +557,9 @@ module nalto_th23w2_sst_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th23w2 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.2122, 0.3823);
-    (B +=> Z) = (0.2660, 0.4014);
-    (C +=> Z) = (0.2606, 0.3932);
+    (A +=> Z) = (0.2125, 0.3852);
+    (B +=> Z) = (0.2662, 0.4029);
+    (C +=> Z) = (0.2607, 0.3939);
   endspecify
 `endif
 endmodule
@@ -593,9 +575,27 @@ module nalto_th33w2_st_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th33w2 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.3126, 0.4079);
-    (B +=> Z) = (0.3011, 0.4067);
-    (C +=> Z) = (0.3072, 0.4076);
+    (A +=> Z) = (0.3148, 0.4204);
+    (B +=> Z) = (0.3064, 0.4171);
+    (C +=> Z) = (0.3127, 0.4186);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+`ifdef YOSYS
+(* blackbox *)
+`endif
+module nalto_th33w2_nst_1 (Z, A, B, C);
+  output Z;
+  input A, B, C;
+`ifndef YOSYS
+  nalto_udp_th33w2 u0 (Z, A, B, C);
+  specify
+    (A +=> Z) = (0.2066, 0.2423);
+    (B +=> Z) = (0.2128, 0.2528);
+    (C +=> Z) = (0.2086, 0.2463);
   endspecify
 `endif
 endmodule
@@ -611,9 +611,9 @@ module nalto_th33w2_sst_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th33w2 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.2358, 0.3533);
-    (B +=> Z) = (0.2361, 0.3551);
-    (C +=> Z) = (0.2367, 0.3566);
+    (A +=> Z) = (0.2357, 0.3530);
+    (B +=> Z) = (0.2367, 0.3544);
+    (C +=> Z) = (0.2358, 0.3564);
   endspecify
 `endif
 endmodule
@@ -648,10 +648,10 @@ module nalto_th44_st_1 (Z, A, B, C, D);
 `ifndef YOSYS
   nalto_udp_th44 u0 (Z, A, B, C, D);
   specify
-    (A +=> Z) = (0.3555, 0.4069);
-    (B +=> Z) = (0.3628, 0.4240);
-    (C +=> Z) = (0.3604, 0.4272);
-    (D +=> Z) = (0.3613, 0.4256);
+    (A +=> Z) = (0.3538, 0.4043);
+    (B +=> Z) = (0.3617, 0.4255);
+    (C +=> Z) = (0.3591, 0.4240);
+    (D +=> Z) = (0.3571, 0.4220);
   endspecify
 `endif
 endmodule
@@ -667,10 +667,10 @@ module nalto_th44_sst_1 (Z, A, B, C, D);
 `ifndef YOSYS
   nalto_udp_th44 u0 (Z, A, B, C, D);
   specify
-    (A +=> Z) = (0.3146, 0.4558);
-    (B +=> Z) = (0.3278, 0.4805);
-    (C +=> Z) = (0.3245, 0.4816);
-    (D +=> Z) = (0.3213, 0.4755);
+    (A +=> Z) = (0.3176, 0.4606);
+    (B +=> Z) = (0.3299, 0.4840);
+    (C +=> Z) = (0.3267, 0.4852);
+    (D +=> Z) = (0.3233, 0.4790);
   endspecify
 `endif
 endmodule
@@ -686,10 +686,10 @@ module nalto_th24comp_st_1 (Z, A, B, C, D);
 `ifndef YOSYS
   nalto_udp_th24comp u0 (Z, A, B, C, D);
   specify
-    (A +=> Z) = (0.3361, 0.5303);
-    (B +=> Z) = (0.3304, 0.5464);
-    (C +=> Z) = (0.3229, 0.5467);
-    (D +=> Z) = (0.3284, 0.5411);
+    (A +=> Z) = (0.3362, 0.5319);
+    (B +=> Z) = (0.3325, 0.5514);
+    (C +=> Z) = (0.3245, 0.5543);
+    (D +=> Z) = (0.3302, 0.5492);
   endspecify
 `endif
 endmodule
@@ -705,10 +705,10 @@ module nalto_th24comp_sst_1 (Z, A, B, C, D);
 `ifndef YOSYS
   nalto_udp_th24comp u0 (Z, A, B, C, D);
   specify
-    (A +=> Z) = (0.2521, 0.5178);
-    (B +=> Z) = (0.2650, 0.5381);
-    (C +=> Z) = (0.2645, 0.5310);
-    (D +=> Z) = (0.2654, 0.5330);
+    (A +=> Z) = (0.2606, 0.5383);
+    (B +=> Z) = (0.2775, 0.5685);
+    (C +=> Z) = (0.2778, 0.5627);
+    (D +=> Z) = (0.2772, 0.5625);
   endspecify
 `endif
 endmodule
@@ -724,10 +724,10 @@ module nalto_thxor0_sst_1 (Z, A, B, C, D);
 `ifndef YOSYS
   nalto_udp_thxor0 u0 (Z, A, B, C, D);
   specify
-    (A +=> Z) = (0.2646, 0.5465);
-    (B +=> Z) = (0.2594, 0.5551);
-    (C +=> Z) = (0.2909, 0.5840);
-    (D +=> Z) = (0.2860, 0.5759);
+    (A +=> Z) = (0.2550, 0.5223);
+    (B +=> Z) = (0.2490, 0.5253);
+    (C +=> Z) = (0.2768, 0.5498);
+    (D +=> Z) = (0.2711, 0.5403);
   endspecify
 `endif
 endmodule
@@ -743,10 +743,10 @@ module nalto_thand0_sst_1 (Z, A, B, C, D);
 `ifndef YOSYS
   nalto_udp_thand0 u0 (Z, A, B, C, D);
   specify
-    (A +=> Z) = (0.2590, 0.5400);
-    (B +=> Z) = (0.2761, 0.5682);
-    (C +=> Z) = (0.2684, 0.5585);
-    (D +=> Z) = (0.2607, 0.5604);
+    (A +=> Z) = (0.2543, 0.5232);
+    (B +=> Z) = (0.2686, 0.5451);
+    (C +=> Z) = (0.2627, 0.5398);
+    (D +=> Z) = (0.2562, 0.5426);
   endspecify
 `endif
 endmodule
@@ -762,9 +762,9 @@ module nalto_th22n_st_1 (Z, A, B, RST);
 `ifndef YOSYS
   nalto_udp_th22n u0 (Z, A, B, RST);
   specify
-    (A +=> Z) = (0.3031, 0.2741);
-    (B +=> Z) = (0.3017, 0.2736);
-    (RST -=> Z) = (0.2549, 0.2549);
+    (A +=> Z) = (0.3107, 0.2796);
+    (B +=> Z) = (0.3161, 0.2779);
+    (RST -=> Z) = (0.2580, 0.2580);
   endspecify
 `endif
 endmodule
@@ -780,9 +780,9 @@ module nalto_th22n_nst_1 (Z, A, B, RST);
 `ifndef YOSYS
   nalto_udp_th22n u0 (Z, A, B, RST);
   specify
-    (A +=> Z) = (0.2549, 0.2088);
-    (B +=> Z) = (0.2529, 0.2063);
-    (RST -=> Z) = (0.2609, 0.2609);
+    (A +=> Z) = (0.2548, 0.2102);
+    (B +=> Z) = (0.2531, 0.2071);
+    (RST -=> Z) = (0.2584, 0.2584);
   endspecify
 `endif
 endmodule
@@ -798,9 +798,9 @@ module nalto_th22n_sst_1 (Z, A, B, RST);
 `ifndef YOSYS
   nalto_udp_th22n u0 (Z, A, B, RST);
   specify
-    (A +=> Z) = (0.3060, 0.3002);
-    (B +=> Z) = (0.3029, 0.2953);
-    (RST -=> Z) = (0.2472, 0.2472);
+    (A +=> Z) = (0.2967, 0.2910);
+    (B +=> Z) = (0.2940, 0.2864);
+    (RST -=> Z) = (0.2441, 0.2441);
   endspecify
 `endif
 endmodule
@@ -816,27 +816,9 @@ module nalto_th22d_st_1 (Z, A, B, RST);
 `ifndef YOSYS
   nalto_udp_th22d u0 (Z, A, B, RST);
   specify
-    (A +=> Z) = (0.2619, 0.3397);
-    (B +=> Z) = (0.2585, 0.3432);
-    (RST +=> Z) = (0.2348, 0.2348);
-  endspecify
-`endif
-endmodule
-`endcelldefine
-
-`celldefine
-`ifdef YOSYS
-(* blackbox *)
-`endif
-module nalto_th22d_nst_1 (Z, A, B, RST);
-  output Z;
-  input A, B, RST;
-`ifndef YOSYS
-  nalto_udp_th22d u0 (Z, A, B, RST);
-  specify
-    (A +=> Z) = (0.2132, 0.2866);
-    (B +=> Z) = (0.2103, 0.2826);
-    (RST +=> Z) = (0.2357, 0.2357);
+    (A +=> Z) = (0.2639, 0.3432);
+    (B +=> Z) = (0.2585, 0.3428);
+    (RST +=> Z) = (0.2317, 0.2317);
   endspecify
 `endif
 endmodule
@@ -852,9 +834,9 @@ module nalto_th22d_sst_1 (Z, A, B, RST);
 `ifndef YOSYS
   nalto_udp_th22d u0 (Z, A, B, RST);
   specify
-    (A +=> Z) = (0.2475, 0.3804);
-    (B +=> Z) = (0.2424, 0.3808);
-    (RST +=> Z) = (0.2178, 0.2178);
+    (A +=> Z) = (0.2544, 0.3957);
+    (B +=> Z) = (0.2507, 0.3985);
+    (RST +=> Z) = (0.2215, 0.2215);
   endspecify
 `endif
 endmodule
@@ -870,8 +852,8 @@ module nalto_th12b_st_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th12b u0 (Z, A, B);
   specify
-    (A -=> Z) = (0.2672, 0.1361);
-    (B -=> Z) = (0.2710, 0.1395);
+    (A -=> Z) = (0.2641, 0.1349);
+    (B -=> Z) = (0.2689, 0.1387);
   endspecify
 `endif
 endmodule
@@ -887,8 +869,8 @@ module nalto_th12b_nst_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th12b u0 (Z, A, B);
   specify
-    (A -=> Z) = (0.2672, 0.1361);
-    (B -=> Z) = (0.2710, 0.1395);
+    (A -=> Z) = (0.2641, 0.1349);
+    (B -=> Z) = (0.2689, 0.1387);
   endspecify
 `endif
 endmodule
@@ -904,8 +886,8 @@ module nalto_th12b_sst_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th12b u0 (Z, A, B);
   specify
-    (A -=> Z) = (0.2672, 0.1361);
-    (B -=> Z) = (0.2710, 0.1395);
+    (A -=> Z) = (0.2641, 0.1349);
+    (B -=> Z) = (0.2689, 0.1387);
   endspecify
 `endif
 endmodule
