@@ -168,9 +168,9 @@ def render(rows, xors, thumbs) -> str:
         lines += [
             "Not laid out (" + str(len(unsurveyed)) + " cells, `NOT_ROUTED` in "
             "`nalto/flow/build.py`): " + ", ".join(f"`{c}`" for c in unsurveyed)
-            + ". The placement search (`python -m nalto.flow.build --search CELL`, up to "
-            "2 x 900 s per cell) found no placement that routes with every pin reachable "
-            "by a block router.",
+            + ". The placement search (`python -m nalto.flow.build --search CELL`: paddings "
+            "up to 8 empty slots, both contact styles, up to an hour per cell) found no "
+            "placement that routes with every pin reachable by a block router.",
             "",
         ]
     lines += [

@@ -11,7 +11,7 @@ Requested: `extracted`. `extracted` = laid out by our generator, kit LVS clean, 
 | style | extracted | schematic (why) |
 |---|---|---|
 | st | nalto_th22n_st_1, nalto_th22d_st_1, nalto_th12b_st_1, nalto_th44_st_1 | none |
-| nst | nalto_th22n_nst_1, nalto_th22d_nst_1, nalto_th12b_nst_1 | nalto_th44_nst_1 (does not lay out) |
+| nst | nalto_th22n_nst_1, nalto_th12b_nst_1 | nalto_th22d_nst_1 (does not lay out); nalto_th44_nst_1 (does not lay out) |
 | sst | nalto_th22n_sst_1, nalto_th22d_sst_1, nalto_th12b_sst_1, nalto_th44_sst_1 | none |
 | dyn | nalto_th22n_dyn_1, nalto_th22d_dyn_1, nalto_th12b_dyn_1, nalto_th44_dyn_1 | none |
 
@@ -21,14 +21,14 @@ Requested: `extracted`. `extracted` = laid out by our generator, kit LVS clean, 
 
 | style | corner | cycles | TDD ps (5-interval mean) | interval min..max ps | rate MHz | energy per cycle fJ | DATA/NULL wavefronts at stage 0 | run ns |
 |---|---|---|---|---|---|---|---|---|
-| st | typ | yes | 5353.5 | 5353.4..5353.5 | 187 | 844.3 | 10/9 | 50 |
-| st | slow | yes | 8544.1 | 8544.0..8544.3 | 117 | 666.7 | 11/11 | 90 |
-| nst | typ | yes | 4705.1 | 4705.0..4705.2 | 213 | 898.0 | 11/11 | 50 |
-| nst | slow | yes | 7518.6 | 7518.5..7518.6 | 133 | 707.9 | 13/12 | 90 |
-| sst | typ | yes | 4394.8 | 4394.8..4394.8 | 228 | 689.7 | 12/11 | 50 |
-| sst | slow | yes | 6799.1 | 6799.1..6799.1 | 147 | 534.5 | 14/13 | 90 |
-| dyn | typ | yes | 3451.0 | 3451.0..3451.0 | 290 | 515.1 | 15/14 | 50 |
-| dyn | slow | yes | 5502.9 | 5502.9..5502.9 | 182 | 408.2 | 17/16 | 90 |
+| st | typ | yes | 5650.3 | 5650.2..5650.3 | 177 | 886.5 | 9/9 | 50 |
+| st | slow | yes | 9038.6 | 9038.6..9038.7 | 111 | 700.3 | 11/10 | 90 |
+| nst | typ | yes | 4554.9 | 4554.9..4555.0 | 220 | 857.7 | 12/11 | 50 |
+| nst | slow | yes | 7274.5 | 7274.5..7274.6 | 137 | 676.1 | 13/13 | 90 |
+| sst | typ | yes | 4384.0 | 4384.0..4384.0 | 228 | 681.5 | 12/11 | 50 |
+| sst | slow | yes | 6780.9 | 6780.9..6781.0 | 147 | 528.0 | 14/13 | 90 |
+| dyn | typ | yes | 3229.4 | 3229.4..3229.4 | 310 | 502.9 | 16/15 | 50 |
+| dyn | slow | yes | 5136.3 | 5136.3..5136.3 | 195 | 397.8 | 18/18 | 90 |
 
 ## Completion tree (4 bits, one TH44)
 
@@ -36,14 +36,14 @@ Four TH12b (bit Ko's) drive the TH44, loaded as in the ring (the B inputs of 8 T
 
 | style | corner | last Ko -> Ko fall ps | last Ko -> Ko rise ps |
 |---|---|---|---|
-| st | typ | 479.0 | 443.4 |
-| st | slow | 754.5 | 705.2 |
-| nst | typ | 401.0 | 411.1 |
-| nst | slow | 638.3 | 646.4 |
-| sst | typ | 441.7 | 308.7 |
-| sst | slow | 644.7 | 488.2 |
-| dyn | typ | 351.6 | 294.0 |
-| dyn | slow | 551.7 | 469.3 |
+| st | typ | 511.0 | 481.5 |
+| st | slow | 808.0 | 763.2 |
+| nst | typ | 401.4 | 411.2 |
+| nst | slow | 638.9 | 646.4 |
+| sst | typ | 442.0 | 307.8 |
+| sst | slow | 645.1 | 486.9 |
+| dyn | typ | 305.5 | 259.7 |
+| dyn | slow | 481.7 | 412.3 |
 
 ## Keeper robustness (sst)
 
@@ -76,4 +76,4 @@ The ring cycles in sst above, so the regular keeper is overpowered by the set an
 | nalto_th22n_sst_1_weakkeeper | AB -> A | loses | 4.22 |
 | nalto_th22d_sst_1_weakkeeper | AB -> A | loses | 4.19 |
 
-Wall time of the benches: 2263 s (layout attempts, 8 ring, 8 tree and 1 keeper ngspice runs in parallel).
+Wall time of the benches: 412 s (layout attempts, 8 ring, 8 tree and 1 keeper ngspice runs in parallel).

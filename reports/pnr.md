@@ -14,9 +14,10 @@ detailed route at most 20 iterations.
 
 | block | instances (with fill) | NCL cells | core (um) | core area (um^2) | utilisation | wire (um) | DRT violations | DRC | LVS | STA path | P&R s | total s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| adder (`nalto_adder2`) | 301 | 34 | 60.00 x 56.70 | 3402.0 | 16.0 % | 1240.0 | 0 | 0 | PASS | yes | 22.9 | 60.2 |
+| adder (`nalto_adder2`) | 301 | 34 | 60.00 x 56.70 | 3402.0 | 16.0 % | 1262.0 | 0 | 0 | PASS | yes | 42.0 | 100.7 |
+| allcells (`nalto_allcells`) | 297 | 34 | 60.00 x 56.70 | 3402.0 | 17.0 % | 1883.0 | 0 | 0 | PASS | yes | 139.1 | 212.0 |
 
-Whole run (survey, simulation, all blocks): 108 s.
+Whole run (survey, simulation, all blocks): 345 s.
 
 ## Adder mapping
 
@@ -52,19 +53,19 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                      0.000    0.000 ^ input external delay
-   0.025    0.000    0.000    0.000 ^ ki (in)
-   0.008    0.098    0.186    0.186 ^ u24/Z (nalto_th22n_sst_1)
-   0.005    0.047    0.070    0.256 v u30/Z (nalto_th12b_sst_1)
-   0.027    0.185    0.351    0.607 v u33/Z (nalto_th33_sst_1)
-   0.013    0.102    0.276    0.882 v u0/Z (nalto_th22n_sst_1)
-   0.007    0.073    0.199    1.082 v u14/Z (nalto_th22_sst_1)
-   0.011    0.080    0.201    1.282 v u19/Z (nalto_th13_sst_1)
-   0.010    0.110    0.319    1.601 v u21/Z (nalto_th23_sst_1)
-   0.004    0.109    0.398    1.998 v u22/Z (nalto_th34w2_sst_1)
-   0.008    0.083    0.233    2.232 v u26/Z (nalto_th22n_sst_1)
-   0.003    0.075    0.089    2.320 ^ u31/Z (nalto_th12b_sst_1)
-            0.075    0.000    2.320 ^ u33/B (nalto_th33_sst_1)
-                              2.320   data arrival time
+   0.026    0.000    0.000    0.000 ^ ki (in)
+   0.008    0.093    0.177    0.177 ^ u24/Z (nalto_th22n_sst_1)
+   0.006    0.047    0.068    0.245 v u30/Z (nalto_th12b_sst_1)
+   0.031    0.208    0.371    0.617 v u33/Z (nalto_th33_sst_1)
+   0.012    0.100    0.279    0.896 v u0/Z (nalto_th22n_sst_1)
+   0.010    0.087    0.214    1.109 v u14/Z (nalto_th22_sst_1)
+   0.011    0.082    0.215    1.324 v u19/Z (nalto_th13_sst_1)
+   0.010    0.109    0.306    1.630 v u21/Z (nalto_th23_sst_1)
+   0.005    0.106    0.368    1.998 v u22/Z (nalto_th34w2_sst_1)
+   0.011    0.093    0.237    2.236 v u26/Z (nalto_th22n_sst_1)
+   0.003    0.071    0.088    2.323 ^ u31/Z (nalto_th12b_sst_1)
+            0.071    0.000    2.323 ^ u33/B (nalto_th33_sst_1)
+                              2.323   data arrival time
 ---------------------------------------------------------------------------
 (Path is unconstrained)
 ```

@@ -13,8 +13,8 @@ Simulation: Magic extraction with parasitic C, PSP models, 10 fF on Z, inputs dr
 
 | cell | corner | functional | TPLH ps mean (min .. max) | TPHL ps mean (min .. max) | energy/op fJ |
 |---|---|---|---|---|---|
-| nalto_th22_st_1 | typ | PASS | 175.1 (169.4 .. 182.2) | 189.0 (184.0 .. 195.3) | 36.89 |
-| nalto_th22_st_1 | slow | PASS | 281.5 (272.7 .. 292.8) | 301.2 (293.9 .. 311.2) | 29.60 |
+| nalto_th22_st_1 | typ | PASS | 174.9 (168.9 .. 182.1) | 189.2 (184.0 .. 195.8) | 36.89 |
+| nalto_th22_st_1 | slow | PASS | 281.1 (272.0 .. 292.5) | 301.7 (294.1 .. 311.9) | 29.60 |
 
 ## Metal2
 
