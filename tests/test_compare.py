@@ -129,10 +129,38 @@ def test_bistable_held_states_hold_in_dc():
     assert len(r["leakage"]) == 14 and all(1e-12 < x < 1e-9 for x in r["leakage"])
 
 
+def test_metastable_dc_solution_is_relaxed():
+    """TH44 st at slow, held state A=0 B=1 C=0 D=0 with Z=0: the set-stack
+    nodes between the on B and the off A and C transistors end the reaching
+    transient at 0.45 V (DC value 0.075 V, reached by leakage in ~100 us);
+    the `.op` released there landed on the metastable point (Z 0.55 V, zb
+    0.55 V, 7.4 uA). Relaxed 10 ms at DC inputs Z stays at 0.7 uV, and the DC
+    solve from there holds Z = 0 at 0.398 nA x 1.08 V = 0.43 nW (the other 29
+    states 0.40 .. 1.06 nW)."""
+    unit = compare.nalto_unit("nalto_th44_st_1")
+    p = compare.prepare(unit, reuse=True)
+    assert p["ok"], p
+    ins, nz = compare.model("th44")
+    work = compare.RUN_DIR / "test_compare" / "th44_st_slow"
+    r = compare.aux_bench(p["spice"], p["ports"], ins, nz, "slow", unit.name, run_dir=work)
+    assert r["n_held"] == 30 and not r["aux_errors"], r["aux_errors"]
+    assert len(r["leakage"]) == 30 and all(1e-11 < x < 2e-9 for x in r["leakage"])
+    k = sorted(compare.reachable_states(ins, nz)[1]).index(((0, 1, 0, 0), 0))
+    assert r["leakage"][k] < 1e-9
+    # pinned: the first solve loses this state (Z between the rails), the
+    # fallback relaxes this one state alone
+    assert compare._level(compare._printed(work / "leak.log")[f"v(z{k})"], 1.08) is None
+    relaxed = compare._printed(work / "relax.log")
+    assert "v(z1)[last]" not in relaxed and relaxed["v(z0)[last]"] < 1e-3, relaxed
+
+
 def test_lost_hold_is_caught(results):
     """Planted fault: TH22 st with its hold0 network cut off (the damage
     harness's hold0_cut) cannot hold Z = 0 with one input high; at typ the DC
-    solve, started in the state the transient reached, loses both."""
+    solve, started in the state the transient reached, loses both, and so does
+    the fallback: relaxed at DC inputs Z rises through 0.6 V after 0.31 and
+    0.57 ms (a transient of a few hundred ns would still show Z = 0) and the
+    DC solve from there gives Z = 1.2 V."""
     from nalto.verify.damage import make_damage
     from nalto.verify.extract import extract
     work = compare.BUILD / "test_compare" / "hold0_cut"
@@ -143,6 +171,8 @@ def test_lost_hold_is_caught(results):
     lost = sorted(m.split(": DC Z=")[0] for m in r["aux_errors"] if ": DC Z=" in m)
     assert lost == ["held state {'A': 0, 'B': 1} Z=0", "held state {'A': 1, 'B': 0} Z=0"], \
         r["aux_errors"]
+    relaxed = compare._printed(work / "aux" / "relax.log")
+    assert [relaxed[f"v(z{j})[last]"] > 0.9 * 1.2 for j in range(2)] == [True, True], relaxed
     # the same deck passes the undamaged cell (test_pipeline_th22_st_and_kit_and2)
     assert not _row(results, TH22)["aux_errors"]
 

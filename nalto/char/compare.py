@@ -22,7 +22,8 @@ cells sg13g2_and2_1/or2_1/or3_1/and3_1/and4_1:
    then one instance per reachable held state with RST = 0, reached by
    single-input changes in a transient and held, and a DC operating point
    with a nodeset on every node at its voltage at the end of that transient
-   (leakage = VDD x supply current; Z must stay at the held value).
+   (leakage = VDD x supply current; Z must stay at the held value); a state
+   that solve loses is relaxed for 10 ms at DC inputs and solved again.
 Preparation and benches run in parallel (--jobs, default the CPU count), with
 a progress line; the wall time is printed, written to build/compare/ and put
 on the report's last line, which --check ignores.
@@ -187,7 +188,8 @@ def reachable_states(inputs, next_z):
 def aux_bench(spice, ports, inputs, next_z, corner, cell, output="Z", load=10e-15,
               slew=50e-12, run_dir=None, timeout=1800, dynamic=False) -> dict:
     """Energy per DATA vector and leakage per held state (three ngspice runs: energy,
-    the transient that reaches each held state, the DC solve in those states)."""
+    the transient that reaches each held state, the DC solve in those states; two
+    more for the states that solve loses, see _leakage)."""
     import numpy as np
 
     from nalto.char.bench import _node_slots, _sanitize_body, get_corner, read_subckt
@@ -340,41 +342,86 @@ def _leakage(name, file_ports, inputs, reached, output, c, run_dir, timeout, bad
     reached the state (a bistable cell has other DC solutions: the other state
     and the metastable point, which a nodeset on Z alone can land on); once the
     nodesets are released Z must still be at the held value (within 0.1 VDD of
-    its rail). With `floating` a list (dyn cells, whose held node has no DC
-    path), a state that DC loses goes there instead of `bad` and has no
-    leakage value."""
+    its rail). A state the solve loses is first let relax to DC (_relax) and
+    solved again from there; only a state lost then too is reported. With
+    `floating` a list (dyn cells, whose held node has no DC path), a state that
+    DC loses goes there instead of `bad` and has no leakage value."""
     vd = c.vdd
     if not reached:
         return []
-    lines = [f"* nalto compare leakage {name} corner {c.name}", f".lib cornerMOSlv.lib {c.lib}",
-             f".include {run_dir / 'dut.spice'}", f".temp {c.temp}"]
-    for k, ((vec, z), vz0, volts) in enumerate(reached):
-        lines.append(f"V_vdd{k} vdd{k} 0 DC {vd}")
-        levels = dict(zip(inputs, vec))
-        lines += [f"V_{k}_{p} {_net(p, k, output)} 0 DC {vd * levels[p]}" for p in inputs]
-        lines.append(f"Xdut{k} {' '.join(_net(p, k, output) for p in file_ports)} {name}__aux")
-        lines.append(f".nodeset v(z{k})={vz0:.6f}")
-        lines += [f".nodeset v(xdut{k}.{n})={v:.6f}" for n, v in volts.items()]
-    probes = [x for k in range(len(reached)) for x in (f"v(z{k})", f"i(v_vdd{k})")]
-    lines += [".control", "op"] + [f"print {p}" for p in probes] + ["quit", ".endc", ".end"]
-    (run_dir / "leak.cir").write_text("\n".join(lines) + "\n")
-    log = run_dir / "leak.log"
-    with open(log, "w") as fh:
-        proc = subprocess.run(["ngspice", "-b", "leak.cir"], stdout=fh, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, cwd=run_dir, env=tool_env(),
-                              timeout=timeout)
-    vals = _printed(log)
-    if proc.returncode != 0 or any(p not in vals for p in probes):
-        raise NaltoError(f"leakage deck of {name} failed (exit {proc.returncode}); log {log}")
+    run = dict(name=name, file_ports=file_ports, inputs=inputs, output=output, c=c,
+               run_dir=run_dir, timeout=timeout)
+    for old in [*run_dir.glob("relax.*"), *run_dir.glob("leak_relaxed.*")]:
+        old.unlink()                    # a stale fallback deck would mislead
+    vals = _held("leak", reached, ".nodeset", "op", **run)
+    lost = [k for k, ((_, z), _, _) in enumerate(reached) if _level(vals[f"v(z{k})"], vd) != z]
+    if lost:
+        again = _held("leak_relaxed", _relax([reached[k] for k in lost], **run), ".nodeset",
+                      "op", **run)
+        for j, k in enumerate(lost):
+            vals[f"v(z{k})"], vals[f"i(v_vdd{k})"] = again[f"v(z{j})"], again[f"i(v_vdd{j})"]
     leaks = []
     for k, ((vec, z), _, _) in enumerate(reached):
         vz = vals[f"v(z{k})"]
         if _level(vz, vd) != z:
-            msg = f"held state {dict(zip(inputs, vec))} Z={z}: DC Z={vz:.2f} V"
+            msg = (f"held state {dict(zip(inputs, vec))} Z={z}: DC Z={vz:.2f} V "
+                   f"(also after {RELAX * 1e3:g} ms of relaxation)")
             (floating if floating is not None else bad).append(msg)
             continue
         leaks.append(-vals[f"i(v_vdd{k})"] * vd)
     return leaks
+
+
+# s: long enough for leakage to settle an isolated node (th44 st slow: ~100 us)
+# and to lose a held Z a cell cannot hold (hold0_cut TH22 st typ: 0.3 .. 0.6 ms)
+RELAX = 10e-3
+
+
+def _relax(states, **run):
+    """The states after RELAX at DC inputs, from every node at its reached
+    voltage (`.ic`, held in the initial solve, so no uic kick), gear (no
+    ringing). A node isolated by off transistors keeps the transient's charge
+    far from its DC value (th44 st slow, A=0 B=1 C=0 D=0: 0.45 V, DC 0.07 V);
+    Newton released there jumps to the metastable point, the circuit does
+    not: it relaxes to the stable state, or loses Z if it cannot hold it."""
+    inner = list(states[0][2])
+    ends = [f"v(z{k})[last]" for k in range(len(states))] + \
+        [f"v(xdut{k}.{n})[last]" for k in range(len(states)) for n in inner]
+    vals = _held("relax", states, ".ic", f"tran {RELAX / 100:.0e} {RELAX:.0e}", ends,
+                 pre=[".option method=gear"], post=["let last = length(time) - 1"], **run)
+    return [(s, vals[f"v(z{k})[last]"], {n: vals[f"v(xdut{k}.{n})[last]"] for n in inner})
+            for k, (s, _, _) in enumerate(states)]
+
+
+def _held(tag, states, init, analysis, ends=None, pre=(), post=(), *, name, file_ports,
+          inputs, output, c, run_dir, timeout):
+    """One ngspice run in run_dir/<tag>.cir, an instance per held state
+    ((vec, z), v_z, {inner node: volts}) with its inputs at DC and `init`
+    (.nodeset / .ic) on every node: {printed name: value} of `ends` (default
+    V(Z) and the supply current of each instance)."""
+    vd = c.vdd
+    lines = [f"* nalto compare {tag} {name} corner {c.name}", f".lib cornerMOSlv.lib {c.lib}",
+             f".include {run_dir / 'dut.spice'}", f".temp {c.temp}", *pre]
+    for k, ((vec, z), vz0, volts) in enumerate(states):
+        lines.append(f"V_vdd{k} vdd{k} 0 DC {vd}")
+        levels = dict(zip(inputs, vec))
+        lines += [f"V_{k}_{p} {_net(p, k, output)} 0 DC {vd * levels[p]}" for p in inputs]
+        lines.append(f"Xdut{k} {' '.join(_net(p, k, output) for p in file_ports)} {name}__aux")
+        lines.append(f"{init} v(z{k})={vz0:.6f}")
+        lines += [f"{init} v(xdut{k}.{n})={v:.6f}" for n, v in volts.items()]
+    ends = ends or [x for k in range(len(states)) for x in (f"v(z{k})", f"i(v_vdd{k})")]
+    lines += [".control", analysis, *post] + [f"print {e}" for e in ends]
+    lines += ["quit", ".endc", ".end"]
+    (run_dir / f"{tag}.cir").write_text("\n".join(lines) + "\n")
+    log = run_dir / f"{tag}.log"
+    with open(log, "w") as fh:
+        proc = subprocess.run(["ngspice", "-b", f"{tag}.cir"], stdout=fh,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, cwd=run_dir,
+                              env=tool_env(), timeout=timeout)
+    vals = _printed(log)
+    if proc.returncode != 0 or any(e.lower() not in vals for e in ends):
+        raise NaltoError(f"{tag} deck of {name} failed (exit {proc.returncode}); log {log}")
+    return vals
 
 
 def bench_unit(unit: Unit, prep: dict, corner: str) -> dict:
@@ -557,7 +604,10 @@ def render(results) -> str:
         "the inputs at their levels and a `.nodeset` on every node of the cell at its voltage "
         "at the end of that transient (a nodeset on Z alone lets a bistable cell land on its "
         "other state or its metastable point); Z must come out within 0.1 VDD of the held "
-        "rail. In dyn cells a held node has no DC path, so leakage is not given for a dyn cell "
+        "rail. A state that solve loses is relaxed from the same voltages for 10 ms at DC "
+        "inputs (a node isolated by off transistors reaches its DC value by leakage; Newton "
+        "released far from it can land on the metastable point) and solved again from there; "
+        "only a state lost then too is a failure. In dyn cells a held node has no DC path, so leakage is not given for a dyn cell "
         "with such states (`n/a`, with the number of states whose Z the transient or the DC "
         "solution loses).",
         "- Area: our cell's width x 3.78 um row (build/cells), the kit's LEF SIZE; transistors "
