@@ -3,7 +3,9 @@
 #   make cell CELL=name   build one cell (schematic, layout, picture) into build/
 #   make cells [JOBS=n]   survey every cell (kit DRC, LVS) and write reports/cells.md
 #   make pnr              place, route and sign off the NCL adder and the all-cells block
-#   make test             the full check (what CI runs)
+#   make test             the full check (what CI runs), then the unmet list
+#   make release          refuses while the unmet list (brief.yaml) holds a row
+#   make ci-time          time make test on a clean clone on two cores (reports/ci_time.json)
 # Generated files go to build/ (git-ignored).
 
 PYTHON3 ?= python3
@@ -13,9 +15,10 @@ STAMP   := $(VENV)/.installed
 
 export PDK := ihp-sg13g2
 
-.PHONY: library cell check views compare ring cells kitxor test venv clean
+.PHONY: library cell check views compare ring cells kitxor test unmet release ci-time venv clean
 
 JOBS ?= 2
+UNMET_OUT ?= reports/unmet.md
 
 venv: $(STAMP)
 $(STAMP): requirements.txt
@@ -36,6 +39,8 @@ library: $(STAMP)
 	$(PY) -m nalto.views
 	$(PY) -m nalto.char.compare
 	$(PY) -m nalto.char.ring
+	$(PY) -m nalto.flow.pnr
+	$(PY) -m nalto.unmet
 
 cell: $(STAMP)
 	@test -n "$(CELL)" || { echo "usage: make cell CELL=nalto_<gate>_<style>_<drive>"; exit 2; }
@@ -62,8 +67,19 @@ kitxor: $(STAMP)
 pnr: $(STAMP)
 	$(PY) -m nalto.flow.pnr
 
+# the unmet list comes last, whether the tests passed or not; the exit
+# status stays that of the tests
 test: $(STAMP)
-	$(PY) -m pytest -q tests
+	@$(PY) -m pytest -q tests; rc=$$?; $(PY) -m nalto.unmet --out $(UNMET_OUT); exit $$rc
+
+unmet: $(STAMP)
+	$(PY) -m nalto.unmet --out $(UNMET_OUT)
+
+release: $(STAMP)
+	@$(PY) -m nalto.unmet --release --out $(UNMET_OUT)
+
+ci-time: $(STAMP)
+	$(PY) -m nalto.flow.citime
 
 clean:
 	rm -rf build/gds build/cdl build/ext build/png build/runs build/cells build/checks build/damage build/kitxor

@@ -55,6 +55,19 @@ def tool_env() -> dict:
     return env
 
 
+def write_spiceinit(run_dir) -> Path:
+    """The kit's ngspice .spiceinit in run_dir (ngspice reads it from the
+    working folder), with one solver thread: ngspice starts two OpenMP
+    threads of its own whatever OMP_NUM_THREADS says, and runs side by side
+    on a two-core machine then fight for the cores."""
+    kit = kit_path("libs.tech", "ngspice", ".spiceinit")
+    if not kit.is_file():
+        raise NaltoError(f"kit .spiceinit not found: {kit}")
+    out = Path(run_dir) / ".spiceinit"
+    out.write_text("set num_threads=1\n" + kit.read_text())
+    return out
+
+
 def require_tool(name: str) -> str:
     path = shutil.which(name)
     if not path:

@@ -1,23 +1,16 @@
 """The kit-conventions report and conventions.json are current, and a missing
 kit gives a clear NaltoError."""
 import json
-import os
 
 import pytest
 
 from nalto.layout import kit_conventions as kc
 from nalto.paths import NaltoError
 
-needs_pdk = pytest.mark.skipif(not os.environ.get("PDK_ROOT"),
-                               reason="PDK_ROOT not set (kit not installed)")
-
-
-@needs_pdk
 def test_committed_files_are_current(capsys):
     assert kc.main(["--check"]) == 0, capsys.readouterr().out
 
 
-@needs_pdk
 def test_stale_file_is_reported(tmp_path, monkeypatch, capsys):
     stale = tmp_path / "conventions.json"
     data = json.loads(kc.JSON_PATH.read_text())

@@ -10,14 +10,15 @@ import numpy as np
 import pytest
 
 from nalto.char import ring as R
-from nalto.paths import BUILD
+from nalto.paths import BUILD, pdk_root, require_tool
 
 WORK = BUILD / "test_ring" / str(os.getpid())
 
 
-def _have_spice():
-    root = os.environ.get("PDK_ROOT")
-    return shutil.which("ngspice") and root and os.path.isdir(os.path.join(root, "ihp-sg13g2"))
+def _require_spice():
+    """A missing simulator or kit fails the test with one line; it is never a skip."""
+    require_tool("ngspice")
+    pdk_root()
 
 
 # ------------------------------------------------------------ no simulator
@@ -63,8 +64,7 @@ def test_hold_plan_keeps_data_without_all_null():
 # ------------------------------------------------------------ ngspice
 @pytest.fixture(scope="module")
 def sims():
-    if not _have_spice():
-        pytest.skip("ngspice or the IHP kit is missing")
+    _require_spice()
     from nalto.schematic.styles import write_cdl
     WORK.mkdir(parents=True, exist_ok=True)
     nets = R.netlists(R.ring_cells("st"), "schematic")

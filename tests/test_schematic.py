@@ -1,13 +1,12 @@
 """Schematic generators, the switch-level proof, the spice check and the
 transistor count report."""
 import copy
-import os
-import shutil
 
 import pytest
 
 from nalto.logic.gates import RELEASE_GATES, library_cells, parse_gate
-from nalto.paths import NaltoError
+from nalto.paths import NaltoError, pdk_root, require_tool
+from nalto.results import record
 from nalto.schematic import counts, sizing
 from nalto.schematic.netlist import NMOS, PMOS
 from nalto.schematic.nst import conversion, pulldown_plan, pullup_plan
@@ -140,7 +139,9 @@ def test_switch_level_catches_undersized_keeper(cell):
 @pytest.mark.parametrize("style", ["st", "nst", "sst", "dyn"])
 def test_switch_level_catches_swapped_inputs(style):
     cell = f"nalto_th23w2_{style}_1"
-    assert check_cell(cell, swapped(build_subckt(cell))) != []
+    caught = check_cell(cell, swapped(build_subckt(cell))) != []
+    record("damage/th23w2_ab_swap", f"{cell}.switch_level", caught, "the swapped schematic passed")
+    assert caught
 
 
 @pytest.mark.parametrize("cell, role", [("nalto_th23_st_1", "hold1"), ("nalto_th23_st_1", "hold0"),
@@ -150,15 +151,15 @@ def test_switch_level_catches_missing_hold(cell, role):
 
 
 # ---------------------------------------------------------------------- spice
-def _have_spice():
-    root = os.environ.get("PDK_ROOT")
-    return shutil.which("ngspice") and root and os.path.isdir(os.path.join(root, "ihp-sg13g2"))
+def _require_spice():
+    """A missing simulator or kit fails the test with one line; it is never a skip."""
+    require_tool("ngspice")
+    pdk_root()
 
 
 @pytest.fixture(scope="module")
 def spice_results():
-    if not _have_spice():
-        pytest.skip("ngspice or the IHP kit is missing")
+    _require_spice()
     from nalto.schematic.spicecheck import run_cells
     faults = [("nalto_th23w2_st_1", swapped(build_subckt("nalto_th23w2_st_1"))),
               ("nalto_th23w2_nst_1", swapped(build_subckt("nalto_th23w2_nst_1"))),
@@ -175,7 +176,9 @@ def test_spice_cell_passes(spice_results, cell):
 
 @pytest.mark.parametrize("cell", WEAK)
 def test_spice_catches_undersized_keeper(spice_results, cell):
-    assert not spice_results[cell].ok
+    caught = not spice_results[cell].ok
+    record("weakkeeper", f"{cell}.spice_caught", caught, "the undersized keeper held")
+    assert caught
 
 
 @pytest.mark.parametrize("cell", ["nalto_th23w2_st_1_fault", "nalto_th23w2_nst_1_fault",

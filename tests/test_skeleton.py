@@ -79,3 +79,20 @@ def test_missing_tool(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))      # no magic anywhere
     with pytest.raises(NaltoError, match="magic"):
         extract(GDS_DIR / f"{CELL}.gds", CELL, out=tmp_path / "x.spice")
+
+
+def test_wrong_kit_is_refused(monkeypatch, tmp_path):
+    """A PDK_ROOT that holds some other kit (the made-up `nokit`) but not
+    ihp-sg13g2 stops with one line; a preset PDK of another kit is replaced
+    in every tool's environment."""
+    from nalto.paths import pdk_root, tool_env
+    (tmp_path / "nokit").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(NaltoError, match="has no ihp-sg13g2 folder"):
+        pdk_root()
+    env = {**os.environ, "PYTHONPATH": str(ROOT)}
+    r = _run(["nalto.verify.drc", CELL], env=env)
+    assert r.returncode == 2 and "ihp-sg13g2" in r.stderr and "Traceback" not in r.stderr
+    monkeypatch.undo()
+    monkeypatch.setenv("PDK", "nokit")
+    assert tool_env()["PDK"] == "ihp-sg13g2"

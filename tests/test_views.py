@@ -14,6 +14,7 @@ from nalto.flow.build import LIBRARY_CELLS, cell_info
 from nalto.logic.gates import RELEASE_GATES, parse_cell
 from nalto.logic.model import GateModel
 from nalto.paths import BUILD, ROOT, VIEWS
+from nalto.results import record
 from nalto.views import char as ch
 from nalto.views import lef as lefmod
 from nalto.views import liberty as libmod
@@ -85,7 +86,11 @@ def test_lef_macros(prepared):
 
 @pytest.mark.slow
 def test_lef_ports_equal_gds_pins(prepared):
-    assert lefmod.compare_lef_gds(COMMITTED["lef"], CELLS) == []
+    errs = lefmod.compare_lef_gds(COMMITTED["lef"], CELLS)
+    fresh = lefmod.lef_text(CELLS, ext_dir=regen.EXT) == COMMITTED["lef"].read_text()
+    record("views", "lef", fresh and not errs,
+           "; ".join(errs[:3]) or "differs from a regeneration", cells=CELLS)
+    assert errs == []
 
 
 @pytest.mark.slow
@@ -98,32 +103,71 @@ def test_lef_moved_pin_is_caught(prepared):
     bad = WORK / "moved_pin.lef"
     bad.write_text(text[:m.start()] + moved + text[m.end():])
     errs = lefmod.compare_lef_gds(bad, CELLS)
-    assert errs and "pin A" in errs[0]
+    caught = bool(errs) and "pin A" in errs[0]
+    record("damage/lef_pin_moved", "views.lef_vs_gds", caught, "a moved pin went unseen")
+    assert caught
 
 
 # ----------------------------------------------------------------- Liberty
 
+@pytest.fixture(scope="module")
+def liberty_records(prepared, request):
+    """Every library cell characterized at both corners: from build/char
+    where the key matches, else simulated on every core the process may use,
+    with a progress line per cell and corner on the terminal."""
+    from contextlib import nullcontext
+    plugins = request.config.pluginmanager
+    tr, capman = plugins.get_plugin("terminalreporter"), plugins.get_plugin("capturemanager")
+    with capman.global_and_fixture_disabled() if capman else nullcontext():
+        return ch.characterize_many(CELLS, ("typ", "slow"), ext_dir=regen.EXT,
+                                    log=tr.write_line if tr else print)
+
+
 @pytest.mark.slow
 @pytest.mark.parametrize("corner", ["typ", "slow"])
-def test_liberty_keys_match_layout(prepared, corner):
-    """The committed tables come from the current extracted netlists; when
-    this machine holds the characterization cache the text is regenerated
-    and compared byte for byte."""
+def test_liberty_keys_match_layout(liberty_records, corner):
+    """The committed Liberty is, byte for byte, the text regenerated from a
+    characterization of the current extracted netlists (deterministic: the
+    same netlist key gives the same numbers, see
+    test_liberty_characterization_is_deterministic)."""
     committed = COMMITTED[f"lib_{corner}"].read_text()
     parsed = libmod.parse_lib(committed)
-    recs = {}
     for c in CELLS:
-        spice = regen.EXT / f"{c}.spice"
-        assert parsed[c]["key"] == ch.netlist_key(spice, corner), \
-            f"{c} {corner}: Liberty made from another netlist; run `python -m nalto.views`"
-        rec = ch.load_cache(c, corner, spice)
-        if rec is not None:
-            recs[c] = rec
-    if len(recs) == len(CELLS):
-        areas = {c: libmod.cell_area(c) for c in CELLS}
-        assert libmod.lib_text(recs, corner, areas) == committed
-    else:
-        pytest.skip("no characterization cache here: keys checked, text not regenerated")
+        assert parsed[c]["key"] == liberty_records[(c, corner)]["key"], \
+            f"{c} {corner}: Liberty made from another netlist or method; run `python -m nalto.views`"
+    areas = {c: libmod.cell_area(c) for c in CELLS}
+    text = libmod.lib_text({c: liberty_records[(c, corner)] for c in CELLS}, corner, areas)
+    fresh = text == committed
+    first = next((k for k, (a, b) in enumerate(zip(text.splitlines(), committed.splitlines()))
+                  if a != b), None)
+    record("views", f"liberty_{corner}", fresh, "differs from a fresh characterization",
+           cells=CELLS)
+    assert fresh, f"{COMMITTED[f'lib_{corner}']} differs from the regeneration at line " \
+                  f"{first + 1 if first is not None else 'end'}; run `python -m nalto.views`"
+
+
+@pytest.mark.slow
+def test_liberty_characterization_is_deterministic(prepared, tmp_path):
+    """Two Magic extractions of one cell list their coupling capacitors in
+    different orders; the two characterizations (no cache) give the same
+    record, so the same Liberty text."""
+    from concurrent.futures import ProcessPoolExecutor
+    from nalto.paths import GDS_DIR
+    from nalto.verify.extract import extract
+    c, corner = "nalto_th22_st_1", "typ"
+    spices = []
+    for k in range(6):      # Magic's order is arbitrary: extract until two differ
+        spices.append(extract(GDS_DIR / f"{c}.gds", c, out=tmp_path / f"x{k}.spice").path)
+        if spices[-1].read_text() != spices[0].read_text():
+            break
+    a, b = spices[0], spices[-1]
+    assert a.read_text() != b.read_text(), "six extractions in the same order: nothing to test"
+    assert ch.netlist_key(a, corner) == ch.netlist_key(b, corner)
+    with ProcessPoolExecutor(2) as pool:
+        (ra, _), (rb, _) = pool.map(ch.characterize, [c, c], [corner, corner], [a, b])
+    assert ra == rb
+    area = {c: libmod.cell_area(c)}
+    assert libmod.lib_text({c: ra}, corner, area) == libmod.lib_text({c: rb}, corner, area)
 
 
 @pytest.mark.slow
@@ -218,9 +262,7 @@ def test_liberty_agrees_with_bench(prepared, corner):
     agree with the table interpolated there within RESIM_TOL = 10 %."""
     parsed = libmod.parse_lib(COMMITTED[f"lib_{corner}"].read_text())
     assert libmod.RESIM_TOL == 0.10
-    for c in CELLS:
-        rows = libmod.resim_check(c, corner, parsed[c]["arcs"], spice=regen.EXT / f"{c}.spice",
-                                  run_dir=WORK / f"resim_{c}_{corner}")
+    for c, rows in libmod.resim_many(CELLS, corner, parsed, regen.EXT).items():
         assert {(p, d) for p, d, *_ in rows} >= {("A", "rise"), ("A", "fall")}
         bad = [r for r in rows if r[4] > libmod.RESIM_TOL]
         assert not bad, f"{c} {corner}: (pin, dir, table ps, bench ps, error) {bad}"
@@ -245,7 +287,10 @@ def test_liberty_halved_delay_is_caught(prepared):
     assert parsed[c]["arcs"][first][3][3] == pytest.approx(good[first][3][3] / 2, rel=1e-5)
     rows = libmod.resim_check(c, "typ", parsed[c]["arcs"], spice=regen.EXT / f"{c}.spice",
                               run_dir=WORK / "resim_halved")
-    assert any(r[4] > libmod.RESIM_TOL for r in rows)
+    caught = any(r[4] > libmod.RESIM_TOL for r in rows)
+    record("damage/liberty_delay_halved", "views.liberty_vs_bench", caught,
+           "the halved table passed the bench comparison")
+    assert caught
 
 
 def _fake_record(cell):
@@ -288,11 +333,19 @@ def test_verilog_is_fresh(prepared):
 
 @pytest.mark.slow
 def test_verilog_icarus_matches_model(prepared):
+    bad = {}
     for c in CELLS:
         seq = sequence(c)
         assert len(seq) > 2000
         mm = run_icarus(COMMITTED["verilog"], c, seq, work=WORK / "icarus" / c)
-        assert mm == [], f"{c}: {mm[:5]}"
+        if mm:
+            bad[c] = mm[:5]
+    lib = libmod.parse_lib(COMMITTED["lib_typ"].read_text())
+    fresh = vmod.verilog_text(CELLS, lib) == COMMITTED["verilog"].read_text()
+    record("views", "verilog", fresh and not bad,
+           f"Icarus mismatches in {sorted(bad)}" if bad else "differs from a regeneration",
+           cells=CELLS)
+    assert bad == {}, bad
 
 
 def test_verilog_every_release_gate_matches_model(tmp_path):
@@ -310,7 +363,11 @@ def test_verilog_swapped_inputs_are_caught(tmp_path):
     f = tmp_path / "swapped.v"
     f.write_text(vmod.verilog_text([c], udp_override={"th23w2": rows}))
     mm = run_icarus(f, c, work=tmp_path / "w")
-    assert mm and mm[0].startswith("MISMATCH")
+    caught = bool(mm) and mm[0].startswith("MISMATCH")
+    for style in ("st", "nst", "sst"):       # one UDP per gate, shared by its styles
+        record("damage/th23w2_ab_swap", f"nalto_th23w2_{style}_1.icarus", caught,
+               "the swapped UDP passed the walk")
+    assert caught
 
 
 @pytest.mark.parametrize("gate", sorted({parse_cell(c).gate.name for c in LIBRARY_CELLS}

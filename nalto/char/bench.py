@@ -51,7 +51,6 @@ walked like an input. Prints TPLH/TPHL/energy; exits 1 on a functional failure.
 """
 import math
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -60,7 +59,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from nalto.paths import EXT_DIR, RUN_DIR, NaltoError, kit_path, require_tool, stdcell, tool_env
+from nalto.paths import (EXT_DIR, RUN_DIR, NaltoError, require_tool, stdcell, tool_env,
+                         write_spiceinit)
 
 
 @dataclass(frozen=True)
@@ -356,11 +356,14 @@ def run_bench(subckt_file, ports, inputs, next_z: Callable, corner="typ", cell: 
               load: float = 10e-15, slew: float = 50e-12, driver: str = "pwl",
               step_time: float = None, settle: float = None, stress: bool = True,
               stress_nets=None, stress_i: float = 3e-6, max_step: float = 10e-12,
-              run_dir=None, timeout: float = 900, watch=()) -> BenchResult:
+              run_dir=None, timeout: float = 900, watch=(), walk=None,
+              energy: bool = True) -> BenchResult:
     """Simulate the walk on `cell` (subckt in `subckt_file`, port order
     `ports`) and compare Z with next_z(inputs, z_prev) after every step.
     `watch`: internal nets (those the cell has) whose voltages at the start
-    and end of a mismatching step go into the Mismatch."""
+    and end of a mismatching step go into the Mismatch. `walk`: another
+    sequence than make_walk's, same form (starts at NULL); `energy`: False
+    leaves out the energy steps."""
     c = get_corner(corner)
     if driver not in ("pwl", "buf"):
         raise NaltoError(f"unknown driver '{driver}' (pwl or buf)")
@@ -415,7 +418,7 @@ def run_bench(subckt_file, ports, inputs, next_z: Callable, corner="typ", cell: 
                         + "\n".join(sub) + "\n")
 
     # the sequence of steps
-    walk = make_walk(inputs, next_z)
+    walk = walk or make_walk(inputs, next_z)
     z_null = walk[0][2]
     steps, t = [], 0.0
     init_time = max(step_time, 2e-9)
@@ -424,7 +427,7 @@ def run_bench(subckt_file, ports, inputs, next_z: Callable, corner="typ", cell: 
         steps.append(Step(k, t, t + dur, dict(zip(inputs, vec)), [inputs[i] for i in changed],
                           z, "init" if k == 0 else "walk"))
         t += dur
-    ev = energy_vector(inputs, next_z, z_null)
+    ev = energy_vector(inputs, next_z, z_null) if energy else None
     energy_window = None
     if ev is not None:
         null = (0,) * len(inputs)
@@ -498,10 +501,7 @@ def run_bench(subckt_file, ports, inputs, next_z: Callable, corner="typ", cell: 
     ]
     deck_path = run_dir / "bench.cir"
     deck_path.write_text("\n".join(deck) + "\n")
-    spiceinit = kit_path("libs.tech", "ngspice", ".spiceinit")
-    if not spiceinit.is_file():
-        raise NaltoError(f"kit .spiceinit not found: {spiceinit}")
-    shutil.copyfile(spiceinit, run_dir / ".spiceinit")
+    write_spiceinit(run_dir)
 
     log = run_dir / "ngspice.log"
     t0 = time.time()

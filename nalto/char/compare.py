@@ -37,7 +37,6 @@ import difflib
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -47,7 +46,8 @@ from dataclasses import dataclass
 from pathlib import Path
 from statistics import mean
 
-from nalto.paths import BUILD, EXT_DIR, REPORTS, RUN_DIR, NaltoError, kit_path, stdcell, tool_env
+from nalto.paths import (BUILD, EXT_DIR, REPORTS, RUN_DIR, NaltoError, stdcell, tool_env,
+                         write_spiceinit)
 
 REPORT = REPORTS / "style_comparison.md"
 IMG_DIR = REPORTS / "img"
@@ -70,7 +70,7 @@ EXTRA_SIMPLE = {
     "and4": (["A", "B", "C", "D"], lambda v, z: v["A"] & v["B"] & v["C"] & v["D"]),
 }
 
-# Chapter Table 5 (IBM 90 nm), averages: printed in the context section only.
+# Chapter Table 5 (the chapter's 90 nm process), averages: printed in the context section only.
 PUBLISHED = {"tplh_gain": "9 %", "tphl_gain": "32.5 %", "energy_increase": "2.2 %",
              "extra_transistors": "2.3"}
 
@@ -298,7 +298,7 @@ def _tran(tag, levels, tstop, max_step, probes, ends, name, ports, inputs, outpu
     lines += ["let last = length(time) - 1"] + [f"print {e}" for e in ends]
     lines += ["print time[last]", "quit", ".endc", ".end"]
     (run_dir / f"{tag}.cir").write_text("\n".join(lines) + "\n")
-    shutil.copyfile(kit_path("libs.tech", "ngspice", ".spiceinit"), run_dir / ".spiceinit")
+    write_spiceinit(run_dir)
     log = run_dir / f"{tag}.log"
     with open(log, "w") as fh:
         proc = subprocess.run(["ngspice", "-b", f"{tag}.cir"], stdout=fh,
@@ -500,6 +500,31 @@ def run(units, corners=("typ", "slow"), jobs=None, reuse=False, quiet=False) -> 
     wall = time.monotonic() - t0
     return {"units": units, "corners": list(corners), "preps": preps, "benches": benches,
             "wall_s": wall, "jobs": jobs or os.cpu_count()}
+
+
+def record_results(results):
+    """One nalto.results record per Nalto cell and corner (for nalto.unmet):
+    measured (TPLH, TPHL, energy) and the walk and energy/leakage deck agree
+    with the model."""
+    from nalto.results import record
+    for u in results["units"]:
+        if u.style == "kit":
+            continue
+        prep = results["preps"].get(u.name) or {}
+        for c in results["corners"]:
+            b = results["benches"].get((u.name, c))
+            if not prep.get("ok"):
+                why = f"not measured: {prep.get('error') or 'not prepared'}"
+            elif b is None or not b["ok"]:
+                why = f"bench error: {(b or {}).get('error')}"
+            elif not b["passed"] or b.get("aux_errors"):
+                why = f"the walk or the energy/leakage deck disagrees with the model ({b.get('mismatches')} " \
+                      f"walk mismatches, {len(b.get('aux_errors') or [])} deck errors)"
+            elif not (b["tplh"] and b["tphl"] and b["energy"]):
+                why = "no TPLH, TPHL or energy measured"
+            else:
+                why = None
+            record("compare", f"{u.name}_{c}", why is None, why or "", cells=[u.name])
 
 
 # ------------------------------------------------------------------ report
@@ -753,7 +778,7 @@ def render(results) -> str:
     for c in results["corners"]:
         L += [f"![delay and energy per gate and style, {c}](img/style_{c}.png)", ""]
     L += ["## Context: published 90 nm gains (not measured here)", "",
-          "The chapter in `../shared/refs/` (Table 5, IBM CMOS9SF 90 nm, typical corner, 1.2 V, "
+          "The chapter in `../shared/refs/` (Table 5, the chapter's 90 nm process, typical corner, 1.2 V, "
           "27 C, 10 fF, minimum-sized transistors, averaged over all input combinations) reports "
           f"for the new static gates against the original static ones, on average: "
           f"{PUBLISHED['tplh_gain']} faster TPLH, {PUBLISHED['tphl_gain']} faster TPHL, "
@@ -873,6 +898,7 @@ def main(argv=None) -> int:
         print(f"COMPARE ERROR: {exc}", file=sys.stderr)
         return 2
     _dump(results, OUT_DIR / "results.json")
+    record_results(results)
     (OUT_DIR / "wall_time.txt").write_text(f"{results['wall_s']:.1f} s, {results['jobs']} jobs\n")
     text = write_report(results, out, img_dir)
     print(f"wrote {out}; wall time {results['wall_s']:.0f} s on {results['jobs']} jobs")

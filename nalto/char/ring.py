@@ -66,7 +66,6 @@ import hashlib
 import json
 import math
 import os
-import shutil
 import subprocess
 import sys
 import time
@@ -75,8 +74,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from nalto.char.bench import CORNERS, _sanitize_body, get_corner, read_subckt
-from nalto.paths import (BUILD, CDL_DIR, EXT_DIR, GDS_DIR, REPORTS, ROOT, NaltoError,
-                         kit_path, require_tool, tool_env)
+from nalto.paths import (BUILD, CDL_DIR, EXT_DIR, GDS_DIR, REPORTS, ROOT, NaltoError, require_tool,
+                         tool_env, write_spiceinit)
 
 REPORT = REPORTS / "pipeline_rate.md"
 RING_DIR = BUILD / "ring"
@@ -305,7 +304,7 @@ class Run:
 def write_deck(run: Run, deck: Deck, corner, sources: list, with_current=True):
     c = get_corner(corner)
     run.run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(kit_path("libs.tech", "ngspice", ".spiceinit"), run.run_dir / ".spiceinit")
+    write_spiceinit(run.run_dir)
     (run.run_dir / "cells.spice").write_text("\n".join(deck.defs.values()) + "\n")
     probes = [f"v({p})" for p in run.probes] + (["i(v_vdd)"] if with_current else [])
     text = [f"* nalto {run.name} corner {c.name}: {c.lib} {c.vdd} V {c.temp} C",
@@ -837,6 +836,24 @@ def verdicts(res) -> list:
     return out
 
 
+def record_results(res):
+    """nalto.results records (for nalto.unmet): one per ring and tree run,
+    passed when it meets the acceptance and every cell in it is extracted,
+    and one for the keeper test."""
+    from nalto.results import record
+    fails = verdicts(res)
+    for kind, runs in (("ring", res["rings"]), ("tree", res["trees"])):
+        for r in runs:
+            cells = ring_cells(r.style)
+            schem = [c for c in cells if res["nets"][c].source != "extracted"]
+            bad = [f for f in fails if f.startswith(f"{kind} {r.style} {r.corner}:")]
+            why = "; ".join(bad + ([f"schematic netlists: {', '.join(schem)}"] if schem else []))
+            record("bench", f"{kind}_{r.style}_{r.corner}", not why, why,
+                   cells=[c for c in cells if c not in schem])
+    bad = [f for f in fails if f.startswith("keeper:")]
+    record("bench", "keeper", not bad, "; ".join(bad))
+
+
 def _strip_wall(text):
     return "\n".join(ln for ln in text.splitlines() if not ln.startswith(WALL_PREFIX))
 
@@ -868,6 +885,7 @@ def main(argv=None) -> int:
     text = render(res)
     out = Path(args.out)
     bad = verdicts(res)
+    record_results(res)
     for b in bad:
         print(f"FAIL: {b}", file=sys.stderr)
     if args.check:

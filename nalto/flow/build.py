@@ -51,6 +51,7 @@ def build_cell(cell: str, png: bool = True, search: bool = False) -> dict:
     from nalto.layout.cell import SEARCH, WIDE_SEARCH, write_gds
     from nalto.layout.frame import conventions
     from nalto.layout.place import load_hints, to_hint
+    from nalto.results import gds_digest
     from nalto.schematic.netlist import write_atomic
     from nalto.schematic.styles import build_subckt, write_cdl
 
@@ -67,6 +68,7 @@ def build_cell(cell: str, png: bool = True, search: bool = False) -> dict:
     info = {
         "cell": cell,
         "gds": str(gds),
+        "gds_sha": gds_digest(cell),
         "width_um": drawn.width / 1000,
         "sites": drawn.sites,
         "area_um2": round(drawn.width / 1000 * conventions()["row_height"], 4),

@@ -29,6 +29,7 @@ def check_cell(cell: str, corners=CORNERS, drc=None) -> dict:
     run each."""
     from nalto.char.bench import model_for, run_bench
     from nalto.logic.gates import parse_cell
+    from nalto.results import gds_digest
     from nalto.verify.abutment import build_abutment_array
     from nalto.verify.drc import run_drc
     from nalto.verify.extract import extract
@@ -39,7 +40,8 @@ def check_cell(cell: str, corners=CORNERS, drc=None) -> dict:
         if not f.is_file():
             raise NaltoError(f"{f} is missing: run `make cell CELL={cell}` first")
     t0 = time.monotonic()
-    out = {"cell": cell, "checks": {}}
+    # the layout these results hold for (nalto.unmet voids them when it changes)
+    out = {"cell": cell, "gds_sha": gds_digest(cell), "checks": {}}
 
     def record(name, passed, log, **facts):
         out["checks"][name] = {"passed": bool(passed), "log": str(log), **facts}

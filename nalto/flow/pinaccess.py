@@ -223,6 +223,10 @@ def survey(cells) -> list:
         rows = [row for rs in pool.map(lambda cp: probe_cell(*cp), jobs) for row in rs]
     for row in rows:
         row["diagnosis"] = diagnose(macros[row["cell"]], row["pin"])
+    from nalto.results import record
+    for cell, _ in jobs:
+        bad = [r["pin"] for r in rows if r["cell"] == cell and not r["ok"]]
+        record("pin_access", cell, not bad, f"no access to pin(s) {', '.join(bad)}", cells=[cell])
     return rows
 
 

@@ -357,6 +357,12 @@ def run_block(block: str) -> PnrResult:
         render(gds, Path(res.work) / f"{res.top}.png", width_px=500)
     res.seconds["total"] = round(time.monotonic() - t0, 1)
     (Path(res.work) / "result.json").write_text(json.dumps(asdict(res), indent=1) + "\n")
+    from nalto.results import record
+    why = ("" if res.signed_off else
+           f"detailed route: {res.drt_error or f'{res.drt_violations} violations'}" if not res.routed
+           else f"kit DRC {res.drc_total}, LVS {res.lvs}")
+    record("blocks", block, res.signed_off, why, cells=res.cells,
+           utilisation_pct=res.utilisation_pct, pad_sites=PAD_SITES, instances=res.instances)
     return res
 
 

@@ -5,6 +5,7 @@ written as GDS with gdstk.
 assignment (route.py) and the shapes below. Geometry comes only from the
 Frame (rule table + measured kit conventions)."""
 from dataclasses import dataclass, field
+from datetime import datetime
 
 import gdstk
 
@@ -14,6 +15,9 @@ from nalto.layout.place import GAP, HintError, from_hint, placements
 from nalto.layout.route import PDN_M2_HALF, Grid, Net, RouteError, Router, Store, Term
 from nalto.paths import GDS_DIR, NaltoError
 from nalto.schematic.netlist import Subckt
+
+
+GDS_TIMESTAMP = datetime(2026, 1, 1)
 
 
 @dataclass
@@ -125,16 +129,16 @@ def _device_geometry(lay, xs, frame):
     return out
 
 
-# placement search budgets: (placements tried per padding of 0, 2, 4 ...
-# empty slots, safety time limit per contact style in s). A stale hint in a
-# build falls back to the first; `python -m nalto.flow.build --search` takes
-# the second, which only costs more on cells that find no route.
-SEARCH = ((40, 20, 20), 900.0)
-WIDE_SEARCH = ((40, 20, 20, 20, 20), 1800.0)
+# placement search budgets: placements tried per padding of 0, 2, 4 ...
+# empty slots, per contact style; a count, never seconds, so that the result
+# does not depend on the machine. A stale hint in a build falls back to the
+# first; `python -m nalto.flow.build --search` takes the second, which only
+# costs more on cells that find no route.
+SEARCH = (40, 20, 20)
+WIDE_SEARCH = (40, 20, 20, 20, 20)
 
 
-def place_and_route(sub: Subckt, pins, hint=None, patience=4, max_tries=SEARCH[0],
-                    time_limit=SEARCH[1], log=None):
+def place_and_route(sub: Subckt, pins, hint=None, patience=4, max_tries=SEARCH, log=None):
     """With a placement hint (place.from_hint, plus its contact style), route
     that placement; if the hint is stale or does not route, search (and say
     so through `log`). The search runs once per contact style (Frame) and
@@ -162,7 +166,7 @@ def place_and_route(sub: Subckt, pins, hint=None, patience=4, max_tries=SEARCH[0
     cands = placements(ndev, pdev, pins)
     best, tried, seconds = None, 0, 0.0
     for lanes in (True, False):
-        res, n, s = _search(sub, pins, Frame(wn, wp, lanes), cands, patience, max_tries, time_limit)
+        res, n, s = _search(sub, pins, Frame(wn, wp, lanes), cands, patience, max_tries)
         tried, seconds = tried + n, seconds + s
         if res is not None and (best is None or _key(res) < _key(best)):
             best = res
@@ -177,13 +181,12 @@ def _key(res):
     return (res["sites"] + len(res["metal2"]), len(res["metal2"]), res["sites"])
 
 
-def _search(sub, pins, frame, cands, patience, max_tries, time_limit):
+def _search(sub, pins, frame, cands, patience, max_tries):
     """Candidates come in order of channel density, width and estimated
     wire length; after the first routed one, `patience` more are tried.
     The budget is a count of placements (`max_tries`, one entry per padding
-    of 0, 2, 4 ... empty slots), so the
-    result does not depend on machine load; `time_limit` is only a safety
-    net. Returns (best result or None, placements tried, seconds)."""
+    of 0, 2, 4 ... empty slots), so the result does not depend on machine
+    load. Returns (best result or None, placements tried, seconds)."""
     import time
     t0 = time.monotonic()
     best, since_best, tried = None, 0, 0
@@ -197,7 +200,7 @@ def _search(sub, pins, frame, cands, patience, max_tries, time_limit):
             if best is not None:
                 if sites >= _key(best)[0] or since_best >= patience:
                     break
-            if tried_here >= budget or time.monotonic() - t0 > time_limit:
+            if tried_here >= budget:
                 break
             tried += 1
             tried_here += 1
@@ -348,7 +351,7 @@ def _metal1_island(store, net, seed):
 def draw_cell(sub: Subckt, hint=None, log=None, budget=SEARCH) -> Drawn:
     _check_devices(sub)
     pins = [p for p in sub.pins if p not in ("VDD", "VSS")]
-    res = place_and_route(sub, pins, hint=hint, log=log, max_tries=budget[0], time_limit=budget[1])
+    res = place_and_route(sub, pins, hint=hint, log=log, max_tries=budget)
     frame, pl, width, sites = res["frame"], res["pl"], res["width"], res["sites"]
     cell = gdstk.Cell(sub.name)
     S = Shapes(cell)
@@ -419,6 +422,7 @@ def write_gds(sub: Subckt, out=None, hint=None, log=None, budget=SEARCH) -> tupl
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(drawn.cell)
     tmp = out.with_name(out.name + ".tmp")
-    lib.write_gds(str(tmp))
+    # a fixed timestamp: the same cell gives the same GDS bytes on every build
+    lib.write_gds(str(tmp), timestamp=GDS_TIMESTAMP)
     tmp.replace(out)
     return out, drawn

@@ -10,7 +10,6 @@ network, sst keeper) barely moves; a floating node or an undersized keeper
 loses it and Z goes wrong. dyn cells are not stressed: they keep their state
 on charge by design."""
 import os
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -18,7 +17,7 @@ from pathlib import Path
 
 from nalto.logic.gates import parse_cell
 from nalto.logic.model import GateModel
-from nalto.paths import RUN_DIR, NaltoError, kit_path, require_tool, tool_env
+from nalto.paths import RUN_DIR, NaltoError, require_tool, tool_env, write_spiceinit
 from nalto.schematic.netlist import Subckt
 
 VDD = 1.2
@@ -162,7 +161,7 @@ def run_cell(cell_name: str, sub: Subckt = None, workdir: Path = None) -> Result
     text, samples = deck(sub, cell.style, model, seq)
     work = Path(workdir or RUN_DIR / "spicecheck" / sub.name)
     work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_path("libs.tech", "ngspice", ".spiceinit"), work / ".spiceinit")
+    write_spiceinit(work)
     (work / "deck.sp").write_text(text)
     (work / "z.dat").unlink(missing_ok=True)
     # one thread per run (we run cells in parallel) and no OpenMP spin-waiting:

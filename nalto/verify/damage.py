@@ -828,8 +828,21 @@ def run_library(cells=None, jobs: int = None, work=None, bench_cells=BENCH_CELLS
             rows.append(DamageRow(name, "-", why, "", "", True, False, cell, applicable=False))
     order = {d.name: i for i, d in enumerate(DAMAGES)}
     rows.sort(key=lambda r: (order.get(r.damage, 99), cells.index(r.cell), r.check))
+    record_rows(rows)
     log(f"damage: done in {time.time() - t0:.1f} s wall")
     return rows
+
+
+def record_rows(rows):
+    """One nalto.results record per damage, cell and check (for nalto.unmet):
+    passed when the damaged copy is caught and the undamaged cell passes;
+    `<cell>.na` where the cell has nothing the damage can hit."""
+    from nalto.results import record
+    for r in rows:
+        name = f"{r.cell}.na" if not r.applicable else f"{r.cell}.{r.check.replace(':', '_')}"
+        record(f"damage/{r.damage}", name, r.ok,
+               "" if r.ok else f"{r.verdict}: undamaged {r.clean}, damaged {r.damaged}",
+               cells=[r.cell], detail=r.detail)
 
 
 def _rules(counter):

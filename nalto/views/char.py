@@ -11,64 +11,94 @@ candidate with the fewest asserted inputs before the flip is kept (ties: the
 first in vector order); its pre-state is written into the cache so that a
 re-simulation uses the same side inputs.
 
-One ngspice run per input slew and load group holds one DUT instance per
-output load (each with its own supply and input sources); the loads are split
-in two groups (0.001..0.0648 pF and 0.108..0.3 pF) so that the small loads
-run with a third of the settle time. Every instance walks
-the same timeline: from NULL, setup flips (fast ramps) bring it to the
-pre-state of an arc, then the measured flip ramps with the run's slew. Each
-step lasts ramp + settle (for a setup flip that keeps Z, a fixed third of
-the large-load settle time, whatever the load group: only internal nodes
-move, and they must be at rest before the next measured edge, whose energy
-would otherwise include theirs); the settle time is checked (Z must be within 5 % of
-its model rail at the end of every step in every instance) and doubled
-automatically when too short.
-
 Slew: 20-80 % of VDD, like the kit's Liberty (linear ramp of slew/0.6).
 Delay: 50 % of the input to 50 % of Z. Transition: 20-80 % time of Z.
 Internal energy: supply energy of the instance over the step, less the
-static current before the edge times the step, less C_load*VDD*dV(Z) on a
-Z rise (the energy the supply put into the load, which a tool counts as
-switching power). Pin capacitance: the
-charge the input source delivers over the edge divided by VDD, mean over the
-slews at the smallest load (rise and fall separately).
-Leakage: for every reachable state (vector, Z), the DC operating point of
-an instance walked into that state (see run_leakage), supply current times
-VDD.
+leakage of the arc's pre-state (from run_leakage) over the step, less
+C_load*VDD*dV(Z) on a Z rise (the energy the supply put into the load, which
+a tool counts as switching power). Pin capacitance: the charge the input
+source delivers over the edge divided by VDD, mean over the slews at the
+smallest load (rise and fall separately). Leakage: see run_leakage.
 
-ngspice runs with OMP_NUM_THREADS=1 OMP_WAIT_POLICY=passive so that parallel
-runs do not fight for cores.
+Runs
+----
+Per cell and corner: the leakage run, then one run per output load (7),
+each with one DUT instance that walks every input slew in turn (events()):
+for each slew, for each arc, single-input setup flips (SETUP_RAMP_PS ramps)
+bring it from where it is to the arc's pre-state, then the measured flip
+ramps with that slew. One instance per run because the instances of a run
+share its time points, so each pays for the others' edges (measured: 5
+loads in one run cost 6 % more than 5 runs; a run start is 0.1 s).
+
+A step lasts until Z is within SETTLED (0.5 %) of its rail, then REST_PS
+more so that internal nodes come to rest before the next edge. The Z part
+is sized from measured transitions: at the two smallest loads it is the ramp
+plus SETTLE0_PS; at every further load it is the time Z took at the two
+previous loads, extrapolated linearly in load, times MARGIN. Every step is
+checked (a switching step must bring Z within SETTLED of its model rail
+before its rest, every step must leave Z within 5 % of it at its end); a
+run that fails is repeated with the Z parts doubled, at most 3 times.
+
+Solver: one thread (`set num_threads=1` in the run's .spiceinit: ngspice
+sets two OpenMP threads itself whatever OMP_NUM_THREADS says, which cost
+1.6x the CPU), fixed options SOLVER and MAX_STEP. The time steps come from
+the truncation-error control: the default chgtol (1e-14 C, more than a cell
+node holds) switches it off, 1e-15 with trtol 0.1 makes it resolve the
+edges, and the 0.5 ns cap only bounds the quiet stretches; crossings are
+read on a monotone cubic (PCHIP) through the time points. Against a
+reference on the same steps (reltol 1e-5, chgtol 1e-18, within 0.025 % of a
+1 ps fixed step) the tables of TH22 st, TH44 sst and TH12b st at both
+corners are within 0.35 % in delay and 0.85 % in transition. The former
+method was up to 6.9 % off in transition (its fixed 10 ps step at the
+fastest slew and smallest load) and 5 % in delay (TH12b st slow, 0.3 pF: its
+5 % settle check let a falling edge start from 97.4 % of VDD).
+
+Determinism: the same netlist_key gives the same record on every run and
+machine load. Magic writes its coupling capacitors in another order on every
+extraction, so the DUT goes into each deck in the canonical order of
+canonical_netlist, elements named by position; every time is a whole
+picosecond; a deck holds nothing but what the key covers (no paths); ngspice
+runs one thread with fixed options, and every limit is a count (the
+subprocess timeout is a safety net that fails). Every number of the record
+is rounded to SIG_DIGITS (4) significant digits: the method is within a few
+0.1 % of the reference, so a fifth digit would be noise.
 """
 import hashlib
 import json
+import math
 import os
-import re
 import shutil
 import subprocess
+import tempfile
 import time
 from collections import deque
 from dataclasses import dataclass
 from pathlib import Path
 
-from nalto.char.bench import CORNERS, _pwl, _sanitize_body, get_corner, read_subckt
+from nalto.char.bench import _sanitize_body, get_corner, read_subckt
 from nalto.logic.gates import parse_cell
 from nalto.logic.model import GateModel
-from nalto.paths import BUILD, EXT_DIR, RUN_DIR, NaltoError, kit_path, require_tool, tool_env
+from nalto.paths import BUILD, EXT_DIR, RUN_DIR, NaltoError, require_tool, tool_env, write_spiceinit
 
-CHAR_VERSION = 5            # bump when the method changes (invalidates caches)
+CHAR_VERSION = 6            # bump when the method changes (invalidates caches)
 CACHE_DIR = BUILD / "char"
+SIG_DIGITS = 4
 
 # Axes as in the kit's TIMING_DELAY_7x7ds1 template (ns, pF).
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 SLEW_LO, SLEW_HI = 0.2, 0.8                 # slew thresholds (fraction of VDD)
-SETUP_RAMP = SLEWS[0] / (SLEW_HI - SLEW_LO) * 1e-9
-SETTLE = {"typ": 3e-9, "slow": 6e-9}         # first try; doubled when too short
-QUIET = 1 / 3                               # settle share of a setup flip that keeps Z
-# Loads split into runs by settle time: (load indices, share of SETTLE).
-LOAD_GROUPS = (((0, 1, 2, 3), 1 / 3), ((4, 5, 6), 1.0))
-MAX_STEP = 10e-12                           # see toolchain.md: <1 ps delay error
-LEAK_MAX_STEP = 0.5e-9
+SETUP_RAMP_PS = 31                          # setup flips: the fastest slew's ramp
+REST_PS = {"typ": 1000, "slow": 2000}       # after Z settled: internal nodes
+SETTLE0_PS = {"typ": 1500, "slow": 2500}    # Z part (after the ramp) at the two smallest loads
+SETTLED = 0.005                             # Z within 0.5 % of its rail: switching done
+MARGIN = 1.25                               # on the extrapolated Z time
+TRIES = 4                                   # first run and three doublings
+SOLVER = "reltol=1e-3 chgtol=1e-15 trtol=0.1"
+TSTEP, MAX_STEP = 10e-12, 0.5e-9
+LEAK_HOLD = 1e-3                            # leakage: hold after the walk (s)
+LEAK_SOLVER = "method=gear abstol=1e-15"
+GRID_PS = 10                                # step lengths: whole multiples
 
 
 @dataclass(frozen=True)
@@ -78,6 +108,17 @@ class ArcPlan:
     z_dir: str              # 'rise' / 'fall' of Z
     pre: tuple              # input vector before the flip (over model.inputs)
     z_pre: int
+
+
+@dataclass(frozen=True)
+class Event:
+    """One step of a run: input `pin` (an index) ramps at its start."""
+    vec: tuple              # input vector after the step
+    pin: int                # None for the start (NULL)
+    arc: int                # index into plan_arcs, or None for a setup step
+    slew: int               # index into SLEWS for a measured step, else None
+    z: int                  # model Z after the step
+    z_before: int
 
 
 def _nz(model, vec, z):
@@ -173,20 +214,25 @@ def _path(model, cur, goal):
     raise NaltoError(f"state {goal} unreachable")
 
 
-def timeline(model, arcs):
-    """[(vector, changed index, arc index or None, expected z)], first = NULL."""
+def events(model, arcs) -> list:
+    """The steps of every run: the NULL start, then for every slew, for every
+    arc, the setup flips from the current state to the arc's pre-state and
+    the measured flip."""
     cur = start_state(model)
-    steps = [(cur[0], None, None, cur[1])]
-    for k, a in enumerate(arcs):
-        for i in _path(model, cur, (a.pre, a.z_pre)):
+    out = [Event(cur[0], None, None, None, cur[1], cur[1])]
+    for s in range(len(SLEWS)):
+        for k, a in enumerate(arcs):
+            for i in _path(model, cur, (a.pre, a.z_pre)):
+                v2 = _flip(cur[0], i)
+                nxt = (v2, _nz(model, v2, cur[1]))
+                out.append(Event(v2, i, None, None, nxt[1], cur[1]))
+                cur = nxt
+            i = model.inputs.index(a.pin)
             v2 = _flip(cur[0], i)
-            cur = (v2, _nz(model, v2, cur[1]))
-            steps.append((cur[0], i, None, cur[1]))
-        i = model.inputs.index(a.pin)
-        v2 = _flip(cur[0], i)
-        cur = (v2, _nz(model, v2, cur[1]))
-        steps.append((cur[0], i, k, cur[1]))
-    return steps
+            nxt = (v2, _nz(model, v2, cur[1]))
+            out.append(Event(v2, i, k, s, nxt[1], cur[1]))
+            cur = nxt
+    return out
 
 
 # ----------------------------------------------------------------- netlist
@@ -196,15 +242,16 @@ def netlist_key(spice: Path, corner) -> str:
     c = get_corner(corner)
     h = hashlib.sha256()
     h.update(canonical_netlist(spice).encode())
-    h.update(json.dumps([CHAR_VERSION, c.lib, c.vdd, c.temp, SLEWS, LOADS,
-                         SLEW_LO, SLEW_HI, MAX_STEP, QUIET, SETTLE[c.name], LOAD_GROUPS]).encode())
+    h.update(json.dumps([CHAR_VERSION, c.lib, c.vdd, c.temp, SLEWS, LOADS, SLEW_LO, SLEW_HI,
+                         SETUP_RAMP_PS, REST_PS[c.name], SETTLE0_PS[c.name], SETTLED, MARGIN,
+                         GRID_PS, SOLVER, TSTEP, MAX_STEP, LEAK_HOLD, LEAK_SOLVER,
+                         SIG_DIGITS]).encode())
     return h.hexdigest()[:16]
 
 
-def canonical_netlist(spice: Path) -> str:
-    """The netlist as a sorted multiset of element lines without element
-    names (capacitor nodes sorted): Magic writes its coupling capacitors in
-    a different order on every run, so the raw text cannot be hashed."""
+def _canonical(spice: Path):
+    """(name, sorted ports, sorted element lines without names): capacitor
+    nodes sorted, everything else as Magic wrote it."""
     name, ports, body, others = read_subckt(spice)
     lines = []
     for ln in others + body:
@@ -217,16 +264,34 @@ def canonical_netlist(spice: Path) -> str:
             lines.append(" ".join(tok))
         else:
             lines.append(tok[0][0].upper() + " " + " ".join(tok[1:]))
-    return f"{name} {' '.join(sorted(ports))}\n" + "\n".join(sorted(lines)) + "\n"
+    return name, sorted(ports), sorted(lines), others
 
 
-def _dut(spice: Path, cell: str, run_dir: Path):
-    name, ports, body, others = read_subckt(spice, cell)
+def canonical_netlist(spice: Path) -> str:
+    """The netlist as a sorted multiset of element lines without element
+    names (capacitor nodes sorted): Magic writes its coupling capacitors in
+    a different order on every run, so the raw text cannot be hashed."""
+    name, ports, lines, _ = _canonical(spice)
+    return f"{name} {' '.join(ports)}\n" + "\n".join(lines) + "\n"
+
+
+def dut_subckt(spice: Path, cell: str):
+    """(name, ports, text) of the DUT as a .subckt in canonical order: ports
+    sorted, element lines sorted, named by kind and position. The same
+    netlist_key gives the same text whatever order Magic wrote."""
+    name, ports, lines, others = _canonical(spice)
+    if name != cell:
+        raise NaltoError(f"{spice}: last subckt is {name}, not {cell}")
+    if others or any(ln.startswith(".") for ln in lines):
+        raise NaltoError(f"{spice}: expected one flat .subckt {cell}")
+    count, body = {}, []
+    for ln in lines:
+        kind, rest = ln.split(" ", 1)
+        count[kind] = count.get(kind, 0) + 1
+        body.append(f"{kind}{count[kind] - 1} {rest}")
     body, _ = _sanitize_body(body, ports)
-    f = run_dir / "dut.spice"
-    f.write_text("\n".join(others) + "\n" + f".subckt {name} {' '.join(ports)}\n"
-                 + "\n".join(body) + "\n.ends\n")
-    return name, ports, f
+    text = f".subckt {name} {' '.join(ports)}\n" + "\n".join(body) + "\n.ends\n"
+    return name, ports, text
 
 
 def _child_cpu():
@@ -235,280 +300,339 @@ def _child_cpu():
     return r.ru_utime + r.ru_stime
 
 
-def _run_ngspice(deck_lines, run_dir: Path, timeout=3600):
+def _ngspice(deck_lines, run_dir: Path, timeout=1800):
+    """Run one deck in run_dir (its own .spiceinit: the kit's, one thread).
+    The timeout is a safety net only: reaching it is a failure."""
     ngspice = require_tool("ngspice")
-    deck = run_dir / "char.cir"
-    deck.write_text("\n".join(deck_lines) + "\n")
-    spiceinit = kit_path("libs.tech", "ngspice", ".spiceinit")
-    shutil.copyfile(spiceinit, run_dir / ".spiceinit")
+    data = run_dir / "wave.txt"
+    data.unlink(missing_ok=True)            # a rerun must not read the last run's waves
+    (run_dir / "deck.cir").write_text("\n".join(deck_lines) + "\n")
+    write_spiceinit(run_dir)
     env = {**tool_env(), "OMP_NUM_THREADS": "1", "OMP_WAIT_POLICY": "passive"}
     log = run_dir / "ngspice.log"
     with open(log, "w") as fh:
         try:
-            proc = subprocess.run([ngspice, "-b", deck.name], stdout=fh, stderr=subprocess.STDOUT,
+            proc = subprocess.run([ngspice, "-b", "deck.cir"], stdout=fh, stderr=subprocess.STDOUT,
                                   stdin=subprocess.DEVNULL, cwd=run_dir, env=env, timeout=timeout)
         except subprocess.TimeoutExpired as exc:
             raise NaltoError(f"ngspice timed out; log {log}") from exc
-    data = run_dir / "wave.txt"
     if proc.returncode != 0 or not data.is_file():
         raise NaltoError(f"ngspice failed (exit {proc.returncode}); log {log}")
     import numpy as np
-    arr = np.loadtxt(data, skiprows=1)
-    return arr, log
+    return np.loadtxt(data, skiprows=1, ndmin=2), log
 
 
-# ----------------------------------------------------------------- one slew
+def _pwl(points_ps):
+    """PWL source text from [(time ps, volts)], times as exact picoseconds."""
+    parts = [f"{t}e-12 {v:g}" for t, v in points_ps]
+    lines, cur = [], "PWL("
+    for p in parts:
+        if len(cur) > 70:
+            lines.append(cur)
+            cur = "+ "
+        cur += p + " "
+    lines.append(cur.rstrip() + ")")
+    return "\n".join(lines)
+
+
+def _control(saves, tstop, solver_max_step):
+    return [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+            f"save {' '.join(saves)}",
+            f"tran {TSTEP:.3e} {tstop:.6e} 0 {solver_max_step:.3e}",
+            f"wrdata wave.txt {' '.join(saves)}", "quit", ".endc", ".end"]
+
+
+# ----------------------------------------------------------------- waveforms
 
 def _crossing(tt, sig, level, ta, tb, rising):
+    """First crossing of `level` in [ta, tb], on the monotone cubic (PCHIP,
+    Fritsch-Carlson slopes) through the time points; None if none."""
     import numpy as np
     i0, i1 = np.searchsorted(tt, ta), np.searchsorted(tt, tb)
     for i in range(max(i0, 1), min(i1 + 1, len(tt))):
         a, b = sig[i - 1], sig[i]
         if (rising and a < level <= b) or (not rising and a > level >= b):
-            return tt[i - 1] + (level - a) * (tt[i] - tt[i - 1]) / (b - a)
-    return None
+            break
+    else:
+        return None
+    t0, h = tt[i - 1], tt[i] - tt[i - 1]
+    m0, m1 = _pchip_slope(tt, sig, i - 1) * h, _pchip_slope(tt, sig, i) * h
+
+    def f(u):           # cubic Hermite on [t(i-1), t(i)] minus the level
+        return ((2 * u ** 3 - 3 * u ** 2 + 1) * a + (u ** 3 - 2 * u ** 2 + u) * m0
+                + (3 * u ** 2 - 2 * u ** 3) * b + (u ** 3 - u ** 2) * m1 - level)
+    lo, hi, flo = 0.0, 1.0, f(0.0)
+    for _ in range(50):          # bisection: the cubic is monotone on the interval
+        mid = (lo + hi) / 2
+        fm = f(mid)
+        if (fm < 0) == (flo < 0):
+            lo, flo = mid, fm
+        else:
+            hi = mid
+    return float(t0 + (lo + hi) / 2 * h)
 
 
-def run_slew(cell, spice, corner, slew_ns, loads=LOADS, run_dir=None, settle=None):
-    """Simulate every arc at one input slew and all loads. Returns
-    {'arcs': [{'delay': [..per load], 'trans': [..], 'energy': [..]}],
-     'cap': {pin: {'rise': C, 'fall': C}} at the smallest load, 'seconds': s,
-     'settle': s}."""
+def _pchip_slope(tt, y, k):
+    n = len(tt)
+    if k == 0 or k == n - 1:
+        j0, j1 = max(k - 1, 0), min(k + 1, n - 1)
+        return (y[j1] - y[j0]) / (tt[j1] - tt[j0])
+    h0, h1 = tt[k] - tt[k - 1], tt[k + 1] - tt[k]
+    d0, d1 = (y[k] - y[k - 1]) / h0, (y[k + 1] - y[k]) / h1
+    if d0 * d1 <= 0:
+        return 0.0
+    w1, w2 = 2 * h1 + h0, h1 + 2 * h0
+    return (w1 + w2) / (w1 / d0 + w2 / d1)
+
+
+def _integral(tt, y, ta, tb):
+    """Trapezoid integral of the piecewise-linear y over [ta, tb]."""
     import numpy as np
+    inner = (tt > ta) & (tt < tb)
+    t = np.concatenate(([ta], tt[inner], [tb]))
+    v = np.concatenate(([np.interp(ta, tt, y)], y[inner], [np.interp(tb, tt, y)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2)
+
+
+# ----------------------------------------------------------------- one load
+
+class _Short(NaltoError):
+    """A step was too short for Z: the run is repeated with longer steps."""
+
+
+def _ramp_ps(ev):
+    if ev.pin is None:
+        return 0
+    return SETUP_RAMP_PS if ev.slew is None else round(SLEWS[ev.slew] / (SLEW_HI - SLEW_LO) * 1000)
+
+
+def _grid(ps):
+    return int(math.ceil(ps / GRID_PS - 1e-9)) * GRID_PS
+
+
+def step_lengths(evs, zpart_ps, corner):
+    """Length (ps) of every step: the Z part (switching steps) or the ramp,
+    then the rest."""
+    rest = REST_PS[get_corner(corner).name]
+    return [_grid(max(_ramp_ps(ev), zpart_ps[k]) + rest) for k, ev in enumerate(evs)]
+
+
+def run_load(cell, spice, corner, load, zpart_ps, run_dir, i_static):
+    """One ngspice run: one DUT instance into `load` pF walks events().
+    zpart_ps: per step, the time (ps) Z may take to settle (0 when Z holds);
+    i_static: {arc: static current (A) the supply gives the arc's pre-state}.
+    Returns {'delay'|'trans'|'energy': {(arc, slew): value},
+    'cap': {(pin, dir): [C per measured edge]}, 'tz': [s per step or None]};
+    raises _Short when a step was too short for Z."""
     c = get_corner(corner)
     model = GateModel(parse_cell(cell).gate)
-    arcs = plan_arcs(model)
-    steps = timeline(model, arcs)
+    evs = events(model, plan_arcs(model))
     ins = model.inputs
-    run_dir = Path(run_dir or RUN_DIR / "char" / f"{cell}_{c.name}_s{slew_ns:g}").resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    name, ports, dut = _dut(spice, cell, run_dir)
+    name, ports, subckt = dut_subckt(spice, cell)
     for p in ins + ["Z", "VDD", "VSS"]:
         if p not in ports:
             raise NaltoError(f"{spice}: subckt {name} has no port {p} (ports {ports})")
-    ramp = slew_ns * 1e-9 / (SLEW_HI - SLEW_LO)
-    settle = settle or SETTLE[c.name]
     vd = c.vdd
-    t0, cpu0 = time.time(), _child_cpu()
-    for attempt in range(4):
-        # step times
-        times, t, zprev = [], 0.0, None
-        for k, (vec, chg, arc, z) in enumerate(steps):
-            r = 0.0 if chg is None else (ramp if arc is not None else SETUP_RAMP)
-            quiet = arc is None and k and z == zprev     # setup flip, Z holds
-            dur = (SETTLE[c.name] * QUIET + r) if quiet else (settle + r)
-            zprev = z
-            times.append((t, t + dur, r))
-            t += dur
-        tstop = t
-        deck = [f"* nalto char {cell} {c.name} slew {slew_ns} ns",
-                f".lib cornerMOSlv.lib {c.lib}", f".include {dut}", f".temp {c.temp}"]
-        saves = []
-        for j, load in enumerate(loads):
-            for p in ins:
-                pts, v = [(0.0, 0.0)], 0.0
-                for (vec, chg, arc, z), (ta, tb, r) in zip(steps, times):
-                    nv = vd * vec[ins.index(p)]
-                    if nv != v:
-                        pts += [(ta, v), (ta + r, nv)]
-                        v = nv
-                deck.append(f"V{p}_{j} {p.lower()}_{j} 0 " + _pwl(pts))
-            deck.append(f"Vdd_{j} vdd_{j} 0 DC {vd}")
-            net = {"VDD": f"vdd_{j}", "VSS": "0", "Z": f"z_{j}",
-                   **{p: f"{p.lower()}_{j}" for p in ins}}
-            deck.append(f"X{j} {' '.join(net[p] if p in net else f'nc_{p}_{j}' for p in ports)} {name}")
-            deck.append(f"C{j} z_{j} 0 {load * 1e-12:.4e}")
-            saves += [f"v(z_{j})", f"i(vdd_{j})"] + [f"i(v{p.lower()}_{j})" for p in ins]
-        data = run_dir / "wave.txt"
-        if data.exists():
-            data.unlink()
-        deck += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
-                 f"save {' '.join(saves)}",
-                 f"tran {MAX_STEP:.3e} {tstop:.6e} 0 {MAX_STEP:.3e}",
-                 f"wrdata wave.txt {' '.join(saves)}", "quit", ".endc", ".end"]
-        arr, log = _run_ngspice(deck, run_dir)
-        tt = arr[:, 0]
-        if tt[-1] < tstop * 0.999:
-            raise NaltoError(f"ngspice stopped early; log {log}")
-        ncol = 2 + len(ins)
-        late = []
-        for j in range(len(loads)):
-            vz = arr[:, 1 + j * ncol]
-            for (vec, chg, arc, z), (ta, tb, r) in zip(steps, times):
-                v_end = float(np.interp(tb - 1e-12, tt, vz))
-                if abs(v_end - z * vd) > 0.05 * vd:
-                    late.append((j, vec, z, v_end))
-        if not late:
-            break
-        settle *= 2
-    else:
-        j, vec, z, v = late[0]
-        raise NaltoError(f"{cell} {c.name} slew {slew_ns} ns: Z does not reach {z} "
-                         f"(V={v:.3f}) at load {loads[j]} pF after vector {vec}; log {log}")
+    lengths = step_lengths(evs, zpart_ps, c.name)
+    starts = [sum(lengths[:k]) for k in range(len(evs))]
+    tstop_ps = starts[-1] + lengths[-1]
+    deck = [f"* nalto char {cell} {c.name} load {load:g} pF", f".lib cornerMOSlv.lib {c.lib}",
+            f".temp {c.temp}", f".options {SOLVER}", subckt.rstrip()]
+    for i, p in enumerate(ins):
+        pts, v = [(0, 0.0)], 0.0
+        for ev, ta in zip(evs, starts):
+            if ev.pin == i:
+                nv = vd * ev.vec[i]
+                pts += [(ta, v), (ta + _ramp_ps(ev), nv)]
+                v = nv
+        deck.append(f"V{p} in_{p.lower()} 0 " + _pwl(pts))
+    net = {"VDD": "vdd", "VSS": "0", "Z": "z", **{p: f"in_{p.lower()}" for p in ins}}
+    deck += [f"Vdd vdd 0 DC {vd}",
+             f"Xdut {' '.join(net.get(p, f'nc_{p}') for p in ports)} {name}",
+             f"Cload z 0 {load:g}p"]
+    saves = ["v(z)", "i(vdd)"] + [f"i(v{p.lower()})" for p in ins]
+    deck += _control(saves, tstop_ps * 1e-12, MAX_STEP)
+    (run_dir / "steps.json").write_text(json.dumps({"start_ps": starts, "length_ps": lengths}))
+    arr, log = _ngspice(deck, run_dir)
+    if arr[-1, 0] < tstop_ps * 1e-12 * 0.999:
+        raise NaltoError(f"{cell} {c.name}: ngspice stopped early; log {log}")
+    return _measure(cell, c, evs, starts, lengths, arr, load, i_static, log)
 
-    out = {"arcs": [{"delay": [], "trans": [], "energy": []} for _ in arcs],
-           "cap": {}, "settle": settle}
-    integrate = getattr(np, "trapezoid", None) or getattr(np, "trapz")
-    qsum = {}
-    for j, load in enumerate(loads):
-        base = 1 + j * ncol
-        vz, idd = arr[:, base], arr[:, base + 1]
-        iin = {p: arr[:, base + 2 + k] for k, p in enumerate(ins)}
-        for (vec, chg, arc, z), (ta, tb, r) in zip(steps, times):
-            if chg is None:
-                continue
-            p = ins[chg]
-            i0, i1 = np.searchsorted(tt, ta), np.searchsorted(tt, tb)
-            if j == 0 and arc is not None:
-                q = -float(integrate(iin[p][i0:i1 + 1], tt[i0:i1 + 1]))
-                d = "rise" if vec[chg] else "fall"
-                qsum.setdefault((p, d), []).append(abs(q) / vd)
-            if arc is None:
-                continue
-            rising = z == 1
-            tin = ta + r / 2
-            tz = _crossing(tt, vz, 0.5 * vd, ta, tb, rising)
-            lo = _crossing(tt, vz, SLEW_LO * vd, ta, tb, rising)
-            hi = _crossing(tt, vz, SLEW_HI * vd, ta, tb, rising)
-            if None in (tz, lo, hi):
-                raise NaltoError(f"{cell}: arc {arcs[arc]} at load {load}: Z did not switch; log {log}")
-            b0 = max(np.searchsorted(tt, ta - 0.2e-9), 0)
-            i_static = float(np.mean(idd[b0:i0 + 1])) if i0 > b0 else float(idd[i0])
-            e = -float(integrate(idd[i0:i1 + 1] - i_static, tt[i0:i1 + 1])) * vd
-            if rising:      # energy the supply put into the load during the step
-                dv = float(np.interp(tb, tt, vz) - np.interp(ta, tt, vz))
-                e -= load * 1e-12 * vd * dv
-            a = out["arcs"][arc]
-            a["delay"].append(float(tz - tin))
-            a["trans"].append(float(abs(hi - lo)))
-            a["energy"].append(e)
-    out["cap"] = {f"{p}:{d}": float(np.mean(v)) for (p, d), v in qsum.items()}
-    out["seconds"] = time.time() - t0
-    out["cpu"] = _child_cpu() - cpu0
+
+def _measure(cell, c, evs, starts, lengths, arr, load, i_static, log):
+    """run_load's results from the waves: time, v(z), i(vdd), i(v<pin>)..."""
+    import numpy as np
+    ins = GateModel(parse_cell(cell).gate).inputs
+    vd = c.vdd
+    tt, vz, idd = arr[:, 0], arr[:, 1], arr[:, 2]
+    iin = {p: arr[:, 3 + k] for k, p in enumerate(ins)}
+    rest = REST_PS[c.name] * 1e-12
+    out = {"delay": {}, "trans": {}, "energy": {}, "cap": {}, "tz": []}
+    for k, ev in enumerate(evs):
+        ta, tb = starts[k] * 1e-12, (starts[k] + lengths[k]) * 1e-12
+        r = _ramp_ps(ev) * 1e-12
+        v_end = float(np.interp(tb, tt, vz))
+        if abs(v_end - ev.z * vd) > 0.05 * vd:
+            raise _Short(f"{cell} {c.name} load {load} pF: Z={v_end:.3f} V at the end of step {k} "
+                         f"(vector {ev.vec}, model Z={ev.z}); log {log}")
+        if ev.z == ev.z_before:
+            out["tz"].append(None)
+            continue
+        rising = ev.z == 1
+        level = (1 - SETTLED) * vd if rising else SETTLED * vd
+        tz = _crossing(tt, vz, level, ta, tb, rising)
+        if tz is None or tz > tb - rest:
+            raise _Short(f"{cell} {c.name} load {load} pF: Z not within {SETTLED * 100:g} % of its rail "
+                         f"before the rest of step {k} (vector {ev.vec}); log {log}")
+        out["tz"].append(tz - ta)
+        if ev.arc is None:
+            continue
+        key = (ev.arc, ev.slew)
+        t50 = _crossing(tt, vz, 0.5 * vd, ta, tb, rising)
+        lo = _crossing(tt, vz, SLEW_LO * vd, ta, tb, rising)
+        hi = _crossing(tt, vz, SLEW_HI * vd, ta, tb, rising)
+        out["delay"][key] = t50 - (ta + r / 2)
+        out["trans"][key] = abs(hi - lo)
+        e = -_integral(tt, idd, ta, tb) * vd - i_static[ev.arc] * vd * (tb - ta)
+        if rising:          # energy the supply put into the load during the step
+            e -= load * 1e-12 * vd * (v_end - float(np.interp(ta, tt, vz)))
+        out["energy"][key] = e
+        p = ins[ev.pin]
+        q = -_integral(tt, iin[p], ta, tb)
+        out["cap"].setdefault((p, "rise" if ev.vec[ev.pin] else "fall"), []).append(abs(q) / vd)
+    return out
+
+
+def _zparts(evs, corner, prev=None, loads=None):
+    """Z part (ps) per step: ramp + SETTLE0 at the two smallest loads;
+    else from the Z times of the two previous loads (prev: two run_load
+    results at loads[0], loads[1]), extrapolated to loads[2]."""
+    settle0 = SETTLE0_PS[get_corner(corner).name]
+    out = []
+    for k, ev in enumerate(evs):
+        if ev.z == ev.z_before:
+            out.append(0)
+        elif prev is None:
+            out.append(_ramp_ps(ev) + settle0)
+        else:
+            (t0, t1), (l0, l1, l2) = (p["tz"][k] for p in prev), loads
+            slope = max(0.0, (t1 - t0) / (l1 - l0))
+            out.append(_grid(MARGIN * (t1 + slope * (l2 - l1)) * 1e12))
     return out
 
 
 # ----------------------------------------------------------------- leakage
 
-def _flatten(body, ports, j, portmap):
-    """Body lines of instance j inlined at the top level: element names get
-    a suffix, internal nets the prefix i<j>_, ports map through portmap.
-    Returns (lines, {top-level net: kind}) with kind 'port' or 'internal'."""
-    from nalto.char.bench import _node_slots
-    lines, nets = [], {}
-    for ln in body:
-        tok = ln.split()
-        if not tok or tok[0].startswith("*") or tok[0].startswith("."):
-            continue
-        tok[0] = f"{tok[0]}_i{j}"
-        for i in _node_slots(tok):
-            t = tok[i]
-            if t in portmap:
-                tok[i] = portmap[t]
-                nets[tok[i]] = "port"
-            elif t == "0":
-                continue
-            else:
-                tok[i] = f"i{j}_{t}"
-                nets[tok[i]] = "internal"
-        lines.append(" ".join(tok))
-    return lines, nets
+def run_leakage(cell, spice, corner, run_dir):
+    """{state label: leakage W} for every reachable (vector, Z) state.
 
-
-def run_leakage(cell, spice, corner, run_dir=None):
-    """({state label: leakage W} for every reachable (vector, Z) state, seconds).
-
-    Two ngspice runs with one inlined instance per state (own supply):
-    1. a transient walks every instance into its state by single-input
-       changes from NULL and holds it; the final voltage of every net is kept;
-    2. a DC operating point with DC inputs and a `.nodeset` on every net from
-       run 1, so Newton starts in the held state (a hold state has two
-       stable solutions; internal stack nodes would take microseconds to
-       settle in a transient). Z is checked against the model in both runs.
-    Leakage = VDD x supply current of the operating point."""
+    One ngspice run with one DUT instance per state (own supply): each walks
+    into its state by single-input flips from NULL (flip k of every walk at
+    the same time, REST apart), then holds it for LEAK_HOLD (1 ms: floating
+    stack nodes settle in microseconds; the time steps grow geometrically,
+    so the hold costs a few dozen points). Gear integration: trapezoidal
+    capacitor currents ring at large steps, Gear's settle to DC. Z is
+    checked against the model right after the walk and at the end. Leakage
+    = VDD x supply current at the end. A transient, not an operating point:
+    a held state has two stable solutions, and a transient cannot leave the
+    one it is in. (Within 0.06 % of the former walk + operating point with
+    .nodeset on TH22 st, TH44 sst and TH12b st.)"""
     import numpy as np
-    from nalto.char.bench import read_subckt
     c = get_corner(corner)
     model = GateModel(parse_cell(cell).gate)
     ins = model.inputs
     states = reachable(model)
-    run_dir = Path(run_dir or RUN_DIR / "char" / f"{cell}_{c.name}_leak").resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    name, ports, body, others = read_subckt(spice, cell)
-    body, _ = _sanitize_body(body, ports)
+    name, ports, subckt = dut_subckt(spice, cell)
     vd = c.vdd
-    settle = SETTLE[c.name]
     paths = [_path(model, start_state(model), s) for s in states]
-    step = settle + SETUP_RAMP
-    t_hold0 = settle + max(len(p) for p in paths) * step
-    tstop = t_hold0 + settle
-    head = [f".lib cornerMOSlv.lib {c.lib}", *others, f".temp {c.temp}"]
-    tran, op, allnets = [f"* nalto leakage walk {cell} {c.name}", *head], \
-        [f"* nalto leakage {cell} {c.name}", *head], []
+    step = SETUP_RAMP_PS + REST_PS[c.name]
+    t_hold0 = REST_PS[c.name] + max(len(p) for p in paths) * step
+    deck = [f"* nalto leakage {cell} {c.name}", f".lib cornerMOSlv.lib {c.lib}",
+            f".temp {c.temp}", f".options {LEAK_SOLVER}", subckt.rstrip()]
     for j, path in enumerate(paths):
         vec = [0] * len(ins)
-        waves = {p: [(0.0, 0.0)] for p in ins}
-        t = t_hold0 - len(path) * step          # every walk ends at t_hold0
-        for i in path:
-            waves[ins[i]] += [(t, vd * vec[i]), (t + SETUP_RAMP, vd * (1 - vec[i]))]
+        waves = {p: [(0, 0.0)] for p in ins}
+        for k, i in enumerate(path):            # flip k of every walk at the same time
+            t = REST_PS[c.name] + k * step
+            waves[ins[i]] += [(t, vd * vec[i]), (t + SETUP_RAMP_PS, vd * (1 - vec[i]))]
             vec[i] = 1 - vec[i]
-            t += step
-        portmap = {"VDD": f"vdd_{j}", "VSS": "0", "Z": f"z_{j}",
-                   **{p: f"{p.lower()}_{j}" for p in ins}}
-        for p in ports:
-            portmap.setdefault(p, f"nc_{p}_{j}")
-        lines, nets = _flatten(body, ports, j, portmap)
-        allnets += [n for n in nets if n not in ("0",)]
-        for p in ins:
-            tran.append(f"V{p}_{j} {p.lower()}_{j} 0 " + _pwl(waves[p]))
-            op.append(f"V{p}_{j} {p.lower()}_{j} 0 DC {vd * vec[ins.index(p)]}")
-        for d in (tran, op):
-            d.append(f"Vdd_{j} vdd_{j} 0 DC {vd}")
-            d.extend(lines)
-    allnets = sorted(set(allnets))
-    tran += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-             f"save {' '.join(f'v({n})' for n in allnets)}",
-             f"tran {MAX_STEP:.3e} {tstop:.6e} 0 {LEAK_MAX_STEP:.3e}",
-             f"wrdata wave.txt {' '.join(f'v({n})' for n in allnets)}", "quit", ".endc", ".end"]
-    t0, cpu0 = time.time(), _child_cpu()
-    arr, log = _run_ngspice(tran, run_dir)
-    if arr[-1, 0] < tstop * 0.999:
+        net = {"VDD": f"vdd_{j}", "VSS": "0", "Z": f"z_{j}", **{p: f"{p.lower()}_{j}" for p in ins}}
+        deck += [f"V{p}_{j} {p.lower()}_{j} 0 " + _pwl(waves[p]) for p in ins]
+        deck += [f"Vdd_{j} vdd_{j} 0 DC {vd}",
+                 f"X{j} {' '.join(net.get(p, f'nc_{p}_{j}') for p in ports)} {name}"]
+    saves = [f"v(z_{j})" for j in range(len(states))] + [f"i(vdd_{j})" for j in range(len(states))]
+    tstop = t_hold0 * 1e-12 + LEAK_HOLD
+    deck += _control(saves, tstop, LEAK_HOLD)
+    arr, log = _ngspice(deck, run_dir)
+    tt = arr[:, 0]
+    if tt[-1] < tstop * 0.999:
         raise NaltoError(f"{cell} leakage: ngspice stopped early; log {log}")
-    final = {n: float(arr[-1, 1 + k]) for k, n in enumerate(allnets)}
-    for j, (vec, z) in enumerate(states):
-        if abs(final[f"z_{j}"] - z * vd) > 0.05 * vd:
-            raise NaltoError(f"{cell} leakage walk: state {vec} Z={z} not reached "
-                             f"(V={final[f'z_{j}']:.3f}); log {log}")
-    op += [f".nodeset v({n})={final[n]:.6f}" for n in allnets]
-    probes = [f"v(z_{j})" for j in range(len(states))] + [f"i(vdd_{j})" for j in range(len(states))]
-    op += [".control", "option numdgt=10", "op"] + [f"print {p}" for p in probes] + \
-        ["quit", ".endc", ".end"]
-    (run_dir / "leak.cir").write_text("\n".join(op) + "\n")
-    env = {**tool_env(), "OMP_NUM_THREADS": "1", "OMP_WAIT_POLICY": "passive"}
-    log = run_dir / "leak.log"
-    with open(log, "w") as fh:
-        proc = subprocess.run([require_tool("ngspice"), "-b", "leak.cir"], stdout=fh,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, cwd=run_dir,
-                              env=env, timeout=600)
-    vals = {}
-    for ln in log.read_text(errors="replace").splitlines():
-        m = re.match(r"^\s*([vi]\([\w.]+\))\s*=\s*(\S+)", ln)
-        if m:
-            vals[m.group(1).lower()] = float(m.group(2))
-    if proc.returncode != 0 or any(p not in vals for p in probes):
-        raise NaltoError(f"{cell} leakage: ngspice op failed (exit {proc.returncode}); log {log}")
     out = {}
     for j, (vec, z) in enumerate(states):
-        vz = vals[f"v(z_{j})"]
-        if abs(vz - z * vd) > 0.05 * vd:
-            raise NaltoError(f"{cell} leakage: state {vec} Z={z} not held at the operating "
-                             f"point (V={vz:.3f}); log {log}")
-        out[state_label(ins, vec, z)] = -vals[f"i(vdd_{j})"] * vd
-    return out, _child_cpu() - cpu0
+        for when in (t_hold0 * 1e-12 + REST_PS[c.name] * 1e-12, tt[-1]):
+            v = float(np.interp(when, tt, arr[:, 1 + j]))
+            if abs(v - z * vd) > 0.05 * vd:
+                raise NaltoError(f"{cell} leakage: state {vec} Z={z} not held at "
+                                 f"{when * 1e9:.1f} ns (V={v:.3f}); log {log}")
+        out[state_label(ins, vec, z)] = -float(arr[-1, 1 + len(states) + j]) * vd
+    return out
 
 
 def state_label(ins, vec, z):
     return "".join(f"{p}={b} " for p, b in zip(ins, vec)) + f"Z={z}"
+
+
+# ----------------------------------------------------------------- one cell
+
+def _sig(x):
+    return float(f"{x:.{SIG_DIGITS}g}")
+
+
+def characterize(cell, corner, spice, run_root=None):
+    """(cache record, ngspice CPU seconds) of one cell at one corner: the
+    leakage run, then the seven load runs (each sized from the two before)."""
+    c = get_corner(corner)
+    cpu0 = _child_cpu()
+    model = GateModel(parse_cell(cell).gate)
+    arcs = plan_arcs(model)
+    evs = events(model, arcs)
+    RUN_DIR.mkdir(parents=True, exist_ok=True)
+    root = Path(run_root) if run_root else Path(tempfile.mkdtemp(prefix=f"char_{cell}_{c.name}_",
+                                                                   dir=RUN_DIR))
+    leak_dir = root / "leakage"
+    leak_dir.mkdir(parents=True, exist_ok=True)
+    leak = run_leakage(cell, spice, c.name, leak_dir)
+    # an arc's energy leaves out the leakage of its pre-state over the step
+    i_static = {k: leak[state_label(model.inputs, a.pre, a.z_pre)] / c.vdd
+                for k, a in enumerate(arcs)}
+    results = []
+    for j, load in enumerate(LOADS):
+        run_dir = root / f"load{j}"
+        run_dir.mkdir(parents=True, exist_ok=True)
+        zpart = _zparts(evs, c.name) if j < 2 else \
+            _zparts(evs, c.name, results[j - 2:j], LOADS[j - 2:j + 1])
+        for attempt in range(TRIES):
+            try:
+                results.append(run_load(cell, spice, c.name, load, zpart, run_dir, i_static))
+                break
+            except _Short as exc:
+                if attempt == TRIES - 1:
+                    raise NaltoError(f"still too short after {TRIES - 1} doublings: {exc}") from None
+                zpart = [2 * z for z in zpart]
+    rec = {"cell": cell, "corner": c.name, "key": netlist_key(spice, c.name),
+           "slews": list(SLEWS), "loads": list(LOADS), "vdd": c.vdd, "temp": c.temp,
+           "arcs": [], "cap": {}, "leakage": {k: _sig(v) for k, v in leak.items()}}
+    for k, a in enumerate(arcs):
+        rec["arcs"].append({
+            "pin": a.pin, "pin_dir": a.pin_dir, "z_dir": a.z_dir,
+            "pre": list(a.pre), "z_pre": a.z_pre, "unate": unateness(model, a.pin),
+            **{q: [[_sig(r[q][(k, s)]) for r in results] for s in range(len(SLEWS))]
+               for q in ("delay", "trans", "energy")}})
+    for (p, d), vals in sorted(results[0]["cap"].items()):
+        rec["cap"][f"{p}:{d}"] = _sig(sum(vals) / len(vals))
+    if run_root is None:
+        shutil.rmtree(root, ignore_errors=True)
+    return rec, _child_cpu() - cpu0
 
 
 # ----------------------------------------------------------------- cache
@@ -521,51 +645,25 @@ def load_cache(cell, corner, spice):
     p = cache_path(cell, corner)
     if not p.is_file():
         return None
-    data = json.loads(p.read_text())
-    if data.get("key") != netlist_key(spice, corner):
+    rec = json.loads(p.read_text()).get("record")
+    if rec is None or rec.get("key") != netlist_key(spice, corner):
         return None
-    return data
-
-
-def assemble(cell, corner, spice, rows, leak, cpu_seconds):
-    """Cache record from the per-slew results (rows in SLEWS order)."""
-    c = get_corner(corner)
-    model = GateModel(parse_cell(cell).gate)
-    arcs = plan_arcs(model)
-    rec = {"cell": cell, "corner": c.name, "key": netlist_key(spice, corner),
-           "slews": list(SLEWS), "loads": list(LOADS), "vdd": c.vdd, "temp": c.temp,
-           "cpu_seconds": round(cpu_seconds, 1), "arcs": [], "cap": {}, "leakage": leak}
-    for k, a in enumerate(arcs):
-        rec["arcs"].append({
-            "pin": a.pin, "pin_dir": a.pin_dir, "z_dir": a.z_dir,
-            "pre": list(a.pre), "z_pre": a.z_pre,
-            "unate": unateness(model, a.pin),
-            "delay": [r["arcs"][k]["delay"] for r in rows],
-            "trans": [r["arcs"][k]["trans"] for r in rows],
-            "energy": [r["arcs"][k]["energy"] for r in rows],
-        })
-    keys = sorted({k for r in rows for k in r["cap"]})
-    for k in keys:
-        vals = [r["cap"][k] for r in rows if k in r["cap"]]
-        rec["cap"][k] = sum(vals) / len(vals)
     return rec
 
 
-def _merge_groups(parts):
-    """One per-slew result from its load-group results (in LOAD_GROUPS order)."""
-    row = {"arcs": [], "cap": parts[0]["cap"], "cpu": sum(p["cpu"] for p in parts)}
-    for k in range(len(parts[0]["arcs"])):
-        row["arcs"].append({q: sum((p["arcs"][k][q] for p in parts), [])
-                            for q in ("delay", "trans", "energy")})
-    return row
+def _cost(cell):
+    """Relative cost of a cell's characterization (for the order of the pool)."""
+    model = GateModel(parse_cell(cell).gate)
+    return len(events(model, plan_arcs(model))) * len(model.inputs)
 
 
 def characterize_many(cells, corners=("typ", "slow"), jobs=None, ext_dir=EXT_DIR,
                       force=False, log=print):
-    """Characterize (cell, corner) pairs in parallel: one ngspice job per
-    (slew, load group) and one leakage job per pair; reuses build/char
-    caches whose key matches. Prints a progress line per finished job.
-    Returns {(cell, corner): record}; raises NaltoError listing every failure."""
+    """Characterize (cell, corner) pairs in parallel, one process per pair
+    (largest first; default: one worker per core this process may use),
+    reusing build/char caches whose key matches; a progress line per
+    finished pair. Returns {(cell, corner): record}; raises NaltoError
+    listing every failure."""
     from concurrent.futures import ProcessPoolExecutor, as_completed
     from nalto.schematic.netlist import write_atomic
     out, todo = {}, []
@@ -579,56 +677,33 @@ def characterize_many(cells, corners=("typ", "slow"), jobs=None, ext_dir=EXT_DIR
                 out[(cell, corner)] = rec
             else:
                 todo.append((cell, corner, spice))
+    if out:
+        log(f"characterization: {len(out)} cell-corners from build/char, {len(todo)} to simulate")
     if not todo:
         return out
-    jobs = jobs or os.cpu_count() or 1
-    ng = len(LOAD_GROUPS)
-    results = {(c, k): {"parts": {}, "leak": None, "sec": 0.0} for c, k, _ in todo}
-    total = len(todo) * (len(SLEWS) * ng + 1)
-    done, failures = 0, []
-    t_start = time.time()
+    todo.sort(key=lambda t: -_cost(t[0]))
+    jobs = jobs or len(os.sched_getaffinity(0))
+    failures, cpu_total, t_start = [], 0.0, time.time()
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futs = {}
-        for cell, corner, spice in todo:
-            futs[pool.submit(run_leakage, cell, spice, corner)] = (cell, corner, None)
-            for k, s in enumerate(SLEWS):
-                for gi, (idx, share) in enumerate(LOAD_GROUPS):
-                    run_dir = RUN_DIR / "char" / f"{cell}_{corner}_s{s:g}_g{gi}"
-                    f = pool.submit(run_slew, cell, spice, corner, s, [LOADS[i] for i in idx],
-                                    run_dir, SETTLE[corner] * share)
-                    futs[f] = (cell, corner, (k, gi))
-        for fut in as_completed(futs):
-            cell, corner, k = futs[fut]
-            r = results[(cell, corner)]
-            done += 1
+        futs = {pool.submit(characterize, cell, corner, spice): (cell, corner)
+                for cell, corner, spice in todo}
+        for done, fut in enumerate(as_completed(futs), 1):
+            cell, corner = futs[fut]
             try:
-                res = fut.result()
+                rec, cpu = fut.result()
             except NaltoError as exc:
                 failures.append(f"{cell} {corner}: {exc}")
-                log(f"[{done}/{total}] {cell} {corner}: FAILED: {exc}")
+                log(f"[{done}/{len(todo)}] {cell} {corner}: FAILED: {exc}")
                 continue
-            if k is None:
-                r["leak"], sec = res
-                what = "leakage"
-            else:
-                r["parts"][k] = res
-                sec = res["cpu"]
-                what = f"slew {SLEWS[k[0]]} ns, loads {LOADS[LOAD_GROUPS[k[1]][0][0]]}.." \
-                       f"{LOADS[LOAD_GROUPS[k[1]][0][-1]]} pF"
-            r["sec"] += sec
-            log(f"[{done}/{total}] {cell} {corner} {what}: {sec:.1f} s CPU "
+            cpu_total += cpu
+            write_atomic(cache_path(cell, corner),
+                         json.dumps({"record": rec, "cpu_seconds": round(cpu, 2)}, indent=1) + "\n")
+            out[(cell, corner)] = rec
+            log(f"[{done}/{len(todo)}] {cell} {corner}: {cpu:.1f} s of ngspice CPU "
                 f"(elapsed {time.time() - t_start:.0f} s)")
-            if r["leak"] is not None and len(r["parts"]) == len(SLEWS) * ng:
-                rows = [_merge_groups([r["parts"][(k2, g)] for g in range(ng)])
-                        for k2 in range(len(SLEWS))]
-                spice = Path(ext_dir) / f"{cell}.spice"
-                rec = assemble(cell, corner, spice, rows, r["leak"], r["sec"])
-                write_atomic(cache_path(cell, corner), json.dumps(rec, indent=1) + "\n")
-                out[(cell, corner)] = rec
-                log(f"    {cell} {corner}: characterized, {r['sec']:.1f} s of ngspice CPU")
+    log(f"characterization: {len(todo) - len(failures)} cell-corners, {cpu_total:.0f} s of "
+        f"ngspice CPU, {time.time() - t_start:.0f} s elapsed on {jobs} workers")
     if failures:
         raise NaltoError("characterization failed: " + "; ".join(failures))
     return out
 
-
-CORNER_NAMES = tuple(CORNERS)

@@ -16,22 +16,31 @@ gates, negative for b gates); RST -> Z as `clear` (n: Z=0) or `preset`
 
 Each cell carries a comment `nalto-char key=<k>`: the hash of the netlist,
 corner, axes and method its tables come from (nalto.views.char.netlist_key).
+Every measured number (tables, capacitances, leakage) is written with
+nalto.views.char.SIG_DIGITS significant digits, exactly as the
+characterization rounded it, so that the same key gives the same text;
+axes, area and operating conditions are exact and written as they are.
 
 Consistency check against the style-comparison bench (nalto.char.bench):
 the bench's default stimulus is a linear ramp of 50 ps 10-90 % (62.5 ps full
-ramp, i.e. 37.5 ps 20-80 %) into 10 fF; `resim_check` re-runs that bench
-(stress off) on the same netlist and compares every bench arc that matches a
-Liberty arc (same pin, Z direction and pre-state) with the table
-interpolated bilinearly at (0.0375 ns, 0.010 pF). Tolerance: 10 % of the
-bench delay (RESIM_TOL), fixed.
+ramp, i.e. 37.5 ps 20-80 %) into 10 fF; `resim_check` runs that bench
+(stress off) on the same netlist along `arc_walk` (from NULL, to each
+Liberty arc's pre-state and through the arc: a few steps per arc, where the
+bench's own walk covers every reachable state) and compares every bench arc
+that matches a Liberty arc (same pin, Z direction and pre-state) with the
+table interpolated bilinearly at (0.0375 ns, 0.010 pF). Tolerance: 10 % of
+the bench delay (RESIM_TOL), fixed. The bench's delays are kept in
+build/char/resim keyed by the netlist key, so one CI run simulates each
+cell and corner once; the comparison with the tables is made every time.
 """
+import json
 import re
 import sys
 from pathlib import Path
 
 from nalto.logic.gates import parse_cell
 from nalto.logic.model import GateModel
-from nalto.paths import EXT_DIR, GDS_DIR, VIEWS, NaltoError
+from nalto.paths import BUILD, EXT_DIR, GDS_DIR, RUN_DIR, VIEWS, NaltoError
 from nalto.views import char as ch
 
 LIB_NAMES = {"typ": "nalto_typ_1p20V_25C", "slow": "nalto_slow_1p08V_125C"}
@@ -40,6 +49,8 @@ RESIM_TOL = 0.10
 BENCH_SLEW_1090 = 50e-12            # nalto.char.bench default
 BENCH_LOAD = 10e-15
 BENCH_SLEW_2080_NS = BENCH_SLEW_1090 / 0.8 * (ch.SLEW_HI - ch.SLEW_LO) * 1e9
+RESIM_VERSION = 1                  # bump when arc_walk or the bench settings change
+RESIM_DIR = BUILD / "char" / "resim"
 TEMPLATE = "TIMING_DELAY_7x7ds1"
 PTEMPLATE = "POWER_7x7ds1"
 
@@ -49,7 +60,14 @@ def lib_path(corner, lib_dir=LIB_DIR) -> Path:
 
 
 def _g(x) -> str:
+    """An exact number (axis, area, condition)."""
     s = f"{x:.6g}"
+    return "0" if s in ("-0", "0") else s
+
+
+def _m(x) -> str:
+    """A measured number, at the characterization's precision."""
+    s = f"{x:.{ch.SIG_DIGITS}g}"
     return "0" if s in ("-0", "0") else s
 
 
@@ -64,7 +82,7 @@ def _table(kind, template, rows, scale, ind):
            f"{ind}  values ( \\"]
     for k, r in enumerate(rows):
         sep = ", \\" if k < len(rows) - 1 else " \\"
-        out.append(f'{ind}    "' + ", ".join(_g(v * scale) for v in r) + '"' + sep)
+        out.append(f'{ind}    "' + ", ".join(_m(v * scale) for v in r) + '"' + sep)
     out += [f"{ind}  );", f"{ind}}}"]
     return out
 
@@ -156,9 +174,9 @@ def cell_text(cell, rec, area_um2) -> list:
     L = [f"  /* nalto-char key={rec['key']} */", f"  cell ({cell}) {{",
          f"    area : {_g(area_um2)};"]
     leak = rec["leakage"]
-    L.append(f"    cell_leakage_power : {_g(sum(leak.values()) / len(leak) * 1e12)};")
+    L.append(f"    cell_leakage_power : {_m(sum(leak.values()) / len(leak) * 1e12)};")
     for label in sorted(leak):
-        L += ["    leakage_power () {", f"      value : {_g(leak[label] * 1e12)};",
+        L += ["    leakage_power () {", f"      value : {_m(leak[label] * 1e12)};",
               f'      when : "{_when(ins, label)}";', "    }"]
     rows = statetable_rows(model)
     L.append(f'    statetable ("{" ".join(ins)}", "IQ") {{')
@@ -206,11 +224,11 @@ def cell_text(cell, rec, area_um2) -> list:
         cf = rec["cap"].get(f"{p}:fall")
         vals = [v for v in (cr, cf) if v is not None]
         L += [f"    pin ({p}) {{", '      direction : "input";',
-              f"      capacitance : {_g(sum(vals) / len(vals) * 1e12)};"]
+              f"      capacitance : {_m(sum(vals) / len(vals) * 1e12)};"]
         if cr is not None:
-            L.append(f"      rise_capacitance : {_g(cr * 1e12)};")
+            L.append(f"      rise_capacitance : {_m(cr * 1e12)};")
         if cf is not None:
-            L.append(f"      fall_capacitance : {_g(cf * 1e12)};")
+            L.append(f"      fall_capacitance : {_m(cf * 1e12)};")
         L += [f"      max_transition : {_g(ch.SLEWS[-1])};", "    }"]
     L.append("  }")
     return L
@@ -282,43 +300,89 @@ def interp(table, slew_ns, load_pf):
             + (1 - u) * v * t[i][j + 1] + u * v * t[i + 1][j + 1])
 
 
-def resim_check(cell, corner, tables: dict, spice=None, run_dir=None) -> list:
-    """Re-run the bench (nalto.char.bench, stress off) and compare each arc
-    that matches a Liberty arc with the table at the bench point.
-    tables: {(pin, 'cell_rise'|'cell_fall'): 7x7 in ns}. Returns
-    [(pin, z_dir, table_ps, bench_ps, rel_err)] -- the caller judges."""
+def arc_walk(model) -> list:
+    """A bench walk (nalto.char.bench.make_walk's form) that passes every
+    Liberty arc once: from NULL, the shortest flips to the arc's pre-state,
+    then the arc's flip; back to NULL at the end."""
+    cur = ch.start_state(model)
+    walk = [(cur[0], [], cur[1])]
+
+    def flip(i):
+        nonlocal cur
+        v2 = ch._flip(cur[0], i)
+        cur = (v2, ch._nz(model, v2, cur[1]))
+        walk.append((cur[0], [i], cur[1]))
+    for a in ch.plan_arcs(model):
+        for i in ch._path(model, cur, (a.pre, a.z_pre)):
+            flip(i)
+        flip(model.inputs.index(a.pin))
+    for i in ch._path(model, cur, ch.start_state(model)):
+        flip(i)
+    return walk
+
+
+def bench_arcs(cell, corner, spice, run_dir=None) -> list:
+    """[(pin, z_dir, pre vector, z_pre, delay s)] of every arc the bench
+    timed along arc_walk; from build/char/resim when the netlist key matches."""
     from nalto.char.bench import read_subckt, run_bench
+    from nalto.schematic.netlist import write_atomic
+    spice = Path(spice)
+    key = f"{ch.netlist_key(spice, corner)}-r{RESIM_VERSION}"
+    cache = RESIM_DIR / f"{cell}_{corner}.json"
+    if cache.is_file():
+        data = json.loads(cache.read_text())
+        if data["key"] == key:
+            return [tuple(a) for a in data["arcs"]]
     model = GateModel(parse_cell(cell).gate)
-    spice = Path(spice or EXT_DIR / f"{cell}.spice")
     _, ports, _, _ = read_subckt(spice, cell)
     res = run_bench(spice, ports, model.inputs, model.next_z, corner=corner, cell=cell,
                     slew=BENCH_SLEW_1090, load=BENCH_LOAD, stress=False, driver="pwl",
-                    run_dir=run_dir)
+                    run_dir=run_dir or RUN_DIR / "resim" / f"{cell}_{corner}",
+                    walk=arc_walk(model), energy=False)
     if not res.passed:
         raise NaltoError(f"{cell} {corner}: bench failed functionally; log {res.log}")
-    plans = {(a.pin, a.z_dir): a for a in ch.plan_arcs(model)}
-    out = []
+    arcs = []
     for arc in res.arcs:
         prev = res.steps[arc.step - 1]
-        pre = tuple(prev.vector[p] for p in model.inputs)
-        pl = plans.get((arc.pin, arc.direction))
-        if pl is None or pl.pre != pre or pl.z_pre != prev.expected:
+        arcs.append((arc.pin, arc.direction, [prev.vector[p] for p in model.inputs],
+                     prev.expected, arc.delay))
+    write_atomic(cache, json.dumps({"key": key, "arcs": arcs}) + "\n")
+    return arcs
+
+
+def resim_check(cell, corner, tables: dict, spice=None, run_dir=None) -> list:
+    """Compare each bench arc that matches a Liberty arc with the table at
+    the bench point. tables: {(pin, 'cell_rise'|'cell_fall'): 7x7 in ns}.
+    Returns [(pin, z_dir, table_ps, bench_ps, rel_err)] -- the caller judges."""
+    model = GateModel(parse_cell(cell).gate)
+    spice = Path(spice or EXT_DIR / f"{cell}.spice")
+    plans = {(a.pin, a.z_dir): a for a in ch.plan_arcs(model)}
+    out = []
+    for pin, z_dir, pre, z_pre, delay in bench_arcs(cell, corner, spice, run_dir):
+        pl = plans.get((pin, z_dir))
+        if pl is None or pl.pre != tuple(pre) or pl.z_pre != z_pre:
             continue
-        tab = tables.get((arc.pin, f"cell_{arc.direction}"))
+        tab = tables.get((pin, f"cell_{z_dir}"))
         if tab is None:
-            raise NaltoError(f"{cell}: no cell_{arc.direction} table for {arc.pin}")
+            raise NaltoError(f"{cell}: no cell_{z_dir} table for {pin}")
         t_ps = interp(tab, BENCH_SLEW_2080_NS, BENCH_LOAD * 1e12) * 1e3
-        b_ps = arc.delay * 1e12
-        out.append((arc.pin, arc.direction, t_ps, b_ps, abs(t_ps - b_ps) / b_ps))
+        b_ps = delay * 1e12
+        out.append((pin, z_dir, t_ps, b_ps, abs(t_ps - b_ps) / b_ps))
     if not out:
         raise NaltoError(f"{cell} {corner}: the bench timed no arc of the Liberty")
     return out
 
 
-def tables_of(rec) -> dict:
-    """{(pin, 'cell_rise'|'cell_fall'): table in ns} from a cache record."""
-    return {(a["pin"], f"cell_{a['z_dir']}"): [[x * 1e9 for x in r] for r in a["delay"]]
-            for a in rec["arcs"]}
+def resim_many(cells, corner, parsed: dict, ext_dir=EXT_DIR, jobs=None) -> dict:
+    """{cell: resim_check rows} for many cells, the bench runs side by side."""
+    import os
+    from concurrent.futures import ThreadPoolExecutor
+    jobs = jobs or len(os.sched_getaffinity(0))
+
+    def one(c):
+        return c, resim_check(c, corner, parsed[c]["arcs"], spice=Path(ext_dir) / f"{c}.spice")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return dict(pool.map(one, cells))
 
 
 def write_libs(cells, out_dir, corners=("typ", "slow"), jobs=None, log=print,

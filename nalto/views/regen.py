@@ -1,7 +1,7 @@
 """Regenerate or check every committed view.
 
     python -m nalto.views [--jobs N]            regenerate views/ (all four files)
-    python -m nalto.views --check [--full]      compare views/ with a fresh regeneration
+    python -m nalto.views --check [--jobs N]    compare views/ with a fresh regeneration
 
 Regeneration: the cells of nalto.flow.build.LIBRARY_CELLS must be built
 (build/gds). Each GDS is extracted by Magic (parasitic C) into
@@ -12,21 +12,18 @@ Characterization results are cached in build/char/<cell>_<corner>.json,
 keyed by the hash of the extracted netlist, the corner, the axes and the
 method (nalto.views.char.netlist_key); a cached cell is not simulated again.
 
---check, and what it does for the Liberty (chosen for CI speed):
+--check:
 - LEF: regenerated fully from the GDS and compared byte for byte; the
   committed LEF's ports are also compared shape by shape with the GDS pin
   shapes (nalto.views.lef.compare_lef_gds).
-- Liberty: a full characterization costs minutes of ngspice per cell, too
-  slow for every CI run, and its last digits could move with another ngspice
-  build. So: (1) every cell of the committed Liberty records the key its
-  tables were made from; it must equal the key of the fresh extraction (same
-  layout, corner, axes and method), else the check fails; (2) when the cache
-  for a cell holds that key (a machine that characterized), the Liberty text
-  is regenerated from the cache and compared byte for byte; (3) in every case
-  one bench re-simulation per cell and corner (nalto.char.bench, stress off,
-  50 ps 10-90 % ramp, 10 fF, a few seconds) must agree with the committed
-  table within 10 % on every arc the bench and the Liberty share. With
-  --full, missing caches are characterized first, so (2) always applies.
+- Liberty: every cell and corner is characterized (from build/char when the
+  key matches, else simulated, on --jobs workers: about 10 CPU-minutes for
+  the whole library), the text regenerated and compared byte for byte (the
+  characterization is deterministic, see nalto.views.char); a cell whose
+  committed key differs from the fresh extraction's is named. Then one bench
+  re-simulation per cell and corner (nalto.char.bench, stress off, 50 ps
+  10-90 % ramp, 10 fF, a few seconds) must agree with the committed table
+  within 10 % on every arc the bench and the Liberty share.
 - Verilog: regenerated from the committed typ Liberty (checked above) and
   compared byte for byte; every cell is then walked in Icarus against
   GateModel (nalto.views.vsim).
@@ -98,7 +95,7 @@ def install(files: dict, views_root=VIEWS, log=print):
         log(f"  -> {d}")
 
 
-def check(cells, views_root=VIEWS, full=False, jobs=None, log=print) -> list:
+def check(cells, views_root=VIEWS, jobs=None, log=print) -> list:
     """Differences between the committed views and a fresh regeneration."""
     from nalto.views.vsim import run_icarus
     fails = []
@@ -118,49 +115,32 @@ def check(cells, views_root=VIEWS, full=False, jobs=None, log=print) -> list:
         fails.append(f"LEF vs GDS: {e}")
     log(f"LEF checked ({len(fails)} problems so far)")
     # Liberty
-    if full:
-        ch.characterize_many(cells, CORNERS, jobs=jobs, ext_dir=EXT, log=log)
+    recs = ch.characterize_many(cells, CORNERS, jobs=jobs, ext_dir=EXT, log=log)
     areas = {c: libmod.cell_area(c) for c in cells}
     for k in CORNERS:
         committed = com[f"lib_{k}"].read_text()
         parsed = libmod.parse_lib(committed)
-        recs, cached = {}, True
         for c in cells:
-            key = ch.netlist_key(EXT / f"{c}.spice", k)
             if c not in parsed:
                 fails.append(f"{com[f'lib_{k}']}: no cell {c}")
-                cached = False
-                continue
-            if parsed[c]["key"] != key:
+            elif parsed[c]["key"] != recs[(c, k)]["key"]:
                 fails.append(f"{com[f'lib_{k}']}: {c} was characterized from key "
-                             f"{parsed[c]['key']}, the fresh extraction has {key}")
-            rec = ch.load_cache(c, k, EXT / f"{c}.spice")
-            if rec is None:
-                cached = False
-            else:
-                recs[c] = rec
-        if cached and len(recs) == len(cells):
-            text = libmod.lib_text(recs, k, areas)
-            write_atomic(files[f"lib_{k}"], text)
-            if text != committed:
-                fails.append(f"{com[f'lib_{k}']} differs from the regeneration from the "
-                             f"cached tables ({files[f'lib_{k}']})")
-            log(f"Liberty {k}: regenerated from the cache and compared")
-        else:
-            log(f"Liberty {k}: no complete cache, keys and bench re-simulation only")
+                             f"{parsed[c]['key']}, the fresh extraction has {recs[(c, k)]['key']}")
+        text = libmod.lib_text({c: recs[(c, k)] for c in cells}, k, areas)
+        write_atomic(files[f"lib_{k}"], text)
+        if text != committed:
+            fails.append(f"{com[f'lib_{k}']} differs from a fresh regeneration ({files[f'lib_{k}']})")
+        log(f"Liberty {k}: regenerated and compared")
 
-        def resim(c, k=k, parsed=parsed):
-            return c, libmod.resim_check(c, k, parsed[c]["arcs"], spice=EXT / f"{c}.spice",
-                                         run_dir=BUILD / "runs" / "views_resim" / f"{c}_{k}")
-        with ThreadPoolExecutor(max_workers=jobs or 8) as pool:
-            for c, rows in pool.map(resim, [c for c in cells if c in parsed]):
-                for pin, zd, t_ps, b_ps, err in rows:
-                    flag = "ok" if err <= libmod.RESIM_TOL else "FAIL"
-                    log(f"  {c} {k} {pin}->Z {zd}: table {t_ps:.1f} ps, bench {b_ps:.1f} ps, "
-                        f"{err * 100:.1f} % {flag}")
-                    if err > libmod.RESIM_TOL:
-                        fails.append(f"{c} {k} {pin}->Z {zd}: Liberty {t_ps:.1f} ps vs bench "
-                                     f"{b_ps:.1f} ps ({err * 100:.1f} % > {libmod.RESIM_TOL * 100:.0f} %)")
+        resims = libmod.resim_many([c for c in cells if c in parsed], k, parsed, EXT, jobs)
+        for c, rows in resims.items():
+            for pin, zd, t_ps, b_ps, err in rows:
+                flag = "ok" if err <= libmod.RESIM_TOL else "FAIL"
+                log(f"  {c} {k} {pin}->Z {zd}: table {t_ps:.1f} ps, bench {b_ps:.1f} ps, "
+                    f"{err * 100:.1f} % {flag}")
+                if err > libmod.RESIM_TOL:
+                    fails.append(f"{c} {k} {pin}->Z {zd}: Liberty {t_ps:.1f} ps vs bench "
+                                 f"{b_ps:.1f} ps ({err * 100:.1f} % > {libmod.RESIM_TOL * 100:.0f} %)")
     # Verilog
     text = vmod.verilog_text(cells, libmod.parse_lib(com["lib_typ"].read_text()))
     write_atomic(files["verilog"], text)
@@ -180,7 +160,6 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m nalto.views", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--check", action="store_true", help="compare views/ with a regeneration")
-    ap.add_argument("--full", action="store_true", help="with --check: characterize missing caches")
     ap.add_argument("--jobs", type=int)
     ap.add_argument("cells", nargs="*", help=argparse.SUPPRESS)
     args = ap.parse_args(argv)
@@ -189,7 +168,7 @@ def main(argv=None) -> int:
     try:
         extract_all(cells, args.jobs)
         if args.check:
-            fails = check(cells, full=args.full, jobs=args.jobs)
+            fails = check(cells, jobs=args.jobs)
             for f in fails:
                 print(f"VIEW CHECK FAILED: {f}")
             print(f"views check: {'PASS' if not fails else 'FAIL'} ({time.time() - t0:.0f} s)")

@@ -293,8 +293,8 @@ module nalto_th12_st_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th12 u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.1848, 0.2151);
-    (B +=> Z) = (0.1900, 0.2182);
+    (A +=> Z) = (0.1849, 0.2151);
+    (B +=> Z) = (0.1901, 0.2184);
   endspecify
 `endif
 endmodule
@@ -310,8 +310,8 @@ module nalto_th12_nst_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th12 u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.1848, 0.2151);
-    (B +=> Z) = (0.1900, 0.2182);
+    (A +=> Z) = (0.1849, 0.2151);
+    (B +=> Z) = (0.1901, 0.2184);
   endspecify
 `endif
 endmodule
@@ -327,8 +327,8 @@ module nalto_th12_sst_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th12 u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.1848, 0.2151);
-    (B +=> Z) = (0.1900, 0.2182);
+    (A +=> Z) = (0.1849, 0.2151);
+    (B +=> Z) = (0.1901, 0.2184);
   endspecify
 `endif
 endmodule
@@ -344,8 +344,8 @@ module nalto_th22_st_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th22 u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.2478, 0.2550);
-    (B +=> Z) = (0.2442, 0.2527);
+    (A +=> Z) = (0.2477, 0.2550);
+    (B +=> Z) = (0.2441, 0.2528);
   endspecify
 `endif
 endmodule
@@ -361,8 +361,8 @@ module nalto_th22_nst_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th22 u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.1973, 0.1948);
-    (B +=> Z) = (0.1981, 0.1926);
+    (A +=> Z) = (0.1973, 0.1947);
+    (B +=> Z) = (0.1981, 0.1925);
   endspecify
 `endif
 endmodule
@@ -378,8 +378,8 @@ module nalto_th22_sst_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th22 u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.2370, 0.2704);
-    (B +=> Z) = (0.2317, 0.2652);
+    (A +=> Z) = (0.2369, 0.2705);
+    (B +=> Z) = (0.2317, 0.2653);
   endspecify
 `endif
 endmodule
@@ -395,9 +395,9 @@ module nalto_th13_st_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th13 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.1919, 0.2743);
-    (B +=> Z) = (0.1969, 0.2868);
-    (C +=> Z) = (0.2011, 0.2903);
+    (A +=> Z) = (0.1920, 0.2744);
+    (B +=> Z) = (0.1969, 0.2874);
+    (C +=> Z) = (0.2010, 0.2913);
   endspecify
 `endif
 endmodule
@@ -413,9 +413,9 @@ module nalto_th13_nst_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th13 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.1919, 0.2743);
-    (B +=> Z) = (0.1969, 0.2868);
-    (C +=> Z) = (0.2011, 0.2903);
+    (A +=> Z) = (0.1920, 0.2744);
+    (B +=> Z) = (0.1969, 0.2874);
+    (C +=> Z) = (0.2010, 0.2913);
   endspecify
 `endif
 endmodule
@@ -431,9 +431,9 @@ module nalto_th13_sst_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th13 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.1919, 0.2743);
-    (B +=> Z) = (0.1969, 0.2868);
-    (C +=> Z) = (0.2011, 0.2903);
+    (A +=> Z) = (0.1920, 0.2744);
+    (B +=> Z) = (0.1969, 0.2874);
+    (C +=> Z) = (0.2010, 0.2913);
   endspecify
 `endif
 endmodule
@@ -449,8 +449,8 @@ module nalto_th23_sst_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th23 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.2474, 0.3835);
-    (B +=> Z) = (0.2608, 0.3947);
+    (A +=> Z) = (0.2474, 0.3834);
+    (B +=> Z) = (0.2607, 0.3946);
     (C +=> Z) = (0.2555, 0.3864);
   endspecify
 `endif
@@ -468,7 +468,7 @@ module nalto_th33_st_1 (Z, A, B, C);
   nalto_udp_th33 u0 (Z, A, B, C);
   specify
     (A +=> Z) = (0.2979, 0.3307);
-    (B +=> Z) = (0.3004, 0.3383);
+    (B +=> Z) = (0.3004, 0.3384);
     (C +=> Z) = (0.2944, 0.3331);
   endspecify
 `endif
@@ -485,7 +485,7 @@ module nalto_th33_nst_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th33 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.3031, 0.3639);
+    (A +=> Z) = (0.3030, 0.3639);
     (B +=> Z) = (0.3205, 0.3571);
     (C +=> Z) = (0.3304, 0.3303);
   endspecify
@@ -505,7 +505,7 @@ module nalto_th33_sst_1 (Z, A, B, C);
   specify
     (A +=> Z) = (0.2749, 0.3542);
     (B +=> Z) = (0.2795, 0.3641);
-    (C +=> Z) = (0.2727, 0.3566);
+    (C +=> Z) = (0.2726, 0.3565);
   endspecify
 `endif
 endmodule
@@ -521,9 +521,9 @@ module nalto_th23w2_st_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th23w2 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.2316, 0.3625);
+    (A +=> Z) = (0.2315, 0.3653);
     (B +=> Z) = (0.2639, 0.3432);
-    (C +=> Z) = (0.2585, 0.3428);
+    (C +=> Z) = (0.2585, 0.3429);
   endspecify
 `endif
 endmodule
@@ -539,9 +539,9 @@ module nalto_th23w2_nst_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th23w2 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.2374, 0.2554);
+    (A +=> Z) = (0.2376, 0.2576);
     (B +=> Z) = (0.2040, 0.2428);
-    (C +=> Z) = (0.2093, 0.2475);
+    (C +=> Z) = (0.2092, 0.2475);
   endspecify
 `endif
 endmodule
@@ -557,7 +557,7 @@ module nalto_th23w2_sst_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th23w2 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.2125, 0.3852);
+    (A +=> Z) = (0.2125, 0.3851);
     (B +=> Z) = (0.2662, 0.4029);
     (C +=> Z) = (0.2607, 0.3939);
   endspecify
@@ -575,9 +575,9 @@ module nalto_th33w2_st_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th33w2 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.3148, 0.4204);
+    (A +=> Z) = (0.3149, 0.4205);
     (B +=> Z) = (0.3064, 0.4171);
-    (C +=> Z) = (0.3127, 0.4186);
+    (C +=> Z) = (0.3126, 0.4187);
   endspecify
 `endif
 endmodule
@@ -594,7 +594,7 @@ module nalto_th33w2_nst_1 (Z, A, B, C);
   nalto_udp_th33w2 u0 (Z, A, B, C);
   specify
     (A +=> Z) = (0.2066, 0.2423);
-    (B +=> Z) = (0.2128, 0.2528);
+    (B +=> Z) = (0.2127, 0.2529);
     (C +=> Z) = (0.2086, 0.2463);
   endspecify
 `endif
@@ -611,9 +611,9 @@ module nalto_th33w2_sst_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th33w2 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.2357, 0.3530);
-    (B +=> Z) = (0.2367, 0.3544);
-    (C +=> Z) = (0.2358, 0.3564);
+    (A +=> Z) = (0.2356, 0.3529);
+    (B +=> Z) = (0.2366, 0.3544);
+    (C +=> Z) = (0.2357, 0.3563);
   endspecify
 `endif
 endmodule
@@ -629,10 +629,10 @@ module nalto_th34w2_sst_1 (Z, A, B, C, D);
 `ifndef YOSYS
   nalto_udp_th34w2 u0 (Z, A, B, C, D);
   specify
-    (A +=> Z) = (0.2458, 0.4987);
-    (B +=> Z) = (0.2637, 0.5192);
-    (C +=> Z) = (0.2516, 0.5155);
-    (D +=> Z) = (0.2516, 0.5174);
+    (A +=> Z) = (0.2457, 0.4981);
+    (B +=> Z) = (0.2622, 0.5184);
+    (C +=> Z) = (0.2515, 0.5148);
+    (D +=> Z) = (0.2515, 0.5166);
   endspecify
 `endif
 endmodule
@@ -649,9 +649,9 @@ module nalto_th44_st_1 (Z, A, B, C, D);
   nalto_udp_th44 u0 (Z, A, B, C, D);
   specify
     (A +=> Z) = (0.3538, 0.4043);
-    (B +=> Z) = (0.3617, 0.4255);
-    (C +=> Z) = (0.3591, 0.4240);
-    (D +=> Z) = (0.3571, 0.4220);
+    (B +=> Z) = (0.3618, 0.4256);
+    (C +=> Z) = (0.3591, 0.4241);
+    (D +=> Z) = (0.3572, 0.4221);
   endspecify
 `endif
 endmodule
@@ -667,10 +667,10 @@ module nalto_th44_sst_1 (Z, A, B, C, D);
 `ifndef YOSYS
   nalto_udp_th44 u0 (Z, A, B, C, D);
   specify
-    (A +=> Z) = (0.3176, 0.4606);
-    (B +=> Z) = (0.3299, 0.4840);
-    (C +=> Z) = (0.3267, 0.4852);
-    (D +=> Z) = (0.3233, 0.4790);
+    (A +=> Z) = (0.3177, 0.4602);
+    (B +=> Z) = (0.3300, 0.4834);
+    (C +=> Z) = (0.3268, 0.4847);
+    (D +=> Z) = (0.3233, 0.4784);
   endspecify
 `endif
 endmodule
@@ -686,10 +686,10 @@ module nalto_th24comp_st_1 (Z, A, B, C, D);
 `ifndef YOSYS
   nalto_udp_th24comp u0 (Z, A, B, C, D);
   specify
-    (A +=> Z) = (0.3362, 0.5319);
-    (B +=> Z) = (0.3325, 0.5514);
-    (C +=> Z) = (0.3245, 0.5543);
-    (D +=> Z) = (0.3302, 0.5492);
+    (A +=> Z) = (0.3362, 0.5320);
+    (B +=> Z) = (0.3324, 0.5515);
+    (C +=> Z) = (0.3245, 0.5545);
+    (D +=> Z) = (0.3302, 0.5493);
   endspecify
 `endif
 endmodule
@@ -705,10 +705,10 @@ module nalto_th24comp_sst_1 (Z, A, B, C, D);
 `ifndef YOSYS
   nalto_udp_th24comp u0 (Z, A, B, C, D);
   specify
-    (A +=> Z) = (0.2606, 0.5383);
-    (B +=> Z) = (0.2775, 0.5685);
-    (C +=> Z) = (0.2778, 0.5627);
-    (D +=> Z) = (0.2772, 0.5625);
+    (A +=> Z) = (0.2605, 0.5375);
+    (B +=> Z) = (0.2774, 0.5676);
+    (C +=> Z) = (0.2778, 0.5618);
+    (D +=> Z) = (0.2773, 0.5616);
   endspecify
 `endif
 endmodule
@@ -724,10 +724,10 @@ module nalto_thxor0_sst_1 (Z, A, B, C, D);
 `ifndef YOSYS
   nalto_udp_thxor0 u0 (Z, A, B, C, D);
   specify
-    (A +=> Z) = (0.2550, 0.5223);
-    (B +=> Z) = (0.2490, 0.5253);
-    (C +=> Z) = (0.2768, 0.5498);
-    (D +=> Z) = (0.2711, 0.5403);
+    (A +=> Z) = (0.2549, 0.5216);
+    (B +=> Z) = (0.2490, 0.5244);
+    (C +=> Z) = (0.2767, 0.5491);
+    (D +=> Z) = (0.2711, 0.5395);
   endspecify
 `endif
 endmodule
@@ -743,10 +743,10 @@ module nalto_thand0_sst_1 (Z, A, B, C, D);
 `ifndef YOSYS
   nalto_udp_thand0 u0 (Z, A, B, C, D);
   specify
-    (A +=> Z) = (0.2543, 0.5232);
-    (B +=> Z) = (0.2686, 0.5451);
-    (C +=> Z) = (0.2627, 0.5398);
-    (D +=> Z) = (0.2562, 0.5426);
+    (A +=> Z) = (0.2542, 0.5225);
+    (B +=> Z) = (0.2686, 0.5443);
+    (C +=> Z) = (0.2627, 0.5390);
+    (D +=> Z) = (0.2562, 0.5418);
   endspecify
 `endif
 endmodule
@@ -762,9 +762,9 @@ module nalto_th22n_st_1 (Z, A, B, RST);
 `ifndef YOSYS
   nalto_udp_th22n u0 (Z, A, B, RST);
   specify
-    (A +=> Z) = (0.3107, 0.2796);
-    (B +=> Z) = (0.3161, 0.2779);
-    (RST -=> Z) = (0.2580, 0.2580);
+    (A +=> Z) = (0.3106, 0.2795);
+    (B +=> Z) = (0.3162, 0.2779);
+    (RST -=> Z) = (0.2579, 0.2579);
   endspecify
 `endif
 endmodule
@@ -780,9 +780,9 @@ module nalto_th22n_nst_1 (Z, A, B, RST);
 `ifndef YOSYS
   nalto_udp_th22n u0 (Z, A, B, RST);
   specify
-    (A +=> Z) = (0.2548, 0.2102);
+    (A +=> Z) = (0.2548, 0.2101);
     (B +=> Z) = (0.2531, 0.2071);
-    (RST -=> Z) = (0.2584, 0.2584);
+    (RST -=> Z) = (0.2583, 0.2583);
   endspecify
 `endif
 endmodule
@@ -799,8 +799,8 @@ module nalto_th22n_sst_1 (Z, A, B, RST);
   nalto_udp_th22n u0 (Z, A, B, RST);
   specify
     (A +=> Z) = (0.2967, 0.2910);
-    (B +=> Z) = (0.2940, 0.2864);
-    (RST -=> Z) = (0.2441, 0.2441);
+    (B +=> Z) = (0.2941, 0.2865);
+    (RST -=> Z) = (0.2440, 0.2440);
   endspecify
 `endif
 endmodule
@@ -817,8 +817,8 @@ module nalto_th22d_st_1 (Z, A, B, RST);
   nalto_udp_th22d u0 (Z, A, B, RST);
   specify
     (A +=> Z) = (0.2639, 0.3432);
-    (B +=> Z) = (0.2585, 0.3428);
-    (RST +=> Z) = (0.2317, 0.2317);
+    (B +=> Z) = (0.2585, 0.3429);
+    (RST +=> Z) = (0.2315, 0.2315);
   endspecify
 `endif
 endmodule
@@ -834,9 +834,9 @@ module nalto_th22d_sst_1 (Z, A, B, RST);
 `ifndef YOSYS
   nalto_udp_th22d u0 (Z, A, B, RST);
   specify
-    (A +=> Z) = (0.2544, 0.3957);
-    (B +=> Z) = (0.2507, 0.3985);
-    (RST +=> Z) = (0.2215, 0.2215);
+    (A +=> Z) = (0.2543, 0.3955);
+    (B +=> Z) = (0.2507, 0.3984);
+    (RST +=> Z) = (0.2214, 0.2214);
   endspecify
 `endif
 endmodule
@@ -852,8 +852,8 @@ module nalto_th12b_st_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th12b u0 (Z, A, B);
   specify
-    (A -=> Z) = (0.2641, 0.1349);
-    (B -=> Z) = (0.2689, 0.1387);
+    (A -=> Z) = (0.2643, 0.1347);
+    (B -=> Z) = (0.2692, 0.1385);
   endspecify
 `endif
 endmodule
@@ -869,8 +869,8 @@ module nalto_th12b_nst_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th12b u0 (Z, A, B);
   specify
-    (A -=> Z) = (0.2641, 0.1349);
-    (B -=> Z) = (0.2689, 0.1387);
+    (A -=> Z) = (0.2643, 0.1347);
+    (B -=> Z) = (0.2692, 0.1385);
   endspecify
 `endif
 endmodule
@@ -886,8 +886,8 @@ module nalto_th12b_sst_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th12b u0 (Z, A, B);
   specify
-    (A -=> Z) = (0.2641, 0.1349);
-    (B -=> Z) = (0.2689, 0.1387);
+    (A -=> Z) = (0.2643, 0.1347);
+    (B -=> Z) = (0.2692, 0.1385);
   endspecify
 `endif
 endmodule

@@ -10,14 +10,35 @@ Magic and simulated with ngspice against one Python model of the gates.
 On a machine with KLayout, Magic, Netgen, ngspice, OpenROAD, OpenSTA, Yosys
 and Icarus on `PATH` and the kit at `$PDK_ROOT/ihp-sg13g2`:
 
-    make library     # installs the Python packages into build/venv, builds every cell, checks it, writes the reports
-    make test        # the full check (CI runs exactly this through .ci/run)
+    make library     # installs the Python packages into build/venv, builds every cell, checks it, writes the views and reports
+    make test        # the full check (CI runs exactly this through .ci/run), then the unmet list
 
-`make test` on a clean clone takes 43 min 54 s of wall time on two cores
-(`taskset -c 0,1 bash .ci/run`, measured 2026-12-16 with the 31-cell library,
-713 tests; the one test that failed in that run, the Verilog specify check, assumed a C-element as the first library cell and now names TH22 st). It rebuilds every library cell and runs every check on it in
-parallel (`nalto.flow.build.build_many`, `nalto.flow.check.check_many`, every
-core the machine has).
+`.ci/run` first installs the Debian packages the project uses that a fresh
+machine may lack (`make`, `git`, `util-linux`, `python3-venv`; `apt-get
+update` first), then runs `make test`; it passes with an empty `HOME`.
+
+`make test` on a clean clone takes TWO_CORE_TIME of wall time on two cores
+(`make ci-time`: a clean clone, `taskset -c 0,1`, an empty `HOME`, `bash
+.ci/run`; the record is `reports/ci_time.json`). It rebuilds every library
+cell, runs every check on it, characterizes every cell for the Liberty and
+compares both Liberty files byte for byte, in parallel on every core the
+machine has.
+
+### What is not built yet: the unmet list
+
+`brief.yaml` is the brief as data: the 45 library cells and the checks each
+must pass, the dyn references and undersized-keeper variants, the benches,
+the blocks, every planted fault with the cells it must be planted in, and the
+figures with their targets. `python -m nalto.unmet` (`make unmet`) checks
+every item against the results the checks recorded in `build/`
+(`build/cells`, `build/checks`, `build/results`; a result about a cell holds
+only while the cell's GDS has the digest recorded with it) and prints every
+item without a recorded pass, with its reason; it also writes
+`reports/unmet.md`. `make test` prints that list as its last output, whether
+the tests passed or not (the exit status stays that of the tests). `make
+release` refuses, naming the count, while the list holds a row. No test is
+skipped or marked xfail: what is not built is a row of that list, and a
+missing tool or kit is a failure with a one-line message.
 
 One cell: `make cell CELL=nalto_th22_st_1` (schematic, layout and picture in
 `build/`). Everything generated goes to `build/` (ignored by git); only sources,
@@ -47,24 +68,25 @@ kit's OR/AND/NOR/NAND; `make cells JOBS=n`).
 
 ## Status
 
-- The library is 35 cells (`LIBRARY_CELLS` in `nalto/flow/build.py`): every
-  gate in semi-static (`sst`); in static (`st`) every gate but TH34w2, THxor0
-  and THand0; in new-static TH12, TH12b, TH13, TH22, TH22n, TH22d, TH23w2 and
-  TH33. Each passes kit DRC alone and in an abutment array with kit cells,
-  kit LVS against its independent schematic, and the Magic-extracted
-  simulation at typ and slow (`python -m nalto.flow.check --jobs N`), and is
-  in the LEF, Liberty and Verilog views. OpenROAD's `pin_access` reaches every
-  signal pin (`python -m nalto.flow.pinaccess`). The NCL adder routes and
-  signs off; the block that holds every library cell does not yet converge
-  in OpenROAD's detailed router (Metal2 spacing next to in-cell Metal2 at
-  some pins; `tests/test_pnr.py::ALLCELLS_BLOCKER`).
-- Not laid out (`NOT_ROUTED`, 10 cells): new-static TH23, TH33w2, TH34w2,
-  TH44, TH24comp, THxor0, THand0 and static TH34w2, THxor0, THand0. The
-  search (`python -m nalto.flow.build --search CELL`, both contact styles, up
-  to 2 x 900 s) finds no placement that routes on the four channel tracks,
-  the two lanes over the rows and the Metal2 levels while meeting the two
-  block requirements below. Static TH34w2 and THxor0, and new-static TH23 and
-  TH33w2, did route before those requirements.
+- The library is 34 cells (`LIBRARY_CELLS` in `nalto/flow/build.py`): every
+  gate in semi-static (`sst`); in static (`st`) every gate but TH23, TH34w2,
+  THxor0 and THand0; in new-static TH12, TH12b, TH13, TH22, TH22n, TH23w2,
+  TH33 and TH33w2. Each passes kit DRC alone and in an abutment array with
+  kit cells, kit LVS against its independent schematic, and the
+  Magic-extracted simulation at typ and slow (`python -m nalto.flow.check
+  --jobs N`), and is in the LEF, Liberty and Verilog views. OpenROAD's
+  `pin_access` reaches every signal pin (`python -m nalto.flow.pinaccess`).
+  Both blocks of `make pnr` route with 0 detailed-route violations and sign
+  off (kit DRC 0, kit LVS PASS): the NCL adder and the block that holds every
+  library cell once (`reports/pnr.md`).
+- Not laid out (`NOT_ROUTED`, 11 cells): new-static TH23, TH22d, TH34w2,
+  TH44, TH24comp, THxor0, THand0 and static TH23, TH34w2, THxor0, THand0.
+  The search (`python -m nalto.flow.build --search CELL`: paddings up to 8
+  empty slots, both contact styles, up to an hour per cell) finds no
+  placement that routes on the four channel tracks, the two lanes over the
+  rows and the Metal2 levels while every pin keeps the vertical Metal2
+  escape below. Static TH23 and new-static TH22d were library cells before
+  that requirement; new-static TH33w2 joined with it.
 - Placement: a search (Euler-like chains, then simulated annealing on
   channel density, crossings and width, `nalto/layout/place.py`) is slow for
   big cells (up to half an hour), so its result is recorded per cell in
@@ -77,18 +99,25 @@ kit's OR/AND/NOR/NAND; `make cells JOBS=n`).
   column, or one contact per column with Metal1 lanes over the rows that
   the router may use; the search keeps the narrower cell.
 - The router (`nalto/layout/route.py`) routes by negotiated congestion
-  (PathFinder) on a poly/Metal1/Metal2 grid; every pin ends in a landing
-  strip for a block router's Via1 with Metal2 and Via1 keep-outs. A routed
-  placement is accepted only if every pin keeps a via with a Metal2 way out
-  in the model of OpenROAD's pin access (`nalto/layout/access.py`: via at a
-  pin rectangle's centre or on the Metal2 tracks at every track phase, and a
-  three-width Metal2 stub free in one direction; the model flagged exactly
-  the four pins that `pin_access` refused, and three more that it reached
-  only at some track phases). The cell's Metal2 and Via1 also keep their
-  spacing to the via stacks that the platform's power grid drops on the
-  rails under each TopMetal1 stripe (a 0.29 um Metal2 pad centred on the
-  rail; kit DRC of the all-cells block found 15 `M2.b` violations inside two
-  cells before). Internal nets carry Metal1 text labels so that
+  (PathFinder) on a poly/Metal1/Metal2 grid, with Metal1 and poly alone
+  first and Metal2 only for a cell that does not route without it (20 of the
+  34 library cells need it; `reports/cells.md` names the nets); every pin ends in a landing
+  strip for a block router's Via1 with Metal2 and Via1 keep-outs, and an
+  escape corridor in Metal2 (the platform's vertical layer) up, down or both
+  ways, long enough to reach a Via2 on the next Metal3 track wherever the
+  row puts the tracks, clear of other nets' Metal2 and of other pins'
+  landing strips. A routed placement is accepted only if every pin keeps
+  such a via in the model of OpenROAD's pin access (`nalto/layout/access.py`:
+  via at a pin rectangle's centre or on the Metal2 tracks at every track
+  phase). A pin net's Metal2 is drawn on Metal2 pin (10/2) too and written
+  into the pin's LEF PORT, so the block router may land on it and does not
+  take it for an obstruction. Before these two rules the all-cells block
+  stopped at 13 detailed-route violations (shorts and Metal2 spacing at pins
+  boxed in between horizontal in-cell Metal2, or stacked over another pin);
+  with them it routes with 0 in four iterations. The cell's Metal2 and Via1
+  also keep their spacing to the via stacks that the platform's power grid
+  drops on the rails under each TopMetal1 stripe (a 0.29 um Metal2 pad
+  centred on the rail). Internal nets carry Metal1 text labels so that
   KLayout LVS matches symmetric nets by name; a label on a wrong net fails LVS.
 - `nalto_th22_st_1` (static TH22, 12 transistors) is the walking skeleton
   (`reports/walking_skeleton.md`).

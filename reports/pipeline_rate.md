@@ -27,7 +27,7 @@ Requested: `extracted`. `extracted` = laid out by our generator, kit LVS clean, 
 | nst | slow | yes | 7274.5 | 7274.5..7274.6 | 137 | 676.1 | 13/13 | 90 |
 | sst | typ | yes | 4384.0 | 4384.0..4384.0 | 228 | 681.5 | 12/11 | 50 |
 | sst | slow | yes | 6780.9 | 6780.9..6781.0 | 147 | 528.0 | 14/13 | 90 |
-| dyn | typ | yes | 3229.4 | 3229.4..3229.4 | 310 | 502.9 | 16/15 | 50 |
+| dyn | typ | yes | 3229.4 | 3229.4..3229.5 | 310 | 502.9 | 16/15 | 50 |
 | dyn | slow | yes | 5136.3 | 5136.3..5136.3 | 195 | 397.8 | 18/18 | 90 |
 
 ## Completion tree (4 bits, one TH44)
@@ -76,4 +76,4 @@ The ring cycles in sst above, so the regular keeper is overpowered by the set an
 | nalto_th22n_sst_1_weakkeeper | AB -> A | loses | 4.22 |
 | nalto_th22d_sst_1_weakkeeper | AB -> A | loses | 4.19 |
 
-Wall time of the benches: 412 s (layout attempts, 8 ring, 8 tree and 1 keeper ngspice runs in parallel).
+Wall time of the benches: 173 s (layout attempts, 8 ring, 8 tree and 1 keeper ngspice runs in parallel).
