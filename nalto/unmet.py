@@ -79,8 +79,8 @@ class Evidence:
         rec = load(kind, name, self.build)
         if rec is None:
             return f"no result recorded (run {by})"
-        if cell is not None:
-            if cell not in rec.get("cells", {}):
+        if cell is not None and rec.get("cells"):     # no cells: not made on a layout
+            if cell not in rec["cells"]:
                 return f"not in the recorded {kind} result (run {by})"
             if rec["cells"][cell] != self.digest(cell):
                 return f"recorded for another layout of the cell (run {by})"
@@ -312,15 +312,22 @@ def markdown(rows) -> str:
 
 
 def grouped_lines(rows) -> list:
-    """The rows grouped by (item, reason): the reason once, then every
-    subject it holds for."""
-    groups = {}
+    """The rows grouped by item, then by reason: each reason once, with
+    every subject it holds for."""
+    items = {}
     for r in rows:
-        groups.setdefault((r.item, r.reason), []).append(r.subject)
+        items.setdefault(r.item, {}).setdefault(r.reason, []).append(r.subject)
     out = []
-    for (item, reason), subjects in groups.items():
-        out.append(f"  {item} ({len(subjects)}): {reason}")
-        out.append(f"      {' '.join(subjects)}")
+    for item, reasons in items.items():
+        n = sum(len(s) for s in reasons.values())
+        if len(reasons) == 1:
+            (reason, subjects), = reasons.items()
+            out += [f"  {item} ({n}): {reason}", f"      {' '.join(subjects)}"]
+        else:
+            out.append(f"  {item} ({n}):")
+            for reason, subjects in reasons.items():
+                out += ([f"      {subjects[0]}: {reason}"] if len(subjects) == 1 else
+                        [f"      {reason}:", f"          {' '.join(subjects)}"])
     return out
 
 

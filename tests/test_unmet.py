@@ -13,6 +13,7 @@ import pytest
 
 from nalto import unmet
 from nalto.flow.check import CORNERS
+from nalto.layout.cell import GDS_TIMESTAMP
 from nalto.layout.frame import LAYERS
 from nalto.logic.gates import LIBRARY_STYLES, RELEASE_GATES
 from nalto.paths import ROOT
@@ -29,7 +30,7 @@ def _gds(build, cell, metal2=False):
         lay, dt = LAYERS[name]
         c.add(gdstk.rectangle((0, 0), (1, 1), layer=lay, datatype=dt))
     (build / "gds").mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(build / "gds" / f"{cell}.gds"))
+    lib.write_gds(str(build / "gds" / f"{cell}.gds"), timestamp=GDS_TIMESTAMP)
 
 
 def _laid_out(build, cell, checks=FLOW_CHECKS, metal2=False):
@@ -152,7 +153,7 @@ def test_a_result_on_another_layout_does_not_count(planted):
     assert _rows(build) == []
     lib = gdstk.read_gds(str(build / "gds" / f"{cell}.gds"))
     lib.cells[0].add(gdstk.rectangle((2, 2), (3, 3), layer=LAYERS["Metal1"][0]))
-    lib.write_gds(str(build / "gds" / f"{cell}.gds"))
+    lib.write_gds(str(build / "gds" / f"{cell}.gds"), timestamp=GDS_TIMESTAMP)
     items = {(r.subject, r.item) for r in _rows(build)}
     assert (cell, "layout") in items       # build/cells was written for the old GDS
 

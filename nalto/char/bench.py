@@ -324,7 +324,11 @@ def _sanitize_body(body, ports):
 
 
 def _pwl(points):
-    parts = [f"{t:.6e} {v:.4f}" for t, v in points]
+    return pwl_text([f"{t:.6e} {v:.4f}" for t, v in points])
+
+
+def pwl_text(parts):
+    """PWL(...) source text from formatted "time value" pairs, continued over lines."""
     lines, cur = [], "PWL("
     for p in parts:
         if len(cur) > 70:

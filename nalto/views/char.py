@@ -75,7 +75,7 @@ from collections import deque
 from dataclasses import dataclass
 from pathlib import Path
 
-from nalto.char.bench import _sanitize_body, get_corner, read_subckt
+from nalto.char.bench import _sanitize_body, get_corner, pwl_text, read_subckt
 from nalto.logic.gates import parse_cell
 from nalto.logic.model import GateModel
 from nalto.paths import BUILD, EXT_DIR, RUN_DIR, NaltoError, require_tool, tool_env, write_spiceinit
@@ -324,15 +324,7 @@ def _ngspice(deck_lines, run_dir: Path, timeout=1800):
 
 def _pwl(points_ps):
     """PWL source text from [(time ps, volts)], times as exact picoseconds."""
-    parts = [f"{t}e-12 {v:g}" for t, v in points_ps]
-    lines, cur = [], "PWL("
-    for p in parts:
-        if len(cur) > 70:
-            lines.append(cur)
-            cur = "+ "
-        cur += p + " "
-    lines.append(cur.rstrip() + ")")
-    return "\n".join(lines)
+    return pwl_text([f"{t}e-12 {v:g}" for t, v in points_ps])
 
 
 def _control(saves, tstop, solver_max_step):

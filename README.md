@@ -57,7 +57,8 @@ with a one-line error and writes nothing.
 | layout | `nalto/layout` | `rules.yaml` (kit rule values by rule name, tested against the kit deck), `conventions.json` (row, rails, ties, wells measured from the kit by `kit_conventions.py`), placement, channel router, cell assembly, KLayout render |
 | verification | `nalto/verify` | kit DRC (`run_drc.py --no_density`, counted from the lyrdb files), abutment arrays with kit cells, kit LVS (verdict read from the log), Netgen, Magic extraction |
 | characterization | `nalto/char` | ngspice bench on extracted netlists: functional walk against the model, TPLH/TPHL, energy, typ and slow corners |
-| flow | `nalto/flow` | `build` (cells), `check` (all checks per cell, in parallel), `report`, `cells` (cell report), `pnr` (OpenROAD blocks: `blocks`, `gatesim`, `pinaccess`) |
+| flow | `nalto/flow` | `build` (cells), `check` (all checks per cell, in parallel), `report`, `cells` (cell report), `pnr` (OpenROAD blocks: `blocks`, `gatesim`, `pinaccess`), `citime` (two-core CI time) |
+| brief | `brief.yaml`, `nalto/unmet.py`, `nalto/results.py` | the brief as data; the unmet list from the results the checks record in `build/results` |
 
 Reports: `reports/kit_conventions.md` (what the kit's cells do and what Nalto
 adopts), `reports/transistor_counts.md` (per gate and style, beside the
@@ -79,10 +80,12 @@ kit's OR/AND/NOR/NAND; `make cells JOBS=n`).
   Both blocks of `make pnr` route with 0 detailed-route violations and sign
   off (kit DRC 0, kit LVS PASS): the NCL adder and the block that holds every
   library cell once (`reports/pnr.md`).
-- Not laid out (`NOT_ROUTED`, 11 cells): new-static TH23, TH22d, TH34w2,
-  TH44, TH24comp, THxor0, THand0 and static TH23, TH34w2, THxor0, THand0.
-  The search (`python -m nalto.flow.build --search CELL`: paddings up to 8
-  empty slots, both contact styles, up to an hour per cell) finds no
+- Not laid out (11 cells, rows of the unmet list; `NOT_ROUTED` in
+  `nalto/flow/build.py` only keeps the builds from searching for them):
+  new-static TH23, TH22d, TH34w2, TH44, TH24comp, THxor0, THand0 and static
+  TH23, TH34w2, THxor0, THand0. The search (`python -m nalto.flow.build
+  --search CELL`: paddings up to 8 empty slots, both contact styles, a count
+  of placements per padding, never a time limit) finds no
   placement that routes on the four channel tracks, the two lanes over the
   rows and the Metal2 levels while every pin keeps the vertical Metal2
   escape below. Static TH23 and new-static TH22d were library cells before
@@ -127,7 +130,25 @@ kit's OR/AND/NOR/NAND; `make cells JOBS=n`).
   keeper robustness, `reports/pipeline_rate.md`) and `python -m
   nalto.char.compare` (styles beside the kit's Boolean cells,
   `reports/style_comparison.md`); place and route: `make pnr`
-  (`reports/pnr.md`); negative controls: `reports/damage.md`.
+  (`reports/pnr.md`); negative controls: `reports/damage.md`. `make
+  library` runs them and records their results for the unmet list; `make
+  test` alone runs the style comparison and the ring on a few cells only,
+  so after it alone the list also holds those benches as "no result
+  recorded".
+- Liberty (`nalto/views/char.py`): one ngspice run per cell, corner and load
+  (one instance walking every slew), step lengths sized from the measured Z
+  timing, fixed solver options, one thread per ngspice (`set
+  num_threads=1` in each run folder's `.spiceinit`: ngspice starts two
+  OpenMP threads whatever `OMP_NUM_THREADS` says), the netlist written into
+  the deck in canonical order and every measured number rounded to 4
+  significant digits: the same extracted netlist gives the same Liberty
+  bytes, so CI characterizes every cell at both corners (about 10
+  ngspice CPU-minutes for the 34 cells) and compares both files byte for
+  byte. The bench re-simulation that checks the tables within 10 % walks
+  only to each Liberty arc and through it.
+- Every layout is written with a fixed GDS timestamp: the same cell gives
+  the same GDS bytes, so a result recorded on a cell's layout (its digest)
+  survives a rebuild.
 
 ## Tools and packages
 
