@@ -55,6 +55,12 @@ def tool_env() -> dict:
     return env
 
 
+def cpus() -> int:
+    """The CPUs this process may run on (taskset limits them; os.cpu_count()
+    does not see that): every pool of workers is sized by it."""
+    return len(os.sched_getaffinity(0)) or 1
+
+
 def write_spiceinit(run_dir) -> Path:
     """The kit's ngspice .spiceinit in run_dir (ngspice reads it from the
     working folder), with one solver thread: ngspice starts two OpenMP

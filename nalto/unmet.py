@@ -331,11 +331,11 @@ def grouped_lines(rows) -> list:
     return out
 
 
-def release(rows, build=None) -> Path:
+def release(rows, build=None, table=REPORT) -> Path:
     """Pack the views, the brief and the reports into build/release/."""
     import tarfile
     if rows:
-        raise NaltoError(f"release refused: {len(rows)} unmet items (see {REPORT.relative_to(ROOT)})")
+        raise NaltoError(f"release refused: {len(rows)} unmet items (see {table})")
     out = Path(build or BUILD) / "release" / "nalto-views.tar.gz"
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_name(out.name + ".tmp")
@@ -362,7 +362,7 @@ def main(argv=None) -> int:
             print(line)
         print(f"(table: {args.out})")
         if args.release:
-            print(f"release: {release(rows)}")
+            print(f"release: {release(rows, table=args.out)}")
     except NaltoError as exc:
         print(f"UNMET ERROR: {exc}" if not args.release or "release refused" not in str(exc)
               else str(exc), file=sys.stderr)

@@ -240,3 +240,21 @@ def test_make_release_refuses_with_one_row(planted, tmp_path):
     assert not (build / "release").exists()
     assert "| nalto_th22_st_1 | pin_access | failed: no access to pin(s) B |" in \
         (tmp_path / "unmet.md").read_text()
+
+
+def test_ci_time_sources_leave_out_reports_and_readme(tmp_path):
+    """The CI time holds for the sources measured: a change in the code
+    voids it, a change in a report or the README does not."""
+    def git(*args):
+        subprocess.run(["git", *args], cwd=tmp_path, check=True, capture_output=True)
+    git("init", "-q")
+    (tmp_path / "reports").mkdir()
+    for f in ("a.py", "README.md", "reports/r.md"):
+        (tmp_path / f).write_text("x\n")
+    git("add", "-A")
+    base = unmet.source_digest(tmp_path)
+    (tmp_path / "README.md").write_text("y\n")
+    (tmp_path / "reports" / "r.md").write_text("y\n")
+    assert unmet.source_digest(tmp_path) == base
+    (tmp_path / "a.py").write_text("y\n")
+    assert unmet.source_digest(tmp_path) != base

@@ -46,7 +46,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from statistics import mean
 
-from nalto.paths import (BUILD, EXT_DIR, REPORTS, RUN_DIR, NaltoError, stdcell, tool_env,
+from nalto.paths import (BUILD, EXT_DIR, REPORTS, RUN_DIR, NaltoError, cpus, stdcell, tool_env,
                          write_spiceinit)
 
 REPORT = REPORTS / "style_comparison.md"
@@ -474,7 +474,7 @@ def run(units, corners=("typ", "slow"), jobs=None, reuse=False, quiet=False) -> 
         if not quiet:
             print(f"[{done}/{total}] {time.monotonic() - t0:6.0f} s  {msg}", flush=True)
 
-    with ProcessPoolExecutor(max_workers=jobs or os.cpu_count()) as pool:
+    with ProcessPoolExecutor(max_workers=jobs or cpus()) as pool:
         order = sorted(units, key=lambda u: u.style != "kit")      # quick kit cells first
         pending = {pool.submit(prepare, u, reuse): ("prep", u, None) for u in order}
         while pending:
@@ -499,7 +499,7 @@ def run(units, corners=("typ", "slow"), jobs=None, reuse=False, quiet=False) -> 
                     say(f"{u.name} @ {corner}: {status} ({res['seconds']} s)")
     wall = time.monotonic() - t0
     return {"units": units, "corners": list(corners), "preps": preps, "benches": benches,
-            "wall_s": wall, "jobs": jobs or os.cpu_count()}
+            "wall_s": wall, "jobs": jobs or cpus()}
 
 
 def record_results(results):

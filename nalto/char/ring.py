@@ -65,7 +65,6 @@ import argparse
 import hashlib
 import json
 import math
-import os
 import subprocess
 import sys
 import time
@@ -74,8 +73,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from nalto.char.bench import CORNERS, _sanitize_body, get_corner, read_subckt
-from nalto.paths import (BUILD, CDL_DIR, EXT_DIR, GDS_DIR, REPORTS, ROOT, NaltoError, require_tool,
-                         tool_env, write_spiceinit)
+from nalto.paths import (BUILD, CDL_DIR, EXT_DIR, GDS_DIR, REPORTS, ROOT, NaltoError, cpus,
+                         require_tool, tool_env, write_spiceinit)
 
 REPORT = REPORTS / "pipeline_rate.md"
 RING_DIR = BUILD / "ring"
@@ -352,7 +351,7 @@ def execute(run: Run, timeout: float = 3600) -> Run:
 
 
 def execute_all(runs, jobs=None):
-    jobs = jobs or max(1, min(len(runs), os.cpu_count() or 1))
+    jobs = jobs or max(1, min(len(runs), cpus()))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(execute, runs))
 

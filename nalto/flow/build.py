@@ -11,7 +11,7 @@ import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 
-from nalto.paths import BUILD, NaltoError
+from nalto.paths import BUILD, NaltoError, cpus
 
 CELL_INFO_DIR = BUILD / "cells"
 
@@ -109,7 +109,7 @@ def build_many(cells, jobs=None, png=True, search=False) -> dict:
     for c in cells:
         check_name(c)
     failures, done, infos = [], 0, {}
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
+    with ProcessPoolExecutor(max_workers=jobs or cpus()) as pool:
         futs = {pool.submit(build_cell, c, png, search): c for c in cells}
         for fut in as_completed(futs):
             c = futs[fut]

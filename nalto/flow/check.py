@@ -9,12 +9,11 @@ Results go to build/checks/<cell>.json; the command exits non-zero and names
 the cell, the check and the log to read when anything fails."""
 import argparse
 import json
-import os
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_completed
 
-from nalto.paths import BUILD, CDL_DIR, GDS_DIR, RUN_DIR, NaltoError
+from nalto.paths import BUILD, CDL_DIR, GDS_DIR, RUN_DIR, NaltoError, cpus
 from nalto.schematic.netlist import write_atomic
 
 CHECK_DIR = BUILD / "checks"
@@ -141,7 +140,7 @@ def check_many(cells, jobs=None, log=print) -> dict:
     extraction and the two simulations. Each cell runs its tool runs side by
     side, so one cell per two cores keeps them all busy. Prints a progress
     line per cell and the tool time spent per stage."""
-    jobs = jobs or max(1, (os.cpu_count() or 2) // 2)
+    jobs = jobs or max(1, cpus() // 2)
     t0 = time.monotonic()
     drc = drc_many(cells, 2 * jobs, log=log)
     drc_wall = time.monotonic() - t0

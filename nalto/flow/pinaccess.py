@@ -19,7 +19,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from nalto.paths import BUILD, flow_platform, VIEWS, NaltoError, require_tool, stdcell
+from nalto.paths import BUILD, VIEWS, NaltoError, cpus, flow_platform, require_tool, stdcell
 
 PA_DIR = BUILD / "pnr" / "pin_access"
 LEF = VIEWS / "lef" / "nalto.lef"
@@ -210,7 +210,6 @@ def probe_cell(cell: str, pins) -> list:
 
 def survey(cells) -> list:
     """[{cell, pin, ok, error, diagnosis}] for every signal pin of `cells`."""
-    import os
     from concurrent.futures import ThreadPoolExecutor
     macros = parse_lef()
     jobs = []
@@ -219,7 +218,7 @@ def survey(cells) -> list:
             raise NaltoError(f"{cell} is not in {LEF}: run `make views`")
         jobs.append((cell, [pin for pin in macros[cell]["pins"] if pin not in ("VDD", "VSS")]))
     # one OpenROAD process per cell, independent: all cores at once
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as pool:
+    with ThreadPoolExecutor(max_workers=cpus()) as pool:
         rows = [row for rs in pool.map(lambda cp: probe_cell(*cp), jobs) for row in rs]
     for row in rows:
         row["diagnosis"] = diagnose(macros[row["cell"]], row["pin"])

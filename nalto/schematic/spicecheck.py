@@ -9,7 +9,6 @@ holds, and Z is sampled again at the end of the step. A driven node (static
 network, sst keeper) barely moves; a floating node or an undersized keeper
 loses it and Z goes wrong. dyn cells are not stressed: they keep their state
 on charge by design."""
-import os
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -17,7 +16,7 @@ from pathlib import Path
 
 from nalto.logic.gates import parse_cell
 from nalto.logic.model import GateModel
-from nalto.paths import RUN_DIR, NaltoError, require_tool, tool_env, write_spiceinit
+from nalto.paths import RUN_DIR, NaltoError, cpus, require_tool, tool_env, write_spiceinit
 from nalto.schematic.netlist import Subckt
 
 VDD = 1.2
@@ -185,7 +184,7 @@ def run_cell(cell_name: str, sub: Subckt = None, workdir: Path = None) -> Result
 
 def run_cells(cells, jobs: int = None) -> list:
     """Check cells in parallel (each ngspice run is one process)."""
-    jobs = jobs or len(os.sched_getaffinity(0)) or 2
+    jobs = jobs or cpus()
     items = [c if isinstance(c, tuple) else (c, None) for c in cells]
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         return list(ex.map(lambda cs: run_cell(*cs), items))

@@ -40,7 +40,6 @@ cell x check x caught and the wall time; exits 1 if any damage is not caught
 (or an undamaged cell fails a check: then the control proves nothing), 2 on
 errors.
 """
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -48,7 +47,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from nalto.paths import BUILD, CDL_DIR, GDS_DIR, NaltoError
+from nalto.paths import BUILD, CDL_DIR, GDS_DIR, NaltoError, cpus
 from nalto.verify.sheet import drc_sheet, lvs_sheet
 
 DAMAGE_DIR = BUILD / "damage"
@@ -719,14 +718,6 @@ class DamageRow:
         return "yes" if self.ok else ("NO" if self.clean_ok else "NO (undamaged fails)")
 
 
-def _cpus() -> int:
-    """os.cpu_count(), limited to the CPUs this process may run on (taskset)."""
-    try:
-        return len(os.sched_getaffinity(0)) or 1
-    except AttributeError:
-        return os.cpu_count() or 1
-
-
 def _chunks(items, size, n_min):
     n = max(n_min, -(-len(items) // size)) if items else 0
     n = min(n, len(items))
@@ -740,7 +731,7 @@ def run_library(cells=None, jobs: int = None, work=None, bench_cells=BENCH_CELLS
     copies and on the undamaged cells, return [DamageRow]."""
     from nalto.flow.build import LIBRARY_CELLS
     cells = list(cells or LIBRARY_CELLS)
-    jobs = max(1, jobs or _cpus())
+    jobs = max(1, jobs or cpus())
     work = Path(work or DAMAGE_DIR)
     damages = damages or DAMAGES
     t0 = time.time()

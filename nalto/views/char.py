@@ -66,7 +66,6 @@ is rounded to SIG_DIGITS (4) significant digits: the method is within a few
 import hashlib
 import json
 import math
-import os
 import shutil
 import subprocess
 import tempfile
@@ -78,7 +77,8 @@ from pathlib import Path
 from nalto.char.bench import _sanitize_body, get_corner, pwl_text, read_subckt
 from nalto.logic.gates import parse_cell
 from nalto.logic.model import GateModel
-from nalto.paths import BUILD, EXT_DIR, RUN_DIR, NaltoError, require_tool, tool_env, write_spiceinit
+from nalto.paths import (BUILD, EXT_DIR, RUN_DIR, NaltoError, cpus, require_tool, tool_env,
+                         write_spiceinit)
 
 CHAR_VERSION = 6            # bump when the method changes (invalidates caches)
 CACHE_DIR = BUILD / "char"
@@ -674,7 +674,7 @@ def characterize_many(cells, corners=("typ", "slow"), jobs=None, ext_dir=EXT_DIR
     if not todo:
         return out
     todo.sort(key=lambda t: -_cost(t[0]))
-    jobs = jobs or len(os.sched_getaffinity(0))
+    jobs = jobs or cpus()
     failures, cpu_total, t_start = [], 0.0, time.time()
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         futs = {pool.submit(characterize, cell, corner, spice): (cell, corner)

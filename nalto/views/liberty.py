@@ -40,7 +40,7 @@ from pathlib import Path
 
 from nalto.logic.gates import parse_cell
 from nalto.logic.model import GateModel
-from nalto.paths import BUILD, EXT_DIR, GDS_DIR, RUN_DIR, VIEWS, NaltoError
+from nalto.paths import BUILD, EXT_DIR, GDS_DIR, RUN_DIR, VIEWS, NaltoError, cpus
 from nalto.views import char as ch
 
 LIB_NAMES = {"typ": "nalto_typ_1p20V_25C", "slow": "nalto_slow_1p08V_125C"}
@@ -375,9 +375,8 @@ def resim_check(cell, corner, tables: dict, spice=None, run_dir=None) -> list:
 
 def resim_many(cells, corner, parsed: dict, ext_dir=EXT_DIR, jobs=None) -> dict:
     """{cell: resim_check rows} for many cells, the bench runs side by side."""
-    import os
     from concurrent.futures import ThreadPoolExecutor
-    jobs = jobs or len(os.sched_getaffinity(0))
+    jobs = jobs or cpus()
 
     def one(c):
         return c, resim_check(c, corner, parsed[c]["arcs"], spice=Path(ext_dir) / f"{c}.spice")

@@ -35,7 +35,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from nalto.paths import BUILD, GDS_DIR, VIEWS, NaltoError
+from nalto.paths import BUILD, GDS_DIR, VIEWS, NaltoError, cpus
 from nalto.schematic.netlist import write_atomic
 from nalto.views import char as ch
 from nalto.views import lef as lefmod
@@ -66,7 +66,7 @@ def extract_all(cells, jobs=None, log=print):
 
     def one(c):
         return extract(GDS_DIR / f"{c}.gds", c, out=EXT / f"{c}.spice")
-    with ThreadPoolExecutor(max_workers=jobs or 8) as pool:
+    with ThreadPoolExecutor(max_workers=jobs or cpus()) as pool:
         list(pool.map(one, cells))
     log(f"extracted {len(cells)} cells in {time.time() - t0:.1f} s")
 
