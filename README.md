@@ -17,9 +17,11 @@ and Icarus on `PATH` and the kit at `$PDK_ROOT/ihp-sg13g2`:
 machine may lack (`make`, `git`, `util-linux`, `python3-venv`; `apt-get
 update` first), then runs `make test`; it passes with an empty `HOME`.
 
-`make test` on a clean clone takes TWO_CORE_TIME of wall time on two cores
+`make test` on a clean clone takes 23 min 24 s of wall time on two cores
 (`make ci-time`: a clean clone, `taskset -c 0,1`, an empty `HOME`, `bash
-.ci/run`; the record is `reports/ci_time.json`). It rebuilds every library
+.ci/run`; measured 2026-12-17 on commit 9e23038, 810 tests passed; the
+record is `reports/ci_time.json`; 49.5 min before the Liberty runs, the
+bench re-simulation and one-thread ngspice below). It rebuilds every library
 cell, runs every check on it, characterizes every cell for the Liberty and
 compares both Liberty files byte for byte, in parallel on every core the
 machine has.
@@ -39,6 +41,18 @@ the tests passed or not (the exit status stays that of the tests). `make
 release` refuses, naming the count, while the list holds a row. No test is
 skipped or marked xfail: what is not built is a row of that list, and a
 missing tool or kit is a failure with a one-line message.
+
+The committed `reports/unmet.md` is the list on the state `make library`
+and `make test` leave (`make test`, then the style comparison and the ring
+benches): 45 items. 20 library cells are wired in Metal2; 11 are not laid
+out (each one row; its 17 other checks wait on it); the new-static ring and
+tree still use two schematic netlists; the TH23w2 A/B swap is not yet
+planted on a layout (caught today on the schematic and the Verilog only);
+the keeper-contact fault (nst TH23) and the hold0 cut (st TH34w2) have no
+cell to be planted in; both blocks are placed at 16-17 % with a free site
+beside every cell (target 70 % with none). `make test` alone also lists
+the style comparison and the ring benches, which it runs on a few cells
+only.
 
 One cell: `make cell CELL=nalto_th22_st_1` (schematic, layout and picture in
 `build/`). Everything generated goes to `build/` (ignored by git); only sources,
