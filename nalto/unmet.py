@@ -150,7 +150,7 @@ def cell_rows(ev: Evidence, cell: str, checks: dict, waiting: int = 0) -> list:
         return [Row(cell, "layout", why + (f"; {more} more checks wait on it" if more else ""))]
     out = []
     for name, spec in checks.items():
-        by = spec.get("by", "make library") if isinstance(spec, dict) else "make library"
+        by = spec["by"]
         if name == "layout":
             continue
         if name == "metal1_only":
@@ -189,8 +189,7 @@ def fault_rows(ev: Evidence, fault: dict, lib_cells, laid_out) -> list:
             continue
         kind = f"damage/{fault['damage']}"
         bound = None if cell == "views" else cell
-        na = load(kind, f"{cell}.na", ev.build)
-        if na is not None and ev.result(kind, f"{cell}.na", "", cell=bound) is None:
+        if ev.result(kind, f"{cell}.na", "", cell=bound) is None:    # nothing to hit
             continue
         for check in fault["checks"]:
             reason = ev.result(kind, f"{cell}.{check.replace(':', '_')}",
@@ -262,11 +261,10 @@ def evaluate(brief=None, build=None, root=ROOT) -> list:
     lib_cells = library_cells(brief)
     checks = brief["library"]["checks"]
     generic = [f for f in brief["faults"] if f["cells"] == "library"]
-    rows, laid_out = [], set()
+    rows = []
     for cell in lib_cells:
         rows += cell_rows(ev, cell, checks, waiting=sum(len(f["checks"]) for f in generic))
-        if ev.layout(cell)[0] is not None:
-            laid_out.add(cell)
+    laid_out = set(lib_cells) - {r.subject for r in rows if r.item == "layout"}
     refs = brief.get("references", {})
     if "dyn" in refs:
         dyn_checks = {k: checks[k] for k in refs["dyn"]["checks"]}

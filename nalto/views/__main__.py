@@ -1,4 +1,4 @@
-"""python -m nalto.views [--check [--full]]: see nalto.views.regen."""
+"""python -m nalto.views [--check] [--jobs N]: see nalto.views.regen."""
 import sys
 
 from nalto.views.regen import main

@@ -59,16 +59,15 @@ def lib_path(corner, lib_dir=LIB_DIR) -> Path:
     return Path(lib_dir) / f"{LIB_NAMES[corner]}.lib"
 
 
-def _g(x) -> str:
+def _g(x, digits=6) -> str:
     """An exact number (axis, area, condition)."""
-    s = f"{x:.6g}"
+    s = f"{x:.{digits}g}"
     return "0" if s in ("-0", "0") else s
 
 
 def _m(x) -> str:
     """A measured number, at the characterization's precision."""
-    s = f"{x:.{ch.SIG_DIGITS}g}"
-    return "0" if s in ("-0", "0") else s
+    return _g(x, ch.SIG_DIGITS)
 
 
 def _idx(vals):
