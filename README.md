@@ -17,9 +17,9 @@ and Icarus on `PATH` and the kit at `$PDK_ROOT/ihp-sg13g2`:
 machine may lack (`make`, `git`, `util-linux`, `python3-venv`; `apt-get
 update` first), then runs `make test`; it passes with an empty `HOME`.
 
-`make test` on a clean clone takes 23 min 24 s of wall time on two cores
+`make test` on a clean clone takes 23 min 22 s of wall time on two cores
 (`make ci-time`: a clean clone, `taskset -c 0,1`, an empty `HOME`, `bash
-.ci/run`; measured 2026-12-17 on commit 9e23038, 810 tests passed; the
+.ci/run`; measured 2026-12-17 on commit 4afa73d, 810 tests passed; the
 record is `reports/ci_time.json`; 49.5 min before the Liberty runs, the
 bench re-simulation and one-thread ngspice below). It rebuilds every library
 cell, runs every check on it, characterizes every cell for the Liberty and
