@@ -100,16 +100,8 @@ class Evidence:
 
     def metal1_only(self, cell):
         """None when the cell's GDS has no Metal2 and no Via1 shape."""
-        import gdstk
-        from nalto.layout.frame import LAYERS
-        lib = gdstk.read_gds(str(self.build / "gds" / f"{cell}.gds"))
-        top = next(c for c in lib.cells if c.name == cell)
-        counts = {}
-        for name in ("Metal2", "Via1"):
-            lay, dt = LAYERS[name]
-            n = len(top.get_polygons(layer=lay, datatype=dt))
-            if n:
-                counts[name] = n
+        from nalto.layout.cell import metal2_shapes
+        counts = metal2_shapes(self.build / "gds" / f"{cell}.gds", cell)
         if not counts:
             return None
         info = _json(self.build / "cells" / f"{cell}.json") or {}

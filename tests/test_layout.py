@@ -176,11 +176,12 @@ def test_library_metal2_clears_the_power_grid_via_stacks():
 
 def test_two_builds_give_the_same_gds_bytes(tmp_path):
     """Same schematic and placement hint, same GDS bytes (fixed timestamp):
-    a result recorded on a cell's layout (nalto.unmet) survives a rebuild."""
+    a result recorded on a cell's layout (nalto.unmet) survives a rebuild.
+    A cell of the channel router (tests/test_metal1.py: the Metal1 engine)."""
     from nalto.layout.cell import write_gds
     from nalto.layout.place import load_hints
     from nalto.schematic.styles import build_subckt
-    cell = "nalto_th22_st_1"
+    cell = "nalto_th22d_st_1"
     outs = [write_gds(build_subckt(cell), out=tmp_path / f"{k}.gds", hint=load_hints()[cell])[0]
             for k in range(2)]
     assert outs[0].read_bytes() == outs[1].read_bytes()

@@ -31,6 +31,27 @@ NOT_ROUTED = ["nalto_th34w2_nst_1", "nalto_th44_nst_1", "nalto_th24comp_nst_1", 
               "nalto_thxor0_st_1", "nalto_th23_st_1", "nalto_th22d_nst_1"]
 
 
+# The cells drawn by the Metal1-only engine (layout/template.py, exact.py):
+# poly and Metal1 only, pins on the net's own Metal1. A cell moves here when
+# it passes every check; the others stay on the channel router until then.
+METAL1_CELLS = [f"nalto_{g}_{s}_1" for g in ("th12", "th12b", "th13") for s in ("st", "nst", "sst")] + [
+    "nalto_th22_st_1", "nalto_th22_sst_1", "nalto_th33_st_1", "nalto_th33_sst_1", "nalto_th44_sst_1"]
+
+
+# Their width on the channel router before they moved (sites, from
+# reports/cells.md at commit 0a548ab, each row read against it): the new
+# engine may make a cell at most one site wider (tests/test_metal1.py).
+CHANNEL_SITES = {"nalto_th12_st_1": 6, "nalto_th12_nst_1": 6, "nalto_th12_sst_1": 6,
+                 "nalto_th12b_st_1": 4, "nalto_th12b_nst_1": 4, "nalto_th12b_sst_1": 4,
+                 "nalto_th13_st_1": 6, "nalto_th13_nst_1": 6, "nalto_th13_sst_1": 6,
+                 "nalto_th22_st_1": 9, "nalto_th22_sst_1": 8, "nalto_th33_st_1": 11,
+                 "nalto_th33_sst_1": 9, "nalto_th44_sst_1": 10}
+
+
+def engine_of(cell: str) -> str:
+    return "metal1" if cell in METAL1_CELLS else "channel"
+
+
 def _library():
     from nalto.logic.gates import library_cells
     return [c for c in library_cells() if c not in NOT_ROUTED]
@@ -59,14 +80,18 @@ def build_cell(cell: str, png: bool = True, search: bool = False) -> dict:
     t0 = time.monotonic()
     write_cdl(cell)
     sub = build_subckt(cell)
+    engine = engine_of(cell)
     hint = None if search else load_hints().get(cell)
+    if hint is not None and hint.get("engine", "channel") != engine:
+        hint = None                   # a placement the other engine chose
     notes = []
     gds, drawn = write_gds(sub, hint=hint, log=notes.append,
-                           budget=WIDE_SEARCH if search else SEARCH)
+                           budget=WIDE_SEARCH if search else SEARCH, engine=engine)
     for n in notes:
         print(f"WARNING {n}", file=sys.stderr, flush=True)
     info = {
         "cell": cell,
+        "engine": engine,
         "gds": str(gds),
         "gds_sha": gds_digest(cell),
         "width_um": drawn.width / 1000,
@@ -78,7 +103,9 @@ def build_cell(cell: str, png: bool = True, search: bool = False) -> dict:
         "placement_n": [_slot_name(s, i) for i, s in enumerate(drawn.placement.n)],
         "placement_p": [_slot_name(s, i) for i, s in enumerate(drawn.placement.p)],
         "placement": "searched" if hint is None or notes else "hint",
-        "hint": {**to_hint(drawn.placement), "lanes": drawn.lanes},
+        "hint": {**to_hint(drawn.placement),
+                 **({"engine": "metal1"} if engine == "metal1" else {"lanes": drawn.lanes})},
+        "route": drawn.route,
         "seconds": round(time.monotonic() - t0, 1),
     }
     if png:

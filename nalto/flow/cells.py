@@ -25,6 +25,9 @@ THUMB_PX = 320                 # small: thumbnails are committed
 REPRESENTATIVE = ("nalto_th12_st_1", "nalto_th12b_nst_1", "nalto_th22_st_1",
                   "nalto_th22_sst_1", "nalto_th33_sst_1", "nalto_th44_sst_1",
                   "nalto_th23w2_nst_1", "nalto_th22d_sst_1")
+# larger pictures of two cells of the Metal1-only engine, in reports/img/
+METAL1_PICTURES = ("nalto_th22_st_1", "nalto_th44_sst_1")
+PICTURE_PX = 640
 KIT_AREA_CELLS = ("sg13g2_or2_1", "sg13g2_or3_1", "sg13g2_or4_1", "sg13g2_and2_1",
                   "sg13g2_and3_1", "sg13g2_and4_1", "sg13g2_nor2_1", "sg13g2_nor3_1",
                   "sg13g2_nor4_1", "sg13g2_nand2_1", "sg13g2_nand3_1", "sg13g2_nand4_1",
@@ -180,22 +183,32 @@ def render(rows, xors, thumbs) -> str:
         "of the same width, as drawn and mirrored; EQUAL (an empty XOR) would mean a kit cell "
         "under a Nalto name. `min XOR` is the smallest differing area and the kit cell giving it.",
         "",
-        "| cell | lib | sites | width um | area um2 | transistors | Metal2 nets | DRC | LVS | kit XOR | failure |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "`engine`: `metal1` is the Metal1-only engine (`nalto/layout/template.py`, "
+        "`nalto/layout/exact.py`: poly and Metal1 only, routed exactly with CP-SAT), `channel` the "
+        "channel router (`nalto/layout/route.py`). `was` gives a moved cell's sites on the channel "
+        "router at commit 0a548ab (`CHANNEL_SITES` in `nalto/flow/build.py`). `Metal2 shapes` counts "
+        "the Metal2 (drawing and pin) and Via1 shapes of the cell's GDS.",
+        "",
+        "| cell | lib | engine | sites | was | width um | area um2 | transistors | Metal2 shapes | Metal2 nets | DRC | LVS | kit XOR | failure |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
+    from nalto.flow.build import CHANNEL_SITES
     for r in rows:
         c = r["cell"]
         lib = "lib" if c in LIBRARY_CELLS else ""
+        was = CHANNEL_SITES.get(c, "") if r.get("engine") == "metal1" else ""
         if r["sites"] is None:
-            size = "- | - | -"
+            size = f"- | {was} | - | -"
         else:
-            size = f"{r['sites']} | {r['sites'] * site_width():.2f} | {_area(r['sites']):.2f}"
+            size = f"{r['sites']} | {was} | {r['sites'] * site_width():.2f} | {_area(r['sites']):.2f}"
+        shapes = r.get("metal2_shapes")
+        m2s = "-" if shapes is None else (", ".join(f"{v} {k}" for k, v in sorted(shapes.items())) or "0")
         m2 = "-" if r["metal2_nets"] is None else (", ".join(r["metal2_nets"]) or "none")
         tr = "-" if r["transistors"] is None else r["transistors"]
         fail = (r["error"] or "").replace("|", "/").replace("\n", " ")[:200]
         if not fail and not _clean(r):
             fail = "DRC violations" if r["drc"] else "LVS mismatch"
-        lines.append(f"| {c} | {lib} | {size} | {tr} | {m2} | {_drc_text(r)} | "
+        lines.append(f"| {c} | {lib} | {r.get('engine') or '-'} | {size} | {tr} | {m2s} | {m2} | {_drc_text(r)} | "
                      f"{r['lvs'] or 'not run'} | {_xor_text(xors.get(c))} | {fail} |")
 
     # Area beside the kit, one row per gate, the styles side by side.
@@ -247,6 +260,11 @@ def render(rows, xors, thumbs) -> str:
     for c in REPRESENTATIVE:
         lines.append(f"![{c}](img/cells/{c}.png)" if c in thumbs else
                      f"- {c}: no thumbnail (not built, not in the survey, or rebuilt since)")
+    lines += ["", "Two cells of the Metal1-only engine, larger (Activ green, GatPoly red, Metal1 "
+              "blue; no Metal2 or Via1):", ""]
+    for c in METAL1_PICTURES:
+        lines.append(f"![{c}](img/{c}.png)" if c in thumbs else
+                     f"- {c}: no picture (not built, not in the survey, or rebuilt since)")
     return "\n".join(lines) + "\n"
 
 
@@ -261,6 +279,8 @@ def write_thumbs(rows, xors) -> list:
         gds = GDS_DIR / f"{c}.gds"
         if c in built and gds.is_file():
             render_png(gds, THUMB_DIR / f"{c}.png", width_px=THUMB_PX)
+            if c in METAL1_PICTURES:
+                render_png(gds, THUMB_DIR.parent / f"{c}.png", width_px=PICTURE_PX)
             done.append(c)
     for old in THUMB_DIR.glob("*.png"):      # no picture of a layout the report does not describe
         if old.stem not in done:

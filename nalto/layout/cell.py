@@ -30,6 +30,8 @@ class Drawn:
     placement: object = None
     tracks: dict = None
     lanes: bool = True         # the contact style (Frame.with_lanes)
+    engine: str = "channel"    # "channel" (this module's router) or "metal1" (exact.py)
+    route: dict = None         # the exact router's answer: status, deterministic time, optimal
 
 
 class Shapes:
@@ -386,9 +388,19 @@ def draw_cell(sub: Subckt, hint=None, log=None, budget=SEARCH) -> Drawn:
             named.add(n)
             S.label(n, (b[0] + b[2]) // 2, (b[1] + b[3]) // 2)
 
-    # ---- rails, ties, wells (measured kit conventions) ----
+    _draw_frame(S, frame, width)
+
+    metal2 = res["metal2"]
+    notes = [f"{len(frame.tracks)} channel tracks, {len(res['nets']) - 2} signal nets, "
+             f"{pl.merged} shared poly columns, Metal2: {', '.join(metal2) or 'none'}, "
+             f"{'one contact per column and lanes over the rows' if frame.with_lanes else 'contact stacks'}"]
+    return Drawn(cell, width, sites, metal2, notes, pl, None, frame.with_lanes)
+
+
+def _draw_frame(S, frame, width):
+    """Rails, ties, wells and the boundary (measured kit conventions)."""
     c = conventions()
-    rh = frame.rail_half
+    H, rh, half_c = frame.height, frame.rail_half, r("Cnt.a") // 2
     for name, yc in (("VSS", 0), ("VDD", H)):
         S.rect("Metal1.pin", 0, yc - rh, width, yc + rh)
         S.label(name, width // 2, yc)
@@ -408,15 +420,60 @@ def draw_cell(sub: Subckt, hint=None, log=None, budget=SEARCH) -> Drawn:
     S.rect("NWell", -ov, nm(c["nwell_y_low"]), width + ov, H + nm(c["nwell_overhang_top"]))
     S.rect("prBoundary", 0, 0, width, H)
 
-    metal2 = res["metal2"]
-    notes = [f"{len(frame.tracks)} channel tracks, {len(res['nets']) - 2} signal nets, "
-             f"{pl.merged} shared poly columns, Metal2: {', '.join(metal2) or 'none'}, "
-             f"{'one contact per column and lanes over the rows' if frame.with_lanes else 'contact stacks'}"]
-    return Drawn(cell, width, sites, metal2, notes, pl, None, frame.with_lanes)
+
+def metal2_shapes(gds, cell: str) -> dict:
+    """{"Metal2": n, "Via1": n} of a cell's GDS, shapes on drawing and pin
+    datatypes alike; only layers that have shapes are listed."""
+    lib = gdstk.read_gds(str(gds))
+    top = next(c for c in lib.cells if c.name == cell)
+    counts = {}
+    for name in ("Metal2", "Metal2.pin", "Via1"):
+        lay, dt = LAYERS[name]
+        n = len(top.get_polygons(layer=lay, datatype=dt))
+        if n:
+            key = name.split(".")[0]
+            counts[key] = counts.get(key, 0) + n
+    return counts
 
 
-def write_gds(sub: Subckt, out=None, hint=None, log=None, budget=SEARCH) -> tuple:
-    drawn = draw_cell(sub, hint=hint, log=log, budget=budget)
+def draw_cell_metal1(sub: Subckt, hint=None, log=None, tries=None) -> Drawn:
+    """The Metal1-only engine (template.py, exact.py): route the hint's
+    placement; if it is stale or does not route, search (and say so)."""
+    from nalto.layout import exact
+    from nalto.layout.template import Template
+    _check_devices(sub)
+    pins = [p for p in sub.pins if p not in ("VDD", "VSS")]
+    ndev = [m for m in sub.devices if not m.is_p]
+    pdev = [m for m in sub.devices if m.is_p]
+    tmpl = Template(max(nm(m.w) for m in ndev), max(nm(m.w) for m in pdev))
+    res = None
+    if hint is not None:
+        try:
+            res = exact.route_placement(sub, from_hint(hint, ndev, pdev), tmpl, pins)
+            why = f"it does not route ({res.status} {res.why})".strip()
+        except HintError as exc:
+            why = f"stale hint: {exc}"
+        if res is not None and res.status != "routed":
+            res = None
+        if res is None and log:
+            log(f"{sub.name}: placement hint not used ({why}); searching")
+    if res is None:
+        res = exact.search(sub, tmpl, pins, **({"tries": tries} if tries else {}), log=log)
+    cell = exact.draw(sub, res)
+    nets = sorted({n for _, _, n in res.shapes} - {"VDD", "VSS"})
+    notes = [f"Metal1 and poly only: {len(tmpl.m1_levels)} Metal1 tracks, {len(nets)} signal nets, "
+             f"route {'optimal' if res.optimal else 'not proven optimal'} after {res.dt:.1f} "
+             f"deterministic time units"]
+    route = {"status": res.status, "dt": round(res.dt, 2), "optimal": res.optimal}
+    return Drawn(cell, res.grid.width, res.sites, [], notes, res.pl, None, None,
+                 "metal1", route)
+
+
+def write_gds(sub: Subckt, out=None, hint=None, log=None, budget=SEARCH, engine="channel") -> tuple:
+    if engine == "metal1":
+        drawn = draw_cell_metal1(sub, hint=hint, log=log)
+    else:
+        drawn = draw_cell(sub, hint=hint, log=log, budget=budget)
     out = out or GDS_DIR / f"{sub.name}.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
     lib = gdstk.Library(unit=1e-6, precision=1e-9)

@@ -43,9 +43,11 @@ def survey_cell(cell: str, png: bool = True) -> dict:
         row["error"] = f"build: {type(exc).__name__}: {exc}"
         row["seconds"] = round(time.monotonic() - t0, 1)
         return row
-    row.update(sites=info["sites"], transistors=info["transistors"],
-               metal2_nets=info["metal2_nets"], build_s=round(time.monotonic() - t0, 1))
+    from nalto.layout.cell import metal2_shapes
     gds = info["gds"]
+    row.update(sites=info["sites"], transistors=info["transistors"],
+               metal2_nets=info["metal2_nets"], build_s=round(time.monotonic() - t0, 1),
+               engine=info.get("engine", "channel"), metal2_shapes=metal2_shapes(gds, cell))
     try:
         d = run_drc(gds, cell, RUN_DIR / "survey" / "drc" / cell)
         row["drc"], row["drc_rules"] = d.total, d.per_rule

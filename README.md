@@ -104,6 +104,39 @@ kit's OR/AND/NOR/NAND; `make cells JOBS=n`).
   rows and the Metal2 levels while every pin keeps the vertical Metal2
   escape below. Static TH23 and new-static TH22d were library cells before
   that requirement; new-static TH33w2 joined with it.
+- Two layout engines. The Metal1-only engine (`nalto/layout/template.py`,
+  `nalto/layout/exact.py`) draws the cells of `METAL1_CELLS` in
+  `nalto/flow/build.py` in poly and Metal1 only, as the kit's cells are
+  wired; the channel router below draws the others until they move.
+  - Template, from the rule table: N Activ against the gap (top at 1.01 um),
+    P Activ against it from below (2.29-3.04 um), 8 Metal1 tracks over the
+    whole height at the Metal1 pitch or more (0.52, 0.86, 1.23, 1.57, 1.91,
+    2.44, 2.78, 3.26 um; the outer ones M1.e from the rails), one N and two P
+    contact lines, gate-contact lines in the gap and above the P row, poly
+    runs under the N row, in the gap and above the P row, vertical Metal1 on
+    every column. Keepers are drawn at their schematic size.
+  - Router: CP-SAT (`ortools`), one boolean per net and primitive (Metal1
+    and poly nodes and segments, gate and diffusion contacts, rail straps),
+    each net connected by a flow from one terminal, exclusions from the
+    exact rectangles and the rule table (different nets: spacing; any
+    nets: Cnt.b, Cnt.f; one net: a near miss is bridged without a notch or
+    not made), no dead ends, length and contacts minimised. One worker,
+    seed 0, bounded by deterministic time (60 units for the first route, 5
+    for the optimisation), never seconds: a placement routes, is proven not
+    to, or is undecided, and the build says which. Drawn shapes are checked
+    once more (space, width, area); a break the pair model missed is
+    forbidden and solved again. A net keeps to its terminals' columns and
+    three more on each side; the rails keep to their own row's tracks.
+  - Pins are the net's own Metal1: each pin net holds an access window (a
+    vertical Metal1 bar between two tracks where the tech LEF's Via1 pad
+    fits at the centre), windows of two pins a block router's Metal2 run
+    apart; the LEF PORT is the window's Metal1 island. Every pin is checked
+    with the access model (`nalto/layout/access.py`) and OpenROAD
+    `pin_access`.
+  - Placement screened by routing: the same candidates as below (Euler
+    chains and annealed orders), at most 6 per width, narrowest width first,
+    36 in all; the first that routes is recorded in `placements.json`
+    (`"engine": "metal1"`).
 - Placement: a search (Euler-like chains, then simulated annealing on
   channel density, crossings and width, `nalto/layout/place.py`) is slow for
   big cells (up to half an hour), so its result is recorded per cell in
