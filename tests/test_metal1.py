@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from nalto.flow.build import CHANNEL_SITES, METAL1_CELLS
+from nalto.flow.build import CHANNEL_SITES, METAL1_CELLS, width_kept
 from nalto.layout.frame import conventions, nm, r
 from nalto.layout.template import Template
 from nalto.paths import ROOT
@@ -138,4 +138,33 @@ def test_metal1_cell_has_no_metal2_and_keeps_its_width(build, cell):
     info = build(cell)
     assert info["engine"] == "metal1"
     assert metal2_shapes(info["gds"], cell) == {}
-    assert info["sites"] <= CHANNEL_SITES[cell] + 1, (info["sites"], CHANNEL_SITES[cell])
+    assert width_kept(cell, info["sites"]), (info["sites"], CHANNEL_SITES[cell])
+
+
+def test_width_limit_at_its_edge():
+    """One site wider than on the channel router passes, two do not."""
+    was = CHANNEL_SITES["nalto_th13_st_1"]
+    assert width_kept("nalto_th13_st_1", was + 1)
+    assert not width_kept("nalto_th13_st_1", was + 2)
+
+
+def test_an_undecided_route_is_no_route():
+    """Bounded below what the first route needs, the solver decides nothing:
+    the answer is 'unknown', never a route."""
+    res = _route("nalto_th22_st_1", _hint_placement("nalto_th22_st_1"))
+    assert res.status == "routed"
+    from nalto.layout.exact import route_placement
+    sub, n, p = _sub("nalto_th22_st_1")
+    res = route_placement(sub, _hint_placement("nalto_th22_st_1"), Template(500, 750), _pins(sub),
+                          feas_dt=0.001, cost_dt=0.0)
+    assert res.status == "unknown" and not res.shapes
+
+
+def test_search_that_finds_no_route_fails():
+    """Static TH12's narrowest candidate is proven not to route: a search
+    allowed that one try raises, naming the answer."""
+    from nalto.layout import exact
+    from nalto.paths import NaltoError
+    sub, n, p = _sub("nalto_th12_st_1")
+    with pytest.raises(NaltoError, match=r"\(1 infeasible of 1 candidates"):
+        exact.search(sub, Template(500, 750), _pins(sub), tries=1)

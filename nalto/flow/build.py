@@ -40,12 +40,20 @@ METAL1_CELLS = [f"nalto_{g}_{s}_1" for g in ("th12", "th12b", "th13") for s in (
 
 # Their width on the channel router before they moved (sites, from
 # reports/cells.md at commit 0a548ab, each row read against it): the new
-# engine may make a cell at most one site wider (tests/test_metal1.py).
+# engine may make a cell at most WIDER_SITES wider (tests/test_metal1.py).
 CHANNEL_SITES = {"nalto_th12_st_1": 6, "nalto_th12_nst_1": 6, "nalto_th12_sst_1": 6,
                  "nalto_th12b_st_1": 4, "nalto_th12b_nst_1": 4, "nalto_th12b_sst_1": 4,
                  "nalto_th13_st_1": 6, "nalto_th13_nst_1": 6, "nalto_th13_sst_1": 6,
                  "nalto_th22_st_1": 9, "nalto_th22_sst_1": 8, "nalto_th33_st_1": 11,
                  "nalto_th33_sst_1": 9, "nalto_th44_sst_1": 10}
+
+
+WIDER_SITES = 1        # the most sites a moved cell may grow
+
+
+def width_kept(cell: str, sites: int) -> bool:
+    """A moved cell is at most WIDER_SITES wider than on the channel router."""
+    return sites <= CHANNEL_SITES[cell] + WIDER_SITES
 
 
 def engine_of(cell: str) -> str:

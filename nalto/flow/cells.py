@@ -263,7 +263,7 @@ def render(rows, xors, thumbs) -> str:
     lines += ["", "Two cells of the Metal1-only engine, larger (Activ green, GatPoly red, Metal1 "
               "blue; no Metal2 or Via1):", ""]
     for c in METAL1_PICTURES:
-        lines.append(f"![{c}](img/{c}.png)" if c in thumbs else
+        lines.append(f"![{c}](img/metal1_{c}.png)" if c in thumbs else
                      f"- {c}: no picture (not built, not in the survey, or rebuilt since)")
     return "\n".join(lines) + "\n"
 
@@ -280,7 +280,7 @@ def write_thumbs(rows, xors) -> list:
         if c in built and gds.is_file():
             render_png(gds, THUMB_DIR / f"{c}.png", width_px=THUMB_PX)
             if c in METAL1_PICTURES:
-                render_png(gds, THUMB_DIR.parent / f"{c}.png", width_px=PICTURE_PX)
+                render_png(gds, THUMB_DIR.parent / f"metal1_{c}.png", width_px=PICTURE_PX)
             done.append(c)
     for old in THUMB_DIR.glob("*.png"):      # no picture of a layout the report does not describe
         if old.stem not in done:

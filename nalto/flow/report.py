@@ -102,7 +102,7 @@ def write(cells, check=False) -> int:
     return 0
 
 
-SKELETON_CELLS = ["nalto_th22_st_1"]     # the walking skeleton of issue 2
+SKELETON_CELLS = ["nalto_th22_st_1"]     # the walking skeleton
 
 
 def main(argv=None) -> int:

@@ -655,6 +655,7 @@ class Routed:
     dt: float = 0.0
     optimal: bool = False
     why: str = ""
+    used: set = field(default_factory=set)        # (primitive index, net)
 
 
 def route_placement(sub, pl, tmpl, pins, feas_dt=FEASIBILITY_DT, cost_dt=COST_DT) -> Routed:
@@ -678,7 +679,7 @@ def route_placement(sub, pl, tmpl, pins, feas_dt=FEASIBILITY_DT, cost_dt=COST_DT
         bad = _rule_breaks(grid, shapes, used)
         if not bad:
             windows = {n: grid.prims[i].shapes[0][1] for (i, n) in sorted(wins)}
-            res = Routed("routed", sites, pl, grid, shapes, windows, dt, model.optimal)
+            res = Routed("routed", sites, pl, grid, shapes, windows, dt, model.optimal, used=used)
             why = _access(res)
             if why:
                 res.status, res.why = "rejected", why
@@ -808,7 +809,7 @@ def draw(sub, res: Routed):
     """The cell as gdstk shapes: devices, the route, pins and labels, and
     the frame (rails, ties, wells)."""
     import gdstk
-    from nalto.layout.cell import Shapes, _draw_frame, _metal1_island
+    from nalto.layout.cell import Shapes, _draw_frame
     g = res.grid
     cell = gdstk.Cell(sub.name)
     S = Shapes(cell)
@@ -816,21 +817,57 @@ def draw(sub, res: Routed):
         S.rect("Activ", *b)
     for ly, b, _ in g.devices:
         S.rect(ly, *b)
-    for ly, b, _ in res.shapes:
-        S.rect(ly, *b)
     for b in g.rail_box.values():
         S.rect("Metal1", *b)
-    store = res_store(res)
-    for name, b in sorted(res.windows.items()):
-        for mb in _metal1_island(store, name, b):
-            S.rect("Metal1.pin", *mb)
-        S.label(name, (b[0] + b[2]) // 2, (b[1] + b[3]) // 2)
+    # each net's Metal1 and poly merged and cut into horizontal slabs: the
+    # GDS and the LEF get a few rectangles per net, not one per primitive
+    merged = {}
+    for ly, b, n in res.shapes:
+        if ly == "Cont":
+            S.rect(ly, *b)
+        else:
+            merged.setdefault((ly, n), []).append(b)
+    slabs = {key: _slabs(boxes) for key, boxes in sorted(merged.items())}
+    for (ly, _), rects in slabs.items():
+        for b in rects:
+            S.rect(ly, *b)
+    # the pin shape is the window's Metal1 island, its label at the window
+    for name, w in sorted(res.windows.items()):
+        island = _island([b for b in slabs[("Metal1", name)]], w)
+        for b in island:
+            S.rect("Metal1.pin", *b)
+        S.label(name, (w[0] + w[2]) // 2, (w[1] + w[3]) // 2)
     # internal nets are named too (text only): KLayout LVS then matches
     # symmetric nets by name; a label on a wrong net fails LVS
-    named = set(res.windows) | set(RAILS)
-    for ly, b, n in sorted(res.shapes, key=lambda t: (t[2], t[1])):
-        if ly == "Metal1" and n not in named:
-            named.add(n)
+    for (ly, n), rects in slabs.items():
+        if ly == "Metal1" and n not in res.windows and n not in RAILS:
+            b = rects[0]
             S.label(n, (b[0] + b[2]) // 2, (b[1] + b[3]) // 2)
     _draw_frame(S, g.t, g.width)
     return cell
+
+
+def _slabs(boxes):
+    """The union of boxes as horizontal slabs (klayout's trapezoid cut)."""
+    import klayout.db as db
+    reg = db.Region()
+    for b in boxes:
+        reg.insert(db.Box(*b))
+    out = []
+    for poly in reg.merged().each():
+        for t in poly.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            bb = t.bbox()
+            out.append((bb.left, bb.bottom, bb.right, bb.top))
+    return sorted(out, key=lambda b: (b[1], b[0], b[3], b[2]))
+
+
+def _island(rects, seed):
+    """The rectangles joined (touching along an edge) to `seed`."""
+    island, todo = [], [seed]
+    while todo:
+        cur = todo.pop()
+        for b in rects:
+            if b not in island and (_touch(cur, b) or _dist2(cur, b) < 0):
+                island.append(b)
+                todo.append(b)
+    return sorted(island, key=lambda b: (b[1], b[0]))

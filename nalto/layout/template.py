@@ -89,8 +89,7 @@ class Template(Frame):
         lowest that clears the N Activ, while the line clears the P Activ and
         leaves a pitch below the lower P contact line."""
         y, out = snap_up(self.yn1 + self._cont_clear), []
-        while y <= self.yp0 - self._cont_clear and y + self.pitch <= self.p_contact_lines[0] + 0 \
-                and y <= self.p_contact_lines[0] - self.pitch:
+        while y <= self.yp0 - self._cont_clear and y <= self.p_contact_lines[0] - self.pitch:
             out.append(y)
             y += self.pitch
         if not out:

@@ -293,8 +293,8 @@ module nalto_th12_st_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th12 u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.1849, 0.2151);
-    (B +=> Z) = (0.1901, 0.2184);
+    (A +=> Z) = (0.1803, 0.2057);
+    (B +=> Z) = (0.1861, 0.2097);
   endspecify
 `endif
 endmodule
@@ -310,8 +310,8 @@ module nalto_th12_nst_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th12 u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.1849, 0.2151);
-    (B +=> Z) = (0.1901, 0.2184);
+    (A +=> Z) = (0.1803, 0.2057);
+    (B +=> Z) = (0.1861, 0.2097);
   endspecify
 `endif
 endmodule
@@ -327,8 +327,8 @@ module nalto_th12_sst_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th12 u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.1849, 0.2151);
-    (B +=> Z) = (0.1901, 0.2184);
+    (A +=> Z) = (0.1803, 0.2057);
+    (B +=> Z) = (0.1861, 0.2097);
   endspecify
 `endif
 endmodule
@@ -344,8 +344,8 @@ module nalto_th22_st_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th22 u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.2477, 0.2550);
-    (B +=> Z) = (0.2441, 0.2528);
+    (A +=> Z) = (0.2511, 0.2588);
+    (B +=> Z) = (0.2457, 0.2575);
   endspecify
 `endif
 endmodule
@@ -378,8 +378,8 @@ module nalto_th22_sst_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th22 u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.2369, 0.2705);
-    (B +=> Z) = (0.2317, 0.2653);
+    (A +=> Z) = (0.2352, 0.2685);
+    (B +=> Z) = (0.2305, 0.2641);
   endspecify
 `endif
 endmodule
@@ -395,9 +395,9 @@ module nalto_th13_st_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th13 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.1920, 0.2744);
-    (B +=> Z) = (0.1969, 0.2874);
-    (C +=> Z) = (0.2010, 0.2913);
+    (A +=> Z) = (0.1849, 0.2578);
+    (B +=> Z) = (0.1901, 0.2707);
+    (C +=> Z) = (0.1935, 0.2726);
   endspecify
 `endif
 endmodule
@@ -413,9 +413,9 @@ module nalto_th13_nst_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th13 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.1920, 0.2744);
-    (B +=> Z) = (0.1969, 0.2874);
-    (C +=> Z) = (0.2010, 0.2913);
+    (A +=> Z) = (0.1849, 0.2578);
+    (B +=> Z) = (0.1901, 0.2707);
+    (C +=> Z) = (0.1935, 0.2726);
   endspecify
 `endif
 endmodule
@@ -431,9 +431,9 @@ module nalto_th13_sst_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th13 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.1920, 0.2744);
-    (B +=> Z) = (0.1969, 0.2874);
-    (C +=> Z) = (0.2010, 0.2913);
+    (A +=> Z) = (0.1849, 0.2578);
+    (B +=> Z) = (0.1901, 0.2707);
+    (C +=> Z) = (0.1935, 0.2726);
   endspecify
 `endif
 endmodule
@@ -467,9 +467,9 @@ module nalto_th33_st_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th33 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.2979, 0.3307);
-    (B +=> Z) = (0.3004, 0.3384);
-    (C +=> Z) = (0.2944, 0.3331);
+    (A +=> Z) = (0.3186, 0.3496);
+    (B +=> Z) = (0.3152, 0.3589);
+    (C +=> Z) = (0.3101, 0.3488);
   endspecify
 `endif
 endmodule
@@ -503,9 +503,9 @@ module nalto_th33_sst_1 (Z, A, B, C);
 `ifndef YOSYS
   nalto_udp_th33 u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.2749, 0.3542);
-    (B +=> Z) = (0.2795, 0.3641);
-    (C +=> Z) = (0.2726, 0.3565);
+    (A +=> Z) = (0.2719, 0.3500);
+    (B +=> Z) = (0.2772, 0.3608);
+    (C +=> Z) = (0.2700, 0.3529);
   endspecify
 `endif
 endmodule
@@ -667,10 +667,10 @@ module nalto_th44_sst_1 (Z, A, B, C, D);
 `ifndef YOSYS
   nalto_udp_th44 u0 (Z, A, B, C, D);
   specify
-    (A +=> Z) = (0.3177, 0.4602);
-    (B +=> Z) = (0.3300, 0.4834);
-    (C +=> Z) = (0.3268, 0.4847);
-    (D +=> Z) = (0.3233, 0.4784);
+    (A +=> Z) = (0.3182, 0.4617);
+    (B +=> Z) = (0.3313, 0.4861);
+    (C +=> Z) = (0.3279, 0.4871);
+    (D +=> Z) = (0.3246, 0.4810);
   endspecify
 `endif
 endmodule
@@ -852,8 +852,8 @@ module nalto_th12b_st_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th12b u0 (Z, A, B);
   specify
-    (A -=> Z) = (0.2643, 0.1347);
-    (B -=> Z) = (0.2692, 0.1385);
+    (A -=> Z) = (0.2614, 0.1335);
+    (B -=> Z) = (0.2657, 0.1371);
   endspecify
 `endif
 endmodule
@@ -869,8 +869,8 @@ module nalto_th12b_nst_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th12b u0 (Z, A, B);
   specify
-    (A -=> Z) = (0.2643, 0.1347);
-    (B -=> Z) = (0.2692, 0.1385);
+    (A -=> Z) = (0.2614, 0.1335);
+    (B -=> Z) = (0.2657, 0.1371);
   endspecify
 `endif
 endmodule
@@ -886,8 +886,8 @@ module nalto_th12b_sst_1 (Z, A, B);
 `ifndef YOSYS
   nalto_udp_th12b u0 (Z, A, B);
   specify
-    (A -=> Z) = (0.2643, 0.1347);
-    (B -=> Z) = (0.2692, 0.1385);
+    (A -=> Z) = (0.2614, 0.1335);
+    (B -=> Z) = (0.2657, 0.1371);
   endspecify
 `endif
 endmodule

@@ -68,7 +68,7 @@ with a one-line error and writes nothing.
 |---|---|---|
 | logic | `nalto/logic` | the 27 NCL gates as threshold and weights; set/hold/reset equations derived from them; the hysteresis model every check compares with |
 | schematic | `nalto/schematic` | one generator per style (`st`, `nst`, `sst`, `dyn`), CDL/SPICE netlists, switch-level and ngspice proofs, sizing table |
-| layout | `nalto/layout` | `rules.yaml` (kit rule values by rule name, tested against the kit deck), `conventions.json` (row, rails, ties, wells measured from the kit by `kit_conventions.py`), placement, channel router, cell assembly, KLayout render |
+| layout | `nalto/layout` | `rules.yaml` (kit rule values by rule name, tested against the kit deck), `conventions.json` (row, rails, ties, wells measured from the kit by `kit_conventions.py`), placement, the Metal1-only engine (`template.py`, `exact.py`: CP-SAT router), the channel router (`frame.py`, `route.py`), cell assembly, KLayout render |
 | verification | `nalto/verify` | kit DRC (`run_drc.py --no_density`, counted from the lyrdb files), abutment arrays with kit cells, kit LVS (verdict read from the log), Netgen, Magic extraction |
 | characterization | `nalto/char` | ngspice bench on extracted netlists: functional walk against the model, TPLH/TPHL, energy, typ and slow corners |
 | flow | `nalto/flow` | `build` (cells), `check` (all checks per cell, in parallel), `report`, `cells` (cell report), `pnr` (OpenROAD blocks: `blocks`, `gatesim`, `pinaccess`), `citime` (two-core CI time) |
@@ -89,7 +89,11 @@ kit's OR/AND/NOR/NAND; `make cells JOBS=n`).
   TH33 and TH33w2. Each passes kit DRC alone and in an abutment array with
   kit cells, kit LVS against its independent schematic, and the
   Magic-extracted simulation at typ and slow (`python -m nalto.flow.check
-  --jobs N`), and is in the LEF, Liberty and Verilog views. OpenROAD's
+  --jobs N`), and is in the LEF, Liberty and Verilog views. 14 of them are
+  drawn by the Metal1-only engine (below) with no Metal2 and no Via1: TH12,
+  TH12b and TH13 in every style, TH22 and TH33 in `st` and `sst`, TH44
+  `sst`; the other 20 by the channel router, 15 of them with Metal2.
+  OpenROAD's
   `pin_access` reaches every signal pin (`python -m nalto.flow.pinaccess`).
   Both blocks of `make pnr` route with 0 detailed-route violations and sign
   off (kit DRC 0, kit LVS PASS): the NCL adder and the block that holds every
@@ -201,5 +205,6 @@ kit's OR/AND/NOR/NAND; `make cells JOBS=n`).
 
 Python packages (`requirements.txt`, installed by `make library` / `make test`
 into `build/venv`): gdstk, klayout, numpy, pyyaml, docopt (imported by the kit's
-`run_drc.py`), pytest, matplotlib. The EDA tools are used where they lie; no kit
+`run_drc.py`), pytest, matplotlib, ortools (CP-SAT, pinned to one version: the
+same solver gives the same routes, so the same GDS bytes). The EDA tools are used where they lie; no kit
 or tool file is copied into the repository.

@@ -11,69 +11,71 @@ Not laid out (11 cells, `NOT_ROUTED` in `nalto/flow/build.py`): `nalto_th34w2_ns
 
 Kit XOR: flattened Activ, GatPoly and Metal1 of the cell XORed with every kit cell of the same width, as drawn and mirrored; EQUAL (an empty XOR) would mean a kit cell under a Nalto name. `min XOR` is the smallest differing area and the kit cell giving it.
 
-| cell | lib | sites | width um | area um2 | transistors | Metal2 nets | DRC | LVS | kit XOR | failure |
-|---|---|---|---|---|---|---|---|---|---|---|
-| nalto_th12_st_1 | lib | 6 | 2.88 | 10.89 | 6 | none | 0 | PASS | distinct from 8; min XOR 5.94 um2 (nor4_1) |  |
-| nalto_th12_nst_1 | lib | 6 | 2.88 | 10.89 | 6 | none | 0 | PASS | distinct from 8; min XOR 5.94 um2 (nor4_1) |  |
-| nalto_th12_sst_1 | lib | 6 | 2.88 | 10.89 | 6 | none | 0 | PASS | distinct from 8; min XOR 5.94 um2 (nor4_1) |  |
-| nalto_th22_st_1 | lib | 9 | 4.32 | 16.33 | 12 | n2, p2 | 0 | PASS | distinct from 5; min XOR 11.68 um2 (nor3_2) |  |
-| nalto_th22_nst_1 | lib | 9 | 4.32 | 16.33 | 12 | n2, p2, zb | 0 | PASS | distinct from 5; min XOR 11.21 um2 (nor3_2) |  |
-| nalto_th22_sst_1 | lib | 8 | 3.84 | 14.52 | 8 | none | 0 | PASS | distinct from 13; min XOR 11.04 um2 (or3_2) |  |
-| nalto_th13_st_1 | lib | 6 | 2.88 | 10.89 | 8 | Z, zb | 0 | PASS | distinct from 8; min XOR 5.96 um2 (nor2_2) |  |
-| nalto_th13_nst_1 | lib | 6 | 2.88 | 10.89 | 8 | Z, zb | 0 | PASS | distinct from 8; min XOR 5.96 um2 (nor2_2) |  |
-| nalto_th13_sst_1 | lib | 6 | 2.88 | 10.89 | 8 | Z, zb | 0 | PASS | distinct from 8; min XOR 5.96 um2 (nor2_2) |  |
-| nalto_th23_sst_1 | lib | 12 | 5.76 | 21.77 | 12 | none | 0 | PASS | distinct from 1; min XOR 19.80 um2 (nor4_2) |  |
-| nalto_th33_st_1 | lib | 11 | 5.28 | 19.96 | 16 | Z, n3, p3, zb | 0 | PASS | distinct from 1; min XOR 17.92 um2 (mux2_2) |  |
-| nalto_th33_nst_1 | lib | 9 | 4.32 | 16.33 | 12 | zb | 0 | PASS | distinct from 5; min XOR 11.36 um2 (nor3_2) |  |
-| nalto_th33_sst_1 | lib | 9 | 4.32 | 16.33 | 10 | none | 0 | PASS | distinct from 5; min XOR 12.52 um2 (dlygate4sd3_1) |  |
-| nalto_th23w2_st_1 | lib | 10 | 4.80 | 18.14 | 14 | n2 | 0 | PASS | distinct from 3; min XOR 12.12 um2 (inv_8) |  |
-| nalto_th23w2_nst_1 | lib | 12 | 5.76 | 21.77 | 15 | Z, n1, n2, p2 | 0 | PASS | distinct from 1; min XOR 17.72 um2 (nor4_2) |  |
-| nalto_th23w2_sst_1 | lib | 10 | 4.80 | 18.14 | 10 | Z | 0 | PASS | distinct from 3; min XOR 15.31 um2 (ebufn_2) |  |
-| nalto_th33w2_st_1 | lib | 10 | 4.80 | 18.14 | 14 | n1, p2, zb | 0 | PASS | distinct from 3; min XOR 11.80 um2 (inv_8) |  |
-| nalto_th33w2_nst_1 | lib | 11 | 5.28 | 19.96 | 16 | n1, p4, zb | 0 | PASS | distinct from 1; min XOR 17.85 um2 (mux2_2) |  |
-| nalto_th33w2_sst_1 | lib | 9 | 4.32 | 16.33 | 10 | none | 0 | PASS | distinct from 5; min XOR 12.44 um2 (dlygate4sd3_1) |  |
-| nalto_th34w2_sst_1 | lib | 14 | 6.72 | 25.40 | 15 | none | 0 | PASS | distinct (no kit cell of this width) |  |
-| nalto_th44_st_1 | lib | 13 | 6.24 | 23.59 | 20 | Z, n4, p4 | 0 | PASS | distinct from 2; min XOR 16.86 um2 (buf_8) |  |
-| nalto_th44_sst_1 | lib | 10 | 4.80 | 18.14 | 12 | none | 0 | PASS | distinct from 3; min XOR 13.73 um2 (ebufn_2) |  |
-| nalto_th24comp_st_1 | lib | 13 | 6.24 | 23.59 | 18 | Z, zb | 0 | PASS | distinct from 2; min XOR 17.25 um2 (buf_8) |  |
-| nalto_th24comp_sst_1 | lib | 10 | 4.80 | 18.14 | 12 | B, Z, n1 | 0 | PASS | distinct from 3; min XOR 16.01 um2 (inv_8) |  |
-| nalto_thxor0_sst_1 | lib | 10 | 4.80 | 18.14 | 12 | D, zb | 0 | PASS | distinct from 3; min XOR 14.28 um2 (ebufn_2) |  |
-| nalto_thand0_sst_1 | lib | 12 | 5.76 | 21.77 | 13 | n1, zb | 0 | PASS | distinct from 1; min XOR 19.81 um2 (nor4_2) |  |
-| nalto_th22n_st_1 | lib | 12 | 5.76 | 21.77 | 16 | B, n1, p2 | 0 | PASS | distinct from 1; min XOR 17.74 um2 (nor4_2) |  |
-| nalto_th22n_nst_1 | lib | 13 | 6.24 | 23.59 | 16 | n2, p1, zb | 0 | PASS | distinct from 2; min XOR 17.22 um2 (buf_8) |  |
-| nalto_th22n_sst_1 | lib | 11 | 5.28 | 19.96 | 12 | none | 0 | PASS | distinct from 1; min XOR 18.07 um2 (mux2_2) |  |
-| nalto_th22d_st_1 | lib | 10 | 4.80 | 18.14 | 14 | n2 | 0 | PASS | distinct from 3; min XOR 12.12 um2 (inv_8) |  |
-| nalto_th22d_sst_1 | lib | 9 | 4.32 | 16.33 | 10 | none | 0 | PASS | distinct from 5; min XOR 12.35 um2 (dlygate4sd3_1) |  |
-| nalto_th12b_st_1 | lib | 4 | 1.92 | 7.26 | 4 | none | 0 | PASS | distinct from 8; min XOR 3.25 um2 (nand2_1) |  |
-| nalto_th12b_nst_1 | lib | 4 | 1.92 | 7.26 | 4 | none | 0 | PASS | distinct from 8; min XOR 3.25 um2 (nand2_1) |  |
-| nalto_th12b_sst_1 | lib | 4 | 1.92 | 7.26 | 4 | none | 0 | PASS | distinct from 8; min XOR 3.25 um2 (nand2_1) |  |
-| nalto_th12_dyn_1 |  | 6 | 2.88 | 10.89 | 6 | none | 0 | PASS | distinct from 8; min XOR 5.94 um2 (nor4_1) |  |
-| nalto_th22_dyn_1 |  | 6 | 2.88 | 10.89 | 6 | none | 0 | PASS | distinct from 8; min XOR 5.89 um2 (nand4_1) |  |
-| nalto_th13_dyn_1 |  | 6 | 2.88 | 10.89 | 8 | Z, zb | 0 | PASS | distinct from 8; min XOR 5.96 um2 (nor2_2) |  |
-| nalto_th23_dyn_1 |  | 8 | 3.84 | 14.52 | 10 | n1 | 0 | PASS | distinct from 13; min XOR 10.14 um2 (a21oi_2) |  |
-| nalto_th33_dyn_1 |  | 6 | 2.88 | 10.89 | 8 | Z | 0 | PASS | distinct from 8; min XOR 5.58 um2 (nand4_1) |  |
-| nalto_th23w2_dyn_1 |  | 6 | 2.88 | 10.89 | 8 | Z | 0 | PASS | distinct from 8; min XOR 5.88 um2 (nand4_1) |  |
-| nalto_th33w2_dyn_1 |  | 7 | 3.36 | 12.70 | 8 | none | 0 | PASS | distinct from 7; min XOR 8.87 um2 (nor2b_2) |  |
-| nalto_th34w2_dyn_1 |  | 10 | 4.80 | 18.14 | 13 | n1, zb | 0 | PASS | distinct from 3; min XOR 13.37 um2 (inv_8) |  |
-| nalto_th44_dyn_1 |  | 8 | 3.84 | 14.52 | 10 | none | 0 | PASS | distinct from 13; min XOR 9.70 um2 (a221oi_1) |  |
-| nalto_th24comp_dyn_1 |  | 8 | 3.84 | 14.52 | 10 | zb | 0 | PASS | distinct from 13; min XOR 9.49 um2 (buf_4) |  |
-| nalto_thxor0_dyn_1 |  | 8 | 3.84 | 14.52 | 10 | Z | 0 | PASS | distinct from 13; min XOR 9.24 um2 (a221oi_1) |  |
-| nalto_thand0_dyn_1 |  | 8 | 3.84 | 14.52 | 11 | zb | 0 | PASS | distinct from 13; min XOR 9.90 um2 (a221oi_1) |  |
-| nalto_th22n_dyn_1 |  | 8 | 3.84 | 14.52 | 10 | zb | 0 | PASS | distinct from 13; min XOR 9.89 um2 (a221oi_1) |  |
-| nalto_th22d_dyn_1 |  | 7 | 3.36 | 12.70 | 8 | none | 0 | PASS | distinct from 7; min XOR 9.07 um2 (nor2b_2) |  |
-| nalto_th12b_dyn_1 |  | 4 | 1.92 | 7.26 | 4 | none | 0 | PASS | distinct from 8; min XOR 3.25 um2 (nand2_1) |  |
-| nalto_th22_sst_1_weakkeeper |  | 22 | 10.56 | 39.92 | 8 | none | 0 | PASS | distinct from 1; min XOR 48.20 um2 (einvn_8) |  |
-| nalto_th23_sst_1_weakkeeper |  | 27 | 12.96 | 48.99 | 12 | n1 | 0 | PASS | distinct from 1; min XOR 46.16 um2 (dfrbpq_1) |  |
-| nalto_th33_sst_1_weakkeeper |  | 23 | 11.04 | 41.73 | 10 | none | 0 | PASS | distinct (no kit cell of this width) |  |
-| nalto_th23w2_sst_1_weakkeeper |  | 23 | 11.04 | 41.73 | 10 | Z | 0 | PASS | distinct (no kit cell of this width) |  |
-| nalto_th33w2_sst_1_weakkeeper |  | 23 | 11.04 | 41.73 | 10 | none | 0 | PASS | distinct (no kit cell of this width) |  |
-| nalto_th34w2_sst_1_weakkeeper |  | 29 | 13.92 | 52.62 | 15 | none | 0 | PASS | distinct from 1; min XOR 49.96 um2 (dfrbp_1) |  |
-| nalto_th44_sst_1_weakkeeper |  | 24 | 11.52 | 43.55 | 12 | none | 0 | PASS | distinct (no kit cell of this width) |  |
-| nalto_th24comp_sst_1_weakkeeper |  | 24 | 11.52 | 43.55 | 12 | B, zb | 0 | PASS | distinct (no kit cell of this width) |  |
-| nalto_thxor0_sst_1_weakkeeper |  | 41 | 19.68 | 74.39 | 12 | Z, zb | 0 | PASS | distinct (no kit cell of this width) |  |
-| nalto_thand0_sst_1_weakkeeper |  | 27 | 12.96 | 48.99 | 13 | n1, p3 | 0 | PASS | distinct from 1; min XOR 46.21 um2 (dfrbpq_1) |  |
-| nalto_th22n_sst_1_weakkeeper |  | 26 | 12.48 | 47.17 | 12 | none | 0 | PASS | distinct (no kit cell of this width) |  |
-| nalto_th22d_sst_1_weakkeeper |  | 23 | 11.04 | 41.73 | 10 | none | 0 | PASS | distinct (no kit cell of this width) |  |
+`engine`: `metal1` is the Metal1-only engine (`nalto/layout/template.py`, `nalto/layout/exact.py`: poly and Metal1 only, routed exactly with CP-SAT), `channel` the channel router (`nalto/layout/route.py`). `was` gives a moved cell's sites on the channel router at commit 0a548ab (`CHANNEL_SITES` in `nalto/flow/build.py`). `Metal2 shapes` counts the Metal2 (drawing and pin) and Via1 shapes of the cell's GDS.
+
+| cell | lib | engine | sites | was | width um | area um2 | transistors | Metal2 shapes | Metal2 nets | DRC | LVS | kit XOR | failure |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nalto_th12_st_1 | lib | metal1 | 6 | 6 | 2.88 | 10.89 | 6 | 0 | none | 0 | PASS | distinct from 8; min XOR 5.56 um2 (nor4_1) |  |
+| nalto_th12_nst_1 | lib | metal1 | 6 | 6 | 2.88 | 10.89 | 6 | 0 | none | 0 | PASS | distinct from 8; min XOR 5.56 um2 (nor4_1) |  |
+| nalto_th12_sst_1 | lib | metal1 | 6 | 6 | 2.88 | 10.89 | 6 | 0 | none | 0 | PASS | distinct from 8; min XOR 5.56 um2 (nor4_1) |  |
+| nalto_th22_st_1 | lib | metal1 | 9 | 9 | 4.32 | 16.33 | 12 | 0 | none | 0 | PASS | distinct from 5; min XOR 10.61 um2 (nor3_2) |  |
+| nalto_th22_nst_1 | lib | channel | 9 |  | 4.32 | 16.33 | 12 | 40 Metal2, 7 Via1 | n2, p2, zb | 0 | PASS | distinct from 5; min XOR 11.21 um2 (nor3_2) |  |
+| nalto_th22_sst_1 | lib | metal1 | 8 | 8 | 3.84 | 14.52 | 8 | 0 | none | 0 | PASS | distinct from 13; min XOR 9.96 um2 (or3_2) |  |
+| nalto_th13_st_1 | lib | metal1 | 7 | 6 | 3.36 | 12.70 | 8 | 0 | none | 0 | PASS | distinct from 7; min XOR 7.85 um2 (nor2b_2) |  |
+| nalto_th13_nst_1 | lib | metal1 | 7 | 6 | 3.36 | 12.70 | 8 | 0 | none | 0 | PASS | distinct from 7; min XOR 7.85 um2 (nor2b_2) |  |
+| nalto_th13_sst_1 | lib | metal1 | 7 | 6 | 3.36 | 12.70 | 8 | 0 | none | 0 | PASS | distinct from 7; min XOR 7.85 um2 (nor2b_2) |  |
+| nalto_th23_sst_1 | lib | channel | 12 |  | 5.76 | 21.77 | 12 | 0 | none | 0 | PASS | distinct from 1; min XOR 19.80 um2 (nor4_2) |  |
+| nalto_th33_st_1 | lib | metal1 | 11 | 11 | 5.28 | 19.96 | 16 | 0 | none | 0 | PASS | distinct from 1; min XOR 15.81 um2 (mux2_2) |  |
+| nalto_th33_nst_1 | lib | channel | 9 |  | 4.32 | 16.33 | 12 | 16 Metal2, 2 Via1 | zb | 0 | PASS | distinct from 5; min XOR 11.36 um2 (nor3_2) |  |
+| nalto_th33_sst_1 | lib | metal1 | 9 | 9 | 4.32 | 16.33 | 10 | 0 | none | 0 | PASS | distinct from 5; min XOR 11.64 um2 (dlygate4sd3_1) |  |
+| nalto_th23w2_st_1 | lib | channel | 10 |  | 4.80 | 18.14 | 14 | 10 Metal2, 2 Via1 | n2 | 0 | PASS | distinct from 3; min XOR 12.12 um2 (inv_8) |  |
+| nalto_th23w2_nst_1 | lib | channel | 12 |  | 5.76 | 21.77 | 15 | 57 Metal2, 8 Via1 | Z, n1, n2, p2 | 0 | PASS | distinct from 1; min XOR 17.72 um2 (nor4_2) |  |
+| nalto_th23w2_sst_1 | lib | channel | 10 |  | 4.80 | 18.14 | 10 | 52 Metal2, 3 Via1 | Z | 0 | PASS | distinct from 3; min XOR 15.31 um2 (ebufn_2) |  |
+| nalto_th33w2_st_1 | lib | channel | 10 |  | 4.80 | 18.14 | 14 | 55 Metal2, 10 Via1 | n1, p2, zb | 0 | PASS | distinct from 3; min XOR 11.80 um2 (inv_8) |  |
+| nalto_th33w2_nst_1 | lib | channel | 11 |  | 5.28 | 19.96 | 16 | 41 Metal2, 6 Via1 | n1, p4, zb | 0 | PASS | distinct from 1; min XOR 17.85 um2 (mux2_2) |  |
+| nalto_th33w2_sst_1 | lib | channel | 9 |  | 4.32 | 16.33 | 10 | 0 | none | 0 | PASS | distinct from 5; min XOR 12.44 um2 (dlygate4sd3_1) |  |
+| nalto_th34w2_sst_1 | lib | channel | 14 |  | 6.72 | 25.40 | 15 | 0 | none | 0 | PASS | distinct (no kit cell of this width) |  |
+| nalto_th44_st_1 | lib | channel | 13 |  | 6.24 | 23.59 | 20 | 69 Metal2, 9 Via1 | Z, n4, p4 | 0 | PASS | distinct from 2; min XOR 16.86 um2 (buf_8) |  |
+| nalto_th44_sst_1 | lib | metal1 | 10 | 10 | 4.80 | 18.14 | 12 | 0 | none | 0 | PASS | distinct from 3; min XOR 13.34 um2 (ebufn_2) |  |
+| nalto_th24comp_st_1 | lib | channel | 13 |  | 6.24 | 23.59 | 18 | 67 Metal2, 7 Via1 | Z, zb | 0 | PASS | distinct from 2; min XOR 17.25 um2 (buf_8) |  |
+| nalto_th24comp_sst_1 | lib | channel | 10 |  | 4.80 | 18.14 | 12 | 68 Metal2, 7 Via1 | B, Z, n1 | 0 | PASS | distinct from 3; min XOR 16.01 um2 (inv_8) |  |
+| nalto_thxor0_sst_1 | lib | channel | 10 |  | 4.80 | 18.14 | 12 | 42 Metal2, 4 Via1 | D, zb | 0 | PASS | distinct from 3; min XOR 14.28 um2 (ebufn_2) |  |
+| nalto_thand0_sst_1 | lib | channel | 12 |  | 5.76 | 21.77 | 13 | 40 Metal2, 5 Via1 | n1, zb | 0 | PASS | distinct from 1; min XOR 19.81 um2 (nor4_2) |  |
+| nalto_th22n_st_1 | lib | channel | 12 |  | 5.76 | 21.77 | 16 | 81 Metal2, 8 Via1 | B, n1, p2 | 0 | PASS | distinct from 1; min XOR 17.74 um2 (nor4_2) |  |
+| nalto_th22n_nst_1 | lib | channel | 13 |  | 6.24 | 23.59 | 16 | 38 Metal2, 6 Via1 | n2, p1, zb | 0 | PASS | distinct from 2; min XOR 17.22 um2 (buf_8) |  |
+| nalto_th22n_sst_1 | lib | channel | 11 |  | 5.28 | 19.96 | 12 | 0 | none | 0 | PASS | distinct from 1; min XOR 18.07 um2 (mux2_2) |  |
+| nalto_th22d_st_1 | lib | channel | 10 |  | 4.80 | 18.14 | 14 | 10 Metal2, 2 Via1 | n2 | 0 | PASS | distinct from 3; min XOR 12.12 um2 (inv_8) |  |
+| nalto_th22d_sst_1 | lib | channel | 9 |  | 4.32 | 16.33 | 10 | 0 | none | 0 | PASS | distinct from 5; min XOR 12.35 um2 (dlygate4sd3_1) |  |
+| nalto_th12b_st_1 | lib | metal1 | 4 | 4 | 1.92 | 7.26 | 4 | 0 | none | 0 | PASS | distinct from 8; min XOR 3.30 um2 (nand2_1) |  |
+| nalto_th12b_nst_1 | lib | metal1 | 4 | 4 | 1.92 | 7.26 | 4 | 0 | none | 0 | PASS | distinct from 8; min XOR 3.30 um2 (nand2_1) |  |
+| nalto_th12b_sst_1 | lib | metal1 | 4 | 4 | 1.92 | 7.26 | 4 | 0 | none | 0 | PASS | distinct from 8; min XOR 3.30 um2 (nand2_1) |  |
+| nalto_th12_dyn_1 |  | channel | 6 |  | 2.88 | 10.89 | 6 | 0 | none | 0 | PASS | distinct from 8; min XOR 5.94 um2 (nor4_1) |  |
+| nalto_th22_dyn_1 |  | channel | 6 |  | 2.88 | 10.89 | 6 | 0 | none | 0 | PASS | distinct from 8; min XOR 5.89 um2 (nand4_1) |  |
+| nalto_th13_dyn_1 |  | channel | 6 |  | 2.88 | 10.89 | 8 | 27 Metal2, 6 Via1 | Z, zb | 0 | PASS | distinct from 8; min XOR 5.96 um2 (nor2_2) |  |
+| nalto_th23_dyn_1 |  | channel | 8 |  | 3.84 | 14.52 | 10 | 6 Metal2, 2 Via1 | n1 | 0 | PASS | distinct from 13; min XOR 10.14 um2 (a21oi_2) |  |
+| nalto_th33_dyn_1 |  | channel | 6 |  | 2.88 | 10.89 | 8 | 12 Metal2, 2 Via1 | Z | 0 | PASS | distinct from 8; min XOR 5.58 um2 (nand4_1) |  |
+| nalto_th23w2_dyn_1 |  | channel | 6 |  | 2.88 | 10.89 | 8 | 12 Metal2, 2 Via1 | Z | 0 | PASS | distinct from 8; min XOR 5.88 um2 (nand4_1) |  |
+| nalto_th33w2_dyn_1 |  | channel | 7 |  | 3.36 | 12.70 | 8 | 0 | none | 0 | PASS | distinct from 7; min XOR 8.87 um2 (nor2b_2) |  |
+| nalto_th34w2_dyn_1 |  | channel | 10 |  | 4.80 | 18.14 | 13 | 19 Metal2, 5 Via1 | n1, zb | 0 | PASS | distinct from 3; min XOR 13.37 um2 (inv_8) |  |
+| nalto_th44_dyn_1 |  | channel | 8 |  | 3.84 | 14.52 | 10 | 0 | none | 0 | PASS | distinct from 13; min XOR 9.70 um2 (a221oi_1) |  |
+| nalto_th24comp_dyn_1 |  | channel | 8 |  | 3.84 | 14.52 | 10 | 11 Metal2, 2 Via1 | zb | 0 | PASS | distinct from 13; min XOR 9.49 um2 (buf_4) |  |
+| nalto_thxor0_dyn_1 |  | channel | 8 |  | 3.84 | 14.52 | 10 | 10 Metal2, 2 Via1 | Z | 0 | PASS | distinct from 13; min XOR 9.24 um2 (a221oi_1) |  |
+| nalto_thand0_dyn_1 |  | channel | 8 |  | 3.84 | 14.52 | 11 | 7 Metal2, 3 Via1 | zb | 0 | PASS | distinct from 13; min XOR 9.90 um2 (a221oi_1) |  |
+| nalto_th22n_dyn_1 |  | channel | 8 |  | 3.84 | 14.52 | 10 | 10 Metal2, 2 Via1 | zb | 0 | PASS | distinct from 13; min XOR 9.89 um2 (a221oi_1) |  |
+| nalto_th22d_dyn_1 |  | channel | 7 |  | 3.36 | 12.70 | 8 | 0 | none | 0 | PASS | distinct from 7; min XOR 9.07 um2 (nor2b_2) |  |
+| nalto_th12b_dyn_1 |  | channel | 4 |  | 1.92 | 7.26 | 4 | 0 | none | 0 | PASS | distinct from 8; min XOR 3.25 um2 (nand2_1) |  |
+| nalto_th22_sst_1_weakkeeper |  | channel | 22 |  | 10.56 | 39.92 | 8 | 0 | none | 0 | PASS | distinct from 1; min XOR 48.20 um2 (einvn_8) |  |
+| nalto_th23_sst_1_weakkeeper |  | channel | 27 |  | 12.96 | 48.99 | 12 | 10 Metal2, 2 Via1 | n1 | 0 | PASS | distinct from 1; min XOR 46.16 um2 (dfrbpq_1) |  |
+| nalto_th33_sst_1_weakkeeper |  | channel | 23 |  | 11.04 | 41.73 | 10 | 0 | none | 0 | PASS | distinct (no kit cell of this width) |  |
+| nalto_th23w2_sst_1_weakkeeper |  | channel | 23 |  | 11.04 | 41.73 | 10 | 40 Metal2, 3 Via1 | Z | 0 | PASS | distinct (no kit cell of this width) |  |
+| nalto_th33w2_sst_1_weakkeeper |  | channel | 23 |  | 11.04 | 41.73 | 10 | 0 | none | 0 | PASS | distinct (no kit cell of this width) |  |
+| nalto_th34w2_sst_1_weakkeeper |  | channel | 29 |  | 13.92 | 52.62 | 15 | 0 | none | 0 | PASS | distinct from 1; min XOR 49.96 um2 (dfrbp_1) |  |
+| nalto_th44_sst_1_weakkeeper |  | channel | 24 |  | 11.52 | 43.55 | 12 | 0 | none | 0 | PASS | distinct (no kit cell of this width) |  |
+| nalto_th24comp_sst_1_weakkeeper |  | channel | 24 |  | 11.52 | 43.55 | 12 | 40 Metal2, 4 Via1 | B, zb | 0 | PASS | distinct (no kit cell of this width) |  |
+| nalto_thxor0_sst_1_weakkeeper |  | channel | 41 |  | 19.68 | 74.39 | 12 | 74 Metal2, 6 Via1 | Z, zb | 0 | PASS | distinct (no kit cell of this width) |  |
+| nalto_thand0_sst_1_weakkeeper |  | channel | 27 |  | 12.96 | 48.99 | 13 | 29 Metal2, 4 Via1 | n1, p3 | 0 | PASS | distinct from 1; min XOR 46.21 um2 (dfrbpq_1) |  |
+| nalto_th22n_sst_1_weakkeeper |  | channel | 26 |  | 12.48 | 47.17 | 12 | 0 | none | 0 | PASS | distinct (no kit cell of this width) |  |
+| nalto_th22d_sst_1_weakkeeper |  | channel | 23 |  | 11.04 | 41.73 | 10 | 0 | none | 0 | PASS | distinct (no kit cell of this width) |  |
 
 ## Area beside the kit
 
@@ -83,7 +85,7 @@ The kit cell with the same Boolean set function (OR for threshold 1, AND for thr
 |---|---|---|---|---|---|---|---|
 | th12 | A + B | or2_1 9.07 | nor2_1 7.26 | 10.89 (x1.2) | 10.89 (x1.2) | 10.89 (x1.2) | 10.89 (x1.2) |
 | th22 | AB | and2_1 9.07 | nand2_1 7.26 | 16.33 (x1.8) | 16.33 (x1.8) | 14.52 (x1.6) | 10.89 (x1.2) |
-| th13 | A + B + C | or3_1 12.70 | nor3_1 9.07 | 10.89 (x0.9) | 10.89 (x0.9) | 10.89 (x0.9) | 10.89 (x0.9) |
+| th13 | A + B + C | or3_1 12.70 | nor3_1 9.07 | 12.70 (x1.0) | 12.70 (x1.0) | 12.70 (x1.0) | 10.89 (x0.9) |
 | th23 | 2 of 3 | none | none | - | - | 21.77 | 14.52 |
 | th33 | ABC | and3_1 12.70 | nand3_1 9.07 | 19.96 (x1.6) | 16.33 (x1.3) | 16.33 (x1.3) | 10.89 (x0.9) |
 | th23w2 | weight >= 2 (A:2) | none | none | 18.14 | 21.77 | 18.14 | 10.89 |
@@ -128,3 +130,8 @@ Every built cell: `build/png/<cell>.png` (KLayout, kit layer colours). Represent
 ![nalto_th44_sst_1](img/cells/nalto_th44_sst_1.png)
 ![nalto_th23w2_nst_1](img/cells/nalto_th23w2_nst_1.png)
 ![nalto_th22d_sst_1](img/cells/nalto_th22d_sst_1.png)
+
+Two cells of the Metal1-only engine, larger (Activ green, GatPoly red, Metal1 blue; no Metal2 or Via1):
+
+![nalto_th22_st_1](img/metal1_nalto_th22_st_1.png)
+![nalto_th44_sst_1](img/metal1_nalto_th44_sst_1.png)

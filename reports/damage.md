@@ -1,6 +1,6 @@
 # Negative controls (damage harness)
 
-Regenerate with `python -m nalto.verify.damage --markdown reports/damage.md`. Each damage writes a damaged copy of a built cell to `build/damage/<cell>/<damage>.gds`; the check named must reject the copy and pass the undamaged cell. Kit DRC and kit LVS run on every cell; the extracted ngspice bench (typ) only on `nalto_th22_st_1`, `nalto_th22_nst_1`, `nalto_th22_sst_1` (one cell per library style, for CI time). Kit DRC and LVS run over check sheets (many cells, one kit run; DRC violations assigned by position, LVS verdict per subcircuit in deep mode). 34 cells, 74 s wall.
+Regenerate with `python -m nalto.verify.damage --markdown reports/damage.md`. Each damage writes a damaged copy of a built cell to `build/damage/<cell>/<damage>.gds`; the check named must reject the copy and pass the undamaged cell. Kit DRC and kit LVS run on every cell; the extracted ngspice bench (typ) only on `nalto_th22_st_1`, `nalto_th22_nst_1`, `nalto_th22_sst_1` (one cell per library style, for CI time). Kit DRC and LVS run over check sheets (many cells, one kit run; DRC violations assigned by position, LVS verdict per subcircuit in deep mode). 34 cells, 33 s wall.
 
 | damage | check | cells | caught | undamaged fails | cells n/a (damage) |
 |---|---|---|---|---|---|
@@ -27,19 +27,19 @@ Tested elsewhere (not repeated by the harness):
 
 | damage | cell | check | undamaged | damaged | caught | what was done |
 |---|---|---|---|---|---|---|
-| spacing_cut | nalto_th12_st_1 | drc:M1.b | 0 violations | 3 violations (M1.b=3) | yes | Metal1 of zb extended by a 0.160 x 0.040 um stub at (1.720, 1.840): gap to A 0.180 -> 0.140 um |
-| spacing_cut | nalto_th12_nst_1 | drc:M1.b | 0 violations | 3 violations (M1.b=3) | yes | Metal1 of zb extended by a 0.160 x 0.040 um stub at (1.720, 1.840): gap to A 0.180 -> 0.140 um |
-| spacing_cut | nalto_th12_sst_1 | drc:M1.b | 0 violations | 3 violations (M1.b=3) | yes | Metal1 of zb extended by a 0.160 x 0.040 um stub at (1.720, 1.840): gap to A 0.180 -> 0.140 um |
-| spacing_cut | nalto_th22_st_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of B extended by a 0.160 x 0.050 um stub at (3.065, 1.795): gap to A 0.190 -> 0.140 um |
+| spacing_cut | nalto_th12_st_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of zb extended by a 0.160 x 0.070 um stub at (1.385, 1.080): gap to VSS 0.210 -> 0.140 um |
+| spacing_cut | nalto_th12_nst_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of zb extended by a 0.160 x 0.070 um stub at (1.385, 1.080): gap to VSS 0.210 -> 0.140 um |
+| spacing_cut | nalto_th12_sst_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of zb extended by a 0.160 x 0.070 um stub at (1.385, 1.080): gap to VSS 0.210 -> 0.140 um |
+| spacing_cut | nalto_th22_st_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of p2 extended by a 0.160 x 0.040 um stub at (3.100, 2.660): gap to VDD 0.180 -> 0.140 um |
 | spacing_cut | nalto_th22_nst_1 | drc:M1.b | 0 violations | 3 violations (M1.b=3) | yes | Metal1 of B extended by a 0.160 x 0.040 um stub at (1.165, 1.675): gap to A 0.180 -> 0.140 um |
-| spacing_cut | nalto_th22_sst_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of zb extended by a 0.160 x 0.040 um stub at (1.385, 1.310): gap to A 0.180 -> 0.140 um |
-| spacing_cut | nalto_th13_st_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of zb extended by a 0.160 x 0.050 um stub at (1.720, 1.445): gap to Z 0.190 -> 0.140 um |
-| spacing_cut | nalto_th13_nst_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of zb extended by a 0.160 x 0.050 um stub at (1.720, 1.445): gap to Z 0.190 -> 0.140 um |
-| spacing_cut | nalto_th13_sst_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of zb extended by a 0.160 x 0.050 um stub at (1.720, 1.445): gap to Z 0.190 -> 0.140 um |
+| spacing_cut | nalto_th22_sst_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of zb extended by a 0.160 x 0.040 um stub at (2.070, 1.450): gap to Z 0.180 -> 0.140 um |
+| spacing_cut | nalto_th13_st_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of zb extended by a 0.160 x 0.040 um stub at (1.090, 1.310): gap to B 0.180 -> 0.140 um |
+| spacing_cut | nalto_th13_nst_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of zb extended by a 0.160 x 0.040 um stub at (1.090, 1.310): gap to B 0.180 -> 0.140 um |
+| spacing_cut | nalto_th13_sst_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of zb extended by a 0.160 x 0.040 um stub at (1.090, 1.310): gap to B 0.180 -> 0.140 um |
 | spacing_cut | nalto_th23_sst_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of n1 extended by a 0.160 x 0.040 um stub at (3.880, 1.840): gap to B 0.180 -> 0.140 um |
-| spacing_cut | nalto_th33_st_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of zb extended by a 0.160 x 0.050 um stub at (1.635, 1.280): gap to A 0.190 -> 0.140 um |
+| spacing_cut | nalto_th33_st_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of A extended by a 0.160 x 0.040 um stub at (3.425, 1.790): gap to B 0.180 -> 0.140 um |
 | spacing_cut | nalto_th33_nst_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of B extended by a 0.160 x 0.040 um stub at (1.675, 1.450): gap to n2 0.180 -> 0.140 um |
-| spacing_cut | nalto_th33_sst_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of zb extended by a 0.160 x 0.040 um stub at (1.880, 1.310): gap to A 0.180 -> 0.140 um |
+| spacing_cut | nalto_th33_sst_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of VDD extended by a 0.160 x 0.040 um stub at (3.335, 2.660): gap to Z 0.180 -> 0.140 um |
 | spacing_cut | nalto_th23w2_st_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of zb extended by a 0.160 x 0.040 um stub at (1.405, 1.310): gap to B 0.180 -> 0.140 um |
 | spacing_cut | nalto_th23w2_nst_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of C extended by a 0.160 x 0.040 um stub at (2.650, 1.675): gap to A 0.180 -> 0.140 um |
 | spacing_cut | nalto_th23w2_sst_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of zb extended by a 0.160 x 0.040 um stub at (2.125, 1.310): gap to A 0.180 -> 0.140 um |
@@ -48,7 +48,7 @@ Tested elsewhere (not repeated by the harness):
 | spacing_cut | nalto_th33w2_sst_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of B extended by a 0.160 x 0.040 um stub at (0.955, 1.450): gap to n1 0.180 -> 0.140 um |
 | spacing_cut | nalto_th34w2_sst_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of B extended by a 0.160 x 0.040 um stub at (0.880, 1.450): gap to n1 0.180 -> 0.140 um |
 | spacing_cut | nalto_th44_st_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of Z extended by a 0.160 x 0.050 um stub at (4.930, 1.420): gap to zb 0.190 -> 0.140 um |
-| spacing_cut | nalto_th44_sst_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of zb extended by a 0.160 x 0.040 um stub at (2.375, 1.310): gap to A 0.180 -> 0.140 um |
+| spacing_cut | nalto_th44_sst_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of zb extended by a 0.160 x 0.040 um stub at (3.060, 1.450): gap to Z 0.180 -> 0.140 um |
 | spacing_cut | nalto_th24comp_st_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of A extended by a 0.160 x 0.040 um stub at (1.870, 2.040): gap to B 0.180 -> 0.140 um |
 | spacing_cut | nalto_th24comp_sst_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of D extended by a 0.160 x 0.040 um stub at (1.080, 1.450): gap to Z 0.180 -> 0.140 um |
 | spacing_cut | nalto_thxor0_sst_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of zb extended by a 0.160 x 0.040 um stub at (2.505, 2.205): gap to A 0.180 -> 0.140 um |
@@ -58,22 +58,22 @@ Tested elsewhere (not repeated by the harness):
 | spacing_cut | nalto_th22n_sst_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of zb extended by a 0.160 x 0.040 um stub at (1.945, 1.475): gap to B 0.180 -> 0.140 um |
 | spacing_cut | nalto_th22d_st_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of zb extended by a 0.160 x 0.040 um stub at (1.405, 1.310): gap to A 0.180 -> 0.140 um |
 | spacing_cut | nalto_th22d_sst_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of zb extended by a 0.160 x 0.040 um stub at (1.200, 1.310): gap to B 0.180 -> 0.140 um |
-| spacing_cut | nalto_th12b_st_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of Z extended by a 0.160 x 0.040 um stub at (1.230, 2.040): gap to B 0.180 -> 0.140 um |
-| spacing_cut | nalto_th12b_nst_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of Z extended by a 0.160 x 0.040 um stub at (1.230, 2.040): gap to B 0.180 -> 0.140 um |
-| spacing_cut | nalto_th12b_sst_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of Z extended by a 0.160 x 0.040 um stub at (1.230, 2.040): gap to B 0.180 -> 0.140 um |
-| contact_removed | nalto_th12_st_1 | lvs | PASS | FAIL | yes | removed the only contact (1.105, 1.515) of the poly island of net zb (2 gates left floating) |
-| contact_removed | nalto_th12_nst_1 | lvs | PASS | FAIL | yes | removed the only contact (1.105, 1.515) of the poly island of net zb (2 gates left floating) |
-| contact_removed | nalto_th12_sst_1 | lvs | PASS | FAIL | yes | removed the only contact (1.105, 1.515) of the poly island of net zb (2 gates left floating) |
-| contact_removed | nalto_th22_st_1 | lvs | PASS | FAIL | yes | removed the only contact (0.945, 1.120) of the poly island of net Z (2 gates left floating) |
+| spacing_cut | nalto_th12b_st_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of VDD extended by a 0.160 x 0.080 um stub at (0.625, 3.480): gap to A 0.220 -> 0.140 um |
+| spacing_cut | nalto_th12b_nst_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of VDD extended by a 0.160 x 0.080 um stub at (0.625, 3.480): gap to A 0.220 -> 0.140 um |
+| spacing_cut | nalto_th12b_sst_1 | drc:M1.b | 0 violations | 1 violations (M1.b=1) | yes | Metal1 of VDD extended by a 0.160 x 0.080 um stub at (0.625, 3.480): gap to A 0.220 -> 0.140 um |
+| contact_removed | nalto_th12_st_1 | lvs | PASS | FAIL | yes | removed the only contact (1.105, 1.830) of the poly island of net zb (2 gates left floating) |
+| contact_removed | nalto_th12_nst_1 | lvs | PASS | FAIL | yes | removed the only contact (1.105, 1.830) of the poly island of net zb (2 gates left floating) |
+| contact_removed | nalto_th12_sst_1 | lvs | PASS | FAIL | yes | removed the only contact (1.105, 1.830) of the poly island of net zb (2 gates left floating) |
+| contact_removed | nalto_th22_st_1 | lvs | PASS | FAIL | yes | removed the only contact (0.550, 1.490) of the poly island of net zb (2 gates left floating) |
 | contact_removed | nalto_th22_nst_1 | lvs | PASS | FAIL | yes | removed the only contact (0.665, 1.880) of the poly island of net A (2 gates left floating) |
-| contact_removed | nalto_th22_sst_1 | lvs | PASS | FAIL | yes | removed the only contact (0.610, 2.245) of the poly island of net B (2 gates left floating) |
-| contact_removed | nalto_th13_st_1 | lvs | PASS | FAIL | yes | removed the only contact (0.340, 2.245) of the poly island of net A (2 gates left floating) |
-| contact_removed | nalto_th13_nst_1 | lvs | PASS | FAIL | yes | removed the only contact (0.340, 2.245) of the poly island of net A (2 gates left floating) |
-| contact_removed | nalto_th13_sst_1 | lvs | PASS | FAIL | yes | removed the only contact (0.340, 2.245) of the poly island of net A (2 gates left floating) |
+| contact_removed | nalto_th22_sst_1 | lvs | PASS | FAIL | yes | removed the only contact (0.610, 1.150) of the poly island of net B (1 gate left floating) |
+| contact_removed | nalto_th13_st_1 | lvs | PASS | FAIL | yes | removed the only contact (0.580, 1.830) of the poly island of net C (2 gates left floating) |
+| contact_removed | nalto_th13_nst_1 | lvs | PASS | FAIL | yes | removed the only contact (0.580, 1.830) of the poly island of net C (2 gates left floating) |
+| contact_removed | nalto_th13_sst_1 | lvs | PASS | FAIL | yes | removed the only contact (0.580, 1.830) of the poly island of net C (2 gates left floating) |
 | contact_removed | nalto_th23_sst_1 | lvs | PASS | FAIL | yes | removed the only contact (0.695, 1.150) of the poly island of net zb (2 gates left floating) |
-| contact_removed | nalto_th33_st_1 | lvs | PASS | FAIL | yes | removed the only contact (0.635, 1.120) of the poly island of net zb (2 gates left floating) |
+| contact_removed | nalto_th33_st_1 | lvs | PASS | FAIL | yes | removed the only contact (0.520, 1.490) of the poly island of net zb (2 gates left floating) |
 | contact_removed | nalto_th33_nst_1 | lvs | PASS | FAIL | yes | removed the only contact (0.295, 1.880) of the poly island of net A (2 gates left floating) |
-| contact_removed | nalto_th33_sst_1 | lvs | PASS | FAIL | yes | removed the only contact (0.595, 1.150) of the poly island of net C (2 gates left floating) |
+| contact_removed | nalto_th33_sst_1 | lvs | PASS | FAIL | yes | removed the only contact (0.595, 1.150) of the poly island of net C (1 gate left floating) |
 | contact_removed | nalto_th23w2_st_1 | lvs | PASS | FAIL | yes | removed the only contact (0.535, 1.880) of the poly island of net A (2 gates left floating) |
 | contact_removed | nalto_th23w2_nst_1 | lvs | PASS | FAIL | yes | removed the only contact (0.505, 1.515) of the poly island of net zb (2 gates left floating) |
 | contact_removed | nalto_th23w2_sst_1 | lvs | PASS | FAIL | yes | removed the only contact (0.580, 1.880) of the poly island of net Z (2 gates left floating) |
@@ -82,7 +82,7 @@ Tested elsewhere (not repeated by the harness):
 | contact_removed | nalto_th33w2_sst_1 | lvs | PASS | FAIL | yes | removed the only contact (0.595, 2.245) of the poly island of net C (2 gates left floating) |
 | contact_removed | nalto_th34w2_sst_1 | lvs | PASS | FAIL | yes | removed the only contact (0.635, 1.515) of the poly island of net B (1 gate left floating) |
 | contact_removed | nalto_th44_st_1 | lvs | PASS | FAIL | yes | removed the only contact (0.490, 2.245) of the poly island of net B (1 gate left floating) |
-| contact_removed | nalto_th44_sst_1 | lvs | PASS | FAIL | yes | removed the only contact (0.580, 1.880) of the poly island of net D (2 gates left floating) |
+| contact_removed | nalto_th44_sst_1 | lvs | PASS | FAIL | yes | removed the only contact (0.580, 1.150) of the poly island of net D (1 gate left floating) |
 | contact_removed | nalto_th24comp_st_1 | lvs | PASS | FAIL | yes | removed the only contact (0.605, 1.880) of the poly island of net zb (2 gates left floating) |
 | contact_removed | nalto_th24comp_sst_1 | lvs | PASS | FAIL | yes | removed the only contact (0.580, 2.245) of the poly island of net zb (2 gates left floating) |
 | contact_removed | nalto_thxor0_sst_1 | lvs | PASS | FAIL | yes | removed the only contact (0.325, 1.150) of the poly island of net C (1 gate left floating) |
@@ -92,25 +92,25 @@ Tested elsewhere (not repeated by the harness):
 | contact_removed | nalto_th22n_sst_1 | lvs | PASS | FAIL | yes | removed the only contact (0.310, 1.515) of the poly island of net RST (2 gates left floating) |
 | contact_removed | nalto_th22d_st_1 | lvs | PASS | FAIL | yes | removed the only contact (0.535, 1.880) of the poly island of net RST (2 gates left floating) |
 | contact_removed | nalto_th22d_sst_1 | lvs | PASS | FAIL | yes | removed the only contact (0.595, 2.245) of the poly island of net RST (2 gates left floating) |
-| contact_removed | nalto_th12b_st_1 | lvs | PASS | FAIL | yes | removed the only contact (0.370, 1.515) of the poly island of net A (2 gates left floating) |
-| contact_removed | nalto_th12b_nst_1 | lvs | PASS | FAIL | yes | removed the only contact (0.370, 1.515) of the poly island of net A (2 gates left floating) |
-| contact_removed | nalto_th12b_sst_1 | lvs | PASS | FAIL | yes | removed the only contact (0.370, 1.515) of the poly island of net A (2 gates left floating) |
-| inner_node_cut | nalto_th12_st_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.415 x 0.240 um of its Metal1 at (1.360, 2.380); the net splits into 2 parts |
-| inner_node_cut | nalto_th12_nst_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.415 x 0.240 um of its Metal1 at (1.360, 2.380); the net splits into 2 parts |
-| inner_node_cut | nalto_th12_sst_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.415 x 0.240 um of its Metal1 at (1.360, 2.380); the net splits into 2 parts |
-| inner_node_cut | nalto_th22_st_1 | bench | PASS typ, 0/25 steps wrong | FAIL typ, 12/25 steps wrong | yes | inner node zb: removed 0.160 x 0.240 um of its Metal1 at (1.825, 0.810); the net splits into 2 parts |
-| inner_node_cut | nalto_th22_st_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.160 x 0.240 um of its Metal1 at (1.825, 0.810); the net splits into 2 parts |
+| contact_removed | nalto_th12b_st_1 | lvs | PASS | FAIL | yes | removed the only contact (0.625, 3.180) of the poly island of net A (2 gates left floating) |
+| contact_removed | nalto_th12b_nst_1 | lvs | PASS | FAIL | yes | removed the only contact (0.625, 3.180) of the poly island of net A (2 gates left floating) |
+| contact_removed | nalto_th12b_sst_1 | lvs | PASS | FAIL | yes | removed the only contact (0.625, 3.180) of the poly island of net A (2 gates left floating) |
+| inner_node_cut | nalto_th12_st_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (1.575, 1.150); the net splits into 2 parts |
+| inner_node_cut | nalto_th12_nst_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (1.575, 1.150); the net splits into 2 parts |
+| inner_node_cut | nalto_th12_sst_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (1.575, 1.150); the net splits into 2 parts |
+| inner_node_cut | nalto_th22_st_1 | bench | PASS typ, 0/25 steps wrong | FAIL typ, 24/25 steps wrong | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (0.710, 1.490); the net splits into 2 parts |
+| inner_node_cut | nalto_th22_st_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (0.710, 1.490); the net splits into 2 parts |
 | inner_node_cut | nalto_th22_nst_1 | bench | PASS typ, 0/25 steps wrong | FAIL typ, 24/25 steps wrong | yes | inner node zb: removed 0.240 x 0.200 um of its Metal2 at (2.050, 1.860); the net splits into 2 parts |
 | inner_node_cut | nalto_th22_nst_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.240 x 0.200 um of its Metal2 at (2.050, 1.860); the net splits into 2 parts |
-| inner_node_cut | nalto_th22_sst_1 | bench | PASS typ, 0/25 steps wrong | FAIL typ, 24/25 steps wrong | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (2.255, 1.880); the net splits into 2 parts |
-| inner_node_cut | nalto_th22_sst_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (2.255, 1.880); the net splits into 2 parts |
-| inner_node_cut | nalto_th13_st_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (0.755, 1.870); the net splits into 2 parts |
-| inner_node_cut | nalto_th13_nst_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (0.755, 1.870); the net splits into 2 parts |
-| inner_node_cut | nalto_th13_sst_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (0.755, 1.870); the net splits into 2 parts |
+| inner_node_cut | nalto_th22_sst_1 | bench | PASS typ, 0/25 steps wrong | FAIL typ, 12/25 steps wrong | yes | inner node zb: removed 0.160 x 0.240 um of its Metal1 at (1.375, 0.940); the net splits into 2 parts |
+| inner_node_cut | nalto_th22_sst_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.160 x 0.240 um of its Metal1 at (1.375, 0.940); the net splits into 2 parts |
+| inner_node_cut | nalto_th13_st_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (1.045, 1.150); the net splits into 2 parts |
+| inner_node_cut | nalto_th13_nst_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (1.045, 1.150); the net splits into 2 parts |
+| inner_node_cut | nalto_th13_sst_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (1.045, 1.150); the net splits into 2 parts |
 | inner_node_cut | nalto_th23_sst_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (0.855, 1.150); the net splits into 2 parts |
-| inner_node_cut | nalto_th33_st_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (0.795, 1.120); the net splits into 2 parts |
+| inner_node_cut | nalto_th33_st_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.160 x 0.240 um of its Metal1 at (0.520, 1.990); the net splits into 2 parts |
 | inner_node_cut | nalto_th33_nst_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (2.545, 2.245); the net splits into 2 parts |
-| inner_node_cut | nalto_th33_sst_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (2.750, 1.880); the net splits into 2 parts |
+| inner_node_cut | nalto_th33_sst_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (2.080, 2.700); the net splits into 2 parts |
 | inner_node_cut | nalto_th23w2_st_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (0.490, 1.150); the net splits into 2 parts |
 | inner_node_cut | nalto_th23w2_nst_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (0.715, 1.150); the net splits into 2 parts |
 | inner_node_cut | nalto_th23w2_sst_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (0.790, 1.150); the net splits into 2 parts |
@@ -119,7 +119,7 @@ Tested elsewhere (not repeated by the harness):
 | inner_node_cut | nalto_th33w2_sst_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (2.750, 1.880); the net splits into 2 parts |
 | inner_node_cut | nalto_th34w2_sst_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (3.535, 0.440); the net splits into 2 parts |
 | inner_node_cut | nalto_th44_st_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (4.475, 1.120); the net splits into 2 parts |
-| inner_node_cut | nalto_th44_sst_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (3.245, 1.880); the net splits into 2 parts |
+| inner_node_cut | nalto_th44_sst_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.160 x 0.240 um of its Metal1 at (2.365, 0.940); the net splits into 2 parts |
 | inner_node_cut | nalto_th24comp_st_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (1.480, 2.620); the net splits into 2 parts |
 | inner_node_cut | nalto_th24comp_sst_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (0.740, 2.245); the net splits into 2 parts |
 | inner_node_cut | nalto_thxor0_sst_1 | lvs | PASS | FAIL | yes | inner node zb: removed 0.240 x 0.160 um of its Metal1 at (3.245, 1.515); the net splits into 2 parts |
@@ -142,10 +142,10 @@ Tested elsewhere (not repeated by the harness):
 | keeper_contact_removed | nalto_th22n_nst_1 | lvs | PASS | FAIL | yes | removed the only contact (4.315, 0.780) between a keeper's diffusion and the shared keeper node n3 (2 diffusion contacts on the node before); the keeper no longer joins it |
 | keeper_contact_removed | nalto_th12b_nst_1 | - |  |  | n/a | no keeper: the gate holds no state, so no shared keeper node |
 | hold0_cut | nalto_th12_st_1 | - |  |  | n/a | no hold0 network (the gate holds no state) |
-| hold0_cut | nalto_th22_st_1 | bench | PASS typ, 0/25 steps wrong | FAIL typ, 5/25 steps wrong | yes | hold0 node p2 (behind the Z-gated PMOS on zb, 1 of 1): removed 0.240 x 0.200 um of its Metal2 at (1.540, 2.825); that PMOS is cut off from the rest of hold0 |
-| hold0_cut | nalto_th22_st_1 | lvs | PASS | FAIL | yes | hold0 node p2 (behind the Z-gated PMOS on zb, 1 of 1): removed 0.240 x 0.200 um of its Metal2 at (1.540, 2.825); that PMOS is cut off from the rest of hold0 |
+| hold0_cut | nalto_th22_st_1 | bench | PASS typ, 0/25 steps wrong | FAIL typ, 5/25 steps wrong | yes | hold0 node p2 (behind the Z-gated PMOS on zb, 1 of 1): removed 0.240 x 0.160 um of its Metal1 at (1.475, 2.700); that PMOS is cut off from the rest of hold0 |
+| hold0_cut | nalto_th22_st_1 | lvs | PASS | FAIL | yes | hold0 node p2 (behind the Z-gated PMOS on zb, 1 of 1): removed 0.240 x 0.160 um of its Metal1 at (1.475, 2.700); that PMOS is cut off from the rest of hold0 |
 | hold0_cut | nalto_th13_st_1 | - |  |  | n/a | no hold0 network (the gate holds no state) |
-| hold0_cut | nalto_th33_st_1 | lvs | PASS | FAIL | yes | hold0 node p3 (behind the Z-gated PMOS on zb, 1 of 1): removed 0.240 x 0.200 um of its Metal2 at (1.510, 2.825); that PMOS is cut off from the rest of hold0 |
+| hold0_cut | nalto_th33_st_1 | lvs | PASS | FAIL | yes | hold0 node p3 (behind the Z-gated PMOS on zb, 1 of 1): removed 0.240 x 0.160 um of its Metal1 at (1.445, 2.700); that PMOS is cut off from the rest of hold0 |
 | hold0_cut | nalto_th23w2_st_1 | lvs | PASS | FAIL | yes | hold0 node p3 (behind the Z-gated PMOS on zb, 1 of 1): removed 0.240 x 0.160 um of its Metal1 at (1.510, 2.960); that PMOS is cut off from the rest of hold0 |
 | hold0_cut | nalto_th33w2_st_1 | lvs | PASS | FAIL | yes | hold0 node p2 (behind the Z-gated PMOS on zb, 1 of 2): removed 0.240 x 0.200 um of its Metal2 at (1.015, 3.055); that PMOS is cut off from the rest of hold0 |
 | hold0_cut | nalto_th44_st_1 | lvs | PASS | FAIL | yes | hold0 node p4 (behind the Z-gated PMOS on zb, 1 of 1): removed 0.240 x 0.200 um of its Metal2 at (0.460, 2.825); that PMOS is cut off from the rest of hold0 |

@@ -21,13 +21,13 @@ Requested: `extracted`. `extracted` = laid out by our generator, kit LVS clean, 
 
 | style | corner | cycles | TDD ps (5-interval mean) | interval min..max ps | rate MHz | energy per cycle fJ | DATA/NULL wavefronts at stage 0 | run ns |
 |---|---|---|---|---|---|---|---|---|
-| st | typ | yes | 5650.3 | 5650.2..5650.3 | 177 | 886.5 | 9/9 | 50 |
-| st | slow | yes | 9038.6 | 9038.6..9038.7 | 111 | 700.3 | 11/10 | 90 |
-| nst | typ | yes | 4554.9 | 4554.9..4555.0 | 220 | 857.7 | 12/11 | 50 |
-| nst | slow | yes | 7274.5 | 7274.5..7274.6 | 137 | 676.1 | 13/13 | 90 |
-| sst | typ | yes | 4384.0 | 4384.0..4384.0 | 228 | 681.5 | 12/11 | 50 |
-| sst | slow | yes | 6780.9 | 6780.9..6781.0 | 147 | 528.0 | 14/13 | 90 |
-| dyn | typ | yes | 3229.4 | 3229.4..3229.5 | 310 | 502.9 | 16/15 | 50 |
+| st | typ | yes | 5623.9 | 5623.8..5623.9 | 178 | 877.9 | 9/9 | 50 |
+| st | slow | yes | 8995.4 | 8995.4..8995.4 | 111 | 693.4 | 11/10 | 90 |
+| nst | typ | yes | 4527.7 | 4527.6..4527.8 | 221 | 849.5 | 12/11 | 50 |
+| nst | slow | yes | 7229.9 | 7229.9..7229.9 | 138 | 668.7 | 13/13 | 90 |
+| sst | typ | yes | 4355.4 | 4355.3..4355.4 | 230 | 671.2 | 12/11 | 50 |
+| sst | slow | yes | 6733.6 | 6733.5..6733.7 | 149 | 519.3 | 14/13 | 90 |
+| dyn | typ | yes | 3229.4 | 3229.4..3229.4 | 310 | 502.9 | 16/15 | 50 |
 | dyn | slow | yes | 5136.3 | 5136.3..5136.3 | 195 | 397.8 | 18/18 | 90 |
 
 ## Completion tree (4 bits, one TH44)
@@ -36,12 +36,12 @@ Four TH12b (bit Ko's) drive the TH44, loaded as in the ring (the B inputs of 8 T
 
 | style | corner | last Ko -> Ko fall ps | last Ko -> Ko rise ps |
 |---|---|---|---|
-| st | typ | 511.0 | 481.5 |
-| st | slow | 808.0 | 763.2 |
-| nst | typ | 401.4 | 411.2 |
-| nst | slow | 638.9 | 646.4 |
-| sst | typ | 442.0 | 307.8 |
-| sst | slow | 645.1 | 486.9 |
+| st | typ | 510.6 | 480.7 |
+| st | slow | 807.3 | 761.8 |
+| nst | typ | 401.0 | 410.4 |
+| nst | slow | 638.2 | 644.8 |
+| sst | typ | 443.9 | 307.9 |
+| sst | slow | 647.7 | 487.0 |
 | dyn | typ | 305.5 | 259.7 |
 | dyn | slow | 481.7 | 412.3 |
 
@@ -76,4 +76,4 @@ The ring cycles in sst above, so the regular keeper is overpowered by the set an
 | nalto_th22n_sst_1_weakkeeper | AB -> A | loses | 4.22 |
 | nalto_th22d_sst_1_weakkeeper | AB -> A | loses | 4.19 |
 
-Wall time of the benches: 173 s (layout attempts, 8 ring, 8 tree and 1 keeper ngspice runs in parallel).
+Wall time of the benches: 171 s (layout attempts, 8 ring, 8 tree and 1 keeper ngspice runs in parallel).

@@ -14,10 +14,10 @@ detailed route at most 20 iterations.
 
 | block | instances (with fill) | NCL cells | core (um) | core area (um^2) | utilisation | wire (um) | DRT violations | DRC | LVS | STA path | P&R s | total s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| adder (`nalto_adder2`) | 301 | 34 | 60.00 x 56.70 | 3402.0 | 16.0 % | 1262.0 | 0 | 0 | PASS | yes | 42.0 | 100.7 |
-| allcells (`nalto_allcells`) | 297 | 34 | 60.00 x 56.70 | 3402.0 | 17.0 % | 1883.0 | 0 | 0 | PASS | yes | 139.1 | 212.0 |
+| adder (`nalto_adder2`) | 301 | 34 | 60.00 x 56.70 | 3402.0 | 16.0 % | 1239.0 | 0 | 0 | PASS | yes | 18.0 | 72.9 |
+| allcells (`nalto_allcells`) | 296 | 34 | 60.00 x 56.70 | 3402.0 | 17.0 % | 1840.0 | 0 | 0 | PASS | yes | 244.6 | 298.6 |
 
-Whole run (survey, simulation, all blocks): 345 s.
+Whole run (survey, simulation, all blocks): 380 s.
 
 ## Adder mapping
 
@@ -53,19 +53,19 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                      0.000    0.000 ^ input external delay
-   0.026    0.000    0.000    0.000 ^ ki (in)
-   0.008    0.093    0.177    0.177 ^ u24/Z (nalto_th22n_sst_1)
-   0.006    0.047    0.068    0.245 v u30/Z (nalto_th12b_sst_1)
-   0.031    0.208    0.371    0.617 v u33/Z (nalto_th33_sst_1)
-   0.012    0.100    0.279    0.896 v u0/Z (nalto_th22n_sst_1)
-   0.010    0.087    0.214    1.109 v u14/Z (nalto_th22_sst_1)
-   0.011    0.082    0.215    1.324 v u19/Z (nalto_th13_sst_1)
-   0.010    0.109    0.306    1.630 v u21/Z (nalto_th23_sst_1)
-   0.005    0.106    0.368    1.998 v u22/Z (nalto_th34w2_sst_1)
-   0.011    0.093    0.237    2.236 v u26/Z (nalto_th22n_sst_1)
-   0.003    0.071    0.088    2.323 ^ u31/Z (nalto_th12b_sst_1)
-            0.071    0.000    2.323 ^ u33/B (nalto_th33_sst_1)
-                              2.323   data arrival time
+   0.025    0.000    0.000    0.000 ^ ki (in)
+   0.008    0.096    0.180    0.180 ^ u24/Z (nalto_th22n_sst_1)
+   0.004    0.038    0.059    0.239 v u30/Z (nalto_th12b_sst_1)
+   0.030    0.198    0.359    0.598 v u33/Z (nalto_th33_sst_1)
+   0.015    0.111    0.285    0.882 v u0/Z (nalto_th22n_sst_1)
+   0.009    0.078    0.209    1.091 v u14/Z (nalto_th22_sst_1)
+   0.012    0.081    0.200    1.291 v u19/Z (nalto_th13_sst_1)
+   0.010    0.106    0.302    1.593 v u21/Z (nalto_th23_sst_1)
+   0.004    0.104    0.362    1.955 v u22/Z (nalto_th34w2_sst_1)
+   0.009    0.085    0.229    2.184 v u26/Z (nalto_th22n_sst_1)
+   0.005    0.083    0.094    2.278 ^ u31/Z (nalto_th12b_sst_1)
+            0.083    0.000    2.279 ^ u33/B (nalto_th33_sst_1)
+                              2.279   data arrival time
 ---------------------------------------------------------------------------
 (Path is unconstrained)
 ```

@@ -7,20 +7,19 @@ Simulation: Magic extraction with parasitic C, PSP models, 10 fF on Z, inputs dr
 
 | cell | sites | width um | area um2 | transistors | Metal2 nets | DRC alone | DRC abutment | LVS |
 |---|---|---|---|---|---|---|---|---|
-| nalto_th22_st_1 | 9 | 4.32 | 16.33 | 12 | n2, p2 | 0 | 0 | PASS |
+| nalto_th22_st_1 | 9 | 4.32 | 16.33 | 12 | none | 0 | 0 | PASS |
 
 ## Extracted netlist against the model
 
 | cell | corner | functional | TPLH ps mean (min .. max) | TPHL ps mean (min .. max) | energy/op fJ |
 |---|---|---|---|---|---|
-| nalto_th22_st_1 | typ | PASS | 174.9 (168.9 .. 182.1) | 189.2 (184.0 .. 195.8) | 36.89 |
-| nalto_th22_st_1 | slow | PASS | 281.1 (272.0 .. 292.5) | 301.7 (294.1 .. 311.9) | 29.60 |
+| nalto_th22_st_1 | typ | PASS | 178.3 (170.7 .. 186.4) | 194.6 (189.1 .. 202.1) | 37.64 |
+| nalto_th22_st_1 | slow | PASS | 286.6 (275.0 .. 299.5) | 310.3 (302.2 .. 321.9) | 30.22 |
 
 ## Metal2
 
 The router takes Metal2 for a net only where its Metal1 path would cross another net's Metal1 between the rows; a Metal2 net costs as much as one more site when placements are compared.
 
-- nalto_th22_st_1: n2, p2.
 
 ## Pictures
 
