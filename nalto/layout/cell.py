@@ -436,7 +436,7 @@ def metal2_shapes(gds, cell: str) -> dict:
     return counts
 
 
-def draw_cell_metal1(sub: Subckt, hint=None, log=None, tries=None) -> Drawn:
+def draw_cell_metal1(sub: Subckt, hint=None, log=None) -> Drawn:
     """The Metal1-only engine (template.py, exact.py): route the hint's
     placement; if it is stale or does not route, search (and say so)."""
     from nalto.layout import exact
@@ -458,7 +458,7 @@ def draw_cell_metal1(sub: Subckt, hint=None, log=None, tries=None) -> Drawn:
         if res is None and log:
             log(f"{sub.name}: placement hint not used ({why}); searching")
     if res is None:
-        res = exact.search(sub, tmpl, pins, **({"tries": tries} if tries else {}), log=log)
+        res = exact.search(sub, tmpl, pins, log=log)
     cell = exact.draw(sub, res)
     nets = sorted({n for _, _, n in res.shapes} - {"VDD", "VSS"})
     notes = [f"Metal1 and poly only: {len(tmpl.m1_levels)} Metal1 tracks, {len(nets)} signal nets, "

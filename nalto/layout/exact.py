@@ -39,6 +39,11 @@ BIN = 1000          # nm: spatial bins of the pair search
 FEASIBILITY_DT = 60.0
 COST_DT = 5.0
 SEED = 0
+# the objective, per primitive: wire length in 10 nm steps (poly counts
+# twice: it is the more resistive layer) and a fixed price per contact
+POLY_WEIGHT = 2
+GATE_CONTACT_COST = 30
+DIFF_CONTACT_COST = 20
 # lazy rule repairs: a drawn route that breaks a rule the pair model did
 # not see gets that combination forbidden and is solved again, this many times
 REPAIRS = 8
@@ -226,20 +231,23 @@ class Grid:
                 if c + 1 < ncol:
                     self._edge("poh", ("po", c, k), ("po", c + 1, k),
                                [("GatPoly", (xs[c] - hp, y - hp, xs[c + 1] + hp, y + hp))],
-                               2 * (xs[c + 1] - xs[c]) // 10)
+                               POLY_WEIGHT * (xs[c + 1] - xs[c]) // 10)
             # the column's stops, bottom to top: poly levels and device gates
+            # (centre, key, bottom, top) of each stop; a segment between two
+            # stops covers a poly node whole and overlaps a device gate by hp
             stops = [(y, ("po", c, k), y - hp, y + hp) for k, y in enumerate(pv)]
             for tag in ("n", "p"):
                 if (tag, c) in self.gate_y:
                     g0, g1 = self.gate_y[(tag, c)]
-                    stops.append(((g0 + g1) // 2, ("G", tag, c), g0, g1))
+                    stops.append(((g0 + g1) // 2, ("G", tag, c), g0 + hp, g1 - hp))
             stops.sort()
-            for (ya, ka, a0, a1), (yb, kb, b0, b1) in zip(stops, stops[1:]):
+            for (ya, ka, _, a1), (yb, kb, b0, _) in zip(stops, stops[1:]):
                 if ka[0] == "G" and kb[0] == "G":
                     continue              # N gate to P gate always passes a gap level
-                lo, hi = (a1 - 2 * hp if ka[0] == "po" else a1 - hp), (b0 + 2 * hp if kb[0] == "po" else b0 + hp)
+                lo = a1 - 2 * hp if ka[0] == "po" else a1
+                hi = b0 + 2 * hp if kb[0] == "po" else b0
                 self._edge("pov", ka, kb, [("GatPoly", (xs[c] - hp, lo, xs[c] + hp, hi))],
-                           2 * (yb - ya) // 10)
+                           POLY_WEIGHT * (yb - ya) // 10)
         # gate contacts: any column, on the gate-contact lines
         for c in range(ncol):
             x = xs[c]
@@ -248,7 +256,7 @@ class Grid:
                 self._edge("gc", ("po", c, k), ("m1", c, li),
                            [("GatPoly", (x - pad, y - pad, x + pad, y + pad)),
                             ("Cont", (x - hc, y - hc, x + hc, y + hc)),
-                            ("Metal1", (x - hc - e, y - hm, x + hc + e, y + hm))], 30)
+                            ("Metal1", (x - hc - e, y - hm, x + hc + e, y + hm))], GATE_CONTACT_COST)
         # diffusion contacts on the row's contact lines, inside its Activ
         for (tag, c), net in sorted(self.diff.items()):
             x = xs[c]
@@ -261,7 +269,7 @@ class Grid:
                     continue
                 self._edge("dc", ("D", tag, c), ("m1", c, lv.index(y)),
                            [("Cont", cont), ("Metal1", (x - hc - e, y - hm, x + hc + e, y + hm))],
-                           20, nets={net})
+                           DIFF_CONTACT_COST, nets={net})
 
     def _edge(self, kind, a, b, shapes, cost, nets=None):
         for k in (a, b):
