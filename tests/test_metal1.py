@@ -168,3 +168,21 @@ def test_search_that_finds_no_route_fails():
     sub, n, p = _sub("nalto_th12_st_1")
     with pytest.raises(NaltoError, match=r"\(1 infeasible of 1 candidates"):
         exact.search(sub, Template(500, 750), _pins(sub), tries=1)
+
+
+def test_drawn_shapes_check_finds_a_planted_break():
+    """The check of the drawn route (space, width, area on Metal1, poly,
+    contacts) passes the routed cell and names the primitive of another net
+    planted one column beside a used Metal1 node (0.095 um apart)."""
+    from nalto.layout.exact import _rule_breaks
+    res = _route("nalto_th12_st_1", _hint_placement("nalto_th12_st_1"))
+    g = res.grid
+    assert _rule_breaks(g, res.shapes, res.used) == []
+    taken = {i for i, _ in res.used}
+    j, net = next((g.node[k], n) for i, n in sorted(res.used) if g.prims[i].kind == "m1"
+                  for k in (("m1", g.prims[i].key[1] + d, g.prims[i].key[2]) for d in (1, -1))
+                  if k in g.node and g.node[k] not in taken)
+    other = next(n for n in g.nets if n != net and n not in ("VDD", "VSS"))
+    used = set(res.used) | {(j, other)}
+    shapes = res.shapes + [(ly, b, other) for ly, b in g.prims[j].shapes]
+    assert (j, other) in _rule_breaks(g, shapes, used)

@@ -93,10 +93,12 @@ def build_cell(cell: str, png: bool = True, search: bool = False) -> dict:
     if hint is not None and hint.get("engine", "channel") != engine:
         hint = None                   # a placement the other engine chose
     notes = []
-    gds, drawn = write_gds(sub, hint=hint, log=notes.append,
+
+    def note(text):           # at once: a search reports each placement as it is tried
+        notes.append(text)
+        print(f"WARNING {text}", file=sys.stderr, flush=True)
+    gds, drawn = write_gds(sub, hint=hint, log=note,
                            budget=WIDE_SEARCH if search else SEARCH, engine=engine)
-    for n in notes:
-        print(f"WARNING {n}", file=sys.stderr, flush=True)
     info = {
         "cell": cell,
         "engine": engine,
@@ -172,9 +174,10 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=None)
     ap.add_argument("--no-png", action="store_true")
     ap.add_argument("--search", action="store_true",
-                    help="search each cell's placement afresh (paddings up to 8 slots) and "
-                         "record it in nalto/layout/placements.json (slow: up to an hour "
-                         "for a large cell)")
+                    help="search each cell's placement afresh and record it in "
+                         "nalto/layout/placements.json: on the channel router paddings up to 8 "
+                         "slots (up to an hour for a large cell); on the Metal1 engine up to "
+                         "36 candidates, narrowest first, each routed or proven not to")
     args = ap.parse_args(argv)
     try:
         build_many(args.cells or LIBRARY_CELLS, args.jobs, png=not args.no_png, search=args.search)
