@@ -48,12 +48,6 @@ DIFF_CONTACT_COST = 20
 # not see gets that combination forbidden and is solved again, this many times
 REPAIRS = 8
 
-# access window: the tech LEF's Via1 Metal1 pad (0.21 x 0.29, either way)
-# at the bar's centre; windows of two pins keep a block router's Metal2
-# run (0.29 wide pad, M2.b) between them
-VIA_PAD_HALF = (105, 145)
-WINDOW_DX = 145 + 210 + 80        # Metal2 run half-width + M2.b + Metal1 half-width
-WINDOW_DY = 480 + 105 + 210       # route.ESCAPE + M2.b: the run's reach
 
 
 @dataclass
@@ -596,7 +590,17 @@ class RouteModel:
                 m.Add(sum(terms) >= 2 * use[(v, n)])
 
     def _windows(self, m):
-        """Two pins' windows keep a block router's Metal2 run apart."""
+        """Two pins' windows keep a block router's Metal2 run apart: a
+        window whose bar comes nearer another pin's than the run's half
+        width (layout.access) plus M2.b plus half a bar sideways, and nearer
+        than the run's reach (route.ESCAPE) plus M2.b up or down, is not
+        taken with it. Stricter than the access model needs (it would
+        leave the run the other way): a window it refuses is never one
+        that model would pass."""
+        from nalto.layout.access import VIA2_HALF_W
+        from nalto.layout.route import ESCAPE
+        reach_x = VIA2_HALF_W + r("M2.b") + r("M1.a") // 2
+        reach_y = ESCAPE + r("M2.b")
         prims = self.g.prims
         items = sorted(self.window_arcs.items())
         for i, ((pa, na), wa) in enumerate(items):
@@ -607,7 +611,7 @@ class RouteModel:
                 bb = prims[pb].shapes[0][1]
                 dx = abs((ba[0] + ba[2]) - (bb[0] + bb[2])) // 2
                 dy = max(bb[1] - ba[3], ba[1] - bb[3], 0)
-                if dx < WINDOW_DX and dy < WINDOW_DY:
+                if dx < reach_x and dy < reach_y:
                     m.AddBoolOr([wa.Not(), wb.Not()])
 
     # ---- solving ----
