@@ -79,12 +79,18 @@ def _hint_placement(cell):
     return from_hint(load_hints()[cell], n, p)
 
 
-def test_router_routes_and_proves_infeasible():
+@pytest.fixture(scope="module")
+def th12_routed():
+    """Static TH12 routed on its recorded placement (shared by the tests)."""
+    return _route("nalto_th12_st_1", _hint_placement("nalto_th12_st_1"))
+
+
+def test_router_routes_and_proves_infeasible(th12_routed):
     """The recorded placement of static TH12 routes; one that puts output
     Z and its drains in the last column of a 5-site cell, next to zb's
     gate, is proven not to route (a proof, not a time-out)."""
     from nalto.layout.place import from_hint
-    res = _route("nalto_th12_st_1", _hint_placement("nalto_th12_st_1"))
+    res = th12_routed
     assert res.status == "routed" and res.shapes
     sub, n, p = _sub("nalto_th12_st_1")
     tight = {"n": ["VSS", "MN0", "zb", "MN1", "VSS", "MN2", "Z"],
@@ -93,12 +99,11 @@ def test_router_routes_and_proves_infeasible():
     assert res.status == "infeasible", res.status
 
 
-def test_a_routed_cell_routes_with_two_more_empty_slots():
+def test_a_routed_cell_routes_with_two_more_empty_slots(build):
     for cell in ("nalto_th12_st_1", "nalto_th22_sst_1"):
-        pl = _hint_placement(cell)
-        wide = _route(cell, pl.padded(2))
+        wide = _route(cell, _hint_placement(cell).padded(2))
         assert wide.status == "routed", (cell, wide.status, wide.why)
-        assert wide.sites >= _route(cell, pl).sites
+        assert wide.sites >= build(cell)["sites"]
 
 
 @pytest.mark.slow
@@ -150,9 +155,8 @@ def test_width_limit_at_its_edge():
 
 def test_an_undecided_route_is_no_route():
     """Bounded below what the first route needs, the solver decides nothing:
-    the answer is 'unknown', never a route."""
-    res = _route("nalto_th22_st_1", _hint_placement("nalto_th22_st_1"))
-    assert res.status == "routed"
+    the answer is 'unknown', never a route (the same placement routes in
+    every build, test_metal1_cell_has_no_metal2_and_keeps_its_width)."""
     from nalto.layout.exact import route_placement
     sub, n, p = _sub("nalto_th22_st_1")
     res = route_placement(sub, _hint_placement("nalto_th22_st_1"), Template(500, 750), _pins(sub),
@@ -170,12 +174,12 @@ def test_search_that_finds_no_route_fails():
         exact.search(sub, Template(500, 750), _pins(sub), tries=1)
 
 
-def test_drawn_shapes_check_finds_a_planted_break():
+def test_drawn_shapes_check_finds_a_planted_break(th12_routed):
     """The check of the drawn route (space, width, area on Metal1, poly,
     contacts) passes the routed cell and names the primitive of another net
     planted one column beside a used Metal1 node (0.095 um apart)."""
     from nalto.layout.exact import _rule_breaks
-    res = _route("nalto_th12_st_1", _hint_placement("nalto_th12_st_1"))
+    res = th12_routed
     g = res.grid
     assert _rule_breaks(g, res.shapes, res.used) == []
     taken = {i for i, _ in res.used}
