@@ -17,14 +17,16 @@ and Icarus on `PATH` and the kit at `$PDK_ROOT/ihp-sg13g2`:
 machine may lack (`make`, `git`, `util-linux`, `python3-venv`; `apt-get
 update` first), then runs `make test`; it passes with an empty `HOME`.
 
-`make test` on a clean clone takes 23 min 22 s of wall time on two cores
+`make test` on a clean clone takes 47 min 19 s of wall time on two cores
 (`make ci-time`: a clean clone, `taskset -c 0,1`, an empty `HOME`, `bash
-.ci/run`; measured 2026-12-17 on commit 4afa73d, 810 tests passed; the
-record is `reports/ci_time.json`; 49.5 min before the Liberty runs, the
-bench re-simulation and one-thread ngspice below). It rebuilds every library
-cell, runs every check on it, characterizes every cell for the Liberty and
-compares both Liberty files byte for byte, in parallel on every core the
-machine has.
+.ci/run`; measured 2026-12-17 on commit 758c80a, 834 tests passed; the
+record is `reports/ci_time.json`; the same measurement on commit f3bf82c
+took 41.2 min, and 23.4 min on 4afa73d before the Metal1-only engine: the
+all-cells block's detailed route now needs a fifth iteration, 4.5 min on
+one thread, and the engine's cells are routed again in every build). It
+rebuilds every library cell, runs every check on it, characterizes every
+cell for the Liberty and compares both Liberty files byte for byte, in
+parallel on every core the machine has.
 
 ### What is not built yet: the unmet list
 
@@ -44,15 +46,16 @@ missing tool or kit is a failure with a one-line message.
 
 The committed `reports/unmet.md` is the list on the state `make library`
 and `make test` leave (`make test`, then the style comparison and the ring
-benches): 45 items. 20 library cells are wired in Metal2; 11 are not laid
-out (each one row; its 17 other checks wait on it); the new-static ring and
-tree still use two schematic netlists; the TH23w2 A/B swap is not yet
-planted on a layout (caught today on the schematic and the Verilog only);
-the keeper-contact fault (nst TH23) and the hold0 cut (st TH34w2) have no
-cell to be planted in; both blocks are placed at 16-17 % with a free site
-beside every cell (target 70 % with none). `make test` alone also lists
-the style comparison and the ring benches, which it runs on a few cells
-only.
+benches, then `make ci-time`): 40 items. 15 library cells are wired in
+Metal2 (the channel router's; the 14 cells of the Metal1-only engine have
+none); 11 are not laid out (each one row; its 17 other checks wait on it);
+the new-static ring and tree still use two schematic netlists; the TH23w2
+A/B swap is not yet planted on a layout (caught today on the schematic and
+the Verilog only); the keeper-contact fault (nst TH23) and the hold0 cut
+(st TH34w2) have no cell to be planted in; both blocks are placed at 16-17 %
+with a free site beside every cell (target 70 % with none). `make test`
+alone also lists the style comparison and the ring benches, which it runs
+on a few cells only.
 
 One cell: `make cell CELL=nalto_th22_st_1` (schematic, layout and picture in
 `build/`). Everything generated goes to `build/` (ignored by git); only sources,
@@ -144,8 +147,11 @@ kit's OR/AND/NOR/NAND; `make cells JOBS=n`).
 - Placement: a search (Euler-like chains, then simulated annealing on
   channel density, crossings and width, `nalto/layout/place.py`) is slow for
   big cells (up to half an hour), so its result is recorded per cell in
-  `nalto/layout/placements.json` and every build routes that placement (all
-  65 laid-out cells rebuild in about 20 s on 8 cores). A hint that no longer
+  `nalto/layout/placements.json` and every build routes that placement (the
+  channel router's cells rebuild in about 20 s on 8 cores; the 14 cells of
+  the Metal1-only engine are routed again by CP-SAT in every build, 29 s of
+  wall time and 150 CPU-seconds on 8 cores, `python -m nalto.flow.build`,
+  2026-12-17). A hint that no longer
   fits the schematic, or no longer routes, is reported and the build falls
   back to the search; the tests require every library cell to build from its
   hint. `python -m nalto.flow.build --search CELL` re-records one.
@@ -154,8 +160,8 @@ kit's OR/AND/NOR/NAND; `make cells JOBS=n`).
   the router may use; the search keeps the narrower cell.
 - The router (`nalto/layout/route.py`) routes by negotiated congestion
   (PathFinder) on a poly/Metal1/Metal2 grid, with Metal1 and poly alone
-  first and Metal2 only for a cell that does not route without it (20 of the
-  34 library cells need it; `reports/cells.md` names the nets); every pin ends in a landing
+  first and Metal2 only for a cell that does not route without it (15 of its
+  20 library cells need it; `reports/cells.md` names the nets); every pin ends in a landing
   strip for a block router's Via1 with Metal2 and Via1 keep-outs, and an
   escape corridor in Metal2 (the platform's vertical layer) up, down or both
   ways, long enough to reach a Via2 on the next Metal3 track wherever the
