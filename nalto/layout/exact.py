@@ -27,6 +27,7 @@ past the bound, is undecided, which the build reports as such)."""
 from dataclasses import dataclass, field
 
 from nalto.layout.frame import nm, r
+from nalto.layout.route import _gap, _touch
 from nalto.paths import NaltoError
 
 RAILS = ("VSS", "VDD")
@@ -60,15 +61,6 @@ class Prim:
     cost: int = 0
     nets: set = None           # nets allowed (None: every net)
     fixed: str = None          # a fixed shape of this net (not a variable)
-
-
-def _gap(a, b):
-    return max(b[0] - a[2], a[0] - b[2]), max(b[1] - a[3], a[1] - b[3])
-
-
-def _touch(a, b):
-    dx, dy = _gap(a, b)
-    return (dx < 0 and dy <= 0) or (dx <= 0 and dy < 0)
 
 
 def _near(a, b, space):
@@ -879,7 +871,7 @@ def _island(rects, seed):
     while todo:
         cur = todo.pop()
         for b in rects:
-            if b not in island and (_touch(cur, b) or _dist2(cur, b) < 0):
+            if b not in island and _touch(cur, b):
                 island.append(b)
                 todo.append(b)
     return sorted(island, key=lambda b: (b[1], b[0]))
