@@ -17,13 +17,15 @@ and Icarus on `PATH` and the kit at `$PDK_ROOT/ihp-sg13g2`:
 machine may lack (`make`, `git`, `util-linux`, `python3-venv`; `apt-get
 update` first), then runs `make test`; it passes with an empty `HOME`.
 
-`make test` on a clean clone takes 47 min 19 s of wall time on two cores
+`make test` on a clean clone takes 39 min 27 s of wall time on two cores
 (`make ci-time`: a clean clone, `taskset -c 0,1`, an empty `HOME`, `bash
-.ci/run`; measured 2026-12-17 on commit 758c80a, 834 tests passed; the
-record is `reports/ci_time.json`; the same measurement on commit f3bf82c
-took 41.2 min, and 23.4 min on 4afa73d before the Metal1-only engine: the
-all-cells block's detailed route now needs a fifth iteration, 4.5 min on
-one thread, and the engine's cells are routed again in every build). It
+.ci/run`; measured 2026-12-17 on commit e4bd7af, 834 tests passed; the
+record is `reports/ci_time.json`; the same measurement gave 47.3 min on
+758c80a and 41.2 min on f3bf82c, whose sources differ from e4bd7af only in
+tests and helpers that leave the GDS byte-identical, so runs vary by several
+minutes; 23.4 min on 4afa73d before the Metal1-only engine: the all-cells
+block's detailed route now needs a fifth iteration, 4.5 min on one thread,
+and the engine's cells are routed again in every build). It
 rebuilds every library cell, runs every check on it, characterizes every
 cell for the Liberty and compares both Liberty files byte for byte, in
 parallel on every core the machine has.
