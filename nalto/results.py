@@ -6,8 +6,11 @@ A result that names cells holds only while each cell's build/gds file has
 the recorded digest: a layout rebuilt with other geometry voids it.
 
 Results are written by the commands that run the real checks (make library)
-and by the tests that check the real cells and views (make test); a test
-that plants a fault never records."""
+and by the tests that check the real cells and views (make test). A test
+that plants a fault in a copy records only whether the check caught it,
+under damage/<fault> or weakkeeper/ (tests/test_schematic.py and
+tests/test_views.py do); a record of the real cells or views is never
+written from a damaged copy."""
 import hashlib
 import json
 from pathlib import Path

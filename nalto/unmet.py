@@ -12,7 +12,7 @@ comparison, benches, blocks, damage). A result about a cell counts only
 while the cell's GDS has the digest recorded with it. The two-core CI time
 is read from reports/ci_time.json (`make ci-time`; NALTO_CI_TIME overrides
 the path) and counts only while the sources it was measured on are the
-current ones. No hand-kept list of missing cells is read.
+current ones. No list of missing cells kept in the sources is read.
 
 The list is empty only when every item of the brief has passed. A cell that
 is not laid out is one row: every other check of that cell waits on it."""
@@ -26,7 +26,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from nalto.paths import BUILD, REPORTS, ROOT, NaltoError
-from nalto.results import gds_digest, load
+from nalto.runinfo import run_line
+from nalto.results import gds_digest, load, results_dir
 
 BRIEF = ROOT / "brief.yaml"
 REPORT = REPORTS / "unmet.md"
@@ -121,6 +122,9 @@ class Evidence:
             return f"no result recorded (run {by})"
         if not c["passed"]:
             return f"failed: read {c['log']}"
+        if name in SIM_CHECKS and c.get("model") != "verilog":
+            return (f"compared with the {c.get('model') or 'Python'} gate model, not with the "
+                    f"Verilog view (run {by})")
         return None
 
 
@@ -130,8 +134,11 @@ CELL_KIND = {   # brief check -> (results kind, results name) for nalto.results 
     "liberty_slow": ("views", "liberty_slow"), "verilog": ("views", "verilog"),
     "compare_typ": ("compare", "{cell}_typ"), "compare_slow": ("compare", "{cell}_slow"),
     "allcells_block": ("blocks", "allcells"),
+    "liberty_arc_typ": ("liberty_arc", "{cell}_typ"), "liberty_arc_slow": ("liberty_arc", "{cell}_slow"),
+    "kit_xor": ("kitxor", "{cell}"),
 }
 FLOW_CHECKS = ("drc", "drc_abutment", "lvs", "sim_typ", "sim_slow")
+SIM_CHECKS = ("sim_typ", "sim_slow")     # the extracted walk: compared with the Verilog view
 
 
 def cell_rows(ev: Evidence, cell: str, checks: dict, waiting: int = 0) -> list:
@@ -170,9 +177,15 @@ def fault_rows(ev: Evidence, fault: dict, lib_cells, laid_out) -> list:
     """Rows of one planted fault. Its records: build/results/damage/<damage>/
     <cell>.<check>.json per check that must catch it, <cell>.na.json where
     the cell has nothing the damage can hit. A generic fault on a cell that
-    is not laid out is counted in that cell's layout row."""
+    is not laid out is counted in that cell's layout row; a generic fault
+    with no record on any cell (not yet in the damage harness) is one row."""
     out = []
     generic = fault["cells"] == "library"
+    folder = results_dir(ev.build) / "damage" / fault["damage"]
+    if generic and laid_out and not any(folder.glob("*.json")):
+        return [Row("library", f"fault {fault['damage']}",
+                    f"no result on any of the {len(laid_out)} laid-out cells: not planted "
+                    f"(run python -m nalto.verify.damage and make test)")]
     for cell in _fault_cells(fault, lib_cells):
         if cell != "views" and cell not in laid_out:
             if not generic:
@@ -246,6 +259,64 @@ def figure_rows(ev: Evidence, figures: dict, root=ROOT) -> list:
     return out
 
 
+def kit_rows(ev: Evidence, spec: dict) -> list:
+    """The kit's cells in the style comparison: measured at the load brief.yaml names."""
+    out = []
+    for cell in spec["cells"]:
+        for name, check in spec["checks"].items():
+            corner = name.split("_", 1)[1]
+            rec = load("compare", f"{cell}_{corner}", ev.build)
+            reason = ev.result("compare", f"{cell}_{corner}", check["by"])
+            if reason is None and rec.get("load_ff") != spec["load_ff"]:
+                reason = f"measured at {rec.get('load_ff')} fF, not {spec['load_ff']} fF"
+            if reason:
+                out.append(Row(cell, name, reason))
+    return out
+
+
+def bench_reason(ev: Evidence, bench: str, name: str, spec: dict):
+    """None when the bench record passed and carries the measurements the
+    brief asks of it (ring: DATA-to-DATA time over `intervals` and the rate;
+    tree: ceil(log4 n) levels)."""
+    reason = ev.result("bench", name, spec["by"])
+    if reason:
+        return reason
+    rec = load("bench", name, ev.build)
+    if "intervals" in spec:
+        if (rec.get("intervals") or 0) < spec["intervals"] or not rec.get("tdd_ps") \
+                or not rec.get("rate_mhz"):
+            return (f"no DATA-to-DATA time over {spec['intervals']} intervals and rate recorded "
+                    f"(intervals {rec.get('intervals')}, tdd_ps {rec.get('tdd_ps')}, "
+                    f"rate_mhz {rec.get('rate_mhz')})")
+    if spec.get("log4_levels"):
+        n, levels = rec.get("inputs"), rec.get("levels")
+        if not n or levels is None:
+            return "no tree size and levels recorded"
+        want = 0
+        while 4 ** want < n:
+            want += 1
+        if levels != want:
+            return f"{levels} levels over {n} inputs; ceil(log4 {n}) = {want}"
+    return None
+
+
+def promise_rows(ev: Evidence, promises: dict) -> list:
+    out = []
+    for name, spec in promises.items():
+        kind, rec_name = spec["record"].rsplit("/", 1)
+        reason = ev.result(kind, rec_name, spec["by"])
+        if reason:
+            out.append(Row(name, "promise", reason))
+    return out
+
+
+def next_release_cells(brief) -> list:
+    nxt = brief.get("next_release") or {}
+    drive = brief["library"]["drive"]
+    return ([f"nalto_{g}_{s}_{drive}" for s in nxt.get("styles", [])
+             for g in brief["library"]["gates"]] + list(nxt.get("cells", {})))
+
+
 def evaluate(brief=None, build=None, root=ROOT) -> list:
     """Every unmet item of the brief as a Row, in brief order."""
     brief = brief or load_brief()
@@ -258,6 +329,8 @@ def evaluate(brief=None, build=None, root=ROOT) -> list:
         rows += cell_rows(ev, cell, checks, waiting=sum(len(f["checks"]) for f in generic))
     laid_out = set(lib_cells) - {r.subject for r in rows if r.item == "layout"}
     refs = brief.get("references", {})
+    if "kit" in refs:
+        rows += kit_rows(ev, refs["kit"])
     if "dyn" in refs:
         dyn_checks = {k: checks[k] for k in refs["dyn"]["checks"]}
         for g in refs["dyn"]["gates"]:
@@ -273,7 +346,7 @@ def evaluate(brief=None, build=None, root=ROOT) -> list:
         names = ([f"{bench}_{s}_{c}" for s in spec["styles"] for c in spec["corners"]]
                  if "styles" in spec else [bench])
         for name in names:
-            reason = ev.result("bench", name, spec["by"])
+            reason = bench_reason(ev, bench, name, spec)
             if reason:
                 rows.append(Row(name, "bench", reason))
     for block, spec in brief.get("blocks", {}).items():
@@ -282,6 +355,10 @@ def evaluate(brief=None, build=None, root=ROOT) -> list:
             rows.append(Row(f"block {block}", "signoff", reason))
     for fault in brief.get("faults", []):
         rows += fault_rows(ev, fault, lib_cells, laid_out)
+    rows += promise_rows(ev, brief.get("promises", {}))
+    for cell in next_release_cells(brief):
+        rows += [Row(r.subject, f"next release: {r.item}", r.reason)
+                 for r in cell_rows(ev, cell, checks)]
     rows += figure_rows(ev, brief.get("figures", {}), root)
     return rows
 
@@ -293,7 +370,7 @@ def markdown(rows) -> str:
          "Generated by `python -m nalto.unmet` (printed last by `make test`) from the results "
          "recorded in `build/`, against `brief.yaml`. Every item of the brief without a recorded "
          "pass is one row; a cell that is not laid out is one row (its other checks wait on it). "
-         "`make release` refuses while this list holds a row.", "",
+         "`make release` refuses while this list holds a row.", run_line("python -m nalto.unmet"), "",
          f"**{len(rows)} unmet items.**", ""]
     if rows:
         L += ["| subject | item | reason |", "|---|---|---|"]

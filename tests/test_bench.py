@@ -1,15 +1,22 @@
 """The ngspice bench proved on the kit and2_1 (extracted by Magic into build/)
-and on schematic TH22 netlists -- and shown able to fail."""
+and on schematic TH22 netlists -- and shown able to fail. The extracted
+library TH22 compared with the Verilog view through its Icarus table
+(nalto.views.vsim.verilog_next_z, as nalto.flow.check does), and a planted
+bug in a copy of the Verilog shown to make that comparison fail."""
 import os
 from itertools import product
 
 import pytest
 
-from nalto.char.bench import CORNERS, SIMPLE, get_corner, make_walk, run_bench
-from nalto.paths import BUILD, NaltoError
+from nalto.char.bench import (CORNERS, SIMPLE, get_corner, make_walk, model_for, read_subckt,
+                              run_bench)
+from nalto.logic.gates import parse_cell
+from nalto.paths import BUILD, EXT_DIR, NaltoError
 from nalto.schematic.netlist import NMOS, PMOS, Device, Subckt
 from nalto.verify.extract import extract
 from nalto.verify.kitcells import kit_cell_gds
+from nalto.views.verilog import VERILOG_OUT
+from nalto.views.vsim import verilog_next_z
 
 AND2 = "sg13g2_and2_1"
 WORK = BUILD / "test_bench" / str(os.getpid())
@@ -167,3 +174,151 @@ def test_missing_hold_is_caught_by_stress(corner):
     plain = run_bench(path, sub.pins, ["A", "B"], th22_model, corner=corner, stress=False,
                       run_dir=WORK / f"th22_nohold_nostress_{corner}")
     assert plain.passed
+
+
+# ------------------------------------------------------------------ the Verilog view as the model
+
+TH22 = "nalto_th22_st_1"
+BUG_LINE = ("// deliberate test bug: {what}; the extracted-netlist check against the "
+            "Verilog model must fail\n")
+
+
+def _copy(tmp_path, name, text, what=None):
+    """A copy of the Verilog view in tmp_path, the planted change named on its first line."""
+    path = tmp_path / name
+    path.write_text((BUG_LINE.format(what=what) if what else "") + text)
+    return path
+
+
+def _module_span(text, cell):
+    """(start, end) of `cell`'s `celldefine .. `endcelldefine block."""
+    head = text.index(f"module {cell} (")
+    start = text.rindex("`celldefine", 0, head)
+    end = text.index("`endcelldefine", head) + len("`endcelldefine")
+    return start, end
+
+
+def _verilog_bench(cell, verilog, work, corner="typ"):
+    """run_bench of build/ext/<cell>.spice with the Verilog-backed next_z, as
+    nalto.flow.check.check_cell runs it: the Python model's walk, the
+    Verilog's Z."""
+    spice = EXT_DIR / f"{cell}.spice"
+    assert spice.is_file(), f"{spice} is missing: run `make library` first"
+    _, ports, _, _ = read_subckt(spice, cell)
+    inputs, next_z = model_for(parse_cell(cell).gate.name)
+    vmodel = verilog_next_z(cell, verilog, work / "icarus")
+    walk = vmodel.walk(make_walk(inputs, next_z))
+    res = run_bench(spice, ports, inputs, vmodel, corner=corner, cell=cell, driver="buf",
+                    walk=walk, run_dir=work / f"bench_{corner}")
+    return vmodel, walk, res
+
+
+def test_verilog_table_of_th22_is_the_model(tmp_path):
+    vmodel = verilog_next_z(TH22, VERILOG_OUT, tmp_path)
+    assert vmodel.steps == len((tmp_path / "vec.txt").read_text().splitlines())
+    assert set(vmodel.table) == {((a, b), z) for a in (0, 1) for b in (0, 1) for z in (0, 1)}
+    for (vec, z), got in vmodel.table.items():
+        assert got == th22_model(dict(zip("AB", vec)), z), (vec, z)
+    walk = make_walk(["A", "B"], th22_model)
+    assert vmodel.walk(walk) == walk and vmodel.z_init == 0
+
+
+@pytest.mark.slow       # ngspice on the extracted library cell (build/ext)
+def test_extracted_th22_matches_verilog_view_typ(tmp_path):
+    vmodel, walk, res = _verilog_bench(TH22, VERILOG_OUT, tmp_path)
+    assert res.passed, res.summary()
+    assert vmodel.verilog == VERILOG_OUT.resolve() and vmodel.steps > len(walk)
+    # every walk step and the energy steps were compared
+    assert len(res.steps) == len(walk) + 4 and res.energy_per_op > 0
+
+
+@pytest.mark.slow       # two ngspice runs on the extracted library cell (build/ext)
+def test_planted_verilog_bug_fails_extracted_check(tmp_path):
+    text = VERILOG_OUT.read_text()
+    start = text.index("primitive nalto_udp_th22 ")
+    end = text.index("endprimitive", start)
+    udp = text[start:end]
+    row = "     1 0 : ? : -;\n"
+    assert udp.count(row) == 1
+    bad_udp = udp.replace(row, "     1 0 : 0 : -;\n     1 0 : 1 : 0;\n")
+    bad = _copy(tmp_path, "bad.v", text[:start] + bad_udp + text[end:],
+                "nalto_udp_th22 row A=1 B=0 with Z=1 gives 0 (the held 1 is lost)")
+    assert bad.read_text().startswith("// deliberate test bug:")
+    same = _copy(tmp_path, "same.v", text)
+
+    vm_same, walk_same, res_same = _verilog_bench(TH22, same, tmp_path / "same")
+    assert res_same.passed, res_same.summary()
+
+    vm_bad, walk_bad, res_bad = _verilog_bench(TH22, bad, tmp_path / "bad")
+    assert vm_bad.table[((1, 0), 1)] == 0 and vm_same.table[((1, 0), 1)] == 1
+    assert [v for v, _, _ in walk_bad] == [v for v, _, _ in walk_same]
+    assert not res_bad.passed and len(res_bad.mismatches) >= 1
+    # the first mismatch is the hold step the patch broke: the cell holds 1
+    first = res_bad.mismatches[0]
+    assert first.vector == {"A": 1, "B": 0} and first.expected == 0 and first.got == "1"
+
+
+def _one_line_error(call):
+    with pytest.raises(NaltoError) as exc:
+        call()
+    msg = str(exc.value)
+    assert msg and "\n" not in msg, msg
+    return msg
+
+
+def test_verilog_without_the_cell_is_an_error(tmp_path):
+    text = VERILOG_OUT.read_text()
+    start, end = _module_span(text, TH22)
+    path = _copy(tmp_path, "nocell.v", text[:start] + text[end:],
+                 f"module {TH22} removed")
+    assert "no module" in _one_line_error(lambda: verilog_next_z(TH22, path, tmp_path / "w"))
+
+
+def test_empty_or_garbled_verilog_is_an_error(tmp_path):
+    empty = _copy(tmp_path, "empty.v", "", "the file holds no Verilog")
+    assert "no module" in _one_line_error(lambda: verilog_next_z(TH22, empty, tmp_path / "e"))
+    garbled = _copy(tmp_path, "garbled.v",
+                    f"module {TH22} (Z, A, B);\n  output Z;\n  this is (( not Verilog\nendmodule\n",
+                    "the module body is not Verilog")
+    msg = _one_line_error(lambda: verilog_next_z(TH22, garbled, tmp_path / "g"))
+    assert "iverilog could not compile" in msg
+    missing = tmp_path / "nothere.v"
+    assert "not found" in _one_line_error(lambda: verilog_next_z(TH22, missing, tmp_path / "m"))
+
+
+def _patched_module(tmp_path, name, old, new, what):
+    text = VERILOG_OUT.read_text()
+    start, end = _module_span(text, TH22)
+    block = text[start:end]
+    assert block.count(old) == 1
+    return _copy(tmp_path, name, text[:start] + block.replace(old, new) + text[end:], what)
+
+
+def test_verilog_run_without_done_or_with_foreign_output_is_an_error(tmp_path):
+    udp = "  nalto_udp_th22 u0 (Z, A, B);\n"
+    stop = _patched_module(tmp_path, "stop.v", udp, udp + "  initial #25 $finish;\n",
+                           f"{TH22} stops the simulation at 25 ns")
+    msg = _one_line_error(lambda: verilog_next_z(TH22, stop, tmp_path / "s"))
+    assert "did not finish" in msg and "DONE" in msg
+    chatty = _patched_module(tmp_path, "chatty.v", udp, udp + '  initial $display("hello");\n',
+                             f"{TH22} prints a line of its own")
+    assert "unexpected vvp output" in _one_line_error(
+        lambda: verilog_next_z(TH22, chatty, tmp_path / "c"))
+    floating = _patched_module(tmp_path, "floating.v", udp, "",
+                               f"{TH22} has no UDP instance: Z is not driven")
+    msg = _one_line_error(lambda: verilog_next_z(TH22, floating, tmp_path / "f"))
+    assert "Verilog Z is z" in msg
+
+
+def test_missing_icarus_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert "iverilog" in _one_line_error(lambda: verilog_next_z(TH22, VERILOG_OUT, tmp_path))
+
+
+def test_unvisited_pair_is_an_error(tmp_path):
+    cell = "nalto_th22n_nst_1"
+    vmodel = verilog_next_z(cell, VERILOG_OUT, tmp_path)
+    # RST raised from NULL gives Z=0, so RST=1 with data 0 and a previous Z=1 is never reached
+    assert ((0, 0, 1), 1) not in vmodel.table and vmodel({"A": 0, "B": 0, "RST": 1}, 0) == 0
+    msg = _one_line_error(lambda: vmodel({"A": 0, "B": 0, "RST": 1}, 1))
+    assert cell in msg and "A=0 B=0 RST=1" in msg and "previous Z=1" in msg

@@ -100,7 +100,7 @@ def test_reachable_states_and_models():
 
 def test_committed_report_agrees(results):
     """The committed report's TH22 st and kit and2 typ means agree with a fresh
-    simulation within 10 % (a stale or hand-edited report fails)."""
+    simulation within 10 % (a stale or edited report fails)."""
     if not compare.REPORT.is_file():
         pytest.fail(f"{compare.REPORT} missing: run `python -m nalto.char.compare`")
     typ = compare.REPORT.read_text().split("## Corner typ", 1)[1].split("## Corner", 1)[0]
@@ -115,10 +115,10 @@ def test_committed_report_agrees(results):
 
 
 def test_bistable_held_states_hold_in_dc():
-    """TH33 st is bistable in its hold states: a DC solve steered by Z alone
-    landed on the other state or the metastable point (Z 0.61 V, 19.5 uW).
-    Seeded with every node at the end of the transient that reaches the
-    state, each state holds at a leakage well under a nW."""
+    """TH33 st is bistable in its hold states, so a DC solve steered by Z
+    alone may land on the other state or the metastable point. Seeded with
+    every node at the end of the transient that reaches the state, each of
+    the 14 held states must hold, with a leakage between 1 pW and 1 nW."""
     unit = compare.nalto_unit("nalto_th33_st_1")
     p = compare.prepare(unit, reuse=True)
     assert p["ok"], p
@@ -132,11 +132,12 @@ def test_bistable_held_states_hold_in_dc():
 def test_metastable_dc_solution_is_relaxed():
     """TH44 st at slow, held state A=0 B=1 C=0 D=0 with Z=0: the set-stack
     nodes between the on B and the off A and C transistors end the reaching
-    transient at 0.45 V (DC value 0.075 V, reached by leakage in ~100 us);
-    the `.op` released there landed on the metastable point (Z 0.55 V, zb
-    0.55 V, 7.4 uA). Relaxed 10 ms at DC inputs Z stays at 0.7 uV, and the DC
-    solve from there holds Z = 0 at 0.398 nA x 1.08 V = 0.43 nW (the other 29
-    states 0.40 .. 1.06 nW)."""
+    transient far from their DC value (which leakage reaches only after
+    microseconds), and the `.op` released there loses the state (Z between
+    the rails). The fallback relaxes this state alone for 10 ms at DC
+    inputs; Z must stay below 1 mV there, and the DC solve from there must
+    hold Z = 0 at a leakage below 1 nW (every one of the 30 held states
+    between 10 pW and 2 nW)."""
     unit = compare.nalto_unit("nalto_th44_st_1")
     p = compare.prepare(unit, reuse=True)
     assert p["ok"], p
@@ -158,9 +159,7 @@ def test_lost_hold_is_caught(results):
     """Planted fault: TH22 st with its hold0 network cut off (the damage
     harness's hold0_cut) cannot hold Z = 0 with one input high; at typ the DC
     solve, started in the state the transient reached, loses both, and so does
-    the fallback: relaxed at DC inputs Z rises through 0.6 V after 0.31 and
-    0.57 ms (a transient of a few hundred ns would still show Z = 0) and the
-    DC solve from there gives Z = 1.2 V."""
+    the fallback (relaxed at DC inputs for 10 ms): Z must end above 0.9 VDD."""
     from nalto.verify.damage import make_damage
     from nalto.verify.extract import extract
     work = compare.BUILD / "test_compare" / "hold0_cut"

@@ -19,6 +19,7 @@ def _copy(tmp_name, **kw):
 def test_library_cells_differ_from_every_kit_cell(build):
     from nalto.flow.build import LIBRARY_CELLS
     results = [kitxor.compare_gds(build(c)["gds"], c) for c in LIBRARY_CELLS]
+    kitxor.record_results(results)
     assert not [r.cell for r in results if r.equal]
     # not vacuous: most library cells share a width with some kit cell
     compared = [r for r in results if r.kit_same_width]

@@ -1,4 +1,4 @@
-"""Issue 9, items 1-4: every library cell rebuilt from source, then kit DRC
+"""Every library cell rebuilt from source, then kit DRC
 alone and in the abutment array, kit LVS against its independent schematic,
 and its Magic-extracted netlist simulated against the gate model at the
 typical and slow corners. Cells are built and checked in parallel on every

@@ -15,7 +15,9 @@ CASES = Path(__file__).parent / "cases"
 
 
 def reference_table():
-    """(gate, set-function terms) from the hand-transcribed reference table."""
+    """(gate, set-function terms) from the reference table in tests/cases/ncl_gate_table.txt
+    (transcribed from the NCL gate-styles chapter, Table 2, and the DITL thesis,
+    Table 2.1)."""
     rows = []
     for line in (CASES / "ncl_gate_table.txt").read_text().splitlines():
         if line.strip() and not line.startswith("#"):
@@ -106,6 +108,47 @@ def test_derived_functions_consistent(gate):
         assert eval_sop(h1, v) == bool(v)
         assert eval_tree(factor(s), v) == eval_sop(s, v)
         assert eval_tree(factor(h0), v, neg=True) == eval_sop(h0, v, neg=True)
+
+
+def set_hold_disagreements(table, parse=parse_gate) -> list:
+    """Every gate of `table` ([(gate, set terms)]): the set, hold0, hold1
+    and reset equations derived from the gate's threshold and weights, held
+    against the table's set function and against each other on every input
+    vector. Returns the disagreements as text (empty: all agree)."""
+    out = []
+    for gate, terms in table:
+        g = parse(gate)
+        s, h0, h1, r = set_sop(g), hold0_sop(g), hold1_sop(g), reset_sop(g)
+        if s != terms:
+            out.append(f"{gate}: derived set {sop_str(s)} != table")
+        for v in g.vectors():
+            if g.set_true(v) != eval_sop(terms, v):
+                out.append(f"{gate} {sorted(v)}: threshold and table disagree")
+            if eval_sop(h0, v, neg=True) == eval_sop(s, v):
+                out.append(f"{gate} {sorted(v)}: hold0 != set'")
+            if eval_sop(h1, v) != bool(v) or eval_sop(r, v, neg=True) == eval_sop(h1, v):
+                out.append(f"{gate} {sorted(v)}: hold1 or reset wrong")
+    return out
+
+
+def test_set_hold_equations_of_every_gate():
+    """All 27 gates: the equations derived from the thresholds agree with the
+    reference table (recorded for the unmet list)."""
+    from nalto.results import record
+    table = reference_table()
+    assert len(table) == 27
+    bad = set_hold_disagreements(table)
+    record("logic", "set_hold_equations", not bad, "; ".join(bad[:5]))
+    assert not bad, bad[:10]
+
+
+def test_set_hold_check_catches_a_changed_table_row():
+    """A copy of the reference table with TH23's set function changed (a
+    deliberate test bug in the copy: AB + AC instead of AB + AC + BC) fails."""
+    table = [(g, t) for g, t in reference_table()]
+    k = next(i for i, (g, _) in enumerate(table) if g == "th23")
+    table[k] = ("th23", frozenset({frozenset("AB"), frozenset("AC")}))
+    assert set_hold_disagreements(table)
 
 
 # -------------------------------------------------------------------- model

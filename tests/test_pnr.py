@@ -1,4 +1,4 @@
-"""Issue 8: NCL blocks through OpenROAD and sign-off (nalto.flow.pnr).
+"""NCL blocks through OpenROAD and sign-off (nalto.flow.pnr).
 
 The adder and the block that uses every library cell go through
 placement, routing, merge, kit DRC, kit LVS and OpenSTA."""

@@ -1,7 +1,7 @@
-"""The NCL register ring (issue 6): it cycles with data integrity, a broken
-ring is caught, and the keeper test separates a regular from an undersized
-keeper. Schematic netlists (fast, independent of the layout state); the
-ngspice runs of the module go side by side (about 40 s wall)."""
+"""The NCL register ring: it cycles with data integrity, a broken ring is
+caught, and the keeper test separates a regular from an undersized keeper.
+Schematic netlists (independent of the layout state); the ngspice runs of
+the module go side by side."""
 import copy
 import os
 import shutil

@@ -190,3 +190,78 @@ def test_spice_catches_faults(spice_results, cell):
 # --------------------------------------------------------------------- report
 def test_counts_report_is_fresh():
     assert counts.REPORT.read_text() == counts.render()
+
+
+# ------------------------------------------------------- independent of the layout
+
+INDEPENDENT_PROBE = r"""
+import json, sys
+opened = []
+def audit(event, args):
+    if event == "open" and isinstance(args[0], str) and args[0].endswith((".gds", ".gds.tmp")):
+        opened.append(args[0])
+sys.addaudithook(audit)
+from nalto.logic.gates import library_cells
+from nalto.schematic.styles import write_cdl
+for c in library_cells():
+    write_cdl(c, sys.argv[1])
+print(json.dumps({"modules": sorted(m for m in sys.modules if m.startswith("nalto.")),
+                  "opened": opened}))
+"""
+NOT_SCHEMATIC = ("nalto.layout", "nalto.verify", "nalto.flow", "nalto.char", "nalto.views")
+
+
+def schematic_independence(out_dir, cdl_dir, probe=INDEPENDENT_PROBE) -> list:
+    """Write every library cell's CDL in a fresh interpreter into out_dir and
+    return what makes it depend on the layout: a layout, verification, flow,
+    characterization or views module loaded, a GDS file opened, or a CDL
+    that differs from the one LVS reads in cdl_dir (or is missing there)."""
+    import json
+    import subprocess
+    import sys
+    from nalto.paths import ROOT
+    p = subprocess.run([sys.executable, "-c", probe, str(out_dir)], cwd=ROOT, capture_output=True,
+                       text=True, env={**__import__("os").environ, "PYTHONPATH": str(ROOT)})
+    if p.returncode != 0:
+        return [f"the CDL writer failed: {p.stderr.strip()[-500:]}"]
+    seen = json.loads(p.stdout.strip().splitlines()[-1])
+    bad = [f"loaded {m}" for m in seen["modules"] if m.startswith(NOT_SCHEMATIC)]
+    bad += [f"opened {f}" for f in seen["opened"]]
+    from nalto.flow.build import LIBRARY_CELLS
+    for c in LIBRARY_CELLS:
+        mine, lvs = out_dir / f"{c}.cdl", cdl_dir / f"{c}.cdl"
+        if not lvs.is_file():
+            bad.append(f"{lvs} missing")
+        elif not mine.is_file() or mine.read_text() != lvs.read_text():
+            bad.append(f"{c}: the CDL LVS reads differs from the one written without the layout")
+    return bad
+
+
+@pytest.mark.slow       # needs the library built (shared with the other tests in a session)
+def test_schematic_is_written_without_the_layout(build, tmp_path):
+    """Every library cell's CDL is written from the gate equations and the
+    style alone: in a fresh interpreter no layout, verification, flow,
+    characterization or views module is loaded and no GDS is opened, and the
+    result equals the CDL that kit LVS compares each built cell with."""
+    from nalto.flow.build import LIBRARY_CELLS
+    from nalto.paths import CDL_DIR
+    for c in LIBRARY_CELLS:
+        build(c)
+    bad = schematic_independence(tmp_path, CDL_DIR)
+    record("schematic", "independent_of_layout", not bad, "; ".join(bad[:5]))
+    assert not bad, bad
+
+
+def test_schematic_independence_check_catches_a_layout_import(tmp_path):
+    """The same check on a probe that also imports the layout package and
+    opens a GDS (a deliberate test bug in a copy of the probe) fails on both."""
+    from nalto.paths import CDL_DIR
+    # deliberate test bug: the probe reads the layout; the independence check must fail
+    probe = INDEPENDENT_PROBE.replace(
+        "from nalto.schematic.styles import write_cdl",
+        "from nalto.schematic.styles import write_cdl\nimport nalto.layout.cell\n"
+        "import tempfile, os\n"
+        "g = os.path.join(tempfile.mkdtemp(), 'x.gds'); open(g, 'w').close(); open(g).close()")
+    bad = schematic_independence(tmp_path, CDL_DIR, probe)
+    assert any(b == "loaded nalto.layout.cell" for b in bad), bad
+    assert any(b.startswith("opened ") for b in bad), bad

@@ -1,4 +1,4 @@
-"""Issue 2: one cell through the whole chain, and clear errors on bad input."""
+"""One cell through the whole chain, and clear errors on bad input."""
 import os
 import subprocess
 import sys

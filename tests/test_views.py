@@ -1,4 +1,4 @@
-"""Issue 7: the library views (LEF, Liberty, Verilog) -- read by the digital
+"""The library views (LEF, Liberty, Verilog) -- read by the digital
 tools, equal to a fresh regeneration, LEF ports equal to the GDS pin shapes,
 Liberty tables agreeing with a bench re-simulation, Verilog UDPs equal to
 the model in Icarus -- and each check shown able to fail."""
@@ -127,7 +127,9 @@ def liberty_records(prepared, request):
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_liberty_keys_match_layout(liberty_records, corner):
     """The committed Liberty is, byte for byte, the text regenerated from a
-    characterization of the current extracted netlists (deterministic: the
+    characterization of the current extracted netlists. The characterization
+    reads build/char where an entry has the netlist's key and simulates the
+    rest (on a clean clone, every cell and corner); it is deterministic (the
     same netlist key gives the same numbers, see
     test_liberty_characterization_is_deterministic)."""
     committed = COMMITTED[f"lib_{corner}"].read_text()
@@ -140,7 +142,8 @@ def test_liberty_keys_match_layout(liberty_records, corner):
     fresh = text == committed
     first = next((k for k, (a, b) in enumerate(zip(text.splitlines(), committed.splitlines()))
                   if a != b), None)
-    record("views", f"liberty_{corner}", fresh, "differs from a fresh characterization",
+    record("views", f"liberty_{corner}", fresh,
+           "differs from the text regenerated from the characterization",
            cells=CELLS)
     assert fresh, f"{COMMITTED[f'lib_{corner}']} differs from the regeneration at line " \
                   f"{first + 1 if first is not None else 'end'}; run `python -m nalto.views`"
@@ -213,17 +216,91 @@ set_load 0.01 [all_outputs]
 set_input_transition 0.05 [all_inputs]
 report_checks -path_delay max -group_path_count 100 -digits 4
 """
-    ok, warns, log = tools.sta_read([COMMITTED["lib_typ"]], script, work=WORK, name="path.tcl")
-    assert ok, f"sta: {warns or log[-2000:]}"
-    assert "data arrival time" in log
-    for c in CELLS:
-        assert f"({c})" in log, f"no timed path through {c}"
+    ok2, warns2, log2 = tools.sta_read([COMMITTED["lib_typ"]], script, work=WORK, name="path.tcl")
+    untimed = [c for c in CELLS if f"({c})" not in log2]
+    record("views", "opensta", ok and ok2 and "data arrival time" in log2 and not untimed,
+           f"read: {warns or 'ok'}; path: {warns2 or 'ok'}; no path through {untimed}",
+           cells=CELLS)
+    assert ok2, f"sta: {warns2 or log2[-2000:]}"
+    assert "data arrival time" in log2
+    assert not untimed, f"no timed path through {untimed}"
 
 
 @pytest.mark.slow
 def test_liberty_yosys_reads(prepared):
     ok, warns, log = tools.yosys_read([COMMITTED["lib_typ"], COMMITTED["lib_slow"]], work=WORK)
     assert ok, f"yosys: {warns or log[-2000:]}"
+
+
+def statetable_disagreements(block: str, cell: str) -> list:
+    """The statetable of one Liberty cell block, evaluated row by row on every
+    input vector and previous Z, against the gate model: the list of (vector,
+    Z before, model Z, table Z or 'no row' / 'two rows') where they differ."""
+    from itertools import product
+    g = parse_cell(cell).gate
+    model = GateModel(g)
+    m = re.search(r'statetable \("([^"]*)", "IQ"\) \{\s*table : "(.*?)";', block, re.S)
+    if m is None:
+        return [("no statetable", None, None, None)]
+    names = m.group(1).split()
+    rows = []
+    for row in m.group(2).replace("\\\n", " ").split(","):
+        ins, cur, nxt = (part.split() for part in row.split(":"))
+        rows.append((ins, cur[0], nxt[0]))
+    out = []
+    for bits in product((0, 1), repeat=len(names)):
+        vec = dict(zip(names, bits))
+        for z in (0, 1):
+            iq = z ^ g.inverted
+            hit = [r for r in rows if all(x == "-" or x == "LH"[b] for x, b in zip(r[0], bits))
+                   and r[1] in ("-", "LH"[iq])]
+            want = int(model.next_z(vec, z))
+            if len(hit) != 1:
+                out.append((bits, z, want, "no row" if not hit else "two rows"))
+                continue
+            nxt = hit[0][2]
+            got = (iq if nxt == "N" else "LH".index(nxt)) ^ g.inverted
+            if got != want:
+                out.append((bits, z, want, got))
+    return out
+
+
+def _block(text, c):
+    block = text[text.index(f"cell ({c})"):]
+    return block[:block.index("\n  }\n")]
+
+
+@pytest.mark.slow
+def test_liberty_statetable_equals_model(prepared):
+    """The hysteresis as a statetable, in every cell of both Liberty files:
+    for every input vector and previous Z exactly one row applies and gives
+    the model's next Z."""
+    bad = {}
+    for corner in ("typ", "slow"):
+        text = COMMITTED[f"lib_{corner}"].read_text()
+        for c in CELLS:
+            d = statetable_disagreements(_block(text, c), c)
+            if d:
+                bad[(c, corner)] = d[:4]
+    record("views", "statetable", not bad, f"disagree with the model: {sorted(bad)}", cells=CELLS)
+    assert not bad, bad
+
+
+def test_statetable_check_catches_a_changed_row():
+    """The statetable comparison fails on a copy of a TH22 block whose hold
+    row (L H : - : N) is patched to go low, and on a block with no statetable."""
+    c = "nalto_th22_st_1"
+    good = '''    statetable ("A B", "IQ") {
+      table : "L L : - : L ,\\
+               L H : - : N ,\\
+               H L : - : N ,\\
+               H H : - : H ";
+    }'''
+    assert statetable_disagreements(good, c) == []
+    # deliberate test bug on a copy: the hold row loses the state; the check must fail
+    patched = good.replace("L H : - : N", "L H : - : L")
+    assert [(d[0], d[1]) for d in statetable_disagreements(patched, c)] == [((0, 1), 1)]
+    assert statetable_disagreements("cell (x) { }", c)[0][0] == "no statetable"
 
 
 @pytest.mark.slow
@@ -262,10 +339,16 @@ def test_liberty_agrees_with_bench(prepared, corner):
     agree with the table interpolated there within RESIM_TOL = 10 %."""
     parsed = libmod.parse_lib(COMMITTED[f"lib_{corner}"].read_text())
     assert libmod.RESIM_TOL == 0.10
+    fails = {}
     for c, rows in libmod.resim_many(CELLS, corner, parsed, regen.EXT).items():
-        assert {(p, d) for p, d, *_ in rows} >= {("A", "rise"), ("A", "fall")}
+        shared = {(p, d) for p, d, *_ in rows}
         bad = [r for r in rows if r[4] > libmod.RESIM_TOL]
-        assert not bad, f"{c} {corner}: (pin, dir, table ps, bench ps, error) {bad}"
+        why = ("" if shared >= {("A", "rise"), ("A", "fall")} else f"arcs shared: {sorted(shared)}; ") \
+            + (f"(pin, dir, table ps, bench ps, error) {bad}" if bad else "")
+        record("liberty_arc", f"{c}_{corner}", not why, why, cells=[c], arcs=len(rows))
+        if why:
+            fails[c] = why
+    assert not fails, f"{corner}: {fails}"
 
 
 @pytest.mark.slow
@@ -439,7 +522,19 @@ endmodule
     out = subprocess.run(["vvp", "-n", str(WORK / "spec.vvp")], capture_output=True, text=True).stdout
     got_r = float(re.search(r"RISE (\S+)", out).group(1))
     got_f = float(re.search(r"FALL (\S+)", out).group(1))
-    assert abs(got_r - rise) < 0.0015 and abs(got_f - fall) < 0.0015, out
+    applied = abs(got_r - rise) < 0.0015 and abs(got_f - fall) < 0.0015
+    # every module: a specify path from each input to Z
+    missing = []
+    for cell in CELLS:
+        m = text[text.index(f"module {cell} "):]
+        m = m[:m.index("endmodule")]
+        spec = m[m.index("specify"):m.index("endspecify")] if "endspecify" in m else ""
+        missing += [f"{cell}.{p}" for p in GateModel(parse_cell(cell).gate).inputs
+                    if not re.search(rf"\({p} [+-]?=> Z\) = \(", spec)]
+    record("views", "specify", applied and not missing,
+           f"Icarus delay {got_r}/{got_f} vs {rise}/{fall}; no specify path: {missing}", cells=CELLS)
+    assert applied, out
+    assert not missing, missing
 
 
 @pytest.mark.slow

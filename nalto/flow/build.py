@@ -19,9 +19,9 @@ CELL_INFO_DIR = BUILD / "cells"
 # except the cells no placement search has routed yet. Each library cell
 # passes every check (python -m nalto.flow.check): kit DRC alone and abutted,
 # kit LVS, extracted simulation at typ and slow; OpenROAD reaches every pin.
-# Measured 2026-12-16 with `python -m nalto.flow.build --search CELL`
-# (layout.cell.WIDE_SEARCH: paddings up to 8 slots, both contact styles, up
-# to an hour per cell): the cells below find no placement that routes on the four
+# Searched with `python -m nalto.flow.build --search CELL` on 2026-12-16, on
+# the sources committed as bda3f09 (layout.cell.WIDE_SEARCH: paddings up to
+# 8 slots, both contact styles, a count of placements per padding): the cells below find no placement that routes on the four
 # Metal1 tracks, the two lanes over the rows and the Metal2 levels while
 # every pin keeps a via with a vertical Metal2 escape for a block router
 # (nalto.layout.access) and the cell's Metal2 keeps clear of the power grid's

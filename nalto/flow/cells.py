@@ -16,6 +16,7 @@ import sys
 from pathlib import Path
 
 from nalto.paths import GDS_DIR, REPORTS, NaltoError
+from nalto.runinfo import run_line
 
 REPORT = REPORTS / "cells.md"
 THUMB_DIR = REPORTS / "img" / "cells"
@@ -155,6 +156,7 @@ def render(rows, xors, thumbs) -> str:
         "`python -m nalto.layout.survey`, which builds each cell and runs the kit KLayout DRC "
         "`--no_density` and the kit LVS against `build/cdl/<cell>.cdl`; XOR: "
         "`python -m nalto.verify.kitxor`). Every surveyed cell is listed, failures included.",
+        run_line("python -m nalto.flow.cells --run --set all"),
         f"Row height {h} um, site {site_width()} um; area = sites x site x row height. "
         "`lib` marks the cells in the library views today (`LIBRARY_CELLS`, which also pass "
         "the abutment DRC and the extracted simulation).",

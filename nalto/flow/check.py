@@ -1,7 +1,20 @@
 """The full check of built cells: kit DRC alone and in an abutment array,
 kit LVS against the independent schematic, Magic extraction with parasitic
-C, and the extracted netlist simulated against the gate model at the
-typical and slow corners.
+C, and the extracted netlist simulated against the library's Verilog model
+at the typical and slow corners.
+
+The simulation (nalto.char.bench.run_bench, ngspice) walks the inputs along
+the covering walk of the Python gate model (nalto.char.bench.make_walk over
+nalto.logic.model.GateModel). The expected Z after every step, the energy
+vector and the energy steps' expected Z come from the cell's module in the
+Verilog view (default views/verilog/nalto.v): nalto.views.vsim.verilog_next_z
+runs that module in Icarus along the same walk (then every input vector
+applied at once from NULL, as the energy steps apply one) and returns the
+table {(input vector, previous Z): Z} it gave. So the extracted netlist is
+compared with the Verilog model itself; a (vector, previous Z) pair the
+Icarus run never reached, or a Verilog that does not run, fails sim_typ and
+sim_slow with the reason as the log. Each sim_<corner> entry records model "verilog",
+the Verilog file and the number of Icarus steps read.
 
     python -m nalto.flow.check [CELL ...] [--jobs N]   (default: every library cell)
 
@@ -12,27 +25,31 @@ import json
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_completed
+from pathlib import Path
 
 from nalto.paths import BUILD, CDL_DIR, GDS_DIR, RUN_DIR, NaltoError, cpus
 from nalto.schematic.netlist import write_atomic
+from nalto.views.verilog import VERILOG_OUT
 
 CHECK_DIR = BUILD / "checks"
 CORNERS = ("typ", "slow")
 ABUT_NEIGHBOURS = None     # the abutment module's default kit neighbours
 
 
-def check_cell(cell: str, corners=CORNERS, drc=None) -> dict:
+def check_cell(cell: str, corners=CORNERS, drc=None, verilog=VERILOG_OUT) -> dict:
     """All checks of one built cell. `drc`: the two DRC verdicts already
     found on a check sheet ({"drc": facts, "drc_abutment": facts}, see
     drc_many); without it the cell and its abutment array get a kit DRC
-    run each."""
-    from nalto.char.bench import model_for, run_bench
+    run each. `verilog`: the Verilog file whose module of the cell the
+    extracted netlist is compared with (default: the committed view)."""
+    from nalto.char.bench import energy_vector, make_walk, model_for, run_bench
     from nalto.logic.gates import parse_cell
     from nalto.results import gds_digest
     from nalto.verify.abutment import build_abutment_array
     from nalto.verify.drc import run_drc
     from nalto.verify.extract import extract
     from nalto.verify.lvs import run_lvs
+    from nalto.views.vsim import verilog_next_z
 
     gds, cdl = GDS_DIR / f"{cell}.gds", CDL_DIR / f"{cell}.cdl"
     for f in (gds, cdl):
@@ -63,18 +80,38 @@ def check_cell(cell: str, corners=CORNERS, drc=None) -> dict:
 
     gate = parse_cell(cell).gate.name
     inputs, next_z = model_for(gate)
-    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
-        futs = {c: pool.submit(run_bench, ext.path, ext.ports, inputs, next_z, corner=c,
-                               cell=cell, driver="buf", run_dir=RUN_DIR / "bench" / f"{cell}_{c}")
-                for c in corners}
-        for c, fut in futs.items():
-            b = fut.result()
-            record(f"sim_{c}", b.passed, b.log, seconds=round(b.seconds, 1),
-                   mismatches=len(b.mismatches),
-                   tplh_ps=[round(x * 1e12, 1) for x in b.tplh],
-                   tphl_ps=[round(x * 1e12, 1) for x in b.tphl],
-                   energy_fj=None if b.energy_per_op is None else round(b.energy_per_op * 1e15, 2),
-                   stressed=b.stressed)
+    verilog = Path(verilog).resolve()
+    try:
+        # the Verilog's Z along the Python model's walk: the expected Z of every step
+        vmodel = verilog_next_z(cell, verilog, RUN_DIR / "verilog_sim" / cell)
+        walk = vmodel.walk(make_walk(inputs, next_z))
+        # the other lookups run_bench makes: the energy vector and its two DATA+NULL operations
+        zz = walk[0][2]
+        ev = energy_vector(inputs, vmodel, zz)
+        for vec in [ev, (0,) * len(inputs)] * 2 if ev is not None else []:
+            zz = vmodel(dict(zip(inputs, vec)), zz)
+    except NaltoError as exc:
+        for c in corners:
+            record(f"sim_{c}", False, exc, seconds=None, model="verilog", verilog=str(verilog),
+                   verilog_steps=None, mismatches=None, tplh_ps=[], tphl_ps=[],
+                   energy_fj=None, stressed=[])
+        vmodel = None
+    if vmodel is not None:
+        with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+            futs = {c: pool.submit(run_bench, ext.path, ext.ports, inputs, vmodel, corner=c,
+                                   cell=cell, driver="buf", walk=walk,
+                                   run_dir=RUN_DIR / "bench" / f"{cell}_{c}")
+                    for c in corners}
+            for c, fut in futs.items():
+                b = fut.result()
+                record(f"sim_{c}", b.passed, b.log, seconds=round(b.seconds, 1),
+                       model="verilog", verilog=str(verilog), verilog_steps=vmodel.steps,
+                       mismatches=len(b.mismatches),
+                       tplh_ps=[round(x * 1e12, 1) for x in b.tplh],
+                       tphl_ps=[round(x * 1e12, 1) for x in b.tphl],
+                       energy_fj=(None if b.energy_per_op is None
+                                  else round(b.energy_per_op * 1e15, 2)),
+                       stressed=b.stressed)
     out["extracted"] = str(ext.path)
     out["seconds"] = round(time.monotonic() - t0, 1)
     out["passed"] = all(c["passed"] for c in out["checks"].values())

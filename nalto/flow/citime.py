@@ -1,6 +1,6 @@
 """Measure the CI time as CI sees it: a clean clone of HEAD, two cores, an
 empty HOME, `bash .ci/run`. Writes reports/ci_time.json, which nalto.unmet
-compares with the brief's limit (it holds only for the sources measured).
+compares with the limit in brief.yaml (it holds only for the sources measured).
 
     python -m nalto.flow.citime [--cores 0,1]      (make ci-time)
 
@@ -46,7 +46,7 @@ def measure(cores: str = "0,1", log_path: Path = LOG) -> dict:
                 print(f"  ci-time: {(time.monotonic() - t0) / 60:.0f} min ...", flush=True)
         threading.Thread(target=progress, daemon=True).start()
         with open(log_path, "w") as fh:
-            # the safety net fails the run; it is twice the brief's limit
+            # a safety net that fails the run: twice the 60-minute limit in brief.yaml
             p = subprocess.run([taskset, "-c", cores, "bash", ".ci/run"], cwd=clone, env=env,
                                stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                                timeout=2 * 3600)

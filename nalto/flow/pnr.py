@@ -1,4 +1,4 @@
-"""Place and route NCL blocks in OpenROAD, merge GDS, sign off (issue 8).
+"""Place and route NCL blocks in OpenROAD, merge GDS, sign off.
 
     python -m nalto.flow.pnr [--block NAME ...] [--no-report]
 

@@ -6,15 +6,17 @@ no stack scaling: the layout rows are uniform and the gates are small.
 
 The sst weak feedback inverter is the only ratioed part; its lengths are the
 keeper's weakness parameter (NMOS L, PMOS L). W is the kit minimum 0.15u.
-  - NMOS L=1.0u: about 11 uA at 0.3 V drop, W/L 0.15, which the worst reset
-    chain it must lose to (four series 0.75u/0.13u PMOS, W/L ~1.4 at a third
-    of the NMOS mobility) beats by about 3x; the chapter also lengthens the
-    keeper's NMOS for this reason.
-  - PMOS L=0.30u: about 11 uA at 0.3 V drop, weak against any NMOS set stack
-    (four series 0.5u/0.13u NMOS) thanks to the mobility ratio.
-Both easily outrun leakage (pA) and the 6 uA stress current of the spice check.
-The undersized "weakkeeper" test variant uses L=8u for both: 1.4 uA (NMOS) and
-0.45 uA (PMOS), below the stress current, so it cannot hold its node."""
+  - NMOS L=1.0u (W/L 0.15): it must lose to the worst reset chain (four
+    series 0.75u/0.13u PMOS). The NCL gate-styles chapter, section 3.2,
+    weakens the feedback inverter the same way, by the NMOS length.
+  - PMOS L=0.30u: it must lose to any NMOS set stack (four series
+    0.5u/0.13u NMOS).
+Both must still hold their node against the stress current of the spice
+check (STRESS in nalto/schematic/spicecheck.py). The ngspice walk of every
+sst schematic under that stress (tests/test_schematic.py,
+test_spice_cell_passes) checks all three. The undersized "weakkeeper" test
+variant uses L=8u for both so that it cannot hold against that current
+(test_spice_catches_undersized_keeper shows that it loses)."""
 from nalto.schematic.netlist import PMOS
 
 L_REG = 0.13

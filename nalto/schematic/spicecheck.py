@@ -22,8 +22,8 @@ from nalto.schematic.netlist import Subckt
 VDD = 1.2
 STEP = 4.0e-9            # per input vector: settle 1 ns, then 2.6 ns of stress
 EDGE = 50e-12
-STRESS = 6e-6            # A; the sst keeper gives ~11 uA at 0.3 V drop, the
-                         # undersized test keeper ~1.4 uA (see sizing.py)
+STRESS = 6e-6            # A; the regular sst keeper must hold against it and the
+                         # undersized test keeper must not (tests/test_schematic.py)
 LOAD = 5e-15
 
 

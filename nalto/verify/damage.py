@@ -648,7 +648,7 @@ def make_all(cell: str, gds=None, out_dir=None, damages=None):
 
 # ---------------------------------------------------------------- the checks
 
-# The extracted ngspice bench (extraction + walk at typ, ~30 s) runs on one
+# The extracted ngspice bench (extraction + walk at typ) runs on one
 # cell per library style only, to keep the suite within its CI budget; kit
 # DRC and kit LVS run on every cell.
 BENCH_CELLS = ("nalto_th22_st_1", "nalto_th22_nst_1", "nalto_th22_sst_1")
@@ -891,6 +891,8 @@ def markdown_table(rows, cell: str = None, command: str = None, seconds: float =
                f"time). Kit DRC and LVS run over check sheets (many cells, one kit run; DRC "
                f"violations assigned by position, LVS verdict per subcircuit in deep mode)."
                + (f" {len(cells)} cells, {seconds:.0f} s wall." if seconds else ""))
+    from nalto.runinfo import run_line
+    out.append(run_line(f"{cmd} --markdown reports/damage.md"))
     out.append("")
     out.append("| damage | check | cells | caught | undamaged fails | cells n/a (damage) |")
     out.append("|---|---|---|---|---|---|")

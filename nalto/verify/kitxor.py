@@ -167,6 +167,16 @@ def plant_kit_copy(kit_cell: str = CONTROL_KIT_CELL, name: str = CONTROL_NAME,
     return out
 
 
+def record_results(results):
+    """One nalto.results record per library cell (for nalto.unmet): passed
+    when no kit cell of its width is equal to it, bound to the GDS compared."""
+    from nalto.results import record
+    for r in results:
+        if Path(r.gds).resolve() == (GDS_DIR / f"{r.cell}.gds").resolve():
+            record("kitxor", r.cell, not r.equal, r.verdict, cells=[r.cell],
+                   kit_compared=len(r.kit_same_width), min_xor_um2=r.min_xor_um2)
+
+
 def line(r: XorResult) -> str:
     near = "-" if r.nearest is None else f"{r.min_xor_um2:.3f} um2 vs {r.nearest}"
     return f"{r.cell:34} {r.width_um:6.2f} um  {len(r.kit_same_width):3} kit  XOR min {near:32} {r.verdict}"
@@ -190,6 +200,7 @@ def main(argv=None) -> int:
         return 2
     for r in results:
         print(line(r))
+    record_results(results)
     bad = [r for r in results if r.equal]
     print(f"{len(results) - len(bad)}/{len(results)} cells differ from every kit cell of their width")
     ok = not bad

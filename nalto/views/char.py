@@ -27,8 +27,7 @@ each with one DUT instance that walks every input slew in turn (events()):
 for each slew, for each arc, single-input setup flips (SETUP_RAMP_PS ramps)
 bring it from where it is to the arc's pre-state, then the measured flip
 ramps with that slew. One instance per run because the instances of a run
-share its time points, so each pays for the others' edges (measured: 5
-loads in one run cost 6 % more than 5 runs; a run start is 0.1 s).
+share its time points, so each would pay for the others' edges.
 
 A step lasts until Z is within SETTLED (0.5 %) of its rail, then REST_PS
 more so that internal nodes come to rest before the next edge. The Z part
@@ -40,18 +39,16 @@ before its rest, every step must leave Z within 5 % of it at its end); a
 run that fails is repeated with the Z parts doubled, at most 3 times.
 
 Solver: one thread (`set num_threads=1` in the run's .spiceinit: ngspice
-sets two OpenMP threads itself whatever OMP_NUM_THREADS says, which cost
-1.6x the CPU), fixed options SOLVER and MAX_STEP. The time steps come from
+sets two OpenMP threads itself whatever OMP_NUM_THREADS says), fixed
+options SOLVER and MAX_STEP. The time steps come from
 the truncation-error control: the default chgtol (1e-14 C, more than a cell
 node holds) switches it off, 1e-15 with trtol 0.1 makes it resolve the
 edges, and the 0.5 ns cap only bounds the quiet stretches; crossings are
-read on a monotone cubic (PCHIP) through the time points. Against a
-reference on the same steps (reltol 1e-5, chgtol 1e-18, within 0.025 % of a
-1 ps fixed step) the tables of TH22 st, TH44 sst and TH12b st at both
-corners are within 0.35 % in delay and 0.85 % in transition. The former
-method was up to 6.9 % off in transition (its fixed 10 ps step at the
-fastest slew and smallest load) and 5 % in delay (TH12b st slow, 0.3 pF: its
-5 % settle check let a falling edge start from 97.4 % of VDD).
+read on a monotone cubic (PCHIP) through the time points. How close the
+tables come to an independent simulation is checked by `make test`: one
+bench re-simulation per cell and corner (nalto.char.bench, its own deck and
+measurement) must agree with the table within 10 % on every shared arc
+(tests/test_views.py, test_liberty_agrees_with_bench).
 
 Determinism: the same netlist_key gives the same record on every run and
 machine load. Magic writes its coupling capacitors in another order on every
@@ -527,8 +524,7 @@ def run_leakage(cell, spice, corner, run_dir):
     checked against the model right after the walk and at the end. Leakage
     = VDD x supply current at the end. A transient, not an operating point:
     a held state has two stable solutions, and a transient cannot leave the
-    one it is in. (Within 0.06 % of the former walk + operating point with
-    .nodeset on TH22 st, TH44 sst and TH12b st.)"""
+    one it is in."""
     import numpy as np
     c = get_corner(corner)
     model = GateModel(parse_cell(cell).gate)

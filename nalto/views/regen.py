@@ -17,12 +17,11 @@ method (nalto.views.char.netlist_key); a cached cell is not simulated again.
   committed LEF's ports are also compared shape by shape with the GDS pin
   shapes (nalto.views.lef.compare_lef_gds).
 - Liberty: every cell and corner is characterized (from build/char when the
-  key matches, else simulated, on --jobs workers: about 10 CPU-minutes for
-  the whole library), the text regenerated and compared byte for byte (the
+  key matches, else simulated, on --jobs workers), the text regenerated and compared byte for byte (the
   characterization is deterministic, see nalto.views.char); a cell whose
   committed key differs from the fresh extraction's is named. Then one bench
   re-simulation per cell and corner (nalto.char.bench, stress off, 50 ps
-  10-90 % ramp, 10 fF, a few seconds) must agree with the committed table
+  10-90 % ramp, 10 fF) must agree with the committed table
   within 10 % on every arc the bench and the Liberty share.
 - Verilog: regenerated from the committed typ Liberty (checked above) and
   compared byte for byte; every cell is then walked in Icarus against
