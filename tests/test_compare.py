@@ -51,8 +51,9 @@ def test_report_and_plot(results, tmp_path):
     assert any(f"| {TH22} | PASS |" in r for r in rows)
     assert any(f"| kit | {AND2} | PASS |" in r for r in rows)
     assert re.search(r"\| th22 \| st [\d.]+ ps \| st [\d.]+ fJ \| st [\d.]+ um2 \| \*\*st\*\*", text)
-    # deterministic: rendering twice gives the same text
-    assert compare.render(results) == text
+    assert full.startswith(text.split("\n", 1)[0]) and "\nRun: `python -m nalto.char.compare`" in full
+    # deterministic: rendering twice gives the same text (the run line aside)
+    assert compare.checked_part(compare.render(results)) == text
 
 
 def test_published_numbers_only_in_context(results):

@@ -885,7 +885,7 @@ def write_report(results, out: Path, img_dir: Path) -> str:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(full)
     plot(results, img_dir)
-    return text
+    return checked_part(full)       # what --check compares: no run line, no wall time
 
 
 def main(argv=None) -> int:

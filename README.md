@@ -17,47 +17,76 @@ and Icarus on `PATH` and the kit at `$PDK_ROOT/ihp-sg13g2`:
 machine may lack (`make`, `git`, `util-linux`, `python3-venv`; `apt-get
 update` first), then runs `make test`; it passes with an empty `HOME`.
 
-`make test` on a clean clone takes 39 min 27 s of wall time on two cores
-(`make ci-time`: a clean clone, `taskset -c 0,1`, an empty `HOME`, `bash
-.ci/run`; measured 2026-12-17 on commit e4bd7af, 834 tests passed; the
-record is `reports/ci_time.json`; the same measurement gave 47.3 min on
-758c80a and 41.2 min on f3bf82c, whose sources differ from e4bd7af only in
-tests and helpers that leave the GDS byte-identical, so runs vary by several
-minutes; 23.4 min on 4afa73d before the Metal1-only engine: the all-cells
-block's detailed route now needs a fifth iteration, 4.5 min on one thread,
-and the engine's cells are routed again in every build). It
-rebuilds every library cell, runs every check on it, characterizes every
-cell for the Liberty and compares both Liberty files byte for byte, in
-parallel on every core the machine has.
+`make test` rebuilds every library cell, runs every check on it,
+characterizes every cell for the Liberty and compares both Liberty files
+byte for byte, in parallel on every core the machine has. Its two-core time
+on a clean clone is measured by `make ci-time` (a clean clone, `taskset -c
+0,1`, an empty `HOME`, `bash .ci/run`; the record is `reports/ci_time.json`,
+which the unmet list accepts only for the sources it was measured on). Each
+line of this table names the run that made its figure:
+
+| figure | value | run |
+|---|---|---|
+| `make test`, clean clone, two cores | 39 min 27 s, 834 passed | `make ci-time` on e4bd7af, 2026-12-17 |
+| the same, earlier sources | 47.3 min | `make ci-time` on 758c80a, 2026-12-17 |
+| the same, earlier sources | 41.2 min | `make ci-time` on f3bf82c, 2026-12-17 |
+| the same, before the Metal1-only engine | 23.4 min | `make ci-time` on 4afa73d, 2026-12-17 |
+
+758c80a and f3bf82c differ from e4bd7af only in tests and helpers that leave
+the GDS byte-identical, so the `make ci-time` runs vary by several minutes
+on the same work. Since the Metal1-only engine the all-cells block's
+detailed route needs a fifth iteration (`make pnr` log), and the engine's
+cells are routed again in every build.
 
 ### What is not built yet: the unmet list
 
-`brief.yaml` is the brief as data: the 45 library cells and the checks each
-must pass, the dyn references and undersized-keeper variants, the benches,
-the blocks, every planted fault with the cells it must be planted in, and the
-figures with their targets. `python -m nalto.unmet` (`make unmet`) checks
-every item against the results the checks recorded in `build/`
-(`build/cells`, `build/checks`, `build/results`; a result about a cell holds
-only while the cell's GDS has the digest recorded with it) and prints every
-item without a recorded pass, with its reason; it also writes
-`reports/unmet.md`. `make test` prints that list as its last output, whether
-the tests passed or not (the exit status stays that of the tests). `make
-release` refuses, naming the count, while the list holds a row. No test is
-skipped or marked xfail: what is not built is a row of that list, and a
-missing tool or kit is a failure with a one-line message.
+`brief.yaml` holds what the library promises, as data: the 45 library cells
+and the checks each must pass (among them the extracted walk against the
+Verilog view, one Liberty re-simulation per cell and corner, and the kit
+XOR), the kit's cells beside them in the style comparison, the dyn
+references and undersized-keeper variants, the benches (the ring's
+DATA-to-DATA time over five intervals and its rate, the completion tree's
+ceil(log4 n) levels), the blocks, every planted fault with the cells it
+must be planted in (the two LVS-only damages included), the promises of
+the method and the views (set and hold equations derived from the
+thresholds, the schematic written without the layout, the 90 nm context,
+the statetable, the specify blocks, OpenSTA reading the Liberty), the next
+release (an asymmetric C-element, a mutex with a metastability filter, a
+four-phase handshake controller and the DCVSL-style differential `dif`
+style of every gate) and the figures with their targets. `python -m
+nalto.unmet` (`make unmet`) checks every item against the results the
+checks recorded in `build/` (`build/cells`, `build/checks`,
+`build/results`; a result about a cell holds only while the cell's GDS has
+the digest recorded with it) and prints every item without a recorded
+pass, with its reason; it also writes `reports/unmet.md`. `make test`
+prints that list as its last output, whether the tests passed or not (the
+exit status stays that of the tests). `make release` refuses, naming the
+count, while the list holds a row. No test is skipped or marked xfail: what
+is not built is a row of that list, and a missing tool or kit is a failure
+with a one-line message.
 
-The committed `reports/unmet.md` is the list on the state `make library`
-and `make test` leave (`make test`, then the style comparison and the ring
-benches, then `make ci-time`): 40 items. 15 library cells are wired in
-Metal2 (the channel router's; the 14 cells of the Metal1-only engine have
-none); 11 are not laid out (each one row; its 17 other checks wait on it);
-the new-static ring and tree still use two schematic netlists; the TH23w2
-A/B swap is not yet planted on a layout (caught today on the schematic and
-the Verilog only); the keeper-contact fault (nst TH23) and the hold0 cut
-(st TH34w2) have no cell to be planted in; both blocks are placed at 16-17 %
-with a free site beside every cell (target 70 % with none). `make test`
-alone also lists the style comparison and the ring benches, which it runs
-on a few cells only.
+The committed `reports/unmet.md` is the list on the state that `make
+library`, then `make test`, then `make ci-time` leave; its run line names
+the commit. It holds 61 items:
+- 15 library cells wired in Metal2 (the channel router's; the 14 cells of
+  the Metal1-only engine have none);
+- 11 library cells not laid out (one row each; their 23 other checks and
+  faults wait on it);
+- the new-static ring and tree, which still use two schematic netlists
+  (4 rows);
+- the TH23w2 A/B swap, caught today on the schematic and the Verilog, not
+  yet planted on a layout for LVS and the bench (6 rows);
+- the keeper-contact fault (nst TH23) and the hold0 cut (st TH34w2), which
+  have no cell to be planted in (2 rows);
+- the three LVS-only damages (W and L one grid step past the tolerance, two
+  ports swapped), not yet in the damage harness (3 rows);
+- the next release: 18 cells not laid out (15 `dif` gates, the asymmetric
+  C-element, the mutex, the four-phase controller);
+- both blocks, placed below the utilisation target of `brief.yaml` with
+  a free site beside every cell (`make pnr`: 16-17 %, target 70 %; 2 rows).
+
+`make test` alone also lists the style comparison and the ring benches,
+which it runs on a few cells only.
 
 One cell: `make cell CELL=nalto_th22_st_1` (schematic, layout and picture in
 `build/`). Everything generated goes to `build/` (ignored by git); only sources,
@@ -77,7 +106,7 @@ with a one-line error and writes nothing.
 | verification | `nalto/verify` | kit DRC (`run_drc.py --no_density`, counted from the lyrdb files), abutment arrays with kit cells, kit LVS (verdict read from the log), Netgen, Magic extraction |
 | characterization | `nalto/char` | ngspice bench on extracted netlists: functional walk against the model, TPLH/TPHL, energy, typ and slow corners |
 | flow | `nalto/flow` | `build` (cells), `check` (all checks per cell, in parallel), `report`, `cells` (cell report), `pnr` (OpenROAD blocks: `blocks`, `gatesim`, `pinaccess`), `citime` (two-core CI time) |
-| brief | `brief.yaml`, `nalto/unmet.py`, `nalto/results.py` | the brief as data; the unmet list from the results the checks record in `build/results` |
+| promises | `brief.yaml`, `nalto/unmet.py`, `nalto/results.py`, `nalto/runinfo.py` | what the library promises, as data; the unmet list from the results the checks record in `build/results`; the run line of every measured report |
 
 Reports: `reports/kit_conventions.md` (what the kit's cells do and what Nalto
 adopts), `reports/transistor_counts.md` (per gate and style, beside the
@@ -93,8 +122,9 @@ kit's OR/AND/NOR/NAND; `make cells JOBS=n`).
   THxor0 and THand0; in new-static TH12, TH12b, TH13, TH22, TH22n, TH23w2,
   TH33 and TH33w2. Each passes kit DRC alone and in an abutment array with
   kit cells, kit LVS against its independent schematic, and the
-  Magic-extracted simulation at typ and slow (`python -m nalto.flow.check
-  --jobs N`), and is in the LEF, Liberty and Verilog views. 14 of them are
+  Magic-extracted simulation at typ and slow against its module of the
+  Verilog view run in Icarus (`python -m nalto.flow.check --jobs N`), and
+  is in the LEF, Liberty and Verilog views. 14 of them are
   drawn by the Metal1-only engine (below) with no Metal2 and no Via1: TH12,
   TH12b and TH13 in every style, TH22 and TH33 in `st` and `sst`, TH44
   `sst`; the other 20 by the channel router, 15 of them with Metal2.
@@ -148,12 +178,10 @@ kit's OR/AND/NOR/NAND; `make cells JOBS=n`).
     (`"engine": "metal1"`).
 - Placement: a search (Euler-like chains, then simulated annealing on
   channel density, crossings and width, `nalto/layout/place.py`) is slow for
-  big cells (up to half an hour), so its result is recorded per cell in
+  big cells, so its result is recorded per cell in
   `nalto/layout/placements.json` and every build routes that placement (the
-  channel router's cells rebuild in about 20 s on 8 cores; the 14 cells of
-  the Metal1-only engine are routed again by CP-SAT in every build, 29 s of
-  wall time and 150 CPU-seconds on 8 cores, `python -m nalto.flow.build`,
-  2026-12-17). A hint that no longer
+  14 cells of the Metal1-only engine are routed again by CP-SAT in every
+  build). A hint that no longer
   fits the schematic, or no longer routes, is reported and the build falls
   back to the search; the tests require every library cell to build from its
   hint. `python -m nalto.flow.build --search CELL` re-records one.
@@ -173,10 +201,9 @@ kit's OR/AND/NOR/NAND; `make cells JOBS=n`).
   via at a pin rectangle's centre or on the Metal2 tracks at every track
   phase). A pin net's Metal2 is drawn on Metal2 pin (10/2) too and written
   into the pin's LEF PORT, so the block router may land on it and does not
-  take it for an obstruction. Before these two rules the all-cells block
-  stopped at 13 detailed-route violations (shorts and Metal2 spacing at pins
-  boxed in between horizontal in-cell Metal2, or stacked over another pin);
-  with them it routes with 0 in four iterations. The cell's Metal2 and Via1
+  take it for an obstruction. The two rules keep the block router off
+  shorts and Metal2 spacing breaks at pins boxed in between horizontal
+  in-cell Metal2 or stacked over another pin. The cell's Metal2 and Via1
   also keep their spacing to the via stacks that the platform's power grid
   drops on the rails under each TopMetal1 stripe (a 0.29 um Metal2 pad
   centred on the rail). Internal nets carry Metal1 text labels so that
@@ -201,10 +228,13 @@ kit's OR/AND/NOR/NAND; `make cells JOBS=n`).
   OpenMP threads whatever `OMP_NUM_THREADS` says), the netlist written into
   the deck in canonical order and every measured number rounded to 4
   significant digits: the same extracted netlist gives the same Liberty
-  bytes, so CI characterizes every cell at both corners (about 10
-  ngspice CPU-minutes for the 34 cells) and compares both files byte for
-  byte. The bench re-simulation that checks the tables within 10 % walks
-  only to each Liberty arc and through it.
+  bytes. `make test` compares both committed files byte for byte with the
+  text written from a characterization of the current extracted netlists:
+  it reads `build/char`, whose entries are keyed by the netlist they were
+  simulated on, and simulates every cell and corner that has no entry of
+  the same key (on a clean clone, as in CI, every one). The bench
+  re-simulation that `make test` holds each table against (within 10 %)
+  walks only to each Liberty arc and through it.
 - Every layout is written with a fixed GDS timestamp: the same cell gives
   the same GDS bytes, so a result recorded on a cell's layout (its digest)
   survives a rebuild.

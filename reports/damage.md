@@ -1,6 +1,7 @@
 # Negative controls (damage harness)
 
-Regenerate with `python -m nalto.verify.damage --markdown reports/damage.md`. Each damage writes a damaged copy of a built cell to `build/damage/<cell>/<damage>.gds`; the check named must reject the copy and pass the undamaged cell. Kit DRC and kit LVS run on every cell; the extracted ngspice bench (typ) only on `nalto_th22_st_1`, `nalto_th22_nst_1`, `nalto_th22_sst_1` (one cell per library style, for CI time). Kit DRC and LVS run over check sheets (many cells, one kit run; DRC violations assigned by position, LVS verdict per subcircuit in deep mode). 34 cells, 33 s wall.
+Regenerate with `python -m nalto.verify.damage --markdown reports/damage.md`. Each damage writes a damaged copy of a built cell to `build/damage/<cell>/<damage>.gds`; the check named must reject the copy and pass the undamaged cell. Kit DRC and kit LVS run on every cell; the extracted ngspice bench (typ) only on `nalto_th22_st_1`, `nalto_th22_nst_1`, `nalto_th22_sst_1` (one cell per library style, for CI time). Kit DRC and LVS run over check sheets (many cells, one kit run; DRC violations assigned by position, LVS verdict per subcircuit in deep mode). 34 cells, 37 s wall.
+Run: `python -m nalto.verify.damage --markdown reports/damage.md` on 2026-12-17, sources of commit 332ecf2.
 
 | damage | check | cells | caught | undamaged fails | cells n/a (damage) |
 |---|---|---|---|---|---|

@@ -1,8 +1,8 @@
 # Transistor counts
 
-Written by `python -m nalto.schematic.counts` from the generated netlists; do not edit by hand. A test checks this file equals a fresh run.
+Written by `python -m nalto.schematic.counts` from the generated netlists; do not edit. `make test` checks that this file equals a fresh run on the sources it is committed with.
 
-Cells: `total (switchers/keepers)`. Switchers are the set and reset devices; keepers are the hold1/hold0 devices (st), the devices gated by the feedback net (nst) and the weak feedback inverter (sst). The rest is the output stage and, on n/d gates, the reset devices. References: thesis table 2.1 (original static), chapter Table 5 (original and new static). nst conversion per network: new, original (not converted: partial conversion) or n/a (no state).
+Cells: `total (switchers/keepers)`. Switchers are the set and reset devices; keepers are the hold1/hold0 devices (st), the devices gated by the feedback net (nst) and the weak feedback inverter (sst). The rest is the output stage and, on n/d gates, the reset devices. References: the DITL thesis, section 2, Table 2.1 (original static), and the NCL gate-styles chapter, section 4, Table 5 (original and new static). nst conversion per network: new, original (not converted: partial conversion) or n/a (no state).
 
 | gate | st | nst | nst PD / PU | sst | dyn | thesis st | Table 5 st | Table 5 nst |
 |---|---|---|---|---|---|---|---|---|
