@@ -11,7 +11,7 @@ import pytest
 from nalto.char.bench import (CORNERS, SIMPLE, get_corner, make_walk, model_for, read_subckt,
                               run_bench)
 from nalto.logic.gates import parse_cell
-from nalto.paths import BUILD, EXT_DIR, NaltoError
+from nalto.paths import BUILD, NaltoError
 from nalto.schematic.netlist import NMOS, PMOS, Device, Subckt
 from nalto.verify.extract import extract
 from nalto.verify.kitcells import kit_cell_gds
@@ -198,12 +198,19 @@ def _module_span(text, cell):
     return start, end
 
 
-def _verilog_bench(cell, verilog, work, corner="typ"):
-    """run_bench of build/ext/<cell>.spice with the Verilog-backed next_z, as
-    nalto.flow.check.check_cell runs it: the Python model's walk, the
-    Verilog's Z."""
-    spice = EXT_DIR / f"{cell}.spice"
-    assert spice.is_file(), f"{spice} is missing: run `make library` first"
+@pytest.fixture(scope="module")
+def th22_extracted(build, tmp_path_factory):
+    """The library's TH22 st built from source (the session's build) and
+    extracted by Magic into a folder of this module's own."""
+    ext = extract(build(TH22)["gds"], TH22, out=tmp_path_factory.mktemp("ext") / f"{TH22}.spice")
+    return ext.path
+
+
+def _verilog_bench(cell, verilog, work, spice, corner="typ"):
+    """run_bench of the extracted netlist `spice` with the Verilog-backed
+    next_z, as nalto.flow.check.check_cell runs it: the Python model's walk,
+    the Verilog's Z."""
+    assert spice.is_file(), f"{spice} is missing"
     _, ports, _, _ = read_subckt(spice, cell)
     inputs, next_z = model_for(parse_cell(cell).gate.name)
     vmodel = verilog_next_z(cell, verilog, work / "icarus")
@@ -223,17 +230,17 @@ def test_verilog_table_of_th22_is_the_model(tmp_path):
     assert vmodel.walk(walk) == walk and vmodel.z_init == 0
 
 
-@pytest.mark.slow       # ngspice on the extracted library cell (build/ext)
-def test_extracted_th22_matches_verilog_view_typ(tmp_path):
-    vmodel, walk, res = _verilog_bench(TH22, VERILOG_OUT, tmp_path)
+@pytest.mark.slow       # ngspice on the extracted library cell
+def test_extracted_th22_matches_verilog_view_typ(th22_extracted, tmp_path):
+    vmodel, walk, res = _verilog_bench(TH22, VERILOG_OUT, tmp_path, th22_extracted)
     assert res.passed, res.summary()
     assert vmodel.verilog == VERILOG_OUT.resolve() and vmodel.steps > len(walk)
     # every walk step and the energy steps were compared
     assert len(res.steps) == len(walk) + 4 and res.energy_per_op > 0
 
 
-@pytest.mark.slow       # two ngspice runs on the extracted library cell (build/ext)
-def test_planted_verilog_bug_fails_extracted_check(tmp_path):
+@pytest.mark.slow       # two ngspice runs on the extracted library cell
+def test_planted_verilog_bug_fails_extracted_check(th22_extracted, tmp_path):
     text = VERILOG_OUT.read_text()
     start = text.index("primitive nalto_udp_th22 ")
     end = text.index("endprimitive", start)
@@ -246,10 +253,10 @@ def test_planted_verilog_bug_fails_extracted_check(tmp_path):
     assert bad.read_text().startswith("// deliberate test bug:")
     same = _copy(tmp_path, "same.v", text)
 
-    vm_same, walk_same, res_same = _verilog_bench(TH22, same, tmp_path / "same")
+    vm_same, walk_same, res_same = _verilog_bench(TH22, same, tmp_path / "same", th22_extracted)
     assert res_same.passed, res_same.summary()
 
-    vm_bad, walk_bad, res_bad = _verilog_bench(TH22, bad, tmp_path / "bad")
+    vm_bad, walk_bad, res_bad = _verilog_bench(TH22, bad, tmp_path / "bad", th22_extracted)
     assert vm_bad.table[((1, 0), 1)] == 0 and vm_same.table[((1, 0), 1)] == 1
     assert [v for v, _, _ in walk_bad] == [v for v, _, _ in walk_same]
     assert not res_bad.passed and len(res_bad.mismatches) >= 1
