@@ -69,7 +69,10 @@ def _touch(a, b):
     return (dx < 0 and dy <= 0) or (dx <= 0 and dy < 0)
 
 
-PDN_M2_HALF = 145  # nm: half the Metal2 pad of the platform's rail via stack (measured in a routed block)
+# nm: half the Metal2 pad of the platform's rail via stack: the rail via cells
+# (VIA_Via1_*, VIA_via1_2_*) are 290 nm high in the merged GDS that `make pnr`
+# wrote on 2026-12-17 from the sources of commit 332ecf2
+PDN_M2_HALF = 145
 ACCESS_RUN = 215  # nm, see Grid.access_run
 # nm: a Via1 on a pin reaches a Via2 on the next Metal3 track (pitch 0.48 um,
 # make_tracks.tcl) in a straight Metal2 run, plus that Via2's Metal2 pad
