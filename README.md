@@ -3,7 +3,8 @@
 A NULL Convention Logic (NCL) threshold-gate standard-cell library for IHP
 SG13G2, and the measurements that choose its CMOS style. Cells are drawn by our
 own gdstk code, checked with the kit's own DRC and LVS decks, extracted with
-Magic and simulated with ngspice against one Python model of the gates.
+Magic and simulated with ngspice against the library's Verilog view, which
+Icarus proves equal to one Python model of the gates.
 
 ## Set-up and use
 
@@ -27,7 +28,8 @@ line of this table names the run that made its figure:
 
 | figure | value | run |
 |---|---|---|
-| `make test`, clean clone, two cores | 39 min 27 s, 834 passed | `make ci-time` on e4bd7af, 2026-12-17 |
+| `make test`, clean clone, two cores | 36.2 min, 897 passed | `make ci-time` on 40db59a, 2026-12-17 |
+| the same, earlier sources | 39 min 27 s, 834 passed | `make ci-time` on e4bd7af, 2026-12-17 |
 | the same, earlier sources | 47.3 min | `make ci-time` on 758c80a, 2026-12-17 |
 | the same, earlier sources | 41.2 min | `make ci-time` on f3bf82c, 2026-12-17 |
 | the same, before the Metal1-only engine | 23.4 min | `make ci-time` on 4afa73d, 2026-12-17 |
@@ -47,7 +49,7 @@ XOR), the kit's cells beside them in the style comparison, the dyn
 references and undersized-keeper variants, the benches (the ring's
 DATA-to-DATA time over five intervals and its rate, the completion tree's
 ceil(log4 n) levels), the blocks, every planted fault with the cells it
-must be planted in (the two LVS-only damages included), the promises of
+must be planted in (the LVS-only damages included), the promises of
 the method and the views (set and hold equations derived from the
 thresholds, the schematic written without the layout, the 90 nm context,
 the statetable, the specify blocks, OpenSTA reading the Liberty), the next
