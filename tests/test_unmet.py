@@ -131,7 +131,7 @@ def test_brief_holds_the_promises_beyond_the_cells():
     assert set(nxt["cells"]) == {"nalto_casym_1", "nalto_mutex_1", "nalto_hs4ph_1"}
     assert set(BRIEF["promises"]) == {"set_hold_equations", "schematic_independent", "context_90nm",
                                       "liberty_statetable", "verilog_specify",
-                                      "opensta_reads_liberty"}
+                                      "opensta_reads_liberty", "patches_not_switches"}
     kit = BRIEF["references"]["kit"]
     assert kit["cells"] == ["sg13g2_or2_1", "sg13g2_or3_1", "sg13g2_and3_1", "sg13g2_and4_1"]
     assert kit["load_ff"] == 10
@@ -243,6 +243,7 @@ NEW_ITEMS = [
     ("views/statetable", ("liberty_statetable", "promise")),
     ("views/specify", ("verilog_specify", "promise")),
     ("views/opensta", ("opensta_reads_liberty", "promise")),
+    ("words/no_fault_switches", ("patches_not_switches", "promise")),
     ("compare/sg13g2_or2_1_typ", ("sg13g2_or2_1", "compare_typ")),
     ("compare/sg13g2_and4_1_slow", ("sg13g2_and4_1", "compare_slow")),
     (("compare/sg13g2_or3_1_typ", "load_ff"), ("sg13g2_or3_1", "compare_typ")),

@@ -24,6 +24,11 @@ BORROWED = re.compile(r"\bissues?\b|\bbrief's\b|\bmission", re.IGNORECASE)
 FIGURE = re.compile(r"\b\d+(?:\.\d+)?\s?(?:min|s|ms|us|ns|ps|%|fJ|pJ|uW|nW|mW|MHz|GHz|h|"
                     r"CPU-seconds|CPU-minutes)(?![A-Za-z0-9])")
 RUN = re.compile(r"\bmake [a-z]|python -m ")
+# Switches of the product whose only purpose is a planted fault (the faults
+# must be patches on copies instead): a known list, each a row of the unmet
+# list until it is gone.
+FAULT_SWITCHES = re.compile(r"udp_override|NOHOLD_TH22N|\bfaults=|plant_kit_copy|--control\b|"
+                            r"--no-stress|NALTO_CI_TIME|NALTO_BUILD")
 
 
 def tracked_text_files(root=ROOT):
@@ -60,6 +65,28 @@ def test_no_reference_document_by_file_name_or_path(texts):
 
 def test_no_borrowed_authority(texts):
     assert hits(BORROWED, texts) == []
+
+
+def product_switch_hits(texts) -> list:
+    """FAULT_SWITCHES in the product (nalto/, the Makefile, .ci/)."""
+    return hits(FAULT_SWITCHES, {f: x for f, x in texts.items()
+                                 if f.startswith(("nalto/", ".ci/")) or f == "Makefile"})
+
+
+def test_fault_switches_in_the_product_are_recorded(texts):
+    """Records (for the unmet list) the switches of the product that exist
+    only to plant a fault; while any is left the promise is a row of the
+    list, not a CI failure. The scan itself must have read the product."""
+    from nalto.results import record
+    assert sum(f.startswith("nalto/") for f in texts) > 40
+    found = product_switch_hits(texts)
+    record("words", "no_fault_switches", not found,
+           f"{len(found)} lines: " + "; ".join(h.split(": ", 1)[0] for h in found))
+    # a planted copy of a product line with a switch is seen
+    # deliberate test bug in a copy: a fault switch added to a product file; the scan must see it
+    assert product_switch_hits({"nalto/x.py": 'ap.add_argument("--no-stress")\n'}) == \
+        ['nalto/x.py:1: ap.add_argument("--no-stress")']
+    assert product_switch_hits({"tests/x.py": 'NALTO_BUILD\n'}) == []
 
 
 def test_every_figure_line_of_the_readme_names_its_run(texts):

@@ -69,7 +69,7 @@ with a one-line message.
 
 The committed `reports/unmet.md` is the list on the state that `make
 library`, then `make test`, then `make ci-time` leave; its run line names
-the commit. It holds 61 items:
+the commit. It holds 62 items:
 - 15 library cells wired in Metal2 (the channel router's; the 14 cells of
   the Metal1-only engine have none);
 - 11 library cells not laid out (one row each; their 23 other checks and
@@ -82,6 +82,10 @@ the commit. It holds 61 items:
   have no cell to be planted in (2 rows);
 - the three LVS-only damages (W and L one grid step past the tolerance, two
   ports swapped), not yet in the damage harness (3 rows);
+- the switches of the product that exist only to plant a fault
+  (`--no-stress`, `NOHOLD_TH22N` and `faults=`, `plant_kit_copy` and
+  `--control`, `udp_override`, `NALTO_CI_TIME`, `NALTO_BUILD`), which are
+  to become patches on copies (1 row, recorded by `tests/test_words.py`);
 - the next release: 18 cells not laid out (15 `dif` gates, the asymmetric
   C-element, the mutex, the four-phase controller);
 - both blocks, placed below the utilisation target of `brief.yaml` with
