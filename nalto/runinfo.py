@@ -6,8 +6,8 @@ Every measured report (reports/*.md written by a run) carries one line
     Run: `<command>` on <YYYY-MM-DD>, sources of commit <hash>.
 
 with "with uncommitted changes" added when tracked sources other than
-reports/ and the README differ from that commit (the same sources the
-two-core CI time is bound to, nalto.unmet.NOT_SOURCES). A report's
+reports/ and the README differ from that commit (NOT_SOURCES, the same
+sources the two-core CI time is bound to). A report's
 staleness check leaves this line out (strip_run)."""
 import datetime
 import subprocess
@@ -15,7 +15,8 @@ import subprocess
 from nalto.paths import ROOT
 
 RUN_PREFIX = "Run: "
-NOT_SOURCES = ("reports", "README.md")
+# what a run's sources leave out (also the CI time's, nalto.unmet.source_digest)
+NOT_SOURCES = ("reports/", "README.md")
 
 
 def _git(*args, root=ROOT):

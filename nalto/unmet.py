@@ -26,14 +26,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from nalto.paths import BUILD, REPORTS, ROOT, NaltoError
-from nalto.runinfo import run_line
+from nalto.runinfo import NOT_SOURCES, run_line
 from nalto.results import gds_digest, load, results_dir
 
 BRIEF = ROOT / "brief.yaml"
 REPORT = REPORTS / "unmet.md"
 CI_TIME = REPORTS / "ci_time.json"
-# what the CI time depends on: every tracked file but the reports and the README
-NOT_SOURCES = ("reports/", "README.md")
 
 
 @dataclass(frozen=True)

@@ -311,8 +311,7 @@ def test_liberty_structure(prepared):
         for c in CELLS:
             g = parse_cell(c).gate
             model = GateModel(g)
-            block = text[text.index(f"cell ({c})"):]
-            block = block[:block.index("\n  }\n")]
+            block = _block(text, c)
             assert f'state_function : "{"!IQ" if g.inverted else "IQ"}"' in block
             assert 'internal_node : "IQ"' in block
             assert block.count("leakage_power ()") == len(ch.reachable(model))

@@ -42,14 +42,14 @@ def check_cell(cell: str, corners=CORNERS, drc=None, verilog=VERILOG_OUT) -> dic
     drc_many); without it the cell and its abutment array get a kit DRC
     run each. `verilog`: the Verilog file whose module of the cell the
     extracted netlist is compared with (default: the committed view)."""
-    from nalto.char.bench import energy_vector, make_walk, model_for, run_bench
+    from nalto.char.bench import make_walk, model_for, run_bench
     from nalto.logic.gates import parse_cell
     from nalto.results import gds_digest
     from nalto.verify.abutment import build_abutment_array
     from nalto.verify.drc import run_drc
     from nalto.verify.extract import extract
     from nalto.verify.lvs import run_lvs
-    from nalto.views.vsim import verilog_next_z
+    from nalto.views.vsim import NotInVerilogRun, verilog_next_z
 
     gds, cdl = GDS_DIR / f"{cell}.gds", CDL_DIR / f"{cell}.cdl"
     for f in (gds, cdl):
@@ -85,33 +85,35 @@ def check_cell(cell: str, corners=CORNERS, drc=None, verilog=VERILOG_OUT) -> dic
         # the Verilog's Z along the Python model's walk: the expected Z of every step
         vmodel = verilog_next_z(cell, verilog, RUN_DIR / "verilog_sim" / cell)
         walk = vmodel.walk(make_walk(inputs, next_z))
-        # the other lookups run_bench makes: the energy vector and its two DATA+NULL operations
-        zz = walk[0][2]
-        ev = energy_vector(inputs, vmodel, zz)
-        for vec in [ev, (0,) * len(inputs)] * 2 if ev is not None else []:
-            zz = vmodel(dict(zip(inputs, vec)), zz)
+        error = None
     except NaltoError as exc:
-        for c in corners:
-            record(f"sim_{c}", False, exc, seconds=None, model="verilog", verilog=str(verilog),
-                   verilog_steps=None, mismatches=None, tplh_ps=[], tphl_ps=[],
-                   energy_fj=None, stressed=[])
-        vmodel = None
-    if vmodel is not None:
+        vmodel, walk, error = None, None, exc
+
+    def bench(c):
+        try:
+            return run_bench(ext.path, ext.ports, inputs, vmodel, corner=c, cell=cell,
+                             driver="buf", walk=walk, run_dir=RUN_DIR / "bench" / f"{cell}_{c}")
+        except NotInVerilogRun as exc:      # the Verilog gives no value to compare with
+            return exc
+    if error is None:
         with ThreadPoolExecutor(max_workers=len(corners)) as pool:
-            futs = {c: pool.submit(run_bench, ext.path, ext.ports, inputs, vmodel, corner=c,
-                                   cell=cell, driver="buf", walk=walk,
-                                   run_dir=RUN_DIR / "bench" / f"{cell}_{c}")
-                    for c in corners}
-            for c, fut in futs.items():
-                b = fut.result()
-                record(f"sim_{c}", b.passed, b.log, seconds=round(b.seconds, 1),
-                       model="verilog", verilog=str(verilog), verilog_steps=vmodel.steps,
-                       mismatches=len(b.mismatches),
-                       tplh_ps=[round(x * 1e12, 1) for x in b.tplh],
-                       tphl_ps=[round(x * 1e12, 1) for x in b.tphl],
-                       energy_fj=(None if b.energy_per_op is None
-                                  else round(b.energy_per_op * 1e15, 2)),
-                       stressed=b.stressed)
+            benches = dict(zip(corners, pool.map(bench, corners)))
+    else:
+        benches = {c: error for c in corners}
+    for c, b in benches.items():
+        if isinstance(b, NaltoError):
+            record(f"sim_{c}", False, b, seconds=None, model="verilog", verilog=str(verilog),
+                   verilog_steps=None, mismatches=None, tplh_ps=[], tphl_ps=[], energy_fj=None,
+                   stressed=[])
+            continue
+        record(f"sim_{c}", b.passed, b.log, seconds=round(b.seconds, 1),
+               model="verilog", verilog=str(verilog), verilog_steps=vmodel.steps,
+               mismatches=len(b.mismatches),
+               tplh_ps=[round(x * 1e12, 1) for x in b.tplh],
+               tphl_ps=[round(x * 1e12, 1) for x in b.tphl],
+               energy_fj=(None if b.energy_per_op is None
+                          else round(b.energy_per_op * 1e15, 2)),
+               stressed=b.stressed)
     out["extracted"] = str(ext.path)
     out["seconds"] = round(time.monotonic() - t0, 1)
     out["passed"] = all(c["passed"] for c in out["checks"].values())

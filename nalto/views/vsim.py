@@ -156,6 +156,11 @@ def _one_line(text: str, last: bool = False, limit: int = 300) -> str:
     return line + (f" (+{len(lines) - 1} other lines)" if len(lines) > 1 else "")
 
 
+class NotInVerilogRun(NaltoError):
+    """A (vector, previous Z) pair the Icarus run of the Verilog never
+    reached: the Verilog gives no value to compare with."""
+
+
 class VerilogNextZ:
     """next_z(inputs, z_prev) read from an Icarus run of one cell's module:
     a lookup in {(input vector tuple over `inputs`, z_prev): Z} as the
@@ -179,7 +184,7 @@ class VerilogNextZ:
         key = (vec, int(z_prev))
         if key not in self.table:
             pins = " ".join(f"{p}={b}" for p, b in zip(self.inputs, vec))
-            raise NaltoError(f"{self.cell}: the Icarus run of {self.verilog} never reached "
+            raise NotInVerilogRun(f"{self.cell}: the Icarus run of {self.verilog} never reached "
                              f"inputs {pins} with previous Z={int(z_prev)}; no Verilog value "
                              f"to compare with")
         return self.table[key]
