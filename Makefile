@@ -32,7 +32,7 @@ library: $(STAMP)
 	$(PY) -m nalto.layout.kit_conventions
 	$(PY) -m nalto.schematic.counts
 	$(PY) -m nalto.flow.build
-	$(PY) -m nalto.verify.kitxor --control
+	$(PY) -m nalto.verify.kitxor
 	$(PY) -m nalto.flow.check
 	$(PY) -m nalto.flow.report
 	$(PY) -m nalto.verify.damage --markdown reports/damage.md
@@ -62,7 +62,7 @@ cells: $(STAMP)
 	$(PY) -m nalto.flow.cells --run --set all --jobs $(JOBS)
 
 kitxor: $(STAMP)
-	$(PY) -m nalto.verify.kitxor --control $(CELL)
+	$(PY) -m nalto.verify.kitxor $(CELL)
 
 pnr: $(STAMP)
 	$(PY) -m nalto.flow.pnr

@@ -7,7 +7,7 @@ import shutil
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILD = Path(os.environ.get("NALTO_BUILD", ROOT / "build"))
+BUILD = ROOT / "build"
 REPORTS = ROOT / "reports"
 VIEWS = ROOT / "views"
 

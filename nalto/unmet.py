@@ -4,14 +4,13 @@
     python -m nalto.unmet --release    the same; refuse (exit 1) while it holds a row,
                                        else pack the views into build/release/
 
-The evidence is what the checks record in the build folder (NALTO_BUILD,
-default build/): build/cells/<cell>.json and build/gds (layout),
+The evidence is what the checks record in the build folder (build/):
+build/cells/<cell>.json and build/gds (layout),
 build/checks/<cell>.json (kit DRC, LVS, extracted simulation) and
 build/results/<kind>/<name>.json (nalto.results: pin access, views, style
 comparison, benches, blocks, damage). A result about a cell counts only
 while the cell's GDS has the digest recorded with it. The two-core CI time
-is read from reports/ci_time.json (`make ci-time`; NALTO_CI_TIME overrides
-the path) and counts only while the sources it was measured on are the
+is read from reports/ci_time.json (`make ci-time`) and counts only while the sources it was measured on are the
 current ones. No list of missing cells kept in the sources is read.
 
 The list is empty only when every item of the brief has passed. A cell that
@@ -19,7 +18,6 @@ is not laid out is one row: every other check of that cell waits on it."""
 import argparse
 import hashlib
 import json
-import os
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -194,11 +192,12 @@ def fault_rows(ev: Evidence, fault: dict, lib_cells, laid_out) -> list:
         bound = None if cell == "views" else cell
         if ev.result(kind, f"{cell}.na", "", cell=bound) is None:    # nothing to hit
             continue
-        for check in fault["checks"]:
+        for check in fault["checks"] + fault.get("passes", []):
             reason = ev.result(kind, f"{cell}.{check.replace(':', '_')}",
                                "python -m nalto.verify.damage and make test", cell=bound)
             if reason:
-                out.append(Row(cell, f"fault {fault['damage']} by {check}", reason))
+                how = "by" if check in fault["checks"] else "passes"
+                out.append(Row(cell, f"fault {fault['damage']} {how} {check}", reason))
     return out
 
 
@@ -217,11 +216,11 @@ def source_digest(root=ROOT) -> str:
     return h.hexdigest()[:16]
 
 
-def figure_rows(ev: Evidence, figures: dict, root=ROOT) -> list:
+def figure_rows(ev: Evidence, figures: dict, root=ROOT, ci_time=CI_TIME) -> list:
     out = []
     spec = figures.get("ci_two_core_minutes")
     if spec:
-        path = Path(os.environ.get("NALTO_CI_TIME", CI_TIME))
+        path = Path(ci_time)
         rec = _json(path)
         if rec is None:
             why = f"not measured: no {path.name} (run {spec['by']})"
@@ -315,8 +314,10 @@ def next_release_cells(brief) -> list:
              for g in brief["library"]["gates"]] + list(nxt.get("cells", {})))
 
 
-def evaluate(brief=None, build=None, root=ROOT) -> list:
-    """Every unmet item of the brief as a Row, in brief order."""
+def evaluate(brief=None, build=None, root=ROOT, ci_time=CI_TIME) -> list:
+    """Every unmet item of the brief as a Row, in brief order; the evidence
+    from the build folder `build` (default build/) and the CI time from
+    `ci_time` (default reports/ci_time.json)."""
     brief = brief or load_brief()
     ev = Evidence(build)
     lib_cells = library_cells(brief)
@@ -357,7 +358,7 @@ def evaluate(brief=None, build=None, root=ROOT) -> list:
     for cell in next_release_cells(brief):
         rows += [Row(r.subject, f"next release: {r.item}", r.reason)
                  for r in cell_rows(ev, cell, checks)]
-    rows += figure_rows(ev, brief.get("figures", {}), root)
+    rows += figure_rows(ev, brief.get("figures", {}), root, ci_time)
     return rows
 
 

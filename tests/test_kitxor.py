@@ -7,12 +7,13 @@ import pytest
 
 from nalto.paths import BUILD, NaltoError, stdcell
 from nalto.verify import kitxor
+from patches.kit_copy import KIT_CELL, NAME, plant_kit_copy
 
 WORK = BUILD / "test_kitxor" / str(os.getpid())
 
 
 def _copy(tmp_name, **kw):
-    return kitxor.plant_kit_copy(out_dir=WORK / tmp_name, **kw)
+    return plant_kit_copy(WORK / tmp_name, **kw)
 
 
 @pytest.mark.slow       # builds the library (shared with the other tests in a session)
@@ -31,8 +32,8 @@ def test_library_cells_differ_from_every_kit_cell(build):
 def test_planted_kit_copy_is_equal(mirror):
     gds = _copy(f"mirror{mirror}", mirror=mirror)
     r = kitxor.compare_gds(gds)
-    assert r.cell == kitxor.CONTROL_NAME
-    assert kitxor.CONTROL_KIT_CELL in r.equal
+    assert r.cell == NAME
+    assert KIT_CELL in r.equal
     assert r.min_xor_um2 == 0
     assert r.verdict.startswith("EQUAL")
 
@@ -50,7 +51,7 @@ def test_one_shape_removed_is_distinct():
     ly.write(str(gds))
     r = kitxor.compare_gds(gds)
     assert not r.equal and r.min_xor_um2 > 0
-    assert r.nearest == kitxor.CONTROL_KIT_CELL
+    assert r.nearest == KIT_CELL
 
 
 def test_cli_fails_on_planted_copy(capsys):

@@ -5,12 +5,16 @@ the module go side by side."""
 import copy
 import os
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from nalto.char import ring as R
 from nalto.paths import BUILD, pdk_root, require_tool
+from patches.ring_deck import with_register_replaced
+
+PATCHES = Path(__file__).parent / "patches"
 
 WORK = BUILD / "test_ring" / str(os.getpid())
 
@@ -45,14 +49,6 @@ def test_ring_netlist_structure():
     assert len(probes) == n_reg + R.STAGES
 
 
-def test_fault_only_replaces_registers_that_reset_to_null():
-    from nalto.paths import NaltoError
-    cells = R.ring_cells("st")
-    nets = {c: R.CellNet(c, R.CDL_DIR / f"{c}.spice", "schematic") for c in cells}
-    with pytest.raises(NaltoError):
-        R.build_ring(nets, "st", faults={"r0b0r1": "nohold"})    # a TH22d
-
-
 def test_hold_plan_keeps_data_without_all_null():
     from nalto.logic.model import GateModel
     for g in ("th22", "th23w2", "th44", "thxor0", "th24comp"):
@@ -72,9 +68,10 @@ def sims():
     for c in keep_cells:
         write_cdl(c)
     good = R.ring_run("st", "typ", nets, root=WORK, tstop=40e-9)
-    # rail 1 of bit 0 in stage 1 (it carries the token's 1) becomes an AND: no hold
-    broken = R.ring_run("st", "typ", nets, faults={"r1b0r1": "nohold"}, tag="_nohold", root=WORK,
-                        tstop=40e-9)
+    # a copy of the run: rail 1 of bit 0 in stage 1 (it carries the token's 1)
+    # becomes an AND, a TH22n with no hold
+    broken = with_register_replaced(good, "r1b0r1", PATCHES / "ring_nohold_th22n.sp", "_nohold")
+    assert "nohold_th22n" in (broken.run_dir / "deck.cir").read_text()
     keep = R.keeper_run(keep_cells, "slow", root=WORK)
     done = R.execute_all([good, broken, keep])
     yield {"good": done[0], "broken": done[1], "keep": done[2], "keep_cells": keep_cells}

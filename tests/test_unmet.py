@@ -6,6 +6,7 @@ that each figure fails just past its limit, and that a build where every
 item passed gives an empty list and lets `make release` through."""
 import json
 import os
+import shutil
 import subprocess
 
 import gdstk
@@ -82,7 +83,7 @@ def plant_all_passed(build, ci_json, metal2=()):
             record("bench", n, True, build=build, **facts)
     for f in BRIEF["faults"]:
         for c in unmet._fault_cells(f, lib):
-            for check in f["checks"]:
+            for check in f["checks"] + f.get("passes", []):
                 record(f"damage/{f['damage']}", f"{c}.{check.replace(':', '_')}", True,
                        cells=[] if c == "views" else [c], build=build)
     ci_json.write_text(json.dumps({"seconds": 3000.0, "cores": 2, "passed": True,
@@ -90,15 +91,16 @@ def plant_all_passed(build, ci_json, metal2=()):
 
 
 @pytest.fixture
-def planted(tmp_path, monkeypatch):
+def planted(tmp_path):
     build, ci = tmp_path / "build", tmp_path / "ci_time.json"
     plant_all_passed(build, ci)
-    monkeypatch.setenv("NALTO_CI_TIME", str(ci))
     return build, ci
 
 
 def _rows(build):
-    return unmet.evaluate(BRIEF, build)
+    """The list for the build folder `build`, with the CI time read from
+    ci_time.json beside it (absent: not measured)."""
+    return unmet.evaluate(BRIEF, build, ci_time=build.parent / "ci_time.json")
 
 
 # ------------------------------------------------------------------ the brief
@@ -148,8 +150,7 @@ def test_brief_holds_the_promises_beyond_the_cells():
 
 # ------------------------------------------------------------------ the list
 
-def test_empty_build_lists_every_cell_and_the_cell_specific_faults(tmp_path, monkeypatch):
-    monkeypatch.setenv("NALTO_CI_TIME", str(tmp_path / "none.json"))
+def test_empty_build_lists_every_cell_and_the_cell_specific_faults(tmp_path):
     rows = _rows(tmp_path / "build")
     layout = {r.subject for r in rows if r.item == "layout"}
     assert set(unmet.library_cells(BRIEF)) <= layout
@@ -196,10 +197,9 @@ def test_a_result_on_another_layout_does_not_count(planted):
     assert (cell, "layout") in items       # build/cells was written for the old GDS
 
 
-def test_metal2_in_a_cell_is_a_row(tmp_path, monkeypatch):
+def test_metal2_in_a_cell_is_a_row(tmp_path):
     cell = "nalto_th12_st_1"
-    plant_all_passed(tmp_path / "build", tmp_path / "ci.json", metal2=[cell])
-    monkeypatch.setenv("NALTO_CI_TIME", str(tmp_path / "ci.json"))
+    plant_all_passed(tmp_path / "build", tmp_path / "ci_time.json", metal2=[cell])
     rows = _rows(tmp_path / "build")
     assert [(r.subject, r.item) for r in rows] == [(cell, "metal1_only")]
     assert "Metal2" in rows[0].reason
@@ -322,8 +322,7 @@ def test_a_generic_fault_on_no_cell_is_one_row(planted):
     assert "not planted" in rows[0].reason
 
 
-def test_next_release_cells_are_rows_on_an_empty_build(tmp_path, monkeypatch):
-    monkeypatch.setenv("NALTO_CI_TIME", str(tmp_path / "none.json"))
+def test_next_release_cells_are_rows_on_an_empty_build(tmp_path):
     rows = _rows(tmp_path / "build")
     nxt = {r.subject for r in rows if r.item == "next release: layout"}
     assert nxt == set(unmet.next_release_cells(BRIEF))
@@ -353,16 +352,31 @@ def test_not_applicable_damage_counts_as_met(planted):
 # ------------------------------------------------------------------ make
 
 def _make(target, build, ci, out):
-    env = {**os.environ, "NALTO_BUILD": str(build), "NALTO_CI_TIME": str(ci)}
-    return subprocess.run(["make", "-s", target, f"UNMET_OUT={out}"], cwd=ROOT, env=env,
-                          capture_output=True, text=True)
+    """`make <target>` in a copy of the repository (its tracked files, times
+    kept) whose build folder is a copy of `build` and whose
+    reports/ci_time.json is `ci`; the Python environment is this one's."""
+    repo = out.parent / "repo"
+    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True,
+                           check=True).stdout.split("\n")
+    for f in filter(None, files):
+        if (ROOT / f).is_file():
+            (repo / f).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(ROOT / f, repo / f)
+    subprocess.run(["git", "init", "-q"], cwd=repo, check=True)
+    subprocess.run(["git", "add", "-f", "-A"], cwd=repo, check=True)
+    shutil.copytree(build, repo / "build")
+    (repo / "build" / "venv").symlink_to(ROOT / "build" / "venv")
+    shutil.copy2(ci, repo / "reports" / "ci_time.json")
+    r = subprocess.run(["make", "-s", target, f"UNMET_OUT={out}"], cwd=repo,
+                       capture_output=True, text=True)
+    return r, repo / "build"
 
 
 def test_make_release_goes_through_when_all_passed(planted, tmp_path):
     build, ci = planted
-    r = _make("release", build, ci, tmp_path / "unmet.md")
+    r, built = _make("release", build, ci, tmp_path / "unmet.md")
     assert r.returncode == 0, r.stdout + r.stderr
-    assert (build / "release" / "nalto-views.tar.gz").stat().st_size > 1000
+    assert (built / "release" / "nalto-views.tar.gz").stat().st_size > 1000
     assert "0 items" in r.stdout
 
 
@@ -370,10 +384,10 @@ def test_make_release_refuses_with_one_row(planted, tmp_path):
     build, ci = planted
     record("pin_access", "nalto_th22_st_1", False, "no access to pin(s) B",
            cells=["nalto_th22_st_1"], build=build)
-    r = _make("release", build, ci, tmp_path / "unmet.md")
+    r, built = _make("release", build, ci, tmp_path / "unmet.md")
     assert r.returncode != 0
     assert any(ln.startswith("release refused: 1 unmet items") for ln in r.stderr.splitlines())
-    assert not (build / "release").exists()
+    assert not (built / "release").exists()
     assert "| nalto_th22_st_1 | pin_access | failed: no access to pin(s) B |" in \
         (tmp_path / "unmet.md").read_text()
 

@@ -196,6 +196,21 @@ def test_netgen_lvs_pass_and_property_fail(kit):
     assert not res.passed and "property errors" in res.verdict
 
 
+@pytest.mark.parametrize("w, passes", [("740.00n", True), ("740.0004n", True),
+                                       ("745.00n", False), ("735.00n", False)])
+def test_netgen_holds_w_to_the_deck_tolerance(kit, w, passes):
+    """One 5 nm grid step on the kit inverter's 740 nm NMOS (0.7 %) is within
+    the kit's Netgen set-up (1 %) but past the project's (the KLayout deck's
+    relative 1e-6); 0.4 pm (5e-7) is inside it."""
+    ref = write_kit_spice(INV, WORK)
+    assert ref.read_text().count("w=740.00n") == 1
+    ext = extract(kit[INV], INV, out=WORK / "inv_lvs.spice", lvs=True)
+    copy = WORK / f"inv_w{w}.ref.spice"
+    copy.write_text(ref.read_text().replace("w=740.00n", f"w={w}"))
+    res = netgen_lvs(ext.path, copy, INV, run_dir=WORK / f"netgen_w{w}")
+    assert res.passed == passes, res.summary()
+
+
 # ------------------------------------------------------------------ extraction
 
 def test_extract_kit_and2(kit):

@@ -22,6 +22,7 @@ from nalto.views import regen
 from nalto.views import tools
 from nalto.views import verilog as vmod
 from nalto.views.vsim import run_icarus, sequence
+from patches.verilog_udp import with_udp_rows
 
 WORK = BUILD / "test_views"
 COMMITTED = regen.view_files(VIEWS)
@@ -443,7 +444,8 @@ def test_verilog_swapped_inputs_are_caught(tmp_path):
     c = "nalto_th23w2_st_1"
     rows = [([lhs[1], lhs[0]] + lhs[2:], cur, nxt) for lhs, cur, nxt in vmod.udp_rows("th23w2")]
     f = tmp_path / "swapped.v"
-    f.write_text(vmod.verilog_text([c], udp_override={"th23w2": rows}))
+    f.write_text(with_udp_rows(vmod.verilog_text([c]), "th23w2", rows, "TH23w2 inputs A and B "
+                               "swapped in its UDP (A carries the weight 2)"))
     mm = run_icarus(f, c, work=tmp_path / "w")
     caught = bool(mm) and mm[0].startswith("MISMATCH")
     for style in ("st", "nst", "sst"):       # one UDP per gate, shared by its styles
@@ -481,7 +483,8 @@ def test_verilog_every_wrong_row_is_caught(tmp_path, gate):
             bad = list(rows)
             bad[k] = (lhs, cur, wrong)
             f = tmp_path / f"bad_{k}_{wrong}.v"
-            f.write_text(vmod.verilog_text([c], udp_override={gate: bad}))
+            f.write_text(with_udp_rows(vmod.verilog_text([c]), gate, bad,
+                                       f"{gate} UDP row {k} {lhs} gives {wrong}"))
             mm = run_icarus(f, c, seq, work=tmp_path / f"w_{k}_{wrong}")
             assert mm, f"{gate}: row {k} {lhs} -> {wrong} not caught"
     assert caught >= len(rows)

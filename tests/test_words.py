@@ -24,9 +24,8 @@ BORROWED = re.compile(r"\bissues?\b|\bbrief's\b|\bmission", re.IGNORECASE)
 FIGURE = re.compile(r"\b\d+(?:\.\d+)?\s?(?:min|s|ms|us|ns|ps|%|fJ|pJ|uW|nW|mW|MHz|GHz|h|"
                     r"CPU-seconds|CPU-minutes)(?![A-Za-z0-9])")
 RUN = re.compile(r"\bmake [a-z]|python -m ")
-# Switches of the product whose only purpose is a planted fault (the faults
-# must be patches on copies instead): a known list, each a row of the unmet
-# list until it is gone.
+# Switches of the product whose only purpose was a planted fault (the faults
+# are patches on copies instead, tests/patches/): none may come back.
 FAULT_SWITCHES = re.compile(r"udp_override|NOHOLD_TH22N|\bfaults=|plant_kit_copy|--control\b|"
                             r"--no-stress|NALTO_CI_TIME|NALTO_BUILD")
 
@@ -73,20 +72,46 @@ def product_switch_hits(texts) -> list:
                                  if f.startswith(("nalto/", ".ci/")) or f == "Makefile"})
 
 
-def test_fault_switches_in_the_product_are_recorded(texts):
-    """Records (for the unmet list) the switches of the product that exist
-    only to plant a fault; while any is left the promise is a row of the
-    list, not a CI failure. The scan itself must have read the product."""
+def test_no_fault_switches_in_the_product(texts):
+    """No option, flag or environment variable of the product exists to plant
+    a fault: the tests plant through patches on copies (tests/patches/). The
+    result is recorded for the unmet list; a switch that is back fails here."""
     from nalto.results import record
     assert sum(f.startswith("nalto/") for f in texts) > 40
     found = product_switch_hits(texts)
     record("words", "no_fault_switches", not found,
            f"{len(found)} lines: " + "; ".join(h.split(": ", 1)[0] for h in found))
-    # a planted copy of a product line with a switch is seen
+    assert found == []
     # deliberate test bug in a copy: a fault switch added to a product file; the scan must see it
     assert product_switch_hits({"nalto/x.py": 'ap.add_argument("--no-stress")\n'}) == \
         ['nalto/x.py:1: ap.add_argument("--no-stress")']
+    assert product_switch_hits({"Makefile": "\t$(PY) -m nalto.verify.kitxor --control\n"})
     assert product_switch_hits({"tests/x.py": 'NALTO_BUILD\n'}) == []
+
+
+BUG_LINE = re.compile(r"^deliberate test bug: .+; .+ must fail", re.IGNORECASE)
+
+
+def patch_first_line(text: str) -> str:
+    """The first line of a patch file without its comment or docstring marks."""
+    return text.lstrip().lstrip('"*/# ').splitlines()[0] if text.strip() else ""
+
+
+def test_every_planted_patch_opens_with_its_bug_line(texts):
+    patches = {f: t for f, t in texts.items() if f.startswith("tests/patches/")}
+    assert len(patches) >= 5, sorted(patches)
+    assert [f for f, t in patches.items() if not BUG_LINE.match(patch_first_line(t))] == []
+
+
+@pytest.mark.parametrize("text, ok", [
+    ('"""Deliberate test bug: a wrong row; the Icarus walk must fail.\n"""', True),
+    ("* deliberate test bug: no hold; the ring check must fail\n.subckt x", True),
+    ("// deliberate test bug: x; the check must fail\n", True),
+    ('"""Helpers for the tests.\n\nDeliberate test bug: later; must fail"""', False),
+    ("* a TH22n with no hold\n", False), ("", False),
+])
+def test_bug_line_pattern(text, ok):
+    assert bool(BUG_LINE.match(patch_first_line(text))) == ok
 
 
 def test_every_figure_line_of_the_readme_names_its_run(texts):

@@ -42,7 +42,7 @@ kit sg13g2_buf_1 on its own supply; load 10 fF on Z. Corners: 'typ' mos_tt
 
 Usage:
     python -m nalto.char.bench <cell> [--spice=FILE] [--gate=G] [--corner=typ|slow]
-           [--driver=pwl|buf] [--slew=PS] [--no-stress] [--out=Z]
+           [--driver=pwl|buf] [--slew=PS] [--out=Z]
 
 <cell>'s netlist defaults to build/ext/<cell>.spice; the model is the NCL gate
 of the cell name (nalto.logic.model.GateModel) unless --gate names one of the
@@ -625,7 +625,6 @@ def main(argv=None) -> int:
     ap.add_argument("--slew", type=float, default=50.0, help="input 10-90%% slew, ps")
     ap.add_argument("--load", type=float, default=10.0, help="load on Z, fF")
     ap.add_argument("--out", default="Z", help="output pin name")
-    ap.add_argument("--no-stress", action="store_true")
     args = ap.parse_args(argv)
     try:
         gate = args.gate
@@ -639,7 +638,7 @@ def main(argv=None) -> int:
         _, ports, _, _ = read_subckt(spice, args.cell)
         res = run_bench(spice, ports, inputs, nz, corner=args.corner, cell=args.cell,
                         output=args.out, driver=args.driver, slew=args.slew * 1e-12,
-                        load=args.load * 1e-15, stress=not args.no_stress)
+                        load=args.load * 1e-15)
     except NaltoError as exc:
         print(f"BENCH ERROR: {exc}", file=sys.stderr)
         return 2

@@ -200,21 +200,6 @@ def subckt_text(net: CellNet, name: str = None):
     return text, ports, name
 
 
-NOHOLD_TH22N = """* TH22n with no hold: Z = A.B.not(RST) (an AND), for the broken-ring test
-.subckt nohold_th22n A B RST Z VDD VSS
-XP0 rstb RST VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
-XN0 rstb RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XP1 y A VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
-XP2 y B VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
-XP3 y rstb VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
-XN1 y A m1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XN2 m1 B m2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XN3 m2 rstb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XP4 Z y VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
-XN4 Z y VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-.ends"""
-
-
 class Deck:
     """Collects subckt definitions and instances for one ngspice run."""
 
@@ -265,18 +250,13 @@ def rail(k, b, r):
     return f"s{k}b{b}r{r}"
 
 
-def build_ring(style_nets: dict, style: str, faults: dict = None, stages=STAGES, bits=BITS,
-               token=TOKEN):
-    """Deck body of the ring: (Deck, probe nets). faults maps a register
-    instance name (e.g. 'r1b0r1') to 'nohold' (the TH22n replaced by an AND)."""
-    faults = faults or {}
+def build_ring(style_nets: dict, style: str, stages=STAGES, bits=BITS, token=TOKEN):
+    """Deck body of the ring: (Deck, probe nets)."""
     d = Deck()
     th22n = d.use(style_nets[cell_name("th22n", style)])
     th22d = d.use(style_nets[cell_name("th22d", style)])
     th12b = d.use(style_nets[cell_name("th12b", style)])
     th44 = d.use(style_nets[cell_name("th44", style)])
-    if faults:
-        d.define("nohold", NOHOLD_TH22N, ["A", "B", "RST", "Z", "VDD", "VSS"], "nohold_th22n")
     wires = []
     for k in range(stages):
         prev, nxt = (k - 1) % stages, (k + 1) % stages
@@ -284,10 +264,6 @@ def build_ring(style_nets: dict, style: str, faults: dict = None, stages=STAGES,
             for r in (0, 1):
                 iname = f"r{k}b{b}r{r}"
                 key = th22d if (k == 0 and token[b] == r) else th22n
-                if iname in faults:
-                    if key != th22n:
-                        raise NaltoError(f"fault {iname}: only TH22n registers can be replaced")
-                    key = "nohold"
                 d.inst(iname, key, {"A": rail(prev, b, r), "B": f"ko{nxt}", "RST": "rst",
                                     "Z": rail(k, b, r)})
                 wires.append(rail(k, b, r))
@@ -411,9 +387,9 @@ class RingResult:
         return s + "".join(f"\n  {p}" for p in self.problems[:12])
 
 
-def ring_run(style, corner, nets, faults=None, tag="", tstop=None, root=None) -> Run:
+def ring_run(style, corner, nets, tag="", tstop=None, root=None) -> Run:
     c = get_corner(corner)
-    deck, probes = build_ring(nets, style, faults)
+    deck, probes = build_ring(nets, style)
     name = f"ring_{style}_{c.name}{tag}"
     run = Run(name, Path(root or RING_DIR) / name, probes, tstop or TSTOP[c.name])
     rst = [(0, c.vdd), (RESET_TIME, c.vdd), (RESET_TIME + EDGE, 0)]

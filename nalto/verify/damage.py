@@ -25,6 +25,20 @@ damage has nothing to hit is reported "not applicable" with the reason.
                    is split so that PMOS is cut off from the rest of the hold0
                    network: kit LVS must FAIL and the bench at typ must fail.
 
+LVS alone must catch these (kit DRC passes on the copy, kit LVS fails it for
+the reason named):
+- lvs_width_step   (every cell) one transistor's W one 5 nm grid step wider:
+                   an Activ edge moved over its gate, source and drain.
+- lvs_length_step  (every cell) one transistor's L one grid step longer: a
+                   GatPoly edge moved over its gate and end caps.
+- lvs_ports_swapped (every cell) A and Z swapped in the .SUBCKT line of a
+                   copy of the cell's CDL; the cell is bound on a sheet as a
+                   block binds it (sheet.lvs_sheet with bound=True).
+- lvs_ports_unequal (cells whose inputs differ) two inputs of different
+                   weight swapped in the .SUBCKT line, bound the same way.
+- lvs_tol_*        (one cell) a schematic copy with one W or L off by half the
+                   LVS tolerance (kit LVS must pass) or twice it (must fail).
+
 Kit DRC and kit LVS run on every copy and every undamaged cell, over check
 sheets (many layouts on one sheet, one kit run: DRC violations are given to
 the layout whose cell holds them, LVS runs in deep mode with one schematic
@@ -40,6 +54,7 @@ cell x check x caught and the wall time; exits 1 if any damage is not caught
 (or an undamaged cell fails a check: then the control proves nothing), 2 on
 errors.
 """
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -583,13 +598,434 @@ def damage_hold0_cut(layout, cell) -> str:
     raise NotApplicable("; ".join(why))
 
 
+# ---------------------------------------------------------------- LVS-only damages
+# One transistor one manufacturing-grid step off in W or L: the layout copy
+# stays clean in kit DRC (the changed shapes are held to every rule they
+# touch before the copy is written; kit DRC on the copy is the proof), so
+# LVS alone must catch it.
+
+PSD = (14, 0)
+
+
+def _rule_nm(name: str) -> int:
+    from nalto.layout.rules import rule
+    return round(rule(name) * 1000)
+
+
+def _gate_boxes(con: Connectivity):
+    """[(transistor, gate box)] of the rectangular gates, left to right, bottom to top."""
+    out = []
+    for t in con.transistors:
+        b = t.gate.bbox()
+        if t.gate.area() == b.area() and t.poly >= 0:
+            out.append((t, b))
+    return sorted(out, key=lambda tb: (tb[1].left, tb[1].bottom))
+
+
+def _past_tolerance(param: str, old_nm: int, new_nm: int) -> str:
+    """How far a size change lies past the LVS tolerance on `param`."""
+    from nalto.verify.lvs import mos_tolerance
+    tol = mos_tolerance()[param]
+    limit = max(tol["absolute"] * 1000, tol["relative"] * old_nm)
+    return (f"{(new_nm - old_nm) / old_nm:+.2%}, {abs(new_nm - old_nm) / limit:.0f} times the "
+            f"LVS tolerance")
+
+
+def _device_words(con: Connectivity, t: Transistor, kind: str) -> str:
+    def name(node):
+        root = con.net(node)
+        return con.names.get(root, "an inner node")
+    sd = sorted(name(("diff", d)) for d in t.diffs)
+    return f"{kind} gated by {name(('poly', t.poly))} between {' and '.join(sd)}"
+
+
+def damage_width_step(layout, cell) -> str:
+    """Move the Activ edge of one transistor outward by one grid step over
+    the gate and its source and drain, each to the row's end or, where
+    another gate shares it, to Act.c past the gate (no new Activ edge faces
+    the gate closer than Act.c or another gate's poly closer than Gat.d):
+    its W grows by GRID_NM, every other gate stays as it was."""
+    import klayout.db as db
+    if round(layout.dbu * 1000) != 1:
+        raise NaltoError(f"{cell.name}: database unit {layout.dbu} um, expected 0.001")
+    con = Connectivity(layout, cell)
+    act = _region(layout, cell, ACTIV).merged()
+    poly = _region(layout, cell, GATPOLY).merged()
+    cont = _region(layout, cell, CONT)
+    cont_on_poly = cont.not_interacting(act)
+    nwell = _region(layout, cell, NWELL).merged()
+    psd = _region(layout, cell, PSD).merged()
+    step = GRID_NM
+    act_b, act_c, gat_c, gat_d = _rule_nm("Act.b"), _rule_nm("Act.c"), _rule_nm("Gat.c"), _rule_nm("Gat.d")
+    cnt_e, nw_c, psd_i = _rule_nm("Cnt.e"), _rule_nm("NW.c"), _rule_nm("pSD.i")
+    act_c_before = poly.enclosed_check(act, act_c, False, db.Region.Projection).count()
+    gates_before = poly & act
+    gate_region = gates_before.merged()
+    gat_d_before = poly.separation_check(act, gat_d).count()
+    from collections import Counter
+    blocked = Counter()              # why each candidate was turned down (for the error)
+    for t, g in _gate_boxes(con):
+        pmos = con.is_pmos(t)
+        left = [con.diff[d] for d in t.diffs if con.diff[d].bbox().right <= g.left]
+        right = [con.diff[d] for d in t.diffs if con.diff[d].bbox().left >= g.right]
+        if len(left) != 1 or len(right) != 1:
+            blocked["no single source and drain"] += 1
+            continue
+        # each side: to the row's end, else Act.c past the gate with Gat.d
+        # left before the next gate's poly
+        ends = []
+        for piece, lo in ((left[0], True), (right[0], False)):
+            pb = piece.bbox()
+            shares = not (gate_region.interacting(db.Region(piece)) - db.Region(g)).is_empty()
+            if not shares:
+                ends.append(pb.left if lo else pb.right)
+            elif pb.width() >= act_c + gat_d:
+                ends.append(g.left - act_c if lo else g.right + act_c)
+        if len(ends) != 2:
+            blocked["source or drain too short"] += 1
+            continue
+        x0, x1 = ends
+        for up in (True, False):
+            y = g.top if up else g.bottom
+            sgn = 1 if up else -1
+
+            def box(xa, xb, d0, d1):        # a box from y + sgn*d0 to y + sgn*d1
+                return db.Box(xa, min(y + sgn * d0, y + sgn * d1), xb, max(y + sgn * d0, y + sgn * d1))
+            bump = db.Region(box(x0, x1, 0, step))
+            new_act = act + bump
+            # source and drain run straight along the edge the whole way
+            if not (db.Region(box(x0, x1, -1, 0)) - act).is_empty():
+                blocked["edge not straight"] += 1
+                continue
+            # Act.b: no Activ (other, or a jog of this one) beyond the edge near the bump
+            if not (act & db.Region(box(x0 - act_b, x1 + act_b, 0, step + act_b))).is_empty():
+                blocked["Act.b"] += 1
+                continue
+            # Act.c, the kit's form: GatPoly enclosed by Activ, projection metric
+            if new_act.merged().count() != act.count() or \
+                    poly.enclosed_check(new_act, act_c, False, db.Region.Projection).count() > act_c_before:
+                blocked["Act.c"] += 1
+                continue
+            # this gate grows by the step, every other gate stays as it was
+            if ((poly & new_act) ^ (gates_before + db.Region(box(g.left, g.right, 0, step)))).area():
+                blocked["another gate changes"] += 1
+                continue
+            # Gat.c: the gate's poly reaches past the end cap beyond the new edge
+            if not (db.Region(box(g.left, g.right, 0, step + gat_c)) - poly).is_empty():
+                blocked["Gat.c"] += 1
+                continue
+            # Gat.d, the kit's form: GatPoly separation from Activ
+            if poly.separation_check(new_act, gat_d).count() > gat_d_before:
+                blocked["Gat.d"] += 1
+                continue
+            if not (cont_on_poly & bump.sized(cnt_e)).is_empty():
+                blocked["Cnt.e"] += 1
+                continue
+            # NW.c / NW.d and pSD.c, pSD.d, pSD.i, pSD.j around the grown Activ
+            near_nw, near_psd = bump.sized(nw_c), bump.sized(psd_i)
+            if pmos and not ((near_nw - nwell).is_empty() and (near_psd - psd).is_empty()):
+                blocked["NW/pSD"] += 1
+                continue
+            if not pmos and not ((near_nw & nwell).is_empty() and (near_psd & psd).is_empty()):
+                blocked["NW/pSD"] += 1
+                continue
+            _replace_layer(layout, cell, ACTIV, new_act)
+            dbu = layout.dbu
+            kind = "PMOS" if pmos else "NMOS"
+            return (f"W of the {_device_words(con, t, kind)} {g.height()} -> "
+                    f"{g.height() + step} nm ({_past_tolerance('w', g.height(), g.height() + step)})"
+                    f": its Activ edge at y = {y * dbu:.3f} um moved "
+                    f"{step} nm {'up' if up else 'down'} over x {x0 * dbu:.3f} .. "
+                    f"{x1 * dbu:.3f} um (the gate, and its source and drain to the row's end or "
+                    f"Act.c past the gate)")
+    raise NaltoError(f"width_step: no transistor of {cell.name} has an Activ edge with a "
+                     f"grid step of slack in every rule it touches (candidates turned down: "
+                     f"{', '.join(f'{k} {n}' for k, n in sorted(blocked.items()))})")
+
+
+def _end_caps(g, poly):
+    """(below, above): how far the end-cap strip of gate box `g` reaches: a grid
+    step past Gat.c where the gate's poly goes on, Gat.c where it ends; None
+    if the poly does not reach Gat.c."""
+    import klayout.db as db
+    out = []
+    for lo in (True, False):
+        for cap in (_rule_nm("Gat.c") + GRID_NM, _rule_nm("Gat.c")):
+            b = (db.Box(g.left, g.bottom - cap, g.right, g.bottom) if lo
+                 else db.Box(g.left, g.top, g.right, g.top + cap))
+            if (db.Region(b) - poly).is_empty():
+                out.append(cap)
+                break
+    return tuple(out) if len(out) == 2 else None
+
+
+def damage_length_step(layout, cell) -> str:
+    """Move one GatPoly edge of one transistor outward by one grid step over
+    the gate and its end caps: L grows by GRID_NM. Where no gate edge has a
+    step of slack on its own (a contact at Cnt.f, or poly at Gat.b, on each
+    side), a gate next to the end of an Activ row is used, and the row's end
+    and its contacts move out by the same step (connectivity unchanged)."""
+    import klayout.db as db
+    if round(layout.dbu * 1000) != 1:
+        raise NaltoError(f"{cell.name}: database unit {layout.dbu} um, expected 0.001")
+    con = Connectivity(layout, cell)
+    act = _region(layout, cell, ACTIV).merged()
+    poly = _region(layout, cell, GATPOLY).merged()
+    cont = _region(layout, cell, CONT)
+    m1 = _region(layout, cell, METAL1).merged()
+    cont_on_act = cont.interacting(act)
+    cont_on_poly = cont.not_interacting(act)
+    nwell = _region(layout, cell, NWELL).merged()
+    psd = _region(layout, cell, PSD).merged()
+    step = GRID_NM
+    gat_b, gat_d, cnt_f, psd_i = _rule_nm("Gat.b"), _rule_nm("Gat.d"), _rule_nm("Cnt.f"), _rule_nm("pSD.i")
+    act_b, cnt_b, cnt_e, nw_c = _rule_nm("Act.b"), _rule_nm("Cnt.b"), _rule_nm("Cnt.e"), _rule_nm("NW.c")
+    m1_c1, m1_e = _rule_nm("M1.c1"), _rule_nm("M1.e")
+    psd_c = max(_rule_nm("pSD.c"), _rule_nm("pSD.d"))
+    gates = _gate_boxes(con)
+    gate_region = db.Region()
+    for _, g in gates:
+        gate_region.insert(g)
+
+    gat_b_before = poly.space_check(gat_b).count()
+    from collections import Counter
+    blocked = Counter()              # why each candidate was turned down (for the error)
+
+    def make_strip(x, right, y0, y1):
+        """The step-wide strip beside the gate column from y0 to y1; an end
+        within Gat.b of more poly along the column runs on to meet it (no
+        notch). None if the strip would overlap poly."""
+        x0, x1 = (x, x + step) if right else (x - step, x)
+        if not (db.Region(db.Box(x0, y0, x1, y1)) & poly).is_empty():
+            return None
+        below = poly & db.Region(db.Box(x0, y0 - gat_b - step, x1, y0))
+        above = poly & db.Region(db.Box(x0, y1, x1, y1 + gat_b + step))
+        if not below.is_empty():
+            y0 = below.bbox().top
+        if not above.is_empty():
+            y1 = above.bbox().bottom
+        return db.Box(x0, y0, x1, y1)
+
+    def strip_ok(g, pmos, x, right, strip, moved_conts):
+        """The rules a widened gate touches, with `moved_conts` out of the way."""
+        sr = db.Region(strip)
+        if (poly + sr).space_check(gat_b).count() > gat_b_before:        # Gat.b
+            blocked["Gat.b"] += 1
+            return False
+        if not ((cont_on_act - moved_conts) & sr.sized(cnt_f)).is_empty():   # Cnt.f
+            blocked["Cnt.f"] += 1
+            return False
+        caps = sr - db.Region(db.Box(strip.left, g.bottom, strip.right, g.top))
+        rows = db.Region(db.Box(strip.left - 10 ** 6, g.bottom, strip.right + 10 ** 6, g.top))
+        if not ((act & caps.sized(gat_d)) - rows).is_empty():     # Gat.d
+            blocked["Gat.d"] += 1
+            return False
+        near = (sr & act).sized(psd_i)                            # pSD.i / pSD.j
+        ok = (near - psd).is_empty() if pmos else (near & psd).is_empty()
+        if not ok:
+            blocked["pSD.i/pSD.j"] += 1
+        return ok
+
+    def describe(t, g, pmos, x, right, y0, y1, extra=""):
+        dbu = layout.dbu
+        return (f"L of the {_device_words(con, t, 'PMOS' if pmos else 'NMOS')} {g.width()} -> "
+                f"{g.width() + step} nm ({_past_tolerance('l', g.width(), g.width() + step)})"
+                f": its GatPoly edge at x = {x * dbu:.3f} um moved "
+                f"{step} nm {'right' if right else 'left'} over y {y0 * dbu:.3f} .. "
+                f"{y1 * dbu:.3f} um (gate and end caps){extra}")
+
+    # 1. a gate edge with a step of slack on its own
+    row_ends = []
+    for t, g in gates:
+        caps = _end_caps(g, poly)
+        if caps is None:
+            continue
+        pmos = con.is_pmos(t)
+        y0, y1 = g.bottom - caps[0], g.top + caps[1]
+        for right in (True, False):
+            x = g.right if right else g.left
+            strip = make_strip(x, right, y0, y1)
+            if strip is None:
+                continue
+            if strip_ok(g, pmos, x, right, strip, db.Region()):
+                _replace_layer(layout, cell, GATPOLY, poly + db.Region(strip))
+                return describe(t, g, pmos, x, right, strip.bottom, strip.top)
+            row_ends.append((t, g, pmos, x, right, strip))
+    # 2. a gate at the end of an Activ row: the end moves out with it
+    for t, g, pmos, x, right, strip in row_ends:
+        sgn = 1 if right else -1
+        side = [con.diff[d] for d in t.diffs
+                if (con.diff[d].bbox().left >= g.right if right else con.diff[d].bbox().right <= g.left)]
+        if len(side) != 1:
+            blocked["no single source/drain on that side"] += 1
+            continue
+        piece = db.Region(side[0])
+        pb = side[0].bbox()
+        if side[0].area() != pb.area() or pb.bottom != g.bottom or pb.top != g.top:
+            blocked["source/drain not a rectangle as tall as the gate"] += 1
+            continue
+        if not (gate_region.interacting(piece) - db.Region(g)).is_empty():
+            blocked["not a row end"] += 1
+            continue                     # another gate shares this source/drain
+        end = pb.right if right else pb.left
+        grow = db.Region(db.Box(end, pb.bottom, end + step, pb.top) if right
+                         else db.Box(end - step, pb.bottom, end, pb.top))
+        moved = cont_on_act.interacting(piece)
+        if moved.is_empty():
+            blocked["no contact at the row end"] += 1
+            continue
+        shifted = moved.moved(sgn * step, 0)
+        # Act.b (other Activ; the row's own end grows over its full height),
+        # Gat.d, Cnt.e, NW and pSD at the moved Activ end
+        if not (act.not_interacting(piece) & grow.sized(act_b)).is_empty():
+            blocked["Act.b"] += 1
+            continue
+        if not (poly & grow.sized(gat_d)).is_empty():
+            blocked["Gat.d"] += 1
+            continue
+        if not (cont_on_poly & grow.sized(cnt_e)).is_empty():
+            blocked["Cnt.e"] += 1
+            continue
+        near_nw, near_psd = grow.sized(nw_c), grow.sized(psd_c)
+        if pmos and not ((near_nw - nwell).is_empty() and (near_psd - psd).is_empty()):
+            blocked["NW.c/pSD.c"] += 1
+            continue
+        if not pmos and not ((near_nw & nwell).is_empty() and (near_psd & psd).is_empty()):
+            blocked["NW.d/pSD.d"] += 1
+            continue
+        # Cnt.b to the contacts that stay; Metal1 still covers each moved contact
+        if not ((cont - moved) & shifted.sized(cnt_b)).is_empty():
+            blocked["Cnt.b"] += 1
+            continue
+        # a moved contact Metal1 no longer covers gets Metal1 over it with the
+        # end caps of M1.c1, away (M1.e) from the Metal1 of other nets
+        m1_add = db.Region()
+        for c in shifted.each():
+            b = c.bbox()
+            if (db.Region(b.enlarged(m1_c1, 0)) - m1).is_empty() or \
+                    (db.Region(b.enlarged(0, m1_c1)) - m1).is_empty():
+                continue
+            m1_add.insert(db.Box(b.left, b.bottom - m1_c1, b.right, b.top + m1_c1))
+        own_m1 = m1.interacting(moved)
+        if not ((m1 - own_m1) & m1_add.sized(m1_e)).is_empty():
+            blocked["M1.e"] += 1
+            continue
+        if not strip_ok(g, pmos, x, right, strip, moved):
+            continue
+        _replace_layer(layout, cell, GATPOLY, poly + db.Region(strip))
+        _replace_layer(layout, cell, ACTIV, act + grow)
+        _replace_layer(layout, cell, CONT, (cont - moved) + shifted)
+        if not m1_add.is_empty():
+            _replace_layer(layout, cell, METAL1, m1 + m1_add)
+        dbu = layout.dbu
+        return describe(t, g, pmos, x, right, strip.bottom, strip.top,
+                        f"; no gate edge has a step of slack on its own, so a gate at the "
+                        f"end of an Activ row was used: the row's end (Activ edge at "
+                        f"x = {end * dbu:.3f} um) and its {moved.count()} contact"
+                        f"{'s' if moved.count() != 1 else ''} moved out {step} nm with it"
+                        f"{', Metal1 extended over them' if not m1_add.is_empty() else ''}")
+    raise NaltoError(f"length_step: no transistor of {cell.name} has a GatPoly edge with a "
+                     f"grid step of slack in every rule it touches (candidates turned down: "
+                     f"{', '.join(f'{k} {n}' for k, n in sorted(blocked.items()))})")
+
+
+# ---------------------------------------------------------------- schematic copies
+
+def _subckt_swapped(cell: str, a: str, b: str) -> str:
+    text = (CDL_DIR / f"{cell}.cdl").read_text()
+    out, n = [], 0
+    for ln in text.splitlines():
+        tok = ln.split()
+        if tok and tok[0].upper() == ".SUBCKT" and len(tok) > 1 and tok[1] == cell:
+            if a not in tok[2:] or b not in tok[2:]:
+                raise NaltoError(f"{cell}: .SUBCKT line has no port {a} or {b}")
+            tok = tok[:2] + [{a: b, b: a}.get(x, x) for x in tok[2:]]
+            ln, n = " ".join(tok), n + 1
+        out.append(ln)
+    if n != 1:
+        raise NaltoError(f"{cell}: {n} .SUBCKT lines for the cell in its CDL")
+    return "\n".join(out) + "\n"
+
+
+def ports_input_z(cell: str):
+    """Input A and the output Z swapped in the .SUBCKT line."""
+    return _subckt_swapped(cell, "A", "Z"), "ports A and Z swapped in the .SUBCKT line"
+
+
+def unequal_input_pair(gate):
+    """The first pair of data inputs (A B, A C, ..) whose exchange changes the
+    gate's function (inputs of different weight or role), or None."""
+    from itertools import combinations
+    ins = gate.inputs
+    for x, y in combinations(ins, 2):
+        swap = {x: y, y: x}
+        if any(gate.set_true(v) != gate.set_true({swap.get(i, i) for i in v})
+               for v in gate.vectors()):
+            return x, y
+    return None
+
+
+def ports_unequal_inputs(cell: str):
+    """Two inputs of different weight (or role) swapped in the .SUBCKT line."""
+    from nalto.logic.gates import parse_cell
+    pair = unequal_input_pair(parse_cell(cell).gate)
+    if pair is None:
+        raise NotApplicable("every input plays the same part: a swap of two inputs leaves the "
+                            "function unchanged")
+    x, y = pair
+    return _subckt_swapped(cell, x, y), f"inputs {x} and {y} (unequal) swapped in the .SUBCKT line"
+
+
+def _changed_param(cell: str, param: str, change):
+    """The cell's CDL with `param` (w or l) of its first device line set to
+    change(old value in m) (a probe of the LVS tolerance; the layout is not
+    changed)."""
+    text = (CDL_DIR / f"{cell}.cdl").read_text()
+    pat = re.compile(rf"(\s{param}=)([0-9.eE+-]+)(n|u)?(?=\s|$)")
+    out, done = [], None
+    for ln in text.splitlines():
+        if done is None and ln[:1] in "Mm":
+            m = pat.search(ln)
+            if not m:
+                raise NaltoError(f"{cell}: no {param}= on device line {ln!r}")
+            scale = {"n": 1e-9, "u": 1e-6, None: 1.0}[m.group(3)]
+            old = float(m.group(2)) * scale
+            new = change(old)
+            ln = ln[:m.start()] + f"{m.group(1)}{new!r}" + ln[m.end():]
+            done = (ln.split()[0], old, new)
+        out.append(ln)
+    if done is None:
+        raise NaltoError(f"{cell}: no device line in its CDL")
+    dev, old, new = done
+    return "\n".join(out) + "\n", (f"{param.upper()} of {dev} in the schematic copy "
+                                     f"{old * 1e9:.6f} -> {new * 1e9:.6f} nm "
+                                     f"(relative {new / old - 1:+.1e})")
+
+
+def tolerance_probe(param: str, times: float):
+    """A schematic copy with `param` off by `times` the LVS set-up's
+    tolerance on it (read from the deck; KLayout's own where the deck sets
+    none): the larger of its absolute and relative parts, as KLayout takes it."""
+    def apply(cell):
+        from nalto.verify.lvs import mos_tolerance
+        tol = mos_tolerance()[param]
+        return _changed_param(cell, param, lambda v: v + times * max(
+            tol["absolute"] * 1e-6, tol["relative"] * v))
+    return apply
+
+
 @dataclass(frozen=True)
 class Damage:
     name: str
-    apply: Callable            # (layout, cell) -> detail text
+    apply: Callable            # layout: (layout, cell) -> detail; schematic: (cell) -> (cdl, detail)
     checks: tuple              # checks that must catch it ('drc:<rule>', 'lvs', 'bench')
     what: str
     styles: tuple = None       # the cell styles it targets (None: every style)
+    passes: tuple = ()         # checks the copy must pass ('drc': no violation; 'lvs')
+    target: str = "layout"     # 'layout': a GDS copy; 'schematic': a CDL copy
+    cells: tuple = None        # the cells it is planted in (None: every cell)
+    bound: bool = False        # LVS binds the cell as a block does and compares the top nets
+    lvs_why: str = ""          # a regex LVS's findings must show, for a failure to count
 
 
 DAMAGES = [
@@ -603,6 +1039,30 @@ DAMAGES = [
            "new static: the only contact to a shared keeper node removed", ("nst",)),
     Damage("hold0_cut", damage_hold0_cut, ("lvs", "bench"),
            "static: the hold0 network cut off the hold0 PMOS", ("st",)),
+    Damage("lvs_width_step", damage_width_step, ("lvs",),
+           "one transistor's W one grid step (5 nm) wider: an Activ edge moved", passes=("drc",),
+           lvs_why=r"mos W [0-9.]+/[0-9.]+ um \(layout"),
+    Damage("lvs_length_step", damage_length_step, ("lvs",),
+           "one transistor's L one grid step (5 nm) longer: a GatPoly edge moved", passes=("drc",),
+           lvs_why=r"mos L [0-9.]+/[0-9.]+ um \(layout"),
+    Damage("lvs_ports_swapped", ports_input_z, ("lvs",),
+           "input A and output Z swapped in the .SUBCKT line of the schematic copy",
+           passes=("drc",), target="schematic", bound=True,
+           lvs_why=r"labelled net (A_\d+ paired with schematic net Z|Z_\d+ paired with schematic net A)_"),
+    Damage("lvs_ports_unequal", ports_unequal_inputs, ("lvs",),
+           "two inputs of different weight swapped in the .SUBCKT line of the schematic copy",
+           passes=("drc",), target="schematic", bound=True,
+           lvs_why=r"labelled net [A-D]_\d+ paired with schematic net [A-D]_"),
+] + [
+    # the LVS W/L tolerance itself: a schematic copy just inside it passes,
+    # one just past it fails, on each side (one cell: a property of the set-up)
+    Damage(f"lvs_tol_{p}_{where}_{side}", tolerance_probe(p, f * (1 if side == "up" else -1)),
+           () if where == "inside" else ("lvs",),
+           f"{p.upper()} in the schematic copy {f:g} x the LVS tolerance "
+           f"{'above' if side == 'up' else 'below'} the layout's",
+           passes=("lvs",) if where == "inside" else (), target="schematic",
+           cells=("nalto_th22_st_1",), lvs_why=rf"mos {p.upper()} [0-9.]+/[0-9.]+ um \(layout")
+    for p in ("w", "l") for where, f in (("inside", 0.5), ("past", 2.0)) for side in ("up", "down")
 ]
 DAMAGE_BY_NAME = {d.name: d for d in DAMAGES}
 
@@ -612,6 +1072,7 @@ class DamageCopy:
     damage: Damage
     gds: Path
     detail: str
+    cdl: Path = None           # the schematic the layout is compared with (None: the cell's)
 
 
 def make_damage(cell: str, damage, gds=None, out_dir=None) -> DamageCopy:
@@ -621,6 +1082,14 @@ def make_damage(cell: str, damage, gds=None, out_dir=None) -> DamageCopy:
     gds = Path(gds or GDS_DIR / f"{cell}.gds")
     if not gds.is_file():
         raise NaltoError(f"{gds} not found: build the cell first (make cell CELL={cell})")
+    if damage.target == "schematic":
+        text, detail = damage.apply(cell)
+        out = Path(out_dir or DAMAGE_DIR / cell) / f"{damage.name}.cdl"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        tmp = out.with_suffix(".tmp")
+        tmp.write_text(text)
+        tmp.replace(out)
+        return DamageCopy(damage, gds, detail, out)
     layout, top = _load(gds, cell)
     detail = damage.apply(layout, top)
     out = Path(out_dir or DAMAGE_DIR / cell) / f"{damage.name}.gds"
@@ -637,7 +1106,7 @@ def make_all(cell: str, gds=None, out_dir=None, damages=None):
     style = parse_cell(cell).style
     copies, na = [], {}
     for d in damages or DAMAGES:
-        if d.styles and style not in d.styles:
+        if (d.styles and style not in d.styles) or (d.cells and cell not in d.cells):
             continue
         try:
             copies.append(make_damage(cell, d, gds, out_dir))
@@ -664,9 +1133,16 @@ class CheckOutcome:
     result: str               # short text: counts / verdict
 
 
-def run_check(check: str, gds, cell: str, run_dir) -> CheckOutcome:
-    """Run one check on `gds` alone; `failed` is True when the check rejects it.
-    'drc:<rule>' fails only if <rule> is among the violations."""
+def lvs_caught(damage: Damage, verdict) -> bool:
+    """The LVS verdict (a SheetVerdict) fails the copy for the reason the
+    damage is about (damage.lvs_why, a regex over what KLayout found)."""
+    return not verdict.passed and bool(re.search(damage.lvs_why or ".", verdict.why or "-"))
+
+
+def run_check(check: str, gds, cell: str, run_dir, cdl=None) -> CheckOutcome:
+    """Run one check on `gds` alone (LVS against `cdl`, default the cell's
+    schematic); `failed` is True when the check rejects it. 'drc:<rule>'
+    fails only if <rule> is among the violations."""
     run_dir = Path(run_dir)
     gds = Path(gds)
     if check.startswith("drc"):
@@ -678,7 +1154,7 @@ def run_check(check: str, gds, cell: str, run_dir) -> CheckOutcome:
         return CheckOutcome(check, "", hit > 0, f"{res.total} violations ({rules})")
     if check == "lvs":
         from nalto.verify.lvs import run_lvs
-        res = run_lvs(gds, CDL_DIR / f"{cell}.cdl", cell, run_dir)
+        res = run_lvs(gds, Path(cdl or CDL_DIR / f"{cell}.cdl"), cell, run_dir)
         return CheckOutcome(check, "", not res.passed, "PASS" if res.passed else "FAIL")
     if check == "bench":
         from nalto.char.bench import model_for, run_bench
@@ -706,16 +1182,23 @@ class DamageRow:
     caught: bool              # the damaged copy failed
     cell: str = ""
     applicable: bool = True   # False: the cell has nothing this damage can hit (detail says why)
+    expect: str = "fail"      # 'fail': the check must reject the copy; 'pass': it must accept it
 
     @property
     def ok(self):
-        return (not self.applicable) or (self.clean_ok and self.caught)
+        if not self.applicable:
+            return True
+        return self.clean_ok and (self.caught if self.expect == "fail" else not self.caught)
 
     @property
     def verdict(self):
         if not self.applicable:
             return "n/a"
-        return "yes" if self.ok else ("NO" if self.clean_ok else "NO (undamaged fails)")
+        if not self.clean_ok:
+            return "NO (undamaged fails)"
+        if self.expect == "pass":
+            return "passes" if self.ok else "NO (copy fails)"
+        return "yes" if self.ok else "NO"
 
 
 def _chunks(items, size, n_min):
@@ -741,25 +1224,30 @@ def run_library(cells=None, jobs: int = None, work=None, bench_cells=BENCH_CELLS
         copies[cell] = cps
         na[cell] = why
     # targets per check
-    drc, lvs, bench = [], [], []
+    drc, lvs, bound, bench = [], [], [], []
     for cell in cells:
         gds = GDS_DIR / f"{cell}.gds"
-        want = {c for cp in copies[cell] for c in cp.damage.checks}
+        want = {c for cp in copies[cell] for c in cp.damage.checks + cp.damage.passes}
         benched = cell in bench_cells
         if any(c.startswith("drc") for c in want):
             drc.append((cell, "clean", gds))
-        if "lvs" in want:
+        if any("lvs" in cp.damage.checks + cp.damage.passes and not cp.damage.bound
+               for cp in copies[cell]):
             lvs.append((cell, "clean", gds))
+        if any(cp.damage.bound for cp in copies[cell]):
+            bound.append((cell, "clean", gds))
         if "bench" in want and benched:
             bench.append((cell, "clean", gds))
         for cp in copies[cell]:
-            t = (cell, cp.damage.name, cp.gds)
-            if any(c.startswith("drc") for c in cp.damage.checks):
+            t = (cell, cp.damage.name, cp.gds, cp.cdl)
+            every = cp.damage.checks + cp.damage.passes
+            # a schematic copy keeps the cell's layout: its DRC is the cell's run
+            if any(c.startswith("drc") for c in every) and cp.damage.target == "layout":
                 drc.append(t)
-            if "lvs" in cp.damage.checks:
-                lvs.append(t)
-            if "bench" in cp.damage.checks and benched:
-                bench.append(t)
+            if "lvs" in every:
+                (bound if cp.damage.bound else lvs).append(t)
+            if "bench" in every and benched:
+                bench.append(t[:3])
     runs = []      # (label, n checks, fn)
     for i, ch in enumerate(_chunks(drc, DRC_PER_SHEET, min(jobs, 2))):
         runs.append(("drc", ch, lambda ch=ch, i=i: drc_sheet(ch, work / "sheets" / f"drc{i}")))
@@ -769,10 +1257,15 @@ def run_library(cells=None, jobs: int = None, work=None, bench_cells=BENCH_CELLS
                          "bench", g, c, work / c / "runs" / f"{t}_bench")}))
     for i, ch in enumerate(_chunks(lvs, LVS_PER_SHEET, min(jobs, 2))):
         runs.append(("lvs", ch, lambda ch=ch, i=i: lvs_sheet(ch, work / "sheets" / f"lvs{i}")))
+    # the binding checks on sheets of their own: KLayout compares the sheet's
+    # top nets only when every subcircuit on it matches
+    for i, ch in enumerate(_chunks(bound, LVS_PER_SHEET, 1)):
+        runs.append(("lvs_bound", ch, lambda ch=ch, i=i: lvs_sheet(
+            ch, work / "sheets" / f"bound{i}", bound=True)))
     total = sum(len(r[1]) for r in runs)
     log(f"damage: {len(cells)} cells, {sum(len(v) for v in copies.values())} damaged copies "
         f"({time.time() - t0:.1f} s); {total} checks in {len(runs)} tool runs on {jobs} workers")
-    results = {"drc": {}, "lvs": {}, "bench": {}}
+    results = {"drc": {}, "lvs": {}, "lvs_bound": {}, "bench": {}}
     done = 0
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futs = {pool.submit(fn): (kind, ch) for kind, ch, fn in runs}
@@ -786,35 +1279,44 @@ def run_library(cells=None, jobs: int = None, work=None, bench_cells=BENCH_CELLS
                 v = out[key]
                 if kind == "drc":
                     txt = f"{sum(v.values())} violations" + (f" ({_rules(v)})" if v else "")
-                elif kind == "lvs":
-                    txt = "PASS" if v else "FAIL"
+                elif kind in ("lvs", "lvs_bound"):
+                    txt = "PASS" if v.passed else f"FAIL ({v.why})"
                 else:
                     txt = v.result
                 log(f"[{done}/{total}] {time.time() - t0:6.1f} s  {kind:5s} {key[0]} {key[1]}: {txt}")
     rows = []
+
+    def drc_text(v):
+        return f"{sum(v.values())} violations" + (f" ({_rules(v)})" if v else "")
     for cell in cells:
         for cp in copies[cell]:
-            for check in cp.damage.checks:
+            same_layout = cp.damage.target == "schematic"
+            for check in cp.damage.checks + cp.damage.passes:
+                expect = "fail" if check in cp.damage.checks else "pass"
                 if check == "bench" and cell not in bench_cells:
                     continue
                 if check.startswith("drc"):
                     rule = check.split(":", 1)[1] if ":" in check else None
-                    cl, dm = results["drc"][(cell, "clean")], results["drc"][(cell, cp.damage.name)]
+                    cl = results["drc"][(cell, "clean")]
+                    dm = cl if same_layout else results["drc"][(cell, cp.damage.name)]
+                    hit = (dm.get(rule, 0) if rule else sum(dm.values())) > 0
                     rows.append(DamageRow(
-                        cp.damage.name, check, cp.detail,
-                        f"{sum(cl.values())} violations" + (f" ({_rules(cl)})" if cl else ""),
-                        f"{sum(dm.values())} violations" + (f" ({_rules(dm)})" if dm else ""),
-                        sum(cl.values()) == 0, (dm.get(rule, 0) if rule else sum(dm.values())) > 0,
-                        cell))
+                        cp.damage.name, check, cp.detail, drc_text(cl),
+                        drc_text(dm) + (" (the cell's layout, unchanged)" if same_layout else ""),
+                        sum(cl.values()) == 0, hit, cell, expect=expect))
                 elif check == "lvs":
-                    cl, dm = results["lvs"][(cell, "clean")], results["lvs"][(cell, cp.damage.name)]
+                    res = results["lvs_bound" if cp.damage.bound else "lvs"]
+                    cl, dm = res[(cell, "clean")], res[(cell, cp.damage.name)]
+                    hit = lvs_caught(cp.damage, dm)
                     rows.append(DamageRow(cp.damage.name, check, cp.detail,
-                                          "PASS" if cl else "FAIL", "PASS" if dm else "FAIL",
-                                          cl, not dm, cell))
+                                          "PASS" if cl.passed else f"FAIL: {cl.why}",
+                                          "PASS" if dm.passed else f"FAIL: {dm.why}",
+                                          cl.passed, hit if expect == "fail" else not dm.passed,
+                                          cell, expect=expect))
                 else:
                     cl, dm = results["bench"][(cell, "clean")], results["bench"][(cell, cp.damage.name)]
                     rows.append(DamageRow(cp.damage.name, check, cp.detail, cl.result, dm.result,
-                                          not cl.failed, dm.failed, cell))
+                                          not cl.failed, dm.failed, cell, expect=expect))
         for name, why in na[cell].items():
             rows.append(DamageRow(name, "-", why, "", "", True, False, cell, applicable=False))
     order = {d.name: i for i, d in enumerate(DAMAGES)}
@@ -851,8 +1353,14 @@ ELSEWHERE = [
      "tests/test_views.py::test_lef_moved_pin_is_caught"),
     ("Liberty cell_rise halved", "views/lib/nalto_typ_1p20V_25C.lib", "Liberty vs bench delays",
      "tests/test_views.py::test_liberty_halved_delay_is_caught"),
-    ("kit cell copied into a Nalto GDS", "planted kit copy (plain and mirrored)", "kit XOR",
+    ("kit cell copied into a Nalto GDS", "planted kit copy (plain and mirrored), "
+     "tests/patches/kit_copy.py", "kit XOR",
      "tests/test_kitxor.py::test_planted_kit_copy_is_equal, test_cli_fails_on_planted_copy"),
+    ("TH22n with no hold in one register", "a copy of the st ring deck, "
+     "tests/patches/ring_nohold_th22n.sp", "ring check",
+     "tests/test_ring.py::test_ring_without_hold_is_caught"),
+    ("pin labels A and B exchanged", "a copy of nalto_th22_st_1's GDS, tests/patches/label_swap.py",
+     "kit LVS of the cell alone", "tests/test_lvs_setup.py::test_a_cell_alone_is_matched_pin_by_name"),
 ]
 
 
@@ -884,8 +1392,10 @@ def markdown_table(rows, cell: str = None, command: str = None, seconds: float =
     out = ["# Negative controls (damage harness)", ""]
     cmd = command or ("python -m nalto.verify.damage" + (f" {cell}" if cell else ""))
     out.append(f"Regenerate with `{cmd} --markdown reports/damage.md`. Each damage writes a "
-               f"damaged copy of a built cell to `build/damage/<cell>/<damage>.gds`; the check "
-               f"named must reject the copy and pass the undamaged cell. Kit DRC and kit LVS run "
+               f"damaged copy of a built cell to `build/damage/<cell>/<damage>.gds` (a schematic "
+               f"damage: `<damage>.cdl`); the check named must reject the copy and pass the "
+               f"undamaged cell, and a check the copy must pass (kit DRC of an LVS-only damage, "
+               f"kit LVS of a probe inside the tolerance) must pass it. Kit DRC and kit LVS run "
                f"on every cell; the extracted ngspice bench (typ) only on "
                f"{', '.join(f'`{c}`' for c in BENCH_CELLS)} (one cell per library style, for CI "
                f"time). Kit DRC and LVS run over check sheets (many cells, one kit run; DRC "
@@ -894,7 +1404,8 @@ def markdown_table(rows, cell: str = None, command: str = None, seconds: float =
     from nalto.runinfo import run_line
     out.append(run_line(f"{cmd} --markdown reports/damage.md"))
     out.append("")
-    out.append("| damage | check | cells | caught | undamaged fails | cells n/a (damage) |")
+    out.append("| damage | check | cells | as required (caught, or passes where it must) | "
+               "undamaged fails | cells n/a (damage) |")
     out.append("|---|---|---|---|---|---|")
     s = summary(rows)
     for d in DAMAGES:
@@ -904,6 +1415,7 @@ def markdown_table(rows, cell: str = None, command: str = None, seconds: float =
             out.append(f"| {d.name} | {k[1]} | {s[k][0]} | {s[k][1]}/{s[k][0]} | {s[k][2]} | {nna} |")
         if not keys and nna:
             out.append(f"| {d.name} | - | 0 | - | - | {nna} |")
+    out += [""] + lvs_only_words(rows)
     out.append("")
     out.append("Tested elsewhere (not repeated by the harness):")
     out.append("")
@@ -921,6 +1433,68 @@ def markdown_table(rows, cell: str = None, command: str = None, seconds: float =
         out.append(f"| {r.damage} | {r.cell} | {r.check} | {r.clean} | {r.damaged} | {v} | "
                    f"{r.detail} |")
     return "\n".join(out) + "\n"
+
+
+def lvs_only_words(rows) -> list:
+    """The report's section on the damages LVS alone must catch: the W/L
+    tolerance as read from the deck, the probes of it, how a port swap is
+    seen, and the verdicts of both checks on every copy."""
+    from nalto.verify.lvs import LIBRARY_MOS, LVS_DECK, deck_tolerances, mos_tolerance
+    info, tol = deck_tolerances(), mos_tolerance()
+    stmts = ", ".join(f"{s['class']} {s['param']} {s['relative']:.0%} ({s['where']})"
+                      for s in info["statements"]) or "none"
+    out = ["## Damages LVS alone must catch", "",
+           f"The W/L tolerance, read from the deck the project runs "
+           f"(`{'/'.join(LVS_DECK)}` with its includes, by `nalto.verify.lvs.mos_tolerance`): "
+           f"the deck sets parameter tolerances only for {stmts}; for "
+           f"{' and '.join(LIBRARY_MOS)} it sets none, so {tol['w']['source'].split(' (')[0]} "
+           f"applies: relative {tol['w']['relative']:g} on W and {tol['l']['relative']:g} on L. "
+           f"The schematic copies of `lvs_tol_*` on one cell show where it lies: half of it off "
+           f"passes, twice it off fails, above and below, for W and for L. The Netgen route "
+           f"(`python -m nalto.verify.lvs --netgen`; no check of the library runs it) reads a "
+           f"copy of the kit's Netgen set-up in which W and L of those devices are held to the "
+           f"same tolerance: the kit's set-up allows 1 %, and on 2026-12-17 it passed the kit "
+           f"inverter against a reference with its 740 nm NMOS at 745 nm; "
+           f"`tests/test_verify.py` holds 5e-7 off inside and 5 nm off, both ways, past.", "",
+           "A size step (`lvs_width_step`, `lvs_length_step`) moves one Activ or GatPoly edge "
+           "of one transistor by one 5 nm grid step, placed where every rule the changed shapes "
+           "touch holds (Act.b, Act.c, Gat.b, Gat.c, Gat.d, Cnt.b, Cnt.e, Cnt.f, M1.e, NW, pSD; "
+           "Act.c, Gat.b and Gat.d checked in the kit's own forms); kit DRC on the copy must pass, "
+           "kit LVS must fail it, and the failure counts only if KLayout's findings show the "
+           "W (or L) of a device differing between layout and schematic. The distance past the "
+           "tolerance is in each row's description.", "",
+           "A port swap (`lvs_ports_swapped`: A and Z; `lvs_ports_unequal`: two inputs of "
+           "different weight, on cells whose inputs differ) changes only the .SUBCKT line of a "
+           "copy of the cell's CDL. A cell compared alone has its pins matched by name, so the "
+           "order of that line is not seen (`tests/test_lvs_setup.py`). The harness binds the "
+           "cell as a block binds it: on a sheet of its own, an X line whose nets follow the "
+           "library's declared pin order (inputs, RST, Z, VDD, VSS: the order of the LEF, "
+           "Liberty and Verilog views), the pin labels lifted to the sheet under the same net "
+           "names. KLayout pairs those top nets by topology and keeps its verdict PASS when "
+           "the layout's A_4 meets the schematic's Z_4; the project's LVS is stricter and fails "
+           "a layout whose labelled nets are paired with schematic nets of other names. "
+           "(OpenROAD's write_cdl, which writes the block netlists of `make pnr`, takes each "
+           "cell's port order from the CDL files it is given: on 2026-12-17 it wrote "
+           "`Xu0 a0r_t ko_out rst a0_t VDD VSS nalto_th22n_sst_1` for the adder's DEF with a "
+           "copy of that cell's CDL whose line reads `Z B RST A`, so block LVS follows a "
+           "swapped line and does not see it.)", "",
+           "| damage | cell | kit DRC on the copy | kit LVS on the copy | as required |",
+           "|---|---|---|---|---|"]
+    by = {}
+    for r in rows:
+        if r.applicable and r.damage.startswith("lvs_") and not r.damage.startswith("lvs_tol_"):
+            by.setdefault((r.damage, r.cell), {})[r.check] = r
+    for (d, c), ch in by.items():
+        drc, lvs = ch.get("drc"), ch.get("lvs")
+        ok = all(r.ok for r in ch.values()) and drc is not None and lvs is not None
+        out.append(f"| {d} | {c} | {drc.damaged if drc else 'not run'} | "
+                   f"{lvs.damaged if lvs else 'not run'} | {'yes' if ok else '**NO**'} |")
+    out += ["", "| probe | cell | change | kit LVS | as required |", "|---|---|---|---|---|"]
+    for r in rows:
+        if r.applicable and r.damage.startswith("lvs_tol_"):
+            out.append(f"| {r.damage} | {r.cell} | {r.detail} | {r.damaged} | "
+                       f"{'yes' if r.ok else '**NO**'} |")
+    return out
 
 
 def write_markdown(rows, path, cell: str = None, seconds: float = None) -> Path:
@@ -956,7 +1530,7 @@ def main(argv=None) -> int:
     print()
     print(text_table(rows))
     for (d, c), (n, k, bad) in summary(rows).items():
-        print(f"{d:24s} {c:9s} caught {k}/{n}" + (f" ({bad} undamaged fail)" if bad else ""))
+        print(f"{d:24s} {c:9s} as required {k}/{n}" + (f" ({bad} undamaged fail)" if bad else ""))
     print(f"total wall time {secs:.1f} s")
     if args.markdown:
         write_markdown(rows, args.markdown, single, secs)

@@ -1,6 +1,6 @@
 """No kit cell equal: XOR each Nalto cell against every kit cell of its width.
 
-    python -m nalto.verify.kitxor [CELL ...] [--gds FILE ...] [--control]
+    python -m nalto.verify.kitxor [CELL ...] [--gds FILE ...]
 
 For each Nalto cell (build/gds/<cell>.gds, or any --gds file) and each kit
 cell in sg13g2_stdcell.gds whose placement boundary (189/4) has the same width,
@@ -10,13 +10,10 @@ a copy). Both cells are aligned at their boundary's lower-left corner. A kit
 cell whose XOR is empty on all three layers is EQUAL: the Nalto cell is a kit
 cell under another name, and the check fails.
 
---control plants a copy of a kit cell under a Nalto name in
-build/kitxor/control/ and checks it too: it must come out EQUAL, or the check
-proves nothing (negative control).
-
 Prints one line per cell (width, kit cells of that width, smallest XOR area)
-and exits 1 if any cell is equal to a kit cell (or the control is not caught),
-2 on errors (cell not built, no boundary)."""
+and exits 1 if any cell is equal to a kit cell, 2 on errors (cell not built,
+no boundary). That the check can fail is shown by tests/test_kitxor.py on a
+planted copy of a kit cell (tests/patches/kit_copy.py)."""
 import argparse
 import sys
 from dataclasses import dataclass, field
@@ -28,8 +25,6 @@ from nalto.paths import BUILD, GDS_DIR, NaltoError
 XOR_DIR = BUILD / "kitxor"
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
 BOUNDARY = (189, 4)           # prBoundary: the cell's placement box, as in the LEF
-CONTROL_KIT_CELL = "sg13g2_or2_1"
-CONTROL_NAME = "nalto_th12_st_1"   # a Nalto name the planted kit copy wears
 
 
 @dataclass
@@ -142,31 +137,6 @@ def compare_cell(cell: str) -> XorResult:
     return compare_gds(gds, cell)
 
 
-def plant_kit_copy(kit_cell: str = CONTROL_KIT_CELL, name: str = CONTROL_NAME,
-                   out_dir: Path = XOR_DIR / "control", mirror: bool = False) -> Path:
-    """Negative control: kit cell `kit_cell` renamed to `name` (mirrored about
-    its vertical centre line if `mirror`), written to out_dir/<name>.gds
-    (build/ only, never committed)."""
-    import klayout.db as db
-    from nalto.verify.kitcells import kit_gds_path
-    ly = _read(kit_gds_path())
-    cell = ly.cell(kit_cell)
-    if cell is None:
-        raise NaltoError(f"kit GDS has no cell {kit_cell}")
-    cell.name = name
-    if mirror:
-        box = cell.bbox_per_layer(ly.find_layer(*BOUNDARY))
-        cell.transform(db.Trans(db.Trans.M90, box.left + box.right, 0))
-    out = Path(out_dir) / f"{name}.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    opts = db.SaveLayoutOptions()
-    opts.add_cell(cell.cell_index())
-    tmp = out.with_name(out.name + ".tmp.gds")
-    ly.write(str(tmp), opts)
-    tmp.replace(out)
-    return out
-
-
 def record_results(results):
     """One nalto.results record per library cell (for nalto.unmet): passed
     when no kit cell of its width is equal to it, bound to the GDS compared."""
@@ -187,14 +157,11 @@ def main(argv=None) -> int:
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cells", nargs="*", help="built cells (default: the library cells)")
     ap.add_argument("--gds", nargs="*", default=[], help="GDS files to check (one top cell each)")
-    ap.add_argument("--control", action="store_true",
-                    help=f"also check a planted copy of {CONTROL_KIT_CELL}; it must be EQUAL")
     args = ap.parse_args(argv)
     from nalto.flow.build import LIBRARY_CELLS
     cells = args.cells or ([] if args.gds else LIBRARY_CELLS)
     try:
         results = [compare_cell(c) for c in cells] + [compare_gds(Path(g)) for g in args.gds]
-        control = compare_gds(plant_kit_copy()) if args.control else None
     except NaltoError as exc:
         print(f"KITXOR ERROR: {exc}", file=sys.stderr)
         return 2
@@ -203,13 +170,7 @@ def main(argv=None) -> int:
     record_results(results)
     bad = [r for r in results if r.equal]
     print(f"{len(results) - len(bad)}/{len(results)} cells differ from every kit cell of their width")
-    ok = not bad
-    if control is not None:
-        caught = CONTROL_KIT_CELL in control.equal
-        print(f"control: {CONTROL_KIT_CELL} planted as {control.cell}: {control.verdict} "
-              f"({'caught' if caught else 'NOT CAUGHT: the check proves nothing'})")
-        ok = ok and caught
-    return 0 if ok else 1
+    return 0 if not bad else 1
 
 
 if __name__ == "__main__":

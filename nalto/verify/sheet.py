@@ -8,6 +8,7 @@ interacts; DRC violations go to the layout whose frame holds them, and kit
 LVS (deep mode, one schematic subcircuit per layout) gives a verdict per
 subcircuit. Used by the library check (nalto.flow.check) and the damage
 harness (nalto.verify.damage)."""
+from dataclasses import dataclass
 from pathlib import Path
 
 from nalto.paths import CDL_DIR, NaltoError
@@ -20,24 +21,41 @@ def _sheet_name(cell, target):
     return f"{cell}__{target}"
 
 
-def _ports(cell):
-    for ln in (CDL_DIR / f"{cell}.cdl").read_text().splitlines():
+def declared_pins(cell):
+    """The library's declared pin order of `cell` (inputs, RST, Z, VDD, VSS: the
+    order of its LEF, Liberty and Verilog views), from the cell's gate."""
+    from nalto.logic.gates import parse_cell
+    return parse_cell(cell).gate.pins
+
+
+def subckt_ports(cdl: Path, cell: str) -> list:
+    for ln in Path(cdl).read_text().splitlines():
         tok = ln.split()
         if tok and tok[0].upper() == ".SUBCKT" and tok[1] == cell:
             return tok[2:]
-    raise NaltoError(f"no .SUBCKT {cell} in {CDL_DIR / f'{cell}.cdl'}")
+    raise NaltoError(f"no .SUBCKT {cell} in {cdl}")
 
 
 def build_sheet(targets, gds_out, lvs: bool = False):
-    """targets: [(cell, target, gds)]. Writes the sheet GDS (top cell SHEET) and,
-    for LVS, its CDL beside it. Returns {(cell, target): frame box (dbu)}."""
+    """targets: [(cell, target, gds)] or [(cell, target, gds, cdl)] (cdl: the
+    schematic of that layout, default build/cdl/<cell>.cdl). Writes the sheet
+    GDS (top cell SHEET) and, for LVS, its CDL beside it. Returns
+    {(cell, target): frame box (dbu)}.
+
+    For LVS the sheet binds each layout as a block binds a cell: an X line
+    whose nets follow the library's declared pin order, whatever the order of
+    the .SUBCKT line. The pin labels are lifted to the sheet as <pin>_<i>
+    (VSS is one net through the substrate), the X line's nets carry the same
+    names, and lvs_sheet fails a layout whose labelled nets the compare pairs
+    with schematic nets of other names."""
     import klayout.db as db
     sheet = db.Layout()
     sheet.dbu = 0.001
     top = sheet.create_cell("SHEET")
     frames, cdl, inst = {}, [], []
     x = 0
-    for i, (cell, target, gds) in enumerate(targets):
+    for i, (cell, target, gds, *rest) in enumerate(targets):
+        cdl_in = Path(rest[0]) if rest and rest[0] else CDL_DIR / f"{cell}.cdl"
         src = db.Layout()
         src.read(str(gds))
         sc = src.cell(cell)
@@ -54,7 +72,9 @@ def build_sheet(targets, gds_out, lvs: bool = False):
         x += box.width() + SHEET_GAP_NM
         if not lvs:
             continue
-        ports = _ports(cell)
+        ports = declared_pins(cell)
+        if sorted(ports) != sorted(subckt_ports(CDL_DIR / f"{cell}.cdl", cell)):
+            raise NaltoError(f"{cell}: declared pins {ports} differ from its schematic's")
         # lift the pin labels to the sheet (VSS is one net through the substrate)
         lt, lp = sheet.layer(*METAL1_TEXT), sheet.layer(8, 2)
         for sh in new.shapes(sheet.layer(*METAL1_TEXT)).each():
@@ -63,7 +83,8 @@ def build_sheet(targets, gds_out, lvs: bool = False):
                 net = "VSS" if t.string == "VSS" else f"{t.string}_{i}"
                 top.shapes(lt).insert(db.Text(net, db.Trans(d.x + dx, d.y)))
                 top.shapes(lp).insert(db.Box(d.x + dx - 5, d.y - 5, d.x + dx + 5, d.y + 5))
-        text = (CDL_DIR / f"{cell}.cdl").read_text()
+        text = cdl_in.read_text()
+        subckt_ports(cdl_in, cell)
         out = []
         for ln in text.splitlines():
             tok = ln.split()
@@ -71,8 +92,8 @@ def build_sheet(targets, gds_out, lvs: bool = False):
                 ln = " ".join([tok[0], name] + tok[2:])
             out.append(ln)
         cdl.append("\n".join(out))
-        inst.append(f"X{i} " + " ".join("VSS" if p == "VSS" else f"{p}_{i}" for p in ports)
-                    + f" {name}")
+        nets = ["VSS" if p == "VSS" else f"{p}_{i}" for p in ports]
+        inst.append(f"X{i} " + " ".join(nets) + f" {name}")
     gds_out = Path(gds_out)
     gds_out.parent.mkdir(parents=True, exist_ok=True)
     sheet.write(str(gds_out))
@@ -133,29 +154,76 @@ def drc_sheet(targets, run_dir):
     return per
 
 
-def lvs_sheet(targets, run_dir):
-    """Kit LVS (deep mode) once over a sheet of `targets`; {(cell, target): passed}."""
+@dataclass
+class SheetVerdict:
+    passed: bool
+    why: str = ""             # what KLayout found wrong (empty on a pass)
+
+
+def lvs_sheet(targets, run_dir, bound: bool = False):
+    """Kit LVS (deep mode) once over a sheet of `targets`;
+    {(cell, target): SheetVerdict}: the layout's subcircuit matches its
+    schematic. With `bound`, also every top net of its frame (<pin>_<i>) is
+    paired with the schematic net of the same name: the cell is bound as a
+    block binds it. KLayout skips the sheet's top circuit when a subcircuit
+    fails; a bound sheet whose top circuit was skipped is an error (the
+    binding is undecided)."""
+    import re
+    from nalto.verify.lvs import (circuit_pair, lvsdb_of, mismatch_findings, net_name_mismatches,
+                                  read_xref, run_lvs)
     import klayout.db as db
-    from nalto.verify.lvs import run_lvs
     run_dir = Path(run_dir)
     frames = build_sheet(targets, run_dir / "sheet.gds", lvs=True)
     res = run_lvs(run_dir / "sheet.gds", run_dir / "sheet.cdl", "SHEET", run_dir / "lvs",
                   extra_args=["--run_mode=deep"])
-    dbs = sorted((run_dir / "lvs").glob("*.lvsdb"))
-    if not dbs:
-        raise NaltoError(f"kit LVS of {run_dir / 'sheet.gds'} wrote no .lvsdb; log {res.log}")
-    lvsdb = db.LayoutVsSchematic()
-    lvsdb.read(str(dbs[0]))
+    _, xref = read_xref(lvsdb_of(run_dir / "lvs"))
     status = {}
-    for cp in lvsdb.xref().each_circuit_pair():
+    for cp in xref.each_circuit_pair():
         a, b = cp.first(), cp.second()
         name = (a or b).name
-        status[name.lower()] = (a is not None and b is not None
-                                and cp.status() == db.NetlistCrossReference.Match)
+        if a is None or b is None:
+            status[name.lower()] = SheetVerdict(False, f"circuit only in the "
+                                                       f"{'layout' if a else 'schematic'}")
+        elif cp.status() == db.NetlistCrossReference.Match:
+            status[name.lower()] = SheetVerdict(True)
+        else:
+            status[name.lower()] = SheetVerdict(False, "; ".join(mismatch_findings(xref, cp))
+                                                or str(cp.status()))
+    keys = list(frames)
     out = {}
-    for cell, target in frames:
+    for cell, target in keys:
         name = _sheet_name(cell, target).lower()
         if name not in status:
             raise NaltoError(f"kit LVS of {run_dir / 'sheet.gds'}: no verdict for {name}; log {res.log}")
         out[(cell, target)] = status[name]
+    if not bound:
+        return out
+    # the top nets: a net of frame i is named <pin>_<i>
+    sheet = circuit_pair(xref, "SHEET")
+    failing = [k for k in keys if not out[k].passed]
+    if sheet.status() == db.NetlistCrossReference.Skipped:
+        raise NaltoError(f"kit LVS of {run_dir / 'sheet.gds'}: the sheet's top circuit was not "
+                         f"compared (subcircuits that fail: {failing}); the binding is undecided; "
+                         f"log {res.log}")
+    suffix = re.compile(r"_(\d+)$")
+
+    def frame_of(net_name):
+        m = suffix.search(net_name or "")
+        return keys[int(m.group(1))] if m and int(m.group(1)) < len(keys) else None
+    bad = [(a, b, "paired with") for a, b in net_name_mismatches(xref, sheet)]
+    for np_ in xref.each_net_pair(sheet):
+        if np_.status() not in (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning):
+            a, b = np_.first(), np_.second()
+            bad.append((a.name if a else "", b.name if b else "", "unmatched against"))
+    # a shared net (VSS) that does not match is put down to the layouts that
+    # fail already; with none failing it cannot be attributed: an error
+    for a, b, how in bad:
+        hit = {k for k in (frame_of(a), frame_of(b)) if k}
+        if not hit and not failing:
+            raise NaltoError(f"kit LVS of {run_dir / 'sheet.gds'}: top net pair {a!r}<->{b!r} "
+                             f"belongs to no layout of the sheet; log {res.log}")
+        for k in hit:
+            why = f"labelled net {a} {how} schematic net {b}"
+            prev = out[k]
+            out[k] = SheetVerdict(False, f"{prev.why}; {why}" if prev.why else why)
     return out

@@ -62,10 +62,10 @@ def udp_rows(gate_name: str) -> list:
     return rows
 
 
-def udp_text(gate_name: str, rows=None) -> str:
+def udp_text(gate_name: str) -> str:
     m = GateModel(parse_gate(gate_name))
     ins = m.inputs
-    rows = rows if rows is not None else udp_rows(gate_name)
+    rows = udp_rows(gate_name)
     L = [f"primitive {udp_name(gate_name)} (Z, {', '.join(ins)});",
          "  output Z;", "  reg Z;", f"  input {', '.join(ins)};", "  table",
          f"  // {' '.join(ins)} : Z : Z+"]
@@ -112,10 +112,8 @@ def module_text(cell: str, delays: dict = None) -> str:
     return "\n".join(L) + "\n"
 
 
-def verilog_text(cells, lib_cells: dict = None, udp_override: dict = None) -> str:
-    """lib_cells: parse_lib() of the typ Liberty (None: no specify block).
-    udp_override: {gate name: rows} to plant a fault (tests only)."""
-    udp_override = udp_override or {}
+def verilog_text(cells, lib_cells: dict = None) -> str:
+    """lib_cells: parse_lib() of the typ Liberty (None: no specify block)."""
     gates = []
     for c in cells:
         g = parse_cell(c).gate.name
@@ -126,7 +124,7 @@ def verilog_text(cells, lib_cells: dict = None, udp_override: dict = None) -> st
              "// nalto.views.verilog; do not edit.",
              "`timescale 1ns/1ps", "", "`ifndef YOSYS"]
     for g in gates:
-        parts.append(udp_text(g, udp_override.get(g)))
+        parts.append(udp_text(g))
     parts += ["`endif", ""]
     for c in cells:
         d = None

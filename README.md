@@ -82,12 +82,6 @@ the commit. It holds 62 items:
   yet planted on a layout for LVS and the bench (6 rows);
 - the keeper-contact fault (nst TH23) and the hold0 cut (st TH34w2), which
   have no cell to be planted in (2 rows);
-- the three LVS-only damages (W and L one grid step past the tolerance, two
-  ports swapped), not yet in the damage harness (3 rows);
-- the switches of the product that exist only to plant a fault
-  (`--no-stress`, `NOHOLD_TH22N` and `faults=`, `plant_kit_copy` and
-  `--control`, `udp_override`, `NALTO_CI_TIME`, `NALTO_BUILD`), which are
-  to become patches on copies (1 row, recorded by `tests/test_words.py`);
 - the next release: 18 cells not laid out (15 `dif` gates, the asymmetric
   C-element, the mutex, the four-phase controller);
 - both blocks, placed below the utilisation target of `brief.yaml` with
@@ -111,7 +105,7 @@ with a one-line error and writes nothing.
 | logic | `nalto/logic` | the 27 NCL gates as threshold and weights; set/hold/reset equations derived from them; the hysteresis model every check compares with |
 | schematic | `nalto/schematic` | one generator per style (`st`, `nst`, `sst`, `dyn`), CDL/SPICE netlists, switch-level and ngspice proofs, sizing table |
 | layout | `nalto/layout` | `rules.yaml` (kit rule values by rule name, tested against the kit deck), `conventions.json` (row, rails, ties, wells measured from the kit by `kit_conventions.py`), placement, the Metal1-only engine (`template.py`, `exact.py`: CP-SAT router), the channel router (`frame.py`, `route.py`), cell assembly, KLayout render |
-| verification | `nalto/verify` | kit DRC (`run_drc.py --no_density`, counted from the lyrdb files), abutment arrays with kit cells, kit LVS (verdict read from the log), Netgen, Magic extraction |
+| verification | `nalto/verify` | kit DRC (`run_drc.py --no_density`, counted from the lyrdb files), abutment arrays with kit cells, kit LVS (verdict read from the log, labelled nets held to their names, W/L tolerance read from the deck), check sheets, the damage harness, Netgen, Magic extraction |
 | characterization | `nalto/char` | ngspice bench on extracted netlists: functional walk against the model, TPLH/TPHL, energy, typ and slow corners |
 | flow | `nalto/flow` | `build` (cells), `check` (all checks per cell, in parallel), `report`, `cells` (cell report), `pnr` (OpenROAD blocks: `blocks`, `gatesim`, `pinaccess`), `citime` (two-core CI time) |
 | promises | `brief.yaml`, `nalto/unmet.py`, `nalto/results.py`, `nalto/runinfo.py` | what the library promises, as data; the unmet list from the results the checks record in `build/results`; the run line of every measured report |
@@ -224,7 +218,7 @@ kit's OR/AND/NOR/NAND; `make cells JOBS=n`).
   keeper robustness, `reports/pipeline_rate.md`) and `python -m
   nalto.char.compare` (styles beside the kit's Boolean cells,
   `reports/style_comparison.md`); place and route: `make pnr`
-  (`reports/pnr.md`); negative controls: `reports/damage.md`. `make
+  (`reports/pnr.md`); negative controls: `reports/damage.md` (below). `make
   library` runs them and records their results for the unmet list; `make
   test` alone runs the style comparison and the ring on a few cells only,
   so after it alone the list also holds those benches as "no result
@@ -243,6 +237,30 @@ kit's OR/AND/NOR/NAND; `make cells JOBS=n`).
   the same key (on a clean clone, as in CI, every one). The bench
   re-simulation that `make test` holds each table against (within 10 %)
   walks only to each Liberty arc and through it.
+- Negative controls (`python -m nalto.verify.damage`, `reports/damage.md`,
+  in `make test` through `tests/test_damage.py`): every library cell is
+  damaged on a copy by every damage that applies to it, and the check meant
+  to catch each must fail the copy and pass the cell. Among them the
+  damages LVS alone must catch: one transistor's W, or its L, one 5 nm grid
+  step off (kit DRC passes on the copy, kit LVS fails it and shows that W
+  or L), and two ports swapped in the `.SUBCKT` line of a schematic copy
+  (A and Z on every cell; two inputs of different weight on the cells whose
+  inputs differ). The LVS tolerance on W and L is read from the kit's deck
+  (`nalto.verify.lvs.mos_tolerance`): the deck sets none for
+  `sg13_lv_nmos` and `sg13_lv_pmos`, so KLayout's own compare applies
+  (relative 1e-6), and schematic copies half of it and twice it off show
+  where it lies. A cell compared alone has its pins matched by name, so a
+  swapped `.SUBCKT` line is seen only where the cell is bound as a block
+  binds it: the harness puts it on a check sheet whose X line follows the
+  library's declared pin order, and the project's LVS fails a layout whose
+  labelled nets KLayout pairs with schematic nets of other names (the
+  kit's own verdict stays PASS there: a stricter check, not a looser one).
+- Faults the tests plant are patches on copies, never options of the
+  product: the files under `tests/patches/` (each opens with a line saying
+  it is a deliberate test bug and which check must fail; a test reads that
+  line), the damage harness's copies under `build/damage/`, and copies of
+  the views or the build folder made inside a test. `tests/test_words.py`
+  fails if a fault switch comes back into `nalto/`, the Makefile or `.ci/`.
 - Every layout is written with a fixed GDS timestamp: the same cell gives
   the same GDS bytes, so a result recorded on a cell's layout (its digest)
   survives a rebuild.
