@@ -171,7 +171,8 @@ def _fault_cells(fault, lib_cells):
 
 def fault_rows(ev: Evidence, fault: dict, lib_cells, laid_out) -> list:
     """Rows of one planted fault. Its records: build/results/damage/<damage>/
-    <cell>.<check>.json per check that must catch it, <cell>.na.json where
+    <cell>.<check>.json per check that must catch it and per check the copy
+    must pass (`passes`: e.g. kit DRC of an LVS-only damage), <cell>.na.json where
     the cell has nothing the damage can hit. A generic fault on a cell that
     is not laid out is counted in that cell's layout row; a generic fault
     with no record on any cell (not yet in the damage harness) is one row."""
