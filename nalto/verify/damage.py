@@ -631,6 +631,20 @@ def _past_tolerance(param: str, old_nm: int, new_nm: int) -> str:
             f"LVS tolerance")
 
 
+def _grown_activ_blocker(grown, pmos: bool, cont_on_poly, nwell, psd, psd_nm: int):
+    """The rule a grown piece of Activ breaks near a poly contact (Cnt.e),
+    the NWell edge (NW.c / NW.d) or pSD (within psd_nm: pSD.c/pSD.d for
+    source and drain, pSD.i/pSD.j where a gate grows), or None."""
+    if not (cont_on_poly & grown.sized(_rule_nm("Cnt.e"))).is_empty():
+        return "Cnt.e"
+    near_nw, near_psd = grown.sized(_rule_nm("NW.c")), grown.sized(psd_nm)
+    if pmos and not ((near_nw - nwell).is_empty() and (near_psd - psd).is_empty()):
+        return "NW.c/pSD"
+    if not pmos and not ((near_nw & nwell).is_empty() and (near_psd & psd).is_empty()):
+        return "NW.d/pSD"
+    return None
+
+
 def _device_words(con: Connectivity, t: Transistor, kind: str) -> str:
     def name(node):
         root = con.net(node)
@@ -657,7 +671,7 @@ def damage_width_step(layout, cell) -> str:
     psd = _region(layout, cell, PSD).merged()
     step = GRID_NM
     act_b, act_c, gat_c, gat_d = _rule_nm("Act.b"), _rule_nm("Act.c"), _rule_nm("Gat.c"), _rule_nm("Gat.d")
-    cnt_e, nw_c, psd_i = _rule_nm("Cnt.e"), _rule_nm("NW.c"), _rule_nm("pSD.i")
+    psd_i = _rule_nm("pSD.i")
     act_c_before = poly.enclosed_check(act, act_c, False, db.Region.Projection).count()
     gates_before = poly & act
     gate_region = gates_before.merged()
@@ -718,16 +732,10 @@ def damage_width_step(layout, cell) -> str:
             if poly.separation_check(new_act, gat_d).count() > gat_d_before:
                 blocked["Gat.d"] += 1
                 continue
-            if not (cont_on_poly & bump.sized(cnt_e)).is_empty():
-                blocked["Cnt.e"] += 1
-                continue
-            # NW.c / NW.d and pSD.c, pSD.d, pSD.i, pSD.j around the grown Activ
-            near_nw, near_psd = bump.sized(nw_c), bump.sized(psd_i)
-            if pmos and not ((near_nw - nwell).is_empty() and (near_psd - psd).is_empty()):
-                blocked["NW/pSD"] += 1
-                continue
-            if not pmos and not ((near_nw & nwell).is_empty() and (near_psd & psd).is_empty()):
-                blocked["NW/pSD"] += 1
+            # Cnt.e, NW.c / NW.d, pSD.c .. pSD.j (the bump holds part of a gate)
+            why = _grown_activ_blocker(bump, pmos, cont_on_poly, nwell, psd, psd_i)
+            if why:
+                blocked[why] += 1
                 continue
             _replace_layer(layout, cell, ACTIV, new_act)
             dbu = layout.dbu
@@ -779,7 +787,7 @@ def damage_length_step(layout, cell) -> str:
     psd = _region(layout, cell, PSD).merged()
     step = GRID_NM
     gat_b, gat_d, cnt_f, psd_i = _rule_nm("Gat.b"), _rule_nm("Gat.d"), _rule_nm("Cnt.f"), _rule_nm("pSD.i")
-    act_b, cnt_b, cnt_e, nw_c = _rule_nm("Act.b"), _rule_nm("Cnt.b"), _rule_nm("Cnt.e"), _rule_nm("NW.c")
+    act_b, cnt_b = _rule_nm("Act.b"), _rule_nm("Cnt.b")
     m1_c1, m1_e = _rule_nm("M1.c1"), _rule_nm("M1.e")
     psd_c = max(_rule_nm("pSD.c"), _rule_nm("pSD.d"))
     gates = _gate_boxes(con)
@@ -883,15 +891,9 @@ def damage_length_step(layout, cell) -> str:
         if not (poly & grow.sized(gat_d)).is_empty():
             blocked["Gat.d"] += 1
             continue
-        if not (cont_on_poly & grow.sized(cnt_e)).is_empty():
-            blocked["Cnt.e"] += 1
-            continue
-        near_nw, near_psd = grow.sized(nw_c), grow.sized(psd_c)
-        if pmos and not ((near_nw - nwell).is_empty() and (near_psd - psd).is_empty()):
-            blocked["NW.c/pSD.c"] += 1
-            continue
-        if not pmos and not ((near_nw & nwell).is_empty() and (near_psd & psd).is_empty()):
-            blocked["NW.d/pSD.d"] += 1
+        why = _grown_activ_blocker(grow, pmos, cont_on_poly, nwell, psd, psd_c)
+        if why:
+            blocked[why] += 1
             continue
         # Cnt.b to the contacts that stay; Metal1 still covers each moved contact
         if not ((cont - moved) & shifted.sized(cnt_b)).is_empty():
