@@ -99,3 +99,16 @@ def test_a_binding_that_cannot_be_decided_is_an_error(build, tmp_path):
     assert [v.passed for v in got.values()] == [True, False, False] * 2
     with pytest.raises(NaltoError, match="binding is undecided"):
         lvs_sheet(targets, WORK / "bound", bound=True)
+
+
+def test_a_missing_or_garbled_lvs_database_is_an_error(tmp_path):
+    """The net-name check and the sheet verdicts read the run's .lvsdb: none,
+    two, or one that does not parse is an error, never a pass."""
+    with pytest.raises(NaltoError, match="found 0"):
+        lvs_mod.lvsdb_of(tmp_path)
+    (tmp_path / "a.lvsdb").write_text("#%lvsdb-klayout\nJ(\n  garbled\n")
+    with pytest.raises(NaltoError, match="cannot read"):
+        lvs_mod.read_xref(lvs_mod.lvsdb_of(tmp_path))
+    (tmp_path / "b.lvsdb").write_text("")
+    with pytest.raises(NaltoError, match="found 2"):
+        lvs_mod.lvsdb_of(tmp_path)
