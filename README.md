@@ -28,7 +28,8 @@ line of this table names the run that made its figure:
 
 | figure | value | run |
 |---|---|---|
-| `make test`, clean clone, two cores | 38.9 min, 899 passed | `make ci-time` on 828f1d7, 2026-12-17 |
+| `make test`, clean clone, two cores | 42.2 min, 1200 passed | `make ci-time` on c4fec71, 2026-12-17 |
+| the same, earlier sources | 38.9 min, 899 passed | `make ci-time` on 828f1d7, 2026-12-17 |
 | the same, earlier sources | 33.6 min, 899 passed | `make ci-time` on f7fd817, 2026-12-17 |
 | the same, earlier sources | 36.2 min, 897 passed | `make ci-time` on 40db59a, 2026-12-17 |
 | the same, earlier sources | 39 min 27 s, 834 passed | `make ci-time` on e4bd7af, 2026-12-17 |
@@ -71,10 +72,10 @@ with a one-line message.
 
 The committed `reports/unmet.md` is the list on the state that `make
 library`, then `make test`, then `make ci-time` leave; its run line names
-the commit. It holds 62 items:
+the commit. It holds 58 items:
 - 15 library cells wired in Metal2 (the channel router's; the 14 cells of
   the Metal1-only engine have none);
-- 11 library cells not laid out (one row each; their 23 other checks and
+- 11 library cells not laid out (one row each; their 24 other checks and
   faults wait on it);
 - the new-static ring and tree, which still use two schematic netlists
   (4 rows);
