@@ -57,6 +57,7 @@ errors.
 import re
 import sys
 import time
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -631,6 +632,22 @@ def _past_tolerance(param: str, old_nm: int, new_nm: int) -> str:
             f"LVS tolerance")
 
 
+def _step_layers(layout, cell):
+    """(Connectivity, Activ, GatPoly, Cont, NWell, pSD) of a cell drawn in nm,
+    for the size steps (merged regions; Cont as drawn)."""
+    if round(layout.dbu * 1000) != 1:
+        raise NaltoError(f"{cell.name}: database unit {layout.dbu} um, expected 0.001")
+    return (Connectivity(layout, cell), _region(layout, cell, ACTIV).merged(),
+            _region(layout, cell, GATPOLY).merged(), _region(layout, cell, CONT),
+            _region(layout, cell, NWELL).merged(), _region(layout, cell, PSD).merged())
+
+
+def _no_slack(damage: str, edge: str, cell, blocked: Counter) -> NaltoError:
+    return NaltoError(f"{damage}: no transistor of {cell.name} has {edge} edge with a grid "
+                      f"step of slack in every rule it touches (candidates turned down: "
+                      f"{', '.join(f'{k} {n}' for k, n in sorted(blocked.items()))})")
+
+
 def _grown_activ_blocker(grown, pmos: bool, cont_on_poly, nwell, psd, psd_nm: int):
     """The rule a grown piece of Activ breaks near a poly contact (Cnt.e),
     the NWell edge (NW.c / NW.d) or pSD (within psd_nm: pSD.c/pSD.d for
@@ -660,15 +677,8 @@ def damage_width_step(layout, cell) -> str:
     the gate closer than Act.c or another gate's poly closer than Gat.d):
     its W grows by GRID_NM, every other gate stays as it was."""
     import klayout.db as db
-    if round(layout.dbu * 1000) != 1:
-        raise NaltoError(f"{cell.name}: database unit {layout.dbu} um, expected 0.001")
-    con = Connectivity(layout, cell)
-    act = _region(layout, cell, ACTIV).merged()
-    poly = _region(layout, cell, GATPOLY).merged()
-    cont = _region(layout, cell, CONT)
+    con, act, poly, cont, nwell, psd = _step_layers(layout, cell)
     cont_on_poly = cont.not_interacting(act)
-    nwell = _region(layout, cell, NWELL).merged()
-    psd = _region(layout, cell, PSD).merged()
     step = GRID_NM
     act_b, act_c, gat_c, gat_d = _rule_nm("Act.b"), _rule_nm("Act.c"), _rule_nm("Gat.c"), _rule_nm("Gat.d")
     psd_i = _rule_nm("pSD.i")
@@ -676,7 +686,6 @@ def damage_width_step(layout, cell) -> str:
     gates_before = poly & act
     gate_region = gates_before.merged()
     gat_d_before = poly.separation_check(act, gat_d).count()
-    from collections import Counter
     blocked = Counter()              # why each candidate was turned down (for the error)
     for t, g in _gate_boxes(con):
         pmos = con.is_pmos(t)
@@ -746,9 +755,7 @@ def damage_width_step(layout, cell) -> str:
                     f"{step} nm {'up' if up else 'down'} over x {x0 * dbu:.3f} .. "
                     f"{x1 * dbu:.3f} um (the gate, and its source and drain to the row's end or "
                     f"Act.c past the gate)")
-    raise NaltoError(f"width_step: no transistor of {cell.name} has an Activ edge with a "
-                     f"grid step of slack in every rule it touches (candidates turned down: "
-                     f"{', '.join(f'{k} {n}' for k, n in sorted(blocked.items()))})")
+    raise _no_slack("width_step", "an Activ", cell, blocked)
 
 
 def _end_caps(g, poly):
@@ -774,17 +781,10 @@ def damage_length_step(layout, cell) -> str:
     side), a gate next to the end of an Activ row is used, and the row's end
     and its contacts move out by the same step (connectivity unchanged)."""
     import klayout.db as db
-    if round(layout.dbu * 1000) != 1:
-        raise NaltoError(f"{cell.name}: database unit {layout.dbu} um, expected 0.001")
-    con = Connectivity(layout, cell)
-    act = _region(layout, cell, ACTIV).merged()
-    poly = _region(layout, cell, GATPOLY).merged()
-    cont = _region(layout, cell, CONT)
+    con, act, poly, cont, nwell, psd = _step_layers(layout, cell)
     m1 = _region(layout, cell, METAL1).merged()
     cont_on_act = cont.interacting(act)
     cont_on_poly = cont.not_interacting(act)
-    nwell = _region(layout, cell, NWELL).merged()
-    psd = _region(layout, cell, PSD).merged()
     step = GRID_NM
     gat_b, gat_d, cnt_f, psd_i = _rule_nm("Gat.b"), _rule_nm("Gat.d"), _rule_nm("Cnt.f"), _rule_nm("pSD.i")
     act_b, cnt_b = _rule_nm("Act.b"), _rule_nm("Cnt.b")
@@ -796,7 +796,6 @@ def damage_length_step(layout, cell) -> str:
         gate_region.insert(g)
 
     gat_b_before = poly.space_check(gat_b).count()
-    from collections import Counter
     blocked = Counter()              # why each candidate was turned down (for the error)
 
     def make_strip(x, right, y0, y1):
@@ -926,9 +925,7 @@ def damage_length_step(layout, cell) -> str:
                         f"x = {end * dbu:.3f} um) and its {moved.count()} contact"
                         f"{'s' if moved.count() != 1 else ''} moved out {step} nm with it"
                         f"{', Metal1 extended over them' if not m1_add.is_empty() else ''}")
-    raise NaltoError(f"length_step: no transistor of {cell.name} has a GatPoly edge with a "
-                     f"grid step of slack in every rule it touches (candidates turned down: "
-                     f"{', '.join(f'{k} {n}' for k, n in sorted(blocked.items()))})")
+    raise _no_slack("length_step", "a GatPoly", cell, blocked)
 
 
 # ---------------------------------------------------------------- schematic copies

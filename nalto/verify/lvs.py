@@ -31,11 +31,11 @@ Exits 0 on PASS, 1 on FAIL, 2 on errors.
 """
 import re
 import shutil
-from functools import lru_cache
 import subprocess
 import sys
 import time
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 from nalto.verify.kitrun import run_kit_script

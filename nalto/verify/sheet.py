@@ -8,6 +8,7 @@ interacts; DRC violations go to the layout whose frame holds them, and kit
 LVS (deep mode, one schematic subcircuit per layout) gives a verdict per
 subcircuit. Used by the library check (nalto.flow.check) and the damage
 harness (nalto.verify.damage)."""
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -84,7 +85,7 @@ def build_sheet(targets, gds_out, lvs: bool = False):
                 top.shapes(lt).insert(db.Text(net, db.Trans(d.x + dx, d.y)))
                 top.shapes(lp).insert(db.Box(d.x + dx - 5, d.y - 5, d.x + dx + 5, d.y + 5))
         text = cdl_in.read_text()
-        subckt_ports(cdl_in, cell)
+        subckt_ports(cdl_in, cell)          # the copy must hold the cell's .SUBCKT line
         out = []
         for ln in text.splitlines():
             tok = ln.split()
@@ -168,7 +169,6 @@ def lvs_sheet(targets, run_dir, bound: bool = False):
     block binds it. KLayout skips the sheet's top circuit when a subcircuit
     fails; a bound sheet whose top circuit was skipped is an error (the
     binding is undecided)."""
-    import re
     from nalto.verify.lvs import (circuit_pair, lvsdb_of, mismatch_findings, net_name_mismatches,
                                   read_xref, run_lvs)
     import klayout.db as db
