@@ -1,7 +1,7 @@
 # Negative controls (damage harness)
 
-Regenerate with `python -m nalto.verify.damage --markdown reports/damage.md`. Each damage writes a damaged copy of a built cell to `build/damage/<cell>/<damage>.gds` (a schematic damage: `<damage>.cdl`); the check named must reject the copy and pass the undamaged cell, and a check the copy must pass (kit DRC of an LVS-only damage, kit LVS of a probe inside the tolerance) must pass it. Kit DRC and kit LVS run on every cell; the extracted ngspice bench (typ) only on `nalto_th22_st_1`, `nalto_th22_nst_1`, `nalto_th22_sst_1` (one cell per library style, for CI time). Kit DRC and LVS run over check sheets (many cells, one kit run; DRC violations assigned by position, LVS verdict per subcircuit in deep mode). 34 cells, 43 s wall.
-Run: `python -m nalto.verify.damage --markdown reports/damage.md` on 2026-12-17, sources of commit 3adfda5.
+Regenerate with `python -m nalto.verify.damage --markdown reports/damage.md`. Each damage writes a damaged copy of a built cell to `build/damage/<cell>/<damage>.gds` (a schematic damage: `<damage>.cdl`); the check named must reject the copy and pass the undamaged cell, and a check the copy must pass (kit DRC of an LVS-only damage, kit LVS of a probe inside the tolerance) must pass it. Kit DRC and kit LVS run on every cell; the extracted ngspice bench (typ) only on `nalto_th22_st_1`, `nalto_th22_nst_1`, `nalto_th22_sst_1` (one cell per library style, for CI time). Kit DRC and LVS run over check sheets (many cells, one kit run; DRC violations assigned by position, LVS verdict per subcircuit in deep mode). 34 cells, 51 s wall.
+Run: `python -m nalto.verify.damage --markdown reports/damage.md` on 2026-12-17, sources of commit 94d90d2.
 
 | damage | check | cells | as required (caught, or passes where it must) | undamaged fails | cells n/a (damage) |
 |---|---|---|---|---|---|
