@@ -28,7 +28,8 @@ line of this table names the run that made its figure:
 
 | figure | value | run |
 |---|---|---|
-| `make test`, clean clone, two cores | 42.2 min, 1200 passed | `make ci-time` on c4fec71, 2026-12-17 |
+| `make test`, clean clone, two cores | 37.6 min, 1200 passed | `make ci-time` on 8ba6698, 2026-12-17 |
+| the same, earlier sources | 42.2 min, 1200 passed | `make ci-time` on c4fec71, 2026-12-17 |
 | the same, earlier sources | 38.9 min, 899 passed | `make ci-time` on 828f1d7, 2026-12-17 |
 | the same, earlier sources | 33.6 min, 899 passed | `make ci-time` on f7fd817, 2026-12-17 |
 | the same, earlier sources | 36.2 min, 897 passed | `make ci-time` on 40db59a, 2026-12-17 |
